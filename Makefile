@@ -1,0 +1,42 @@
+# Fritfold: build everything from source.
+#   make            schematics, netlists, the logic's checks
+#   make sch        regenerate the xschem schematics from the leaf cells' sources (cells/*.cell)
+#   make netlists   netlist every schematic with xschem into build/cells/*.spice
+#   make main       row 2's ramp at typical (the main job)
+#   make test       the whole sign-off run and the pytest tests
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELL_SRC := $(wildcard cells/*.cell)
+SCH := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
+
+.PHONY: all sch netlists main test signoff pytest clean
+
+all: netlists
+
+sch: $(CELL_SRC)
+	for f in $(CELL_SRC); do $(PYTHON) tools/mksch.py $$f cells || exit 1; done
+
+netlists: $(NETLISTS)
+
+# One xschem run at a time (ten started in one second can cut a netlist); HOME may be empty in CI.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/cells $< > build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; rm -f $@; exit 1; }
+
+main: netlists
+	signoff sim signoff/fritfold.toml adc_ramp --corner tt
+
+signoff: netlists
+	signoff run signoff/fritfold.toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: signoff pytest
+
+clean:
+	rm -rf build

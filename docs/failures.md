@@ -1,0 +1,4 @@
+# Design failures
+
+Each design failure met while building Fritfold: what failed, its cause, its fix.
+
