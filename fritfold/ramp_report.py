@@ -1,0 +1,179 @@
+"""Ramp measurements of the whole converter: calibration cycles, codes, errors.
+
+Run as the `post` script of the ramp decks (adc_cal, adc_ramp, adc_ramp_20m): it reads the
+waveform file `ramp.dat` that the deck wrote in $SIGNOFF_DIR (ngspice `wrdata` with
+`wr_singlescale` and `wr_vecnames`) and prints `name = number` lines.
+
+The file's columns, by name:
+    time       seconds
+    clk        the converter's clock at the bench (V)
+    rstn       the reset line at the bench (V)
+    x          the instrument's differential input, x = v(inp) - v(inn) before the 50 ohm (V)
+    cal_done   the engine's cal_done, bridged to 0 / 1 V
+    valid      the engine's valid, bridged to 0 / 1 V
+    c0 .. c5   the engine's output code bits, bridged to 0 / 1 V
+
+The converter strobes comparator 1 on clk's rising edge k (the others follow down the strobe
+line), the engine reads the decisions on the next falling edge and puts out the binary code one
+cycle later: the code that belongs to the strobe at rising edge k is stable at rising edge
+k + LATENCY. The ramp's conversions are the `count` strobes that start `start_cycle` rising
+edges after reset release; their inputs must step by the ramp's step, or the report fails.
+
+Ideal code: code(x) = floor((x + 400 mV) / 12.5 mV), clipped to 0..63.
+"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB_V = 12.5e-3
+FULL_SCALE_V = 0.4
+NCODES = 64
+LATENCY = 2          # rising edges from a strobe to the edge where its code is read
+RAMPS = {
+    # name: (conversions, step in LSB, first input in LSB from -full scale)
+    "coarse": (64, 1.0, 0.5),
+    "fine": (128, 0.5, 0.25),
+}
+COLUMNS = ("time", "clk", "rstn", "x", "cal_done", "valid", "c0", "c1", "c2", "c3", "c4", "c5")
+
+
+class RampError(Exception):
+    """The waveform can't give the figure: missing, garbled or undecided."""
+
+
+def ideal_code(x):
+    """Ideal output code of input x (V), as the transfer in the architecture states."""
+    c = np.floor((np.asarray(x, dtype=float) + FULL_SCALE_V) / LSB_V)
+    return np.clip(c, 0, NCODES - 1).astype(int)
+
+
+def read_wrdata(path):
+    """-> dict of column name -> array. Fails on a missing file, a missing column or a bad row."""
+    p = Path(path)
+    if not p.is_file():
+        raise RampError(f"no waveform file {p}")
+    lines = p.read_text().splitlines()
+    if len(lines) < 3:
+        raise RampError(f"{p}: too few lines")
+    names = lines[0].split()
+    missing = [c for c in COLUMNS if c not in names]
+    if missing:
+        raise RampError(f"{p}: missing columns {missing}")
+    try:
+        data = np.array([[float(v) for v in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as e:
+        raise RampError(f"{p}: unparsed line: {e}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise RampError(f"{p}: rows do not match the header's {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise RampError(f"{p}: non-finite values")
+    if np.any(np.diff(data[:, names.index("time")]) <= 0):
+        raise RampError(f"{p}: time does not increase")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    f = v[idx] / (v[idx] - v[idx + 1])
+    return t[idx] + f * (t[idx + 1] - t[idx])
+
+
+def logic_level(v, name):
+    """0/1 from a bridged line at 0 / 1 V; a level between 0.2 and 0.8 is undecided."""
+    v = np.asarray(v, float)
+    bad = (v > 0.2) & (v < 0.8)
+    if np.any(bad):
+        raise RampError(f"{name}: undecided logic level {v[bad][0]:.3f} V")
+    return (v >= 0.5).astype(int)
+
+
+def sample(w, name, times):
+    return np.interp(times, w["time"], w[name])
+
+
+def analyse(w, ramp, start_cycle, latency=LATENCY):
+    """-> dict of figures from the waveform columns w (see the module's doc)."""
+    if ramp not in RAMPS:
+        raise RampError(f"unknown ramp {ramp}")
+    count, step_lsb, first_lsb = RAMPS[ramp]
+    t = w["time"]
+    vclk_hi = float(np.max(w["clk"]))
+    if vclk_hi < 1.0:
+        raise RampError("the clock never rises above 1 V")
+    edges = crossings(t, w["clk"], vclk_hi / 2, rising=True)
+    rst = crossings(t, w["rstn"], float(np.max(w["rstn"])) / 2, rising=True)
+    if len(rst) != 1:
+        raise RampError(f"reset is released {len(rst)} times; expected once")
+    done = crossings(t, w["cal_done"], 0.5, rising=True)
+    if len(done) < 1:
+        raise RampError("cal_done never rises")
+    # clock cycles from reset release to done: rising edges after the release, up to done
+    cal_cycles = int(np.count_nonzero((edges > rst[0]) & (edges <= done[0])))
+    after = edges[edges > rst[0]]
+    first = start_cycle - 1
+    last = first + count - 1 + latency
+    if last >= len(after):
+        raise RampError(f"the run ends after {len(after)} cycles; the ramp needs {last + 1}")
+    strobes = after[first:first + count]
+    if np.any(strobes <= done[0]):
+        raise RampError("the ramp starts before calibration is done")
+    reads = after[first + latency:first + latency + count]
+    # half a cycle before the read edge the code is stable (it changes on falling edges)
+    period = float(np.median(np.diff(after)))
+    read_t = reads - 0.25 * period
+    x = sample(w, "x", strobes)
+    steps = np.diff(x) / LSB_V
+    if not np.allclose(steps, step_lsb, atol=0.02):
+        raise RampError(f"the input does not step by {step_lsb} LSB at the strobes "
+                        f"(steps from {steps.min():.3f} to {steps.max():.3f} LSB): wrong start or count")
+    if abs((x[0] + FULL_SCALE_V) / LSB_V - first_lsb) > 0.02:
+        raise RampError(f"the ramp starts at {(x[0] + FULL_SCALE_V) / LSB_V:.3f} LSB, not {first_lsb}")
+    if np.any(logic_level(sample(w, "valid", read_t), "valid") != 1):
+        raise RampError("valid is low at a ramp conversion")
+    bits = [logic_level(sample(w, f"c{i}", read_t), f"c{i}") for i in range(6)]
+    codes = sum(b << i for i, b in enumerate(bits))
+    ideal = ideal_code(x)
+    return {
+        "cal_cycles": cal_cycles,
+        "missing_codes": int(NCODES - len(set(codes.tolist()))),
+        "nonmonotonic_steps": int(np.count_nonzero(np.diff(codes) < 0)),
+        "max_code_error_lsb": int(np.max(np.abs(codes - ideal))),
+        "codes": codes,
+        "ideal": ideal,
+        "x": x,
+    }
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--ramp", required=True, choices=sorted(RAMPS))
+    ap.add_argument("--start-cycle", type=int, default=30,
+                    help="rising edges after reset release to the ramp's first strobe")
+    ap.add_argument("--file", default=None, help="waveform file (default $SIGNOFF_DIR/ramp.dat)")
+    a = ap.parse_args(argv)
+    path = a.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.dat")
+    try:
+        r = analyse(read_wrdata(path), a.ramp, a.start_cycle)
+    except RampError as e:
+        print(f"ramp_report: {e}", file=sys.stderr)
+        return 1
+    for k in ("cal_cycles", "missing_codes", "nonmonotonic_steps", "max_code_error_lsb"):
+        print(f"{k} = {r[k]}")
+    Path(os.path.dirname(path) or ".", "ramp_codes.txt").write_text(
+        "x_mv code ideal\n" + "".join(f"{x * 1e3:.3f} {c} {i}\n" for x, c, i in
+                                      zip(r["x"], r["codes"], r["ideal"])))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
