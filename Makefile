@@ -11,9 +11,9 @@ CELL_SRC := $(wildcard cells/*.cell)
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all sch netlists main test signoff pytest clean
+.PHONY: all sch netlists logic main test signoff pytest clean
 
-all: netlists
+all: netlists logic
 
 sch: $(CELL_SRC)
 	for f in $(CELL_SRC); do $(PYTHON) tools/mksch.py $$f cells || exit 1; done
@@ -27,10 +27,16 @@ build/cells/%.spice: cells/%.sch
 	  -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; rm -f $@; exit 1; }
 
-main: netlists
+# the engine's Icarus image that the converter benches co-simulate (d_cosim, ivlng)
+logic: build/logic/fritfold_cosim.vvp
+
+build/logic/fritfold_cosim.vvp: rtl/fritfold_logic.sv rtl/fritfold_cosim.sv fritfold/logic_build.py
+	$(PYTHON) -m fritfold.logic_build
+
+main: netlists logic
 	signoff sim signoff/fritfold.toml adc_ramp --corner tt
 
-signoff: netlists
+signoff: netlists logic
 	signoff run signoff/fritfold.toml
 
 pytest:

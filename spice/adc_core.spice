@@ -85,7 +85,10 @@ xgl5 qb5 vss vss vdd vdd nc_l5 sky130_fd_sc_hd__buf_1
 xgl6 qb6 vss vss vdd vdd nc_l6 sky130_fd_sc_hd__buf_1
 
 * ---- trims: stage 1 on its pre-fold; stages 2 and 3 on their own input, the previous
-* stage's output pair, which comparator 2 or 3 also sees
+* stage's output pair, which comparator 2 or 3 also sees. A higher code raises v1 against v2 of
+* the stage it trims (trim_dac1 into v1/v2 directly; trim_dac23 raises out - fref of the stage
+* before, which the trimmed stage takes swapped), so the detector reads [v2 > v1]: det = 1 asks
+* the engine to keep the bit (a higher code).
 xtb10 t1_0 vss vss vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
 xtb11 t1_1 vss vss vdd vdd tb1_1 sky130_fd_sc_hd__buf_1
 xtb12 t1_2 vss vss vdd vdd tb1_2 sky130_fd_sc_hd__buf_1
@@ -101,9 +104,9 @@ xtb33 t3_3 vss vss vdd vdd tb3_3 sky130_fd_sc_hd__buf_1
 xhb1 half1 vss vss vdd vdd hb1 sky130_fd_sc_hd__buf_1
 xhb2 half2 vss vss vdd vdd hb2 sky130_fd_sc_hd__buf_1
 xhb3 half3 vss vss vdd vdd hb3 sky130_fd_sc_hd__buf_1
-xtrim1 tb1_3 tb1_2 tb1_1 tb1_0 hb1 TRIM1_P TRIM1_N vbp vbpc vdd vss trim_dac1
-xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 TRIM2_P TRIM2_N vbp vbpc vdd vss trim_dac23
-xtrim3 tb3_3 tb3_2 tb3_1 tb3_0 hb3 TRIM3_P TRIM3_N vbp vbpc vdd vss trim_dac23
+xtrim1 tb1_3 tb1_2 tb1_1 tb1_0 hb1 p1a p1b vbp vbpc vdd vss trim_dac1
+xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 o1 f1 vbp vbpc vdd vss trim_dac23
+xtrim3 tb3_3 tb3_2 tb3_1 tb3_0 hb3 o2 f2 vbp vbpc vdd vss trim_dac23
 
 * ---- calibration: stage k's pre-fold pair onto the detector bus
 xcb1 cal1 vss vss vdd vdd en1 sky130_fd_sc_hd__buf_1
@@ -118,7 +121,8 @@ xsw3 p3a p3b en3 enb3 busa busb vdd vss cal_switch
 * the bus runs past the three stages, about 200 um
 cw_busa busa vss 25f
 cw_busb busb vss 25f
-xdet DET_P DET_N sdet qd qbd vdd vss detector
+* detector (inp, inn) = (v2 side, v1 side): q = [v2 > v1]
+xdet busb busa sdet qd qbd vdd vss detector
 xdb qd vss vss vdd vdd det sky130_fd_sc_hd__buf_1
 xdl qbd vss vss vdd vdd nc_dl sky130_fd_sc_hd__buf_1
 .ends adc_core

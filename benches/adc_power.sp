@@ -1,0 +1,32 @@
+* adc_power: total supply power while converting a full-scale input at 10 MS/s after calibration.
+* The engine calibrates (co-simulated), then a 0.98 MHz sine of 390 mV amplitude (just inside
+* full scale) is converted for 20 cycles; the mean of vdd * i(Vdd) over those 20 cycles is the
+* figure. The reference current's copy is fed from vdd too, so it is counted. The logic's power
+* is not in the netlist: its flow reports it apart.
+.param tper=100n xfirst=0 xstep=0 xamp=0.39 fin=0.98e6 nstart=30
+.include $ROOT/spice/adc_core.spice
+.include $ROOT/benches/adc_fixture.inc
+.save i(Vdd) v(vdd) v(cal_done)
+.tran 0.1n 5.4u
+.control
+set num_threads=1
+run
+* the window: from the ramp's first strobe (edge nstart after release) for 20 cycles
+let tper = 100e-9
+let t_a = tper/2 + (2 + 30)*tper
+let t_b = t_a + 20*tper
+meas tran tdone WHEN v(cal_done)=0.5 RISE=1
+if tdone > t_a
+  echo "adc_power: calibration not done when the power window opens"
+  quit 1
+end
+meas tran iavg AVG i(Vdd) FROM=$&t_a TO=$&t_b
+meas tran vavg AVG v(vdd) FROM=$&t_a TO=$&t_b
+let power_mw = -iavg*vavg*1e3
+if power_mw <= 0
+  echo "adc_power: no supply current measured"
+  quit 1
+end
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,8 @@
+* adc_ramp_20m: calibration with the engine co-simulated, then a 128-conversion ramp at 0.5 LSB steps
+* from 0.25 LSB above -400 mV, at 20 MS/s. ramp_report (post) reads ramp.dat and prints the figures.
+.param tper=50n xfirst={-0.4 + 0.25*12.5m} xstep={0.5*12.5m} xamp=0 fin=1 nstart=30
+.include $ROOT/spice/adc_core.spice
+.include $ROOT/benches/adc_fixture.inc
+.tran 0.1n 8.175u
+.include $ROOT/benches/adc_ramp_run.inc
+.end

@@ -1,0 +1,66 @@
+# Fritfold
+
+Fritfold is a 6-bit, 10 MS/s Gray-code cascaded-folding analog-to-digital converter on SKY130
+(1.62 to 1.98 V, 0 to 85 C). Five absolute-value (fold) stages, each with a max cell whose
+rounding at the fold is corrected by localized positive feedback, feed six strongARM
+comparators, one per Gray bit, with no track-and-hold. A SystemVerilog engine trims the fold
+points of stages 1 to 3 at power-up against three levels that the instrument plays.
+
+The technique is the precision absolute-value converter of Yi Mingquan ("A Precision Monolithic
+Video Absolute-Value Converter", 1983, sections 2.2 and 3.2), rebuilt in 1.8 V MOS: a
+source-degenerated V-I stage on nfet_01v8_lvt, folded into PMOS current-splitting devices over
+res_high_po loads; a PMOS source-coupled pair selects the lower pre-fold node, and each pair
+device's drain current is fed back into the opposite load.
+
+```
+ inp,inn ──┬────────────────────────────────── CMP1 ── g1           strobe taps s1..s6:
+ (50 ohm)  │  ┌─────────┐ d2 ┌─────────┐ d3        ┌─────────┐ d6     s(k) = clk + (k-1) t_stage
+           └──┤ STAGE 1 ├─┬──┤ STAGE 2 ├─┬── ... ──┤ STAGE 5 ├────── CMP6 ── g6
+              └─┬─────┬─┘ │  └────┬────┘ └─ CMP3   └─────────┘
+         trim1 ─┘     │   └─ CMP2 │ pre-fold v1,v2 of stages 1..3
+                      │  trim2 ───┘ (on stage 2's input; trim3 likewise on stage 3's)
+                      └─────────── CALSW (cal_sel) ── DET ── det
+ iref (V/R) ── BIAS TREE ── tails, cascodes, fold references, trim units, strobe delay bias
+ clk ── STROBE DELAY ── s1..s6, sdet       ENGINE (SystemVerilog): g1..g6, det -> code,
+                                           trim1..3, cal_sel, ref_sel, cal_done
+```
+
+## Results
+
+RESULTS_TABLE
+
+Sources: "schematic" is the xschem leaf cells netlisted with their junction areas, under the
+hand-written SPICE core with estimated wire loads; nothing is laid out yet, and the
+real-number model is not built. Every unmet row, cell and fault is listed in
+[signoff/pending](signoff/pending) with its best figure and reason.
+
+## Two commands
+
+On a fresh machine of this kind (`chip`: ngspice, xschem, Icarus, Yosys, the sky130A kit under
+`$PDK_ROOT`, and `signoff`):
+
+    make main      # the main job: calibration then row 2's 128-step ramp at typical, on transistors
+    make test      # the tests: the whole `signoff run signoff/fritfold.toml`, then pytest
+
+`.ci/run` installs what the project uses (pip: `requirements.txt`) and runs `make test`.
+
+## The sign-off tool
+
+The project needs `signoff` (installed on the machine; `signoff help`). It runs the benches at
+the locked corners and seeds and holds each figure to the specification's limits, which are
+locked in `signoff/fritfold.limits.toml`. Only its last line `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means every failing item is on the pending list, which is not a sign-off.
+
+## Layout of the tree
+
+| path | what |
+|---|---|
+| `cells/*.cell` | leaf cells' sources: device lists with the reason for each size |
+| `cells/*.sch` | the xschem schematics, generated from them by `tools/mksch.py` (`make sch`) |
+| `spice/adc_core.spice` | the converter core above the leaf cells |
+| `rtl/` | calibration engine and Gray decode (SystemVerilog), co-simulation wrapper |
+| `benches/` | ngspice decks of the benches |
+| `fritfold/` | command benches and measurements (Python) |
+| `tests/` | pytest tests; `tests/cases/` inputs the project wrote |
+| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
+| `docs/` | design notes, the review record, design failures |
