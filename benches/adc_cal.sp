@@ -3,6 +3,6 @@
 .param tper=100n xfirst={-0.4 + 0.5*12.5m} xstep={1*12.5m} xamp=0 fin=1 nstart=30
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/benches/adc_fixture.inc
-.tran 0.1n 9.950u
+.tran 1n 9.950u
 .include $ROOT/benches/adc_ramp_run.inc
 .end

@@ -50,12 +50,16 @@ cpad_p inp 0 0.5p
 cpad_n inn 0 0.5p
 
 * ---- the engine: one input vector, one output vector (rtl/fritfold_cosim.sv)
-.model adcb adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p)
+* one threshold at vdd/2 (a level between two thresholds reads unknown). Bridge and engine
+* delays of 1 ps: with 50 ps the engine ran ahead of a rejected analog step and Icarus reported
+* time reversals (docs/failures.md).
+.model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 Abr_in [clk rstn det g1 g2 g3 g4 g5 g6] [dclk drst ddet dg1 dg2 dg3 dg4 dg5 dg6] adcb
-Aeng [dclk drst ddet dg1 dg2 dg3 dg4 dg5 dg6]
-+ [dc0 dc1 dc2 dc3 dc4 dc5 dvalid dt1_0 dt1_1 dt1_2 dt1_3 dt2_0 dt2_1 dt2_2 dt2_3
-+  dt3_0 dt3_1 dt3_2 dt3_3 dh1 dh2 dh3 dcal1 dcal2 dcal3 drs0 drs1 ddone dfl1 dfl2 dfl3] engine
-.model engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fritfold_cosim.vvp"] delay=10p
+* d_cosim maps an instance's node list onto the Verilog vector MSB first: din[8] .. din[0]
+Aeng [dg6 dg5 dg4 dg3 dg2 dg1 ddet drst dclk]
++ [dfl3 dfl2 dfl1 ddone drs1 drs0 dcal3 dcal2 dcal1 dh3 dh2 dh1 dt3_3 dt3_2 dt3_1 dt3_0
++  dt2_3 dt2_2 dt2_1 dt2_0 dt1_3 dt1_2 dt1_1 dt1_0 dvalid dc5 dc4 dc3 dc2 dc1 dc0] engine
+.model engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fritfold_cosim.vvp"] delay=1p
 * control lines into the core's input cells (0 / vdd, 1 ns edges)
 .model dacv dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 + input_load=1f)

@@ -7,7 +7,7 @@
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/benches/adc_fixture.inc
 .save i(Vdd) v(vdd) v(cal_done)
-.tran 0.1n 5.4u
+.tran 1n 5.4u
 .control
 set num_threads=1
 run

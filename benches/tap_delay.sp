@@ -1,0 +1,137 @@
+Fritfold tap_delay: the strobe line alone, each tap loaded by its comparator's clock input
+* The clock comes from a source with 1 ns edges through a kit buffer. vbn and vbp come from a bench
+* mirror until bias_tree exists: a fixed 1.0 V across a kit res_high_po (about 50 kohm, 20 uA, so the
+* current follows the resistor's corner and temperature as iref does), copied at 1/4 into one
+* diode-connected NMOS unit and one diode-connected PMOS unit of docs/conventions.md.
+* Each tap drives a real comparator (the detector on sdet) plus 5 fF of estimated wire.
+* Prints the spacing of successive rising edges s1..s6 (at the third clock cycle), s1's delay from
+* the clock source's 50% point, sdet against s1, and the high phase of s6 at 10 and at 20 MS/s.
+
+.param tper=100n
+.param tclk0=20n
+.param cm=0.9
+.csparam c_vdd={vdd}
+.csparam c_tper={tper}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* bench reference: V/R through a kit res_high_po, copied into the two unit diodes
+Vref rtop 0 1.0
+XRref rtop rm vss sky130_fd_pr__res_high_po W=1 L=150
+Vmeas rm 0 0
+Fn vdd vbn Vmeas 0.25
+XMdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Fp vbp 0 Vmeas 0.25
+XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+Vck ck0 0 PULSE(0 {vdd} {tclk0} 1n 1n {tper/2 - 1n} {tper})
+Xbck ck0 vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+Xdut clk vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss strobe_delay
+
+* loads: the comparators' clock inputs, inputs parked at a mid common mode, plus wire
+Vcp cp 0 {cm + 1m}
+Vcn cn 0 {cm - 1m}
+Vdp dp 0 0.501
+Vdn dn 0 0.499
+Xc1 cp cn s1 q1 qb1 vdd vss comparator
+Xc2 cp cn s2 q2 qb2 vdd vss comparator
+Xc3 cp cn s3 q3 qb3 vdd vss comparator
+Xc4 cp cn s4 q4 qb4 vdd vss comparator
+Xc5 cp cn s5 q5 qb5 vdd vss comparator
+Xc6 cp cn s6 q6 qb6 vdd vss comparator
+Xdd dp dn sdet dq dqb vdd vss detector
+Cw1 s1 0 5f
+Cw2 s2 0 5f
+Cw3 s3 0 5f
+Cw4 s4 0 5f
+Cw5 s5 0 5f
+Cw6 s6 0 5f
+Cwd sdet 0 5f
+
+.option reltol=1e-4
+.control
+set num_threads=1
+save ck0 s1 s2 s3 s4 s5 s6 sdet vbn vbp
+let vh = c_vdd/2
+let tper = c_tper
+tran 0.01n 400n
+* third rising edge of the source; every tap edge searched after it
+let t_from = 20n + 2*tper
+let t_ck = -999
+meas tran t_ck WHEN v(ck0)=$&vh RISE=1 FROM=$&t_from
+if t_ck < -900
+  echo "ERROR: clock source edge not found"
+  quit 1
+end
+let tr = vector(6)
+let tf = vector(6)
+let i = 1
+let bad = 0
+while i <= 6
+  let tx = -999
+  let ty = -999
+  meas tran tx WHEN v(s$&i)=$&vh RISE=1 FROM=$&t_ck
+  let t_ri = tx
+  meas tran ty WHEN v(s$&i)=$&vh FALL=1 FROM=$&t_ri
+  if tx < -900 or ty < -900
+    echo "ERROR: tap edge not found"
+    let bad = 1
+  end
+  let tr[i-1] = tx
+  let tf[i-1] = ty
+  let i = i + 1
+end
+let td = -999
+meas tran td WHEN v(sdet)=$&vh RISE=1 FROM=$&t_ck
+if td < -900 or bad > 0
+  echo "ERROR: tap_delay run void"
+  quit 1
+end
+let sp = vector(5)
+let j = 0
+while j < 5
+  let sp[j] = tr[j+1] - tr[j]
+  let j = j + 1
+end
+let tap_spacing_ns_min = 1e9*vecmin(sp)
+let tap_spacing_ns_max = 1e9*vecmax(sp)
+let s1_delay_ns = 1e9*(tr[0] - t_ck)
+let sdet_skew_ns = 1e9*(td - tr[0])
+let s6_delay_ns = 1e9*(tr[5] - tr[0])
+let s6_high_ns_10m = 1e9*(tf[5] - tr[5])
+let s1_high_ns_10m = 1e9*(tf[0] - tr[0])
+print sp
+echo "tap_spacing_ns_min = $&tap_spacing_ns_min"
+echo "tap_spacing_ns_max = $&tap_spacing_ns_max"
+echo "s1_delay_ns = $&s1_delay_ns"
+echo "sdet_skew_ns = $&sdet_skew_ns"
+echo "s6_after_s1_ns = $&s6_delay_ns"
+echo "s1_high_ns_10m = $&s1_high_ns_10m"
+echo "s6_high_ns_10m = $&s6_high_ns_10m"
+let vbn_v = vbn[length(vbn)-1]
+let vbp_v = vbp[length(vbp)-1]
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
+
+* 20 MS/s: the same line, period 50 ns
+alterparam tper=50n
+reset
+tran 0.01n 250n
+let t_from = 20n + 2*50n
+let t_ck = -999
+let tx = -999
+let ty = -999
+meas tran t_ck WHEN v(ck0)=$&vh RISE=1 FROM=$&t_from
+let t6 = -999
+meas tran tx WHEN v(s6)=$&vh RISE=1 FROM=$&t_ck
+let t_r6 = tx
+meas tran ty WHEN v(s6)=$&vh FALL=1 FROM=$&t_r6
+if t_ck < -900 or tx < -900 or ty < -900
+  echo "ERROR: 20 MS/s edges not found"
+  quit 1
+end
+let s6_high_ns_20m = 1e9*(ty - tx)
+echo "s6_high_ns_20m = $&s6_high_ns_20m"
+.endc
+.end

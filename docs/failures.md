@@ -2,3 +2,84 @@
 
 Each design failure met while building Fritfold: what failed, its cause, its fix.
 
+
+## Comparator decided by its own previous state
+What failed: the first strongARM read 0 on a ramp from -10 to +10 mV with zero mismatch.
+Cause: the strongARM outputs drove the NAND latch inputs directly; a kit NAND's input load depends on
+its other input and output, so the last decision loaded one side more and won the next one.
+Fix: a kit buffer on each strongARM output (its load is the same every reset); same in the detector.
+
+## Comparator outputs left at mid level
+What failed: with latch devices W=2 L=1 the outputs sat near 0.7 V for 2 ns, q and qb both rose, and
+the ramp bench's first-rise test read a flip at the first cycle.
+Cause: regeneration time grows as L^2. Fix: latch W=4 L=0.5; the bench reads q at each cycle's
+falling clock edge (as the engine does), never its first rising edge.
+
+## Ramp offsets decided by the integrator
+What failed: a zero-mismatch detector read -8.6 mV on the ramp bench.
+Cause: ngspice's default reltol (1e-3, about 1.8 mV on a 1.8 V node) let integration error pick
+the latch's winner. Fix: reltol = 1e-4 in the deck (1e-4 and 1e-5 agree on a mismatch sample).
+
+## Detector offset over 2 mV
+What failed: the PMOS-input detector shows about 3 mV offset sigma at 0.5 V, tt (single seeds 1 to 5.7 mV).
+Cause: not yet isolated; a larger pair (W=20 L=2) and weaker tail helped only about 20%, so the latch
+or the reset switches dominate. Fix: open; see docs/comparator.md.
+
+## Fold stage: max-pair winner without Vsd (feedback into the opposite load tap)
+What failed: with each max-pair drain fed into a tap of the opposite load, out followed the winning
+pre-fold node with gain 0.68 and the arms bent (tt, DC sweep). Cause: the winner's drain sits on the
+LOSING load, which is high at full scale, so the winner left saturation. Fix: a constant sink at a
+low node f takes a fraction k of each pair device's current, and a common-gate device passes the
+difference out of the opposite folding node (about 1.3 V), which keeps the correction's sign.
+
+## Fold stage: follower gain 0.8 with the pair's n-well on vdd
+What failed: moving the max pair's n-well to vdd (to lift out by the body effect) cut the stage slope
+from 0.74 to 0.69. Cause: a source follower with its body on the supply has gain gm/(gm + gmb) = 1/n.
+Fix: n-wells of MX1, MX2 tied to out and of the replica MXR to fref.
+
+## Unit multiples drawn as fingers carried the wrong current
+What failed: the bias tree's copies gave 6.5 uA for a 5 uA unit. Cause: in the kit model a W=4 nf=4
+NMOS carries 24% less than four W=1 devices at the same Vgs (and W=2 nf=2 exactly twice W=1), so
+finger counts change the ratio. Fix: every multiple of a unit is `mult` copies of the unit's W and L.
+
+## Headroom bench vectors lost between operating points
+What failed: `let worst = ...` and the max pair's gm/Id printed nothing after the next `op`.
+Cause: `let` vectors belong to the current plot, which each `op` replaces; and `<` in a control
+expression is read as input redirection. Fix: keep running results in `set` variables, use `lt`/`ge`.
+
+## Max-cell loop gain falls with temperature
+What failed: with the loop gain near 0.8 at ss (0 C), the corrected fold error is -8.3 mV at ff
+(85 C), over row 4's 8 mV. Cause: RL k I0 is fixed by resistor ratios while n V_T grows with T, so
+RL k gm falls by 1.3x from ss to ff; the pair also sits in moderate inversion (gm/Id 14 to 18),
+where the correction needs more than ln 2. Fix: open; a feedback resistance made from a device like
+the max pair's (a current ratio instead of RL gm) is the known way.
+
+## Trim DAC cascodes out of headroom at ss
+What failed: headroom bench, ss, x = +-500 mV: the trim_dac1 cascodes had -35 mV of margin.
+Cause: the pre-fold nodes reach about 1.1 V at 500 mV over-range, and an lvt cascode under a
+cascoded unit source needs more than the 0.5 V left at 1.62 V. Fix: no cascode; the unit sources are
+long (L = 11 to 17 um), so their output conductance is small; vbpc stays an unused port.
+
+## Detector offset over 2 mV: cause found
+What failed: the first-cut detector (pair W=20 L=2) read 2.9 mV sigma at 0.5 V, tt, over 10 seeds.
+Cause: per-device shares (gate shift of 10 mV with mismatch off): the pair's own Vt 1.31 mV, the
+latch PMOS 0.50 mV (integration gain only 12), the drain resets (W=0.42 L=0.15) 0.32 mV. The kit
+cells add nothing. Fix: pair W=100 L=1 (0.83 mV), lvt latch PMOS W=8 L=0.5 with gain 25 (0.30 mV),
+resets L=0.5 (0.09 mV): 0.93 / 0.92 / 0.97 mV sigma over 30 seeds at tt / ss / ff (scratch bench).
+
+## Detector too slow at ss
+What failed: the first-cut detector needed 29 ns to decide 1 mV at ss, 1.62 V, 0 C, mismatch off
+(limit 10 ns).
+Cause: with its gates at 0.5 V the pfet_01v8 pair has at most 1.12 V of Vsg at ss, 2.5 uA at
+W/L = 10; at turn-on the pair takes its channel charge from dp/dn, which dip to -0.6 V and recharge
+from that small current; the pfet_01v8 latch PMOS then waits for dp near 1 V.
+Fix: W/L = 100 for current, a strong tail, lvt latch PMOS: 8.1 ns worst over 30 seeds at ss.
+
+## Engine ran ahead of the analog solver (co-simulation)
+- Failed: the converter ramp at tt voided its run with 69 "time reversal in Icarus Shim VPI"
+  errors, each at a clock edge where the engine's outputs change.
+- Cause: the adc_bridge (50 ps) and d_cosim (10 ps) delays scheduled the engine's events after
+  the analog time point; when ngspice then rejected that analog step and retried a shorter one,
+  Icarus was already ahead and cannot go back.
+- Fix: 1 ps bridge and engine delays (benches/adc_fixture.inc); a 3 us calibration transient
+  then ran with no reversal, against 26 with the old delays (runs in a scratch folder at tt).

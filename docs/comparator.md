@@ -1,0 +1,143 @@
+# Comparator, detector, calibration switch and strobe line: design notes
+
+First cut. Sources: `cells/comparator.cell`, `cells/detector.cell`, `cells/cal_switch.cell`,
+`cells/strobe_delay.cell` (schematics written from them by tools/mksch.py); benches
+`benches/comp_offset.sp` (sign-off deck) and `benches/tap_delay.sp` (strobe line alone).
+All figures below are from the schematic (xschem netlist, junction areas from the kit symbols).
+
+## Ports
+
+- `comparator inp inn clk q qb vdd vss`: NMOS-input strongARM. clk high evaluates, clk low resets;
+  q = 1 when v(inp) > v(inn), held through clk's low phase by a NAND SR latch. clk, q, qb are 0/vdd.
+- `detector inp inn clk q qb vdd vss`: PMOS-input strongARM for the pre-fold common mode
+  (0.4 to 0.5 V); same sense and timing; NOR SR latch (its internal nodes reset to vss).
+- `cal_switch a b en enb outp outn vdd vss`: transmission gates a to outp, b to outn, on at en = 1.
+- `strobe_delay clk vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss`: s_k rises (k - 1) segment delays after
+  s1; sdet beside s1. `.param TAPC` (MIM side in um) sets the segment delay.
+
+## Choices
+
+- Each strongARM output drives a kit buffer before its latch gate. A latch gate's input load depends
+  on the latch state; driven straight, it made the previous decision win (strong hysteresis, see
+  docs/failures.md). The buffers see an input that is at the reset level every cycle.
+- Sign comparator pair: nfet_01v8 W=16 L=1 (16 um2 a side). The kit's Vt mismatch coefficient is
+  3.4 mV um for nfet_01v8 against 5.5 mV um for nfet_01v8_lvt, so the plain device is used; at 0.7 V
+  common mode and ss it still decides (not yet measured over seeds there).
+- Latches W=4 L=0.5: regeneration slows as 1/L^2; L = 1 left both outputs near mid level for 2 ns.
+- Tail switch W=4 L=0.15: the tail and drains must reach vss soon after the decision so that the
+  input kick has died 5 ns after the strobe.
+- Detector (second cut): pair pfet_01v8 W=100 L=1 nf=10, latch PMOS pfet_01v8_lvt W=8 L=0.5,
+  strong tail W=4 L=0.15, reset switches W=0.42 L=0.5. Reasons in the next section.
+- Detector bench common mode 0.5 V: the middle of the 0.1 to 0.9 V pre-fold swing, where v1 and v2
+  cross at a fold point, and the top of the 0.4 to 0.5 V mid level, where the PMOS pair has the least
+  gate drive.
+- Strobe segment: two current-starved inverters (2 tree units each side, 10 uA) with a MIM load each,
+  then a kit buffer. A rising edge goes through one NMOS-limited and one PMOS-limited transition, as
+  a falling edge does, so the high phase keeps its length down the line. Delay = C V / I with
+  I from iref = V/R, so it follows R C as the stages' resistor loads do.
+- The comparator bench needs reltol = 1e-4: with the default 1e-3 a zero-mismatch detector read
+  -8.6 mV (integration error choosing the winner).
+
+## Detector offset: where it came from and the fix
+
+The kit's mismatch models vary only Vt (delvto = A / sqrt(W L), A = 5.86 mV um for pfet_01v8,
+10.89 for pfet_01v8_lvt, 3.36 for nfet_01v8); the kit cells' own mismatch moved the offset by under
+5 uV (run with the primitives' coefficients set to 0). Each device's share was found by shifting its
+gate by 10 mV with mismatch off (scratch bisection bench, 0.5 V common mode, tt): share = sigma of
+the pair's Vt difference times d(offset)/d(Vt).
+
+| device | first cut (W=20 L=2 pair) | second cut |
+|---|---|---|
+| input pair | 1.31 mV | 0.83 mV (100 um2 a side) |
+| latch PMOS | 0.50 (gain 12) | 0.30 (lvt, 4 um2, gain 25) |
+| drain resets | 0.32 | 0.09 (L 0.15 to 0.5) |
+| latch NMOS, output resets | 0.02 | 0.02 |
+| root sum of squares | 1.44 | 0.89 (0.87 at ss) |
+
+So the first cut was limited by its pair's area first and its latch second. Its decision time,
+never measured before, was 29 ns at ss at 1 mV: with the gates at 0.5 V a pfet_01v8 has at most
+1.12 V of Vsg at ss and 0 C, where W/L = 10 passes 2.5 uA; at turn-on the pair's channel charge is
+drawn from dp/dn (they dip to -0.6 V, the reset switch's junction clamps them) and then recharges
+from that current, and the pfet_01v8 latch waits for dp near 1 V. The second cut takes W/L = 100
+(current at ss, still moderate inversion, so gm/Id stays high), a strong tail (the pair, not the
+switch, limits at ss; at tt and ff the tail drop moves the pair toward moderate inversion), and an
+lvt latch PMOS that turns on at a lower dp: 7.8 ns at ss.
+
+## Figures measured (schematic)
+
+Hand runs with ngspice in /tmp/ff_comp, kit header as signoff writes it; seed 1 unless stated.
+
+| figure | tt 1.8 V 27 C | ss 1.62 V 0 C | ff 1.98 V 85 C | limit |
+|---|---|---|---|---|
+| sign_decision_ns (1 mV over offset) | 0.78 | 1.77 | 0.55 | <= 10 at ss |
+| sign_kickback_mv (3.3 kohm + 50 ohm, 5 ns) | 0.18 | 0.40 | 0.13 | <= 1 |
+| sign_supply_ua (10 MHz, clock driver not counted) | 2.8 | 2.6 | 3.3 | <= 20 |
+| tap spacing min..max, ns (TAPC = 3.1) | 2.87..3.13 | 4.20..4.59 | 2.24..2.45 | target 3.0 at tt |
+| s1 delay from the clock source, ns | 0.40 | 0.65 | 0.28 | |
+| s6 high phase at 10 / 20 MS/s, ns | 51.8 / 26.8 | 53.4 / 28.5 | 51.9 / 26.9 | about 50 / 25 |
+| sdet against s1, ns | -0.009 | -0.015 | -0.008 | |
+
+Offset at tt over seeds 1 to 10 only (hand runs of benches/comp_offset.sp, two at a time, first
+cut): sign comparator mean -0.96 mV, sigma 0.82 mV; first-cut detector mean 0.60 mV, sigma 2.87 mV.
+
+Second-cut detector, 30 seeds (1 to 30) a corner, at 0.5 V common mode, from the schematic
+(build/cells/detector.spice netlisted by xschem). These come from a scratch bisection bench
+(/tmp/ff_det/det.py and mc.py, not in the repository): one strobe a trial from reset, 14 halvings of
++-20 mV, the detector driven through 50 ohm a leg from a clock through sky130_fd_sc_hd__buf_2, kit
+header as signoff writes it; then 1 mV below and above the offset for the decision time, and the
+average supply current over one 100 ns cycle. Not the sign-off deck: the ramp deck takes 87 s a
+run, 65 minutes for 90 runs two at a time, which was not spent.
+
+| corner | sigma | mean | worst decision at 1 mV | worst supply at 10 MHz |
+|---|---|---|---|---|
+| tt 1.8 V 27 C | 0.93 mV | -0.13 mV | 2.5 ns | 8.4 uA |
+| ss 1.62 V 0 C | 0.92 mV | -0.12 mV | 8.1 ns | 5.0 uA |
+| ff 1.98 V 85 C | 0.97 mV | -0.14 mV | 1.5 ns | 13.1 uA |
+
+Limits: sigma <= 2 mV (target 1.5), decision <= 10 ns at ss, supply <= 20 uA. A 30-sample sigma is
+known to about +-13%. Common mode 0.4 V and the input kick of the W=100 pair were not run.
+The sign-off ramp deck benches/comp_offset.sp was run on the second cut only on four seeds (hand
+runs with /tmp/ff_comp/mkrun.sh, two at a time), all valid: detector_offset_mv -0.5 (tt, seed 1),
+-0.1 (tt, 8), -0.1 (ss, 8), 0.1 (ff, 8); the sign comparator in the same runs -0.1, -0.9, -0.7,
+-0.9 mV, decision 0.77, 0.86, 1.98, 0.64 ns. (Seeds draw differently in the two benches, which hold
+different instances.)
+
+Sign comparator (unchanged) at the bit comparators' common modes, seeds 1 to 6, same scratch bench:
+
+| corner, common mode | 0.7 V | 0.9 V | 1.2 V |
+|---|---|---|---|
+| ss sigma / mean | 1.32 / -0.13 mV | 1.13 / -0.35 mV | 1.18 / -1.17 mV |
+| ss worst decision at 1 mV | 3.6 ns | 1.8 ns | 2.0 ns |
+| ff sigma / mean | 1.29 / -0.19 mV | 1.12 / -0.36 mV | 1.01 / -0.89 mV |
+
+It decided every trial correctly; six seeds give sigma to about +-30%, and the pair's Vt share alone
+is 1.19 mV (16 um2 a side), so 30 seeds should land near 1.2 to 1.3 mV, inside 2 mV. No change made.
+
+## Not done
+
+- 30-seed runs of the sign-off deck benches/comp_offset.sp at tt, ss, ff (the figures above are
+  from the scratch bisection bench); sign comparator over 30 seeds at 0.7 to 1.2 V.
+- Detector at 0.4 V common mode; its input kick on the detector bus through the switch.
+- Noise of either comparator (.noise estimate) not run.
+
+## Calibration switch (benches/switch_inject.sp)
+
+One cal_switch between 0.5 V levels behind res_high_po W=1 L=30 (about 10 kohm) and the detector
+bus (a detector's inputs, clock held low, plus 25 fF a line); a second switch from 0.9 / 0.1 V
+stands the first off with 0.4 V across it; en/enb from kit buf_1 / inv_1. Seed 1, schematic, hand
+runs with the kit header as signoff writes it:
+
+| figure | tt | ff | limit |
+|---|---|---|---|
+| switch_inject_mv (50 ns after en falls) | 0 (below the 1e-5 mV resolution) | 0 (same) | 0.2 |
+| switch_inject_peak_mv (at the edge, decays in about 1 ns) | 21.1 | 25.0 | none |
+| switch_leak_mv (off current times the 10 kohm source) | 1.6e-7 | 2.6e-6 | 0.2 |
+| off current into a pin | 0.016 pA | 0.29 pA | |
+
+ss was not run. The bench sets gmin = 1e-15: with the default 1e-12 S the solver's own
+conductances drew about 1 pA, more than the switch leaks at tt. The injection decays with the
+source's 10 kohm and some 30 fF on a; a pre-fold node with more capacitance decays slower but still
+within 50 ns (1 pF would be 10 ns). The turn-on transient (the bus's charge shared onto v1/v2 when a
+switch closes) is not measured.
+- Strobe tracking against the stage delay: the stage does not exist yet; the line's spacing moves
+  from 3.0 ns at tt to 4.4 ns at ss and 2.3 ns at ff with the bench mirror.

@@ -1,0 +1,151 @@
+# Fritfold logic: calibration engine and Gray decode
+
+Source: `rtl/fritfold_logic.sv` (synthesisable SystemVerilog), its co-simulation wrapper
+`rtl/fritfold_cosim.sv`, Icarus benches `rtl/tb/tb_cal.sv` and `rtl/tb/tb_reset.sv`, tests
+`tests/test_logic.py`, image builder `fritfold/logic_build.py`, demo deck `benches/cosim_demo.sp`,
+reset command bench `fritfold/logic_reset.py`, flow `fritfold/logic_flow.py` with `flow/`.
+
+## Ports
+
+```
+module fritfold_logic #(parameter logic [6:1] POL = 6'b000000) (
+  input  clk, rst_n, input [6:1] g, input det,
+  output [5:0] code, output valid, output [3:0] trim1, trim2, trim3,
+  output [3:1] half, output [3:1] cal_sel, output [1:0] ref_sel,
+  output cal_done, output [3:1] range_flag);
+```
+
+Every register is clocked on clk's **falling** edge; all outputs change only there, except under
+the asynchronous reset. g and det are read on the falling edge, half a period after the rising-edge
+strobe (architecture, "Speed and timing"; design review R4).
+
+Reset values: trims 8 (mid code), everything else 0, ref_sel 0 (normal input).
+
+## Timeline
+
+Falling edges counted from rst_n rising (F1 is the first falling edge after it):
+
+| edge | action |
+|---|---|
+| F1, F2 | two-flop reset synchroniser (rst_n asserts asynchronously, releases on F2) |
+| F3 | stage 1: ref_sel = 1 (0 mV), cal_sel = 001, trim1 = 8 (MSB on trial), half = 001 |
+| F4, F5 | settling: the input level changes through 50 ohm and the switch closes |
+| F6, F7, F8 | det read for trim1 bits 3, 2, 1: kept when det = 1, cleared otherwise; next bit set |
+| F9 | det read for bit 0; stage 2 set up on the same edge: ref_sel = 2 (+200 mV), cal_sel = 010, trim2 = 8, half = 010 |
+| F12..F15 | stage 2's four reads; stage 3 set up at F15 (ref_sel = 3, +100 mV) |
+| F18..F21 | stage 3's four reads; at F21 the input is released: ref_sel = 0, cal_sel = 0, half = 0 |
+| F22 | cal_done rises (22 cycles; the specification's limit is 40) |
+| F23, ... | g registered on each falling edge; code and valid one falling edge later (first valid code at F24) |
+
+The first decision of each stage comes 3 falling edges after its set-up (2.5 periods of settling
+before the strobe); each later bit has the half period between the falling edge that sets it and
+the rising edge that strobes it. A search that ends at code 0 or 15 sets range_flag[k] (sticky
+until reset); calibration still finishes at F22.
+
+## Search and the half step
+
+The 4-bit search keeps a bit when det = 1 ("the code must grow"), so it returns the largest code
+whose decision is still 1. For it to round rather than truncate (R5), the half-step unit, on during
+the stage's search only, must move the detector's input **half a trim step against growth**:
+
+    v = off + step (trim - 8) - step/2 · half      det = [v < 0]
+
+Then the result is clip(floor(8 - off/step + 1/2), 0, 15), and with the half step off the residual
+is within ±step/2. With the opposite sign the search returns one code too low at zero offset
+(7 instead of 8). The trim DAC's half unit must be wired with this sign; the benches model it so.
+
+## Gray decode
+
+g1 = [u1 > 0], gk = [uk < 0] (k ≥ 2) is the reflected Gray code of the output code
+(architecture, "Transfer"; checked for all 64 codes in `tests/test_logic.py`). With
+gg = g XOR POL: b5 = gg1, b(i) = b(i+1) XOR gg(6 - i) for i = 4..0. POL[k] = 1 inverts bit k where
+a stage's output pair is wired the other way round.
+
+## Co-simulation in ngspice
+
+`python3 -m fritfold.logic_build` compiles `rtl/fritfold_cosim.sv` and `rtl/fritfold_logic.sv` with
+`iverilog -g2012 -Wall -s fritfold_cosim` into **build/logic/fritfold_cosim.vvp**. A deck loads it
+with
+
+```
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fritfold_cosim.vvp"] delay=10p
+Alogic [d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [q30 q29 ... q1 q0] logic
+```
+
+- `$ROOT` is replaced by the project's root in decks that signoff runs. Plain ngspice does not
+  replace it; `python3 -m fritfold.logic_build --demo` writes a copy with the root filled in.
+- **Bit order**: ngspice's Icarus interface maps an instance's vector onto a Verilog port MSB
+  first. The first node of the input list is din[8] and the last din[0] (clk); the first node of
+  the output list is dout[30] and the last dout[0]. Naming the nodes dN/qN after the wrapper's bit
+  index, as above, keeps this straight. (Seen in the demo: listed the other way round, the engine
+  saw g as its clock.)
+- din[0] clk, din[1] rst_n, din[2] det, din[8:3] g[6:1]; dout[5:0] code, [6] valid, [10:7] trim1,
+  [14:11] trim2, [18:15] trim3, [21:19] half[3:1], [24:22] cal_sel[3:1], [26:25] ref_sel,
+  [27] cal_done, [30:28] range_flag[3:1].
+- Icarus runs once per ngspice process: a deck can hold one d_cosim instance of it and one
+  transient. A `.meas` with `par()` makes ngspice set the circuit up twice; the second set-up
+  finds the simulation already started ("This VVP simulation has already run", then "mismatched
+  XSPICE/co-simulator input counts: 9/0") and the outputs never move. Measure in `.control`.
+- Bridges: adc_bridge with in_low = in_high = vdd/2 and 10 ps delays; dac_bridge with
+  t_rise = t_fall = 100 ps and input_load = 1 fF; every output that reaches the analog goes
+  through a kit cell (sky130_fd_sc_hd__buf_2), never straight from a bridge.
+
+`benches/cosim_demo.sp` (run by `python3 -m fritfold.logic_build --demo`, about 5 s): clk and rst_n
+as analog pulses with 1 ns edges through 50 ohm and kit buffers, g all 1 and det alternating from
+plain sources, 13 outputs through dac_bridge into buf_2 cells with 20 fF loads, 32 cycles at
+10 MHz, tt, 1.8 V, 27 C. It prints (run on this machine at tt only):
+
+```
+cal_done_cycle = 22   valid_cycle = 24   trim1_code = 5   code_bit5 = 1   code_bit0 = 0   range_flag1 = 0
+```
+
+## Checks and what was run
+
+`python3 -m pytest -q tests/test_logic.py`: 26 tests, all passing on this machine (Icarus 13.0,
+ngspice 45, about 5 s):
+rounding for five offset sets of both signs (one that a truncating search misses), offsets beyond
+range (flags set, cal_done still at 22), decisions valid only from rise + 5 ns to fall + 5 ns and
+decisions that change 0.5 ns before the fall, a rising-edge engine failing the bench, the 64-code
+ramp through the decode for POL = 000000 and 101101, the reset bench (no unknown output, reset
+values within 1 ns of an asynchronous reset in mid-conversion, calibration at F22 after each of two
+resets), a reset bench self-check with an output left out of reset, a garbled source failing the
+build, and the ngspice demo.
+
+Also checked by the tests: `python3 -m fritfold.logic_reset` (command bench, no corners) prints
+`unknown_outputs = 0` and `reset_errors = 0`; the route-violation reader takes the router's last
+count or the DRC report's, whichever is larger, and fails on a missing or garbled log.
+
+## Stock OpenROAD flow
+
+`python3 -m fritfold.logic_flow` (command bench, no corners) runs the stock flow
+(`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, NUM_CORES=2, TMPDIR=/tmp) in
+build/flow/ from a clean folder: read_slang front end, sky130hd, CORNERS = slow fast with
+sky130_fd_sc_hd__ss_100C_1v60 and __ff_n40C_1v95 (sign-off's sky130hd corners), HOLD_SLACK_MARGIN
+0.1 ns, 30% utilisation with a 4 um core margin. `flow/constraint.sdc`: clk 100 ns; g and det
+arrive at most 30 ns after the rising edge (strobe, tap delay, decision) and are read on the
+falling edge; outputs leave on the falling edge and are due 10 ns before the next rising edge;
+rst_n is a false path into the synchroniser; 5% derate (early 0.95, late 1.05); clock uncertainty
+0.5 ns setup, 0.05 ns hold. `flow/slack.tcl` then times 6_final.odb with the flow's extracted
+6_final.spef at both corners, every path group (data and asynchronous recovery/removal) counted.
+Finally the routed netlist 6_final.v runs the Icarus benches (three calibration cases and the reset
+test) on the kit cells' functional Verilog models.
+
+Run on this machine (about 75 s; routed layout with the flow's extracted parasitics):
+
+| figure | value |
+|---|---|
+| setup_slack_slow_ns | 17.49 |
+| hold_slack_slow_ns | 0.539 |
+| setup_slack_fast_ns | 18.96 |
+| hold_slack_fast_ns | 0.129 |
+| route_violations | 0 |
+| netlist_bench_errors | 0 |
+
+46 flip-flops, 2059 um² of cells after synthesis; die 90.9 × 90.9 um. The flow's own power report
+(default activity, slow corner) gives 75 uW; it is not a figure of any row.
+
+Not done here: the self-checking bench around the real-number model (logic_bench), and row 1's
+calibration with the engine against the transistor-level core, belong to other benches. The flow's
+LVS (`make lvs`) is not run (it fails as installed). The netlist bench uses zero-delay functional
+cell models; timing is judged by the slacks above, not by a timed gate-level simulation.
