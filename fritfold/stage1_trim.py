@@ -25,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from fritfold import foldfit
+from fritfold.benchnet import NetlistError, includes
 
 TRIM1_OUT = ("p1a", "p1b")   # trim_dac1 (ioutp, ioutn) as adc_core connects them
 DET_IN = ("busb", "busa")     # detector (inp, inn) as adc_core connects them
@@ -39,15 +40,18 @@ class BenchError(Exception):
     pass
 
 
-def deck(vdd, header, netlist):
+CELLS = ("bias_tree", "fold_stage1", "fold_stage", "comparator", "trim_dac1", "cal_switch",
+         "detector")
+
+
+def deck(vdd, header, netlists):
     """The deck's text; the search runs in its control block."""
     # the same connections as spice/adc_core.spice (xtrim1, xdet)
     tp, tn = TRIM1_OUT
     dp, dn = DET_IN
     return f"""* stage1_trim: stage 1, its trim DAC, the calibration switch and the detector
 .include {header}
-.include {netlist}
-Vdd vdd 0 {vdd}
+""" + "".join(f".include {p}\n" for p in netlists) + f"""Vdd vdd 0 {vdd}
 * iref: the instrument's 1.2 V over a kit res_high_po, its current copied into the IP
 Vbg vbg 0 1.2
 Visense vbg nrref 0
@@ -103,43 +107,38 @@ set num_threads=1
 dc Vx {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m
 let d = v(f1) - v(o1)
 wrdata before.dat d
-* 2. the search at x = 0: code 8 with the half step on, four steps MSB first
+* 2. the search at x = 0: code 8 with the half step on, four steps MSB first.
+* Loop state lives in shell variables: each analysis makes a new current plot, and vectors
+* made with let stay behind in the old one.
 alter Vh dc = {vdd}
-let code = 0
-let bit = 8
-let vh = {vdd}/2
-while bit >= 1
-  let trial = code + bit
-  let b3 = floor(trial/8) - 2*floor(trial/16)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b0 = trial - 2*floor(trial/2)
-  let v3 = b3*{vdd}
-  let v2 = b2*{vdd}
-  let v1 = b1*{vdd}
-  let v0 = b0*{vdd}
+set code = 0
+set bit = 8
+while $bit ge 1
+  let trial = $code + $bit
+  let v3 = (floor(trial/8) - 2*floor(trial/16))*{vdd}
+  let v2 = (floor(trial/4) - 2*floor(trial/8))*{vdd}
+  let v1 = (floor(trial/2) - 2*floor(trial/4))*{vdd}
+  let v0 = (trial - 2*floor(trial/2))*{vdd}
   alter Vt3 dc = $&v3
   alter Vt2 dc = $&v2
   alter Vt1 dc = $&v1
   alter Vt0 dc = $&v0
   tran 0.1n 300n
   meas tran qlast FIND v(det) AT=299n
+  let trial = $code + $bit
   echo "search_step trial=$&trial det=$&qlast"
-  if qlast > vh
-    let code = trial
+  if qlast gt {vdd / 2}
+    set code = "$&trial"
   end
-  let bit = floor(bit/2)
+  let nbit = floor($bit/2)
+  set bit = "$&nbit"
 end
-echo "trim_code = $&code"
+echo "trim_code = $code"
 * 3. after trim: the found code, half step off
-let b3 = floor(code/8) - 2*floor(code/16)
-let b2 = floor(code/4) - 2*floor(code/8)
-let b1 = floor(code/2) - 2*floor(code/4)
-let b0 = code - 2*floor(code/2)
-let v3 = b3*{vdd}
-let v2 = b2*{vdd}
-let v1 = b1*{vdd}
-let v0 = b0*{vdd}
+let v3 = (floor($code/8) - 2*floor($code/16))*{vdd}
+let v2 = (floor($code/4) - 2*floor($code/8))*{vdd}
+let v1 = (floor($code/2) - 2*floor($code/4))*{vdd}
+let v0 = ($code - 2*floor($code/2))*{vdd}
 alter Vt3 dc = $&v3
 alter Vt2 dc = $&v2
 alter Vt1 dc = $&v1
@@ -175,8 +174,9 @@ def read_sweep(path):
 def run():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (work / "stage1_trim.sp").write_text(
-        deck(vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    header = os.environ["SIGNOFF_HEADER"]
+    nets = includes(os.environ["SIGNOFF_NETLIST"], header, CELLS)
+    (work / "stage1_trim.sp").write_text(deck(vdd, header, nets))
     r = subprocess.run(["ngspice", "-b", "stage1_trim.sp"], cwd=work, capture_output=True,
                        text=True)
     (work / "stage1_trim.log").write_text(r.stdout + r.stderr)
@@ -196,7 +196,7 @@ def run():
 def main():
     try:
         figs = run()
-    except (BenchError, ValueError, KeyError) as e:
+    except (BenchError, NetlistError, ValueError, KeyError) as e:
         print(f"stage1_trim: {e}", file=sys.stderr)
         return 1
     for k, v in figs.items():
