@@ -1,6 +1,7 @@
 # Fritfold: build everything from source.
 #   make            schematics, netlists, the logic's checks
 #   make sch        regenerate the xschem schematics from the leaf cells' sources (cells/*.cell)
+#                   and the generated headroom deck (tools/mkheadroom.py)
 #   make netlists   netlist every schematic with xschem into build/cells/*.spice
 #   make main       row 2's ramp at typical (the main job)
 #   make test       the whole sign-off run and the pytest tests
@@ -17,6 +18,7 @@ all: netlists logic
 
 sch: $(CELL_SRC)
 	for f in $(CELL_SRC); do $(PYTHON) tools/mksch.py $$f cells || exit 1; done
+	$(PYTHON) tools/mkheadroom.py
 
 netlists: $(NETLISTS)
 

@@ -1,7 +1,9 @@
 * chain_timing: stage delays down the loaded chain and the strobe taps' delays (R1).
-* The whole core at trim code 8, no calibration; the input steps from +302 to +310 mV (between
-* two thresholds, so no stage crosses its fold and every output moves one way) with a 1 ns edge
-* through 50 ohm a leg. Stage k's delay is from the 50% point of its input's move to that of its
+* The whole core at trim code 8, no calibration; the input steps by 1 mV, from +212 to +213 mV,
+* with a 1 ns edge through 50 ohm a leg: every fold of every stage lies on a multiple of 25 mV at
+* x, so each stage stays on one arm (12 mV of room for untrimmed fold errors) and every output
+* moves one way. The stage delays come from a second transient with the clock held low, so no
+* comparator kick falls inside the measurement; the taps come from the first, clocked one. Stage k's delay is from the 50% point of its input's move to that of its
 * output's (d = out - fref); a tap's delay is from s1's rising 50% point to s_k's. The residual
 * skew of bit k is tap(k) - (delays of stages 1..k-1); its largest magnitude is printed.
 .include $ROOT/spice/adc_core.spice
@@ -12,7 +14,7 @@ xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
 Firef vdd iref Visense 1
 Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 Rclk clkg clk 50
-Vx xi 0 PWL(0 0.302 120n 0.302 121n 0.310)
+Vx xi 0 PWL(0 0.212 105n 0.212 106n 0.213)
 Bp inpg 0 V = 1.1 + v(xi)/2
 Bn inng 0 V = 1.1 - v(xi)/2
 Rp inpg inp 50
@@ -30,35 +32,7 @@ xadc inp inn iref clk g1 g2 g3 g4 g5 g6 det
 .control
 set num_threads=1
 run
-let d0 = v(inp) - v(inn)
-let d1 = v(xadc.o1) - v(xadc.f1)
-let d2 = v(xadc.o2) - v(xadc.f2)
-let d3 = v(xadc.o3) - v(xadc.f3)
-let d4 = v(xadc.o4) - v(xadc.f4)
-let d5 = v(xadc.o5) - v(xadc.f5)
 let vh = v(vdd)[0]/2
-* the 50% point of each node's move, from its value before the step and after it settles
-foreach n 0 1 2 3 4 5
-  meas tran a$n FIND d$n AT=119n
-  meas tran b$n FIND d$n AT=195n
-  let mid$n = (a$n + b$n)/2
-end
-meas tran t0 WHEN d0=$&mid0 CROSS=1 FROM=119n
-meas tran t1 WHEN d1=$&mid1 CROSS=1 FROM=119n
-meas tran t2 WHEN d2=$&mid2 CROSS=1 FROM=119n
-meas tran t3 WHEN d3=$&mid3 CROSS=1 FROM=119n
-meas tran t4 WHEN d4=$&mid4 CROSS=1 FROM=119n
-meas tran t5 WHEN d5=$&mid5 CROSS=1 FROM=119n
-let stage_delay_ns_1 = (t1 - t0)*1e9
-let stage_delay_ns_2 = (t2 - t1)*1e9
-let stage_delay_ns_3 = (t3 - t2)*1e9
-let stage_delay_ns_4 = (t4 - t3)*1e9
-let stage_delay_ns_5 = (t5 - t4)*1e9
-echo "stage_delay_ns_1 = $&stage_delay_ns_1"
-echo "stage_delay_ns_2 = $&stage_delay_ns_2"
-echo "stage_delay_ns_3 = $&stage_delay_ns_3"
-echo "stage_delay_ns_4 = $&stage_delay_ns_4"
-echo "stage_delay_ns_5 = $&stage_delay_ns_5"
 * taps: the rising edge of s_k that follows clk's edge at 150 ns
 meas tran ts1 WHEN v(xadc.s1)=$&vh RISE=1 FROM=140n
 meas tran ts2 WHEN v(xadc.s2)=$&vh RISE=1 FROM=140n
@@ -72,15 +46,53 @@ let tap_ns_4 = (ts4 - ts1)*1e9
 let tap_ns_5 = (ts5 - ts1)*1e9
 let tap_ns_6 = (ts6 - ts1)*1e9
 echo "tap_ns_2 = $&tap_ns_2"
+set tap2 = "$&tap_ns_2"
 echo "tap_ns_3 = $&tap_ns_3"
+set tap3 = "$&tap_ns_3"
 echo "tap_ns_4 = $&tap_ns_4"
+set tap4 = "$&tap_ns_4"
 echo "tap_ns_5 = $&tap_ns_5"
+set tap5 = "$&tap_ns_5"
 echo "tap_ns_6 = $&tap_ns_6"
-let sk2 = abs(tap_ns_2 - stage_delay_ns_1)
-let sk3 = abs(tap_ns_3 - stage_delay_ns_1 - stage_delay_ns_2)
-let sk4 = abs(tap_ns_4 - stage_delay_ns_1 - stage_delay_ns_2 - stage_delay_ns_3)
-let sk5 = abs(tap_ns_5 - stage_delay_ns_1 - stage_delay_ns_2 - stage_delay_ns_3 - stage_delay_ns_4)
-let sk6 = abs(tap_ns_6 - stage_delay_ns_1 - stage_delay_ns_2 - stage_delay_ns_3 - stage_delay_ns_4 - stage_delay_ns_5)
+set tap6 = "$&tap_ns_6"
+* the stage delays: the same step with the comparators' clock held low (the taps' figures are
+* kept in shell variables: the new run makes a new current plot)
+alter @Vclk[pulse] = [ 0 0 50n 0.5n 0.5n 49.5n 100n ]
+run
+let vh = v(vdd)[0]/2
+let d0 = v(inp) - v(inn)
+let d1 = v(xadc.o1) - v(xadc.f1)
+let d2 = v(xadc.o2) - v(xadc.f2)
+let d3 = v(xadc.o3) - v(xadc.f3)
+let d4 = v(xadc.o4) - v(xadc.f4)
+let d5 = v(xadc.o5) - v(xadc.f5)
+* the 50% point of each node's move, from its value before the step and after it settles
+foreach n 0 1 2 3 4 5
+  meas tran a$n FIND d$n AT=104n
+  meas tran b$n FIND d$n AT=195n
+  let mid$n = (a$n + b$n)/2
+end
+meas tran t0 WHEN d0=$&mid0 CROSS=1 FROM=105n
+meas tran t1 WHEN d1=$&mid1 CROSS=1 FROM=105n
+meas tran t2 WHEN d2=$&mid2 CROSS=1 FROM=105n
+meas tran t3 WHEN d3=$&mid3 CROSS=1 FROM=105n
+meas tran t4 WHEN d4=$&mid4 CROSS=1 FROM=105n
+meas tran t5 WHEN d5=$&mid5 CROSS=1 FROM=105n
+let stage_delay_ns_1 = (t1 - t0)*1e9
+let stage_delay_ns_2 = (t2 - t1)*1e9
+let stage_delay_ns_3 = (t3 - t2)*1e9
+let stage_delay_ns_4 = (t4 - t3)*1e9
+let stage_delay_ns_5 = (t5 - t4)*1e9
+echo "stage_delay_ns_1 = $&stage_delay_ns_1"
+echo "stage_delay_ns_2 = $&stage_delay_ns_2"
+echo "stage_delay_ns_3 = $&stage_delay_ns_3"
+echo "stage_delay_ns_4 = $&stage_delay_ns_4"
+echo "stage_delay_ns_5 = $&stage_delay_ns_5"
+let sk2 = abs($tap2 - stage_delay_ns_1)
+let sk3 = abs($tap3 - stage_delay_ns_1 - stage_delay_ns_2)
+let sk4 = abs($tap4 - stage_delay_ns_1 - stage_delay_ns_2 - stage_delay_ns_3)
+let sk5 = abs($tap5 - stage_delay_ns_1 - stage_delay_ns_2 - stage_delay_ns_3 - stage_delay_ns_4)
+let sk6 = abs($tap6 - stage_delay_ns_1 - stage_delay_ns_2 - stage_delay_ns_3 - stage_delay_ns_4 - stage_delay_ns_5)
 compose skv values $&sk2 $&sk3 $&sk4 $&sk5 $&sk6
 let skew_max_ns = vecmax(skv)
 echo "skew_max_ns = $&skew_max_ns"

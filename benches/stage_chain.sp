@@ -1,0 +1,151 @@
+* stage_chain: stages 1, 2, 3 chained, each loaded by its next stage and a comparator (DC sweep of x)
+*
+* Circuit: bias_tree fed with iref = V/R (1.2 V across a kit res_high_po W=1 L=182, 20 uA at tt,
+* its current copied into the iref pin by an F source at the instrument's side); stage 1
+* (fold_stage1) with trim_dac1 on its pre-fold nodes; stages 2, 3 (fold_stage) take the previous
+* stage's (fref, out) as (inp, inn), as in the core (spice/adc_core.spice, "Polarity"); trim_dac2 on
+* stage 1's (out, fref) and trim_dac3 on stage 2's; stage 4 (fold_stage) loads stage 3. All trims
+* at code 8 with the half step off, lines from kit tie cells. A comparator on each output pair
+* (o1 f1, o2 f2, o3 f3) as in the core, its clock a slow pulse through sky130_fd_sc_hd__buf_2 (low
+* in the DC sweep: the comparators sit in reset, a real input load). Estimated wire loads as in the
+* core. Input: each leg through 50 ohm at 1.1 V common mode, x swept from -450 to +450 mV.
+*
+* Normalised signals (V_R = 150 mV): u1 = x / 400 mV, u(k+1) = (f_k - o_k) / V_R, the input of
+* stage k+1. Ideal: u(k+1) = 2|u(k)| - 1.
+* Figures:
+*   stageK_gain_left, stageK_gain_right (K = 1, 2, 3): -du(K+1)/du(K) on the arm u(K) < 0 and
+*     +du(K+1)/du(K) on the arm u(K) > 0, each from two points, u(K) = -+0.7 and -+0.3, on the
+*     first segment of x where u(K) crosses them (ideal 2 and 2).
+*   stageK_cm_min_v, stageK_cm_max_v: output common mode (o_K + f_K) / 2, least and most over
+*     |x| <= 400 mV; stageK_cm_fold_v at stage 1's fold (x = 0) and stageK_cm_fs_v at x = +400 mV.
+*   chain_err_mv_max: largest |u4 - u4_ideal(x)| over |x| <= 400 mV, with u4_ideal from the ideal
+*     chain of x, in mV at x (u4 moves 8 per 400 mV, so 1 unit of u4 is 50 mV at x).
+*   stage3_err_mv_max: largest |u4 - (2|u3| - 1)| over |x| <= 400 mV, in mV at stage 3's output.
+*   idd_ua: supply current at x = 0 (bias tree, stages 1 to 4, trims, comparators in reset).
+
+* ---- supply and the instrument's reference current
+Vdd vdd 0 {vdd}
+Vinst vinst 0 {vdd}
+Vbg vbg 0 1.2
+Visense vbg nrref 0
+xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
+Firef vinst iref Visense 1
+xbias iref vbn vbnc vbp vbpc vdd 0 bias_tree
+
+* ---- input: x from the instrument, 1.1 V common mode, 50 ohm a leg
+Vx xi 0 0
+Bp inpg 0 V = 1.1 + v(xi)/2
+Bn inng 0 V = 1.1 - v(xi)/2
+Rp inpg inp 50
+Rn inng inn 50
+
+* ---- the chain
+xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
+xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
+xst3 f2 o2 o3 f3 p3a p3b vbn vbnc vbp vbpc vdd 0 fold_stage
+xst4 f3 o3 o4 f4 p4a p4b vbn vbnc vbp vbpc vdd 0 fold_stage
+cw_o1 o1 0 8f
+cw_f1 f1 0 8f
+cw_o2 o2 0 8f
+cw_f2 f2 0 8f
+cw_o3 o3 0 8f
+cw_f3 f3 0 8f
+cw_o4 o4 0 8f
+cw_f4 f4 0 8f
+cw_p1a p1a 0 5f
+cw_p1b p1b 0 5f
+cw_p2a p2a 0 5f
+cw_p2b p2b 0 5f
+cw_p3a p3a 0 5f
+cw_p3b p3b 0 5f
+
+* ---- trims at code 8, half step off
+xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
+xtrim1 hi lo lo lo lo p1a p1b vbp vbpc vdd 0 trim_dac1
+xtrim2 hi lo lo lo lo o1 f1 vbp vbpc vdd 0 trim_dac2
+xtrim3 hi lo lo lo lo o2 f2 vbp vbpc vdd 0 trim_dac3
+
+* ---- comparators on each output pair, clocked from a slow pulse through a kit buffer
+Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+Rclk clkg clkr 50
+xclkbuf clkr 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xc2 o1 f1 clk q2 qb2 vdd 0 comparator
+xc3 o2 f2 clk q3 qb3 vdd 0 comparator
+xc4 o3 f3 clk q4 qb4 vdd 0 comparator
+
+.control
+set num_threads=1
+op
+let idd = -i(vdd) * 1e6
+echo "idd_ua = $&idd"
+dc Vx -0.45 0.45 0.002
+let x = v(inp) - v(inn)
+let u1 = x / 0.4
+let u2 = (v(f1) - v(o1)) / 0.15
+let u3 = (v(f2) - v(o2)) / 0.15
+let u4 = (v(f3) - v(o3)) / 0.15
+let cm1 = (v(o1) + v(f1)) / 2
+let cm2 = (v(o2) + v(f2)) / 2
+let cm3 = (v(o3) + v(f3)) / 2
+let u2i = 2 * abs(u1) - 1
+let u3i = 2 * abs(u2i) - 1
+let u4i = 2 * abs(u3i) - 1
+let echain = abs(u4 - u4i) * 50
+let estage3 = abs(u4 - (2 * abs(u3) - 1)) * 150
+* stage 1: points on u1 (x itself)
+meas dc s1la find u2 when u1=-0.7
+meas dc s1lb find u2 when u1=-0.3
+meas dc s1ra find u2 when u1=0.3
+meas dc s1rb find u2 when u1=0.7
+* stage 2: points on u2, first crossings (both on the first falling segment, x < 0)
+meas dc s2la find u3 when u2=-0.7 cross=1
+meas dc s2lb find u3 when u2=-0.3 cross=1
+meas dc s2ra find u3 when u2=0.3 cross=1
+meas dc s2rb find u3 when u2=0.7 cross=1
+meas dc s3la find u4 when u3=-0.7 cross=1
+meas dc s3lb find u4 when u3=-0.3 cross=1
+meas dc s3ra find u4 when u3=0.3 cross=1
+meas dc s3rb find u4 when u3=0.7 cross=1
+meas dc cm1min min cm1 from=-0.4 to=0.4
+meas dc cm1max max cm1 from=-0.4 to=0.4
+meas dc cm2min min cm2 from=-0.4 to=0.4
+meas dc cm2max max cm2 from=-0.4 to=0.4
+meas dc cm3min min cm3 from=-0.4 to=0.4
+meas dc cm3max max cm3 from=-0.4 to=0.4
+meas dc cm1fold find cm1 at=0
+meas dc cm1fs find cm1 at=0.4
+meas dc cm2fold find cm2 at=0
+meas dc cm2fs find cm2 at=0.4
+meas dc cm3fold find cm3 at=0
+meas dc cm3fs find cm3 at=0.4
+meas dc echmax max echain from=-0.4 to=0.4
+meas dc es3max max estage3 from=-0.4 to=0.4
+let g1l = -(s1lb - s1la) / 0.4
+let g1r = (s1rb - s1ra) / 0.4
+let g2l = -(s2lb - s2la) / 0.4
+let g2r = (s2rb - s2ra) / 0.4
+let g3l = -(s3lb - s3la) / 0.4
+let g3r = (s3rb - s3ra) / 0.4
+echo "stage1_gain_left = $&g1l"
+echo "stage1_gain_right = $&g1r"
+echo "stage2_gain_left = $&g2l"
+echo "stage2_gain_right = $&g2r"
+echo "stage3_gain_left = $&g3l"
+echo "stage3_gain_right = $&g3r"
+echo "stage1_cm_min_v = $&cm1min"
+echo "stage1_cm_max_v = $&cm1max"
+echo "stage2_cm_min_v = $&cm2min"
+echo "stage2_cm_max_v = $&cm2max"
+echo "stage3_cm_min_v = $&cm3min"
+echo "stage3_cm_max_v = $&cm3max"
+echo "stage1_cm_fold_v = $&cm1fold"
+echo "stage1_cm_fs_v = $&cm1fs"
+echo "stage2_cm_fold_v = $&cm2fold"
+echo "stage2_cm_fs_v = $&cm2fs"
+echo "stage3_cm_fold_v = $&cm3fold"
+echo "stage3_cm_fs_v = $&cm3fs"
+echo "chain_err_mv_max = $&echmax"
+echo "stage3_err_mv_max = $&es3max"
+wrdata chain.dat x u2 u3 u4 cm1 cm2 cm3
+.endc
+.end

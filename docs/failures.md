@@ -83,3 +83,17 @@ Fix: W/L = 100 for current, a strong tail, lvt latch PMOS: 8.1 ns worst over 30 
   Icarus was already ahead and cannot go back.
 - Fix: 1 ps bridge and engine delays (benches/adc_fixture.inc); a 3 us calibration transient
   then ran with no reversal, against 26 with the old delays (runs in a scratch folder at tt).
+
+## Stage output common mode far from the next stage's input (chain)
+What failed: stages 2 to 5 took stage 1's out/fref at 0.57 to 0.74 V (tt), so their lvt V-I sources
+sat near 0.15 V and the arms' slopes were -2.37 and +1.48 against +-2 (scratch DC sweep, tt).
+Cause: the max cell's common source is min(v1, v2) + Vsg, about 0.4 V below the 1.0 to 1.15 V the
+NMOS V-I needs. Fix: a level shift out = m + I_F RT (15 uA from vdd through a res_high_po into the
+max cell's common source, the replica alike), a ratio of resistors times V: 0.93 to 1.08 V at tt.
+
+## Second PMOS follower as the level shift
+What failed: a pfet_01v8_lvt follower (W=40 L=0.5, 15 uA) on the max cell's output put the output
+common mode at 1.05 to 1.19 V at tt, 0.69 to 0.82 V at ff and about 1.44 V at ss, where its 1.62 V
+supply left its current source out of saturation (stage_chain deck, scratch runs). Cause: two lvt
+PMOS Vsg in series; the max pair's Vsg alone goes from 0.34 V (ss, 0 C) to about 0 V (ff, 85 C).
+Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3 to 4.4 ns (open).

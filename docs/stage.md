@@ -7,6 +7,54 @@ them. Benches: `fritfold/stage_fold.py` (row 4; `signoff sim signoff/fritfold.to
 --corner C`), `benches/headroom.sp` (`signoff sim signoff/fritfold.toml headroom --corner C`,
 table in docs/headroom.md).
 
+## Chain revision: output level shift (stage_chain)
+
+out = m + I_F RT and fref = mr + I_F RT, where m is the max pair's common source, mr the replica's,
+I_F = 15 uA (MOT, MORT: three PMOS units from vdd) and RT = res_high_po W=1 L=54 (about 22 kohm):
+a shift of about 0.33 V that is a resistor ratio times V, so it holds over corners. The pair's own
+tail MXT is one unit (5 uA), so I0 = 20 uA as before; the replica MXR is now a whole pair side at
+20 uA (same density as a winning MX). The trim current of the next stage enters out/fref and flows
+through RT into m and mr. Stage current 305 uA (design sum). LRE = 4.6 in `fold_stage` (stages 2
+to 5). A second PMOS follower was tried first and failed over corners (docs/failures.md).
+
+Figures from `benches/stage_chain.sp` (schematic netlists, seed 1), run by hand with a signoff-like
+header in /tmp/ff_stage2 (`run.sh CORNER benches/stage_chain.sp`; the bench is not yet in the
+configuration). Gains are -du(k+1)/du(k) (left arm) and +du(k+1)/du(k) (right arm), ideal 2.
+
+| figure | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 85 C) |
+|---|---|---|---|
+| stage 1 gain left / right | 2.045 / 2.045 | 2.066 / 2.066 | 1.942 / 1.942 |
+| stage 2 gain left / right | 2.056 / 1.973 | 2.121 / 2.044 | 1.882 / 1.782 |
+| stage 3 gain left / right | 2.057 / 1.974 | 2.128 / 2.051 | 1.879 / 1.779 |
+| stage 1 output common mode, fold / full scale (V) | 1.077 / 0.926 | 1.208 / 1.055 | 0.918 / 0.780 |
+| stage 2 output common mode, min / max (V) | 0.916 / 1.075 | 1.035 / 1.203 | 0.788 / 0.921 |
+| stage 3 output common mode, min / max (V) | 0.871 / 1.025 | 0.983 / 1.155 | 0.731 / 0.865 |
+| chain_err_mv_max (u4 against the ideal chain, mV at x) | 23.4 | 30.2 | 57.9 |
+| stage3_err_mv_max (u4 against 2 abs(u3) - 1, mV at its output) | 17.8 | 19.7 | 30.0 |
+| supply current, bias + stages 1 to 4 + trims + 3 comparators (uA) | 1328 | 1142 | 1450 |
+
+Stage 1 through `signoff sim signoff/fritfold.toml stage_fold --corner C` (schematic, seed 1):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| corrected fold error, mV (signed) | -1.77 | -1.15 | -10.36 | magnitude <= 8 (row 4) |
+| hysteresis, mV | 0.395 | 0.533 | 0.308 | <= 2 |
+| uncorrected fold error, mV | -32.4 | -31.1 | -32.5 | printed |
+| stage gain (ideal 0.75), error % | 0.756, +0.8 | 0.766, +2.1 | 0.713, -4.9 | +-2 |
+| delay, ns | 4.40 | 4.95 | 4.27 | about 3 |
+
+Trims (scratch deck /tmp/ff_stage2/trim.sp, tt only): trim_dac2 and trim_dac3 (W=0.42 L=20) step
+4.33 mV at the next stage's input, range +31.6 / -33.4 mV; half step 2.16 mV against the code's
+direction (Idiff = (2c - 15 - half) Iu). Not met: stage 2's step <= 3.4 mV (needs a longer unit
+than the model bins allow, e.g. two units in series), stage 3's <= 4.2 mV (4.33). trim_dac1 was not
+re-measured after the half-step change (its unit is unchanged).
+
+Open from this revision: delay rose to 4.3 to 4.4 ns (out behind RT, about 22 kohm, into the next
+stage's gate); gain falls at ff (stage 2 arms -6 to -11%: its degeneration is mostly 2/gm, which
+grows with temperature); the arms' left/right asymmetry in stages 2 and 3 (4%); row 4 at ff now
+-10.4 mV (the cause in the section below is unchanged; the device-tracked feedback resistance was
+not tried); headroom not re-tabulated for the new devices (see docs/headroom.md).
+
 ## Ports
 
 | cell | ports, in order |
@@ -120,11 +168,7 @@ everything else from iref, so iref forces every branch.
 - Row 4 at ff: corrected fold error -8.4 mV (limit 8). The loop gain RL k gm falls 1.3x from ss to
   ff (fixed RL k I0, growing n V_T, and moderate inversion at ff). k = 0.42 keeps ss at 0.800; a
   device-based feedback resistance (a current ratio, as the plan notes) is the fix in view.
-- Stages 2 to 5 (`fold_stage`) do not work at stage 1's output common mode: out/fref sit at 0.57 to
-  0.74 V at tt, so the lvt input sources of stage 2 are near 0.15 V and its tails leave saturation.
-  Scratch DC sweep at tt: stage 2's arm slopes -2.37 and +1.48 against +-2, residuals 10 to 15 mV.
-  Its RE (LRE = 2) is a placeholder. A PMOS-input V-I for stages 2 to 5, or a higher output common
-  mode from stage 1, is needed; `fold_stage` serves here only as stage 1's load.
+- (Superseded by the chain revision above: stages 2 to 5 now fold at gain about 2 per arm at tt.)
 - V-I nonlinearity 1.1 to 1.3% of 2 V_R (limit 0.5%): the lvt pair runs at Delta/I1 = 0.67 at full
   scale; no current-splitting compensation is in yet. Gain error +1.4% (tt), +3.3% (ss), -4.4% (ff;
   the max pair near triode at full scale), limit +-2%.
