@@ -63,13 +63,21 @@ cw_p2b p2b vss 5f
 cw_p3a p3a vss 5f
 cw_p3b p3b vss 5f
 
-* ---- comparators: bit 1 on the input, bit k on stage k-1's output
-xc1 inp inn s1 q1 qb1 vdd vss comparator
-xc2 o1 f1 s2 q2 qb2 vdd vss comparator
-xc3 o2 f2 s3 q3 qb3 vdd vss comparator
-xc4 o3 f3 s4 q4 qb4 vdd vss comparator
-xc5 o4 f4 s5 q5 qb5 vdd vss comparator
-xc6 o5 f5 s6 q6 qb6 vdd vss comparator
+* ---- comparators: bit 1 on the input, bit k on stage k-1's output, each through the same RC
+* (comp_filter), which keeps a comparator's kick off the chain until the comparators down the
+* line have decided, and delays every bit alike
+xf1 inp inn ci1 cn1 vss comp_filter
+xf2 o1 f1 ci2 cn2 vss comp_filter
+xf3 o2 f2 ci3 cn3 vss comp_filter
+xf4 o3 f3 ci4 cn4 vss comp_filter
+xf5 o4 f4 ci5 cn5 vss comp_filter
+xf6 o5 f5 ci6 cn6 vss comp_filter
+xc1 ci1 cn1 s1 q1 qb1 vdd vss comparator
+xc2 ci2 cn2 s2 q2 qb2 vdd vss comparator
+xc3 ci3 cn3 s3 q3 qb3 vdd vss comparator
+xc4 ci4 cn4 s4 q4 qb4 vdd vss comparator
+xc5 ci5 cn5 s5 q5 qb5 vdd vss comparator
+xc6 ci6 cn6 s6 q6 qb6 vdd vss comparator
 xgb1 q1 vss vss vdd vdd g1 sky130_fd_sc_hd__buf_1
 xgb2 q2 vss vss vdd vdd g2 sky130_fd_sc_hd__buf_1
 xgb3 q3 vss vss vdd vdd g3 sky130_fd_sc_hd__buf_1

@@ -27,7 +27,8 @@ device's drain current is fed back into the opposite load.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+<!-- results:end -->
 
 Sources: "schematic" is the xschem leaf cells netlisted with their junction areas, under the
 hand-written SPICE core with estimated wire loads; nothing is laid out yet, and the
@@ -44,6 +45,11 @@ On a fresh machine of this kind (`chip`: ngspice, xschem, Icarus, Yosys, the sky
 
 `.ci/run` installs what the project uses (pip: `requirements.txt`) and runs `make test`.
 
+The project's design benches, which no locked row uses and `signoff run` therefore leaves out,
+run one at a time: `signoff sim signoff/fritfold.toml BENCH --corner tt` for BENCH in
+`chain_timing` (stage and strobe-tap delays), `stage_chain` (stages 1 to 3 against 2|u| - 1),
+`headroom` (saturation margins, ss and ff), `tap_delay`, `switch_inject`.
+
 ## The sign-off tool
 
 The project needs `signoff` (installed on the machine; `signoff help`). It runs the benches at
@@ -58,6 +64,7 @@ locked in `signoff/fritfold.limits.toml`. Only its last line `SIGNOFF PASS` is s
 | `cells/*.cell` | leaf cells' sources: device lists with the reason for each size |
 | `cells/*.sch` | the xschem schematics, generated from them by `tools/mksch.py` (`make sch`) |
 | `spice/adc_core.spice` | the converter core above the leaf cells |
+| `tools/` | the schematic and headroom-deck generators, the README's results table |
 | `rtl/` | calibration engine and Gray decode (SystemVerilog), co-simulation wrapper |
 | `benches/` | ngspice decks of the benches |
 | `fritfold/` | command benches and measurements (Python) |

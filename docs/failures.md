@@ -97,3 +97,31 @@ common mode at 1.05 to 1.19 V at tt, 0.69 to 0.82 V at ff and about 1.44 V at ss
 supply left its current source out of saturation (stage_chain deck, scratch runs). Cause: two lvt
 PMOS Vsg in series; the max pair's Vsg alone goes from 0.34 V (ss, 0 C) to about 0 V (ff, 85 C).
 Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3 to 4.4 ns (open).
+
+## Stages 2 to 5 folded wrongly: fold reference off by 0.3 V_R, then by 0.12 V_R (tt)
+- Failed: after the level-shift revision, a DC sweep of the core at trim code 8 showed every
+  stage's output offset from 2|u| - 1 by about +0.5 u with a replica load, then +0.12 u with the
+  first mean-based reference.
+- Cause: the fold reference came from a replica load trimmed by hand (LRR), which no longer
+  matched once the stage changed; then, with fref taken from the pre-fold mean, the drop below
+  the mean left out the feedback currents' RL k I0 / 2 that the mean carries and the arms do not.
+- Fix: fref's replica follower takes its gate from the mean of v1 and v2 less V_R + RL k I0 / 2
+  (RC1, RC2 of 165 kohm and a 2.5 uA sink, cells/fold_stage.cell); the sweep then follows
+  2|u| - 1 within 0.02 u at stage 1 and about 0.05 u at stages 2 and 3 at tt.
+
+## Comparator kicks corrupted the bits down the chain (tt)
+- Failed: the first converter ramps at tt missed 32 codes; near x = 0 bits 4 to 6 read 1 where the
+  DC transfer said 0. A transient with the input held showed comparator 2's strobe moving stage 1's
+  output by 40 to 55 mV differential (and 250 mV common mode), and the disturbance reaching
+  comparators 3 to 6 through the stages just as the aligned strobe line fired them (the second
+  review's case 3, far larger than its estimate).
+- Cause: each strongARM sat straight on a stage output of about 23 kohm (the 22 kohm level-shift
+  resistor), then 7 kohm; its decision-dependent charge (tens of fC) moved the node by tens of mV.
+  A common-mode kick also turned into a fold error, since fref was a static replica while the
+  max cell's output follows the pre-fold common mode.
+- Fix: (1) fref follows the pre-fold mean, so common-mode kicks cancel in d; (2) the level shift
+  runs 60 uA through 5.5 kohm (45 uA sunk again at the pair), a quarter of the impedance; (3) an
+  RC (10 kohm a leg, 0.25 pF MIM across) in front of every comparator, bit 1 included so that all
+  bits keep the same delay (cells/comp_filter.cell); the strobe spacing was set again to the
+  stage delay the chain now has. A follower pair in front of a PMOS-input strongARM was tried
+  first and coupled the kick back through its large Cgs: dropped.
