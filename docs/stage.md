@@ -180,3 +180,28 @@ everything else from iref, so iref forces every branch.
 - Not run: mismatch seeds; supply current from a bench (the 295 uA is the design sum); the delay at
   the next stage's real input (stage 2 is mis-biased, see above); corners of the bias tree inside
   the stage benches beyond tt, ss, ff.
+
+## Revision after the converter ran (schematic, tt)
+
+The first converter ramps (adc_ramp at tt, run by `signoff sim ... adc_ramp --corner tt`) missed
+32 codes. Three changes followed, each described in cells/fold_stage.cell and docs/failures.md:
+
+- **fref from the pre-fold mean.** The replica load is gone: the replica follower's gate is the
+  mean of v1 and v2 (RC1, RC2, 165 kohm each) less a drop of 2.5 uA through their parallel
+  resistance, set so the arms of every stage cross at d = +V_R. A common-mode move of the pre-fold
+  nodes now cancels in d. A DC sweep of the whole core at trim code 8 (a scratch deck built from
+  the chain_timing run folder) then followed 2|u| - 1 within 0.02 u at stage 1 and about 0.05 u
+  at stages 2 and 3, except within about 20 mV of the folds of stages 2 and 3.
+- **Low-impedance level shift.** 60 uA through 5.5 kohm (45 uA sunk again at m and mr, so the
+  pair keeps I0 = 20 uA) in place of 15 uA through 22 kohm; the stage current rises to about
+  375 uA (design sum). The stage delay fell from 4.4 to about 3 ns with a comparator as load.
+- **Comparator filters** (cells/comp_filter.cell, in the core): 10 kohm a leg and 0.25 pF across,
+  in front of every comparator. With them the stage delay on the loaded chain is 3.2 to 7.4 ns
+  (chain_timing, tt; stage 1 is the fastest), and the strobe spacing was set to 5.9 ns.
+
+stage_fold at tt after these changes: corrected fold error -5.24 mV (was -1.77), hysteresis
+0.29 mV, uncorrected -31.7 mV, stage 1 gain error -1.6%, nonlinearity 1.29% of 2 V_R. The ramp at
+tt then missed 6 codes (0, 1, 31, 32, 62, 63) with a largest error of 2 codes: the outer codes are
+pulled in by the stages' compression near |u| = 1 (the V-I's nonlinearity), and the two codes
+beside x = 0 by stage 1's rounding at its fold. Corners were not re-run on this revision before
+the whole sign-off run; the README's table has that run's figures.
