@@ -124,7 +124,12 @@ while $bit ge 1
   alter Vt1 dc = $&v1
   alter Vt0 dc = $&v0
   tran 0.1n 300n
+  let qlast = -1
   meas tran qlast FIND v(det) AT=299n
+  if qlast lt 0
+    echo "stage1_trim: the detector's output was not measured"
+    quit 1
+  end
   let trial = $code + $bit
   echo "search_step trial=$&trial det=$&qlast"
   if qlast gt {vdd / 2}

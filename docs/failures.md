@@ -125,3 +125,19 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
   bits keep the same delay (cells/comp_filter.cell); the strobe spacing was set again to the
   stage delay the chain now has. A follower pair in front of a PMOS-input strongARM was tried
   first and coupled the kick back through its large Cgs: dropped.
+
+## The trim search biased instead of rounding
+- Failed: the engine's Icarus bench, with the trim model as first wired, returned code 7 for a
+  zero offset.
+- Cause: the half-step unit pushed in the direction of a growing code; the search keeps a bit
+  while the detector says "grow", so it returned the largest code still short of the offset,
+  half a step low on average.
+- Fix: the half-step unit acts against growth (cells/trim_dac.cell: Idiff = (2c - 15 - half) Iu),
+  and tests/test_logic.py checks a case where rounding and truncation differ.
+
+## The stage 1 trim bench lost its loop state between analyses
+- Failed: the search in fritfold/stage1_trim.py read "no such variable" after its first step.
+- Cause: each ngspice analysis makes a new current plot, and vectors made with let stay in the
+  old one.
+- Fix: the loop's state lives in shell variables (set), and a detector read that fails stops the
+  bench.
