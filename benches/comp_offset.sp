@@ -198,21 +198,24 @@ echo "detector_offset_mv = $&detector_offset_mv"
 echo "sign_supply_ua = $&sign_supply_ua"
 echo "sign_kickback_mv = $&sign_kickback_mv"
 
-* --- decision time: the same sign comparator, strobe 0 at offset - 1 mV, strobe 1 at offset + 1 mV
-let newx0 = sign_offset_mv/1000 - 1m
+* --- decision time: the same sign comparator clocked as in the converter, two strobes at
+* offset - 5 and - 3 mV first (the comparator is never idle in the converter: the first decision
+* after start-up has its tail node still creeping up from the operating point and another offset,
+* docs/comparator.md), then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed
+let newx0 = sign_offset_mv/1000 - 5m
 alterparam sx0 = $&newx0
 alterparam sstep = 2m
-alterparam ncyc = 3
+alterparam ncyc = 5
 reset
-tran 0.01n 350n
+tran 0.01n 550n
 let tck1 = -999
 let tq1 = -999
 let q0 = -999
-let t0r = tmid + 50n
-let t1s = tmid + tper - 10n
+let t0r = tmid + 2*tper + 50n
+let t1s = tmid + 3*tper - 10n
 meas tran q0 FIND v(sq) AT=$&t0r
-meas tran tck1 WHEN v(clk)=$&vh RISE=2
-let t1r = tmid + tper + 50n
+meas tran tck1 WHEN v(clk)=$&vh RISE=4
+let t1r = tmid + 3*tper + 50n
 let q1 = -999
 meas tran q1 FIND v(sq) AT=$&t1r
 meas tran tq1 WHEN v(sq)=$&vh RISE=LAST FROM=$&t1s TO=$&t1r

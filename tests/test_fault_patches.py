@@ -26,6 +26,6 @@ def test_patch_applies_to_a_copy(patch, tmp_path):
     for t in targets:
         (tmp_path / t).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / t, tmp_path / t)
-    r = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+    r = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)], cwd=tmp_path,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr

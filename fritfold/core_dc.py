@@ -1,0 +1,114 @@
+"""Static codes of the converter core from its DC transfer (benches/core_dc.sp).
+
+Reads core_dc.dat in $SIGNOFF_DIR (ngspice wrdata, wr_singlescale, wr_vecnames): columns x (V,
+the input at the instrument) and u2 .. u6 (the normalised inputs of comparators 2 .. 6, as they
+see them). Comparator 1 decides g1 = [x > 0], comparator k >= 2 decides g(k) = [u(k) < 0]; the
+Gray word decodes to the binary code as the engine does. From the code of every swept x over
+|x| <= 400 mV it prints:
+
+    static_missing_codes    codes 0..63 that no swept x gives
+    static_dnl_max_lsb      largest |DNL| of codes 1..62 (bin width from the transitions / 12.5 mV - 1);
+                            with a missing code it is the width of the missing code's bin, -1
+    static_end_low_mv       x of the lowest transition (ideal -387.5 mV)
+    static_end_high_mv      x of the highest transition (ideal +387.5 mV)
+    static_nonmonotonic     steps where the code falls as x rises
+
+and the transitions as a table (core_dc_bins.txt). The sweep's step limits the figures' resolution.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB_V = 12.5e-3
+FULL_SCALE_V = 0.4
+COLUMNS = ("x", "u2", "u3", "u4", "u5", "u6")
+
+
+class CoreDcError(Exception):
+    """The waveform can't give the figures: missing, garbled or too coarse."""
+
+
+def read(path):
+    p = Path(path)
+    if not p.is_file():
+        raise CoreDcError(f"no waveform file {p}")
+    lines = p.read_text().splitlines()
+    if len(lines) < 3:
+        raise CoreDcError(f"{p}: too few lines")
+    names = lines[0].split()
+    missing = [c for c in COLUMNS if c not in names]
+    if missing:
+        raise CoreDcError(f"{p}: missing columns {missing}")
+    try:
+        data = np.array([[float(v) for v in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as e:
+        raise CoreDcError(f"{p}: unparsed line: {e}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise CoreDcError(f"{p}: rows do not match the header's {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise CoreDcError(f"{p}: non-finite values")
+    return {n: data[:, names.index(n)] for n in COLUMNS}
+
+
+def codes(w):
+    """Binary code of every row: Gray bits from the signs, decoded MSB first."""
+    g = [np.asarray(w["x"]) > 0] + [np.asarray(w[f"u{k}"]) < 0 for k in range(2, 7)]
+    b = [g[0]]
+    for i in range(1, 6):
+        b.append(b[-1] ^ g[i])
+    return sum(bi.astype(int) << (5 - i) for i, bi in enumerate(b))
+
+
+def analyse(w):
+    x = np.asarray(w["x"], float)
+    if np.any(np.diff(x) <= 0):
+        raise CoreDcError("x does not rise through the sweep")
+    if x[0] > -FULL_SCALE_V or x[-1] < FULL_SCALE_V:
+        raise CoreDcError(f"the sweep {x[0]:.3f}..{x[-1]:.3f} V does not cover +-400 mV")
+    step = float(np.max(np.diff(x)))
+    if step > LSB_V / 4:
+        raise CoreDcError(f"sweep step {step * 1e3:.2f} mV is coarser than a quarter LSB")
+    inside = np.abs(x) <= FULL_SCALE_V
+    c = codes(w)[inside]
+    xs = x[inside]
+    present = set(c.tolist())
+    missing = sorted(set(range(64)) - present)
+    idx = np.nonzero(np.diff(c))[0]
+    tx = 0.5 * (xs[idx] + xs[idx + 1])
+    nonmono = int(np.sum(np.diff(c) < 0))
+    # bin of code n: from the rise into n to the rise out of it (monotonic codes only)
+    widths = {}
+    for j in range(len(idx) - 1):
+        n = int(c[idx[j] + 1])
+        widths[n] = widths.get(n, 0.0) + (tx[j + 1] - tx[j])
+    dnl = [widths.get(n, 0.0) / LSB_V - 1 for n in range(1, 63)]
+    return {
+        "static_missing_codes": len(missing),
+        "static_dnl_max_lsb": float(np.max(np.abs(dnl))),
+        "static_end_low_mv": float(tx[0] * 1e3) if len(tx) else float("nan"),
+        "static_end_high_mv": float(tx[-1] * 1e3) if len(tx) else float("nan"),
+        "static_nonmonotonic": nonmono,
+    }, missing, list(zip(tx.tolist(), c[idx].tolist(), c[idx + 1].tolist()))
+
+
+def main(argv=None):
+    d = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figs, missing, trans = analyse(read(d / "core_dc.dat"))
+    except CoreDcError as e:
+        print(f"core_dc: {e}", file=sys.stderr)
+        return 1
+    with open(d / "core_dc_bins.txt", "w") as f:
+        f.write("x_mv from to\n")
+        for t, a, b in trans:
+            f.write(f"{t * 1e3:.2f} {a} {b}\n")
+    for k, v in figs.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"static missing codes: {' '.join(map(str, missing)) or 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+"""Kick error at each comparator's strobe on the loaded core (benches/core_kick.sp).
+
+Reads core_kick.dat in $SIGNOFF_DIR (ngspice wrdata, wr_singlescale, wr_vecnames): columns time
+(s), clk (V), x (the held input, V), s1 .. s6 (the strobe taps, V) and u2 .. u6 (comparator k's
+input normalised to V_R, as the comparator sees it). A cycle is measured only when x 1 ns before
+its clock edge equals x 1 ns before the previous edge (within 1 uV): the input has then been held
+for a whole cycle, and what the chain still does after an input move (its settling, a matter of
+bandwidth) is left out. For every such cycle (rising edge at t_c) and comparator k = 2 .. 6:
+
+    e_k = u_k(strobe k) - u_k(t_c - 1 ns)
+
+where strobe k is the first rise of s_k through vdd / 2 after t_c and before the next falling
+edge: what comparators 1 .. k-1 did to comparator k's input by the time it decides. Referred to
+x through the chain's gain (|du_k / dx| = 2^(k-1) / 400 mV): e_k * 400 mV / 2^(k-1).
+
+Prints, over all cycles after the first:
+    kick_err_x_mv_max      largest |e_k| referred to x, over k = 2..6 (mV)
+    kick_err_x_mv_k{k}     largest |e_k| referred to x for comparator k (mV)
+    kick_err_u_max         largest |e_k| in units of V_R at the comparator's input
+    kick_cycles            cycles measured
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE_V = 0.4
+COLUMNS = ("time", "clk", "x", "s1", "s2", "s3", "s4", "s5", "s6", "u2", "u3", "u4", "u5", "u6")
+PRE_EDGE_S = 1e-9
+HELD_V = 1e-6
+
+
+class CoreKickError(Exception):
+    """The waveform can't give the figures: missing, garbled or undecided."""
+
+
+def read(path):
+    p = Path(path)
+    if not p.is_file():
+        raise CoreKickError(f"no waveform file {p}")
+    lines = p.read_text().splitlines()
+    if len(lines) < 3:
+        raise CoreKickError(f"{p}: too few lines")
+    names = lines[0].split()
+    missing = [c for c in COLUMNS if c not in names]
+    if missing:
+        raise CoreKickError(f"{p}: missing columns {missing}")
+    try:
+        data = np.array([[float(v) for v in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as e:
+        raise CoreKickError(f"{p}: unparsed line: {e}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise CoreKickError(f"{p}: rows do not match the header's {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise CoreKickError(f"{p}: non-finite values")
+    w = {n: data[:, names.index(n)] for n in COLUMNS}
+    if np.any(np.diff(w["time"]) <= 0):
+        raise CoreKickError(f"{p}: time does not increase")
+    return w
+
+
+def rises(t, v, level):
+    """Times where v rises through level (linear interpolation)."""
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def falls(t, v, level):
+    i = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def analyse(w):
+    t = np.asarray(w["time"], float)
+    vdd = float(np.max(w["clk"]))
+    if vdd < 1.0:
+        raise CoreKickError("the clock never rises above 1 V")
+    half = vdd / 2
+    edges = rises(t, w["clk"], half)
+    fall = falls(t, w["clk"], half)
+    per_k = {k: [] for k in range(2, 7)}
+    used = 0
+    x = np.asarray(w["x"], float)
+    for j in range(1, len(edges)):
+        tc, tp = edges[j], edges[j - 1]
+        if tp - PRE_EDGE_S < t[0]:
+            continue
+        if abs(np.interp(tc - PRE_EDGE_S, t, x) - np.interp(tp - PRE_EDGE_S, t, x)) > HELD_V:
+            continue                        # the input moved during the previous cycle
+        nxt = fall[fall > tc]
+        if not len(nxt):
+            continue                        # the record ends inside this cycle's high phase
+        t_end = nxt[0]
+        row = {}
+        for k in range(2, 7):
+            s = rises(t, w[f"s{k}"], half)
+            s = s[(s > tc) & (s < t_end)]
+            if not len(s):
+                raise CoreKickError(f"no strobe {k} in the cycle at {tc * 1e9:.1f} ns")
+            u = np.asarray(w[f"u{k}"], float)
+            row[k] = np.interp(s[0], t, u) - np.interp(tc - PRE_EDGE_S, t, u)
+        for k, e in row.items():
+            per_k[k].append(e)
+        used += 1
+    if used == 0:
+        raise CoreKickError("no complete clock cycle with the input held in the record")
+    figs = {}
+    worst_u = 0.0
+    worst_x = 0.0
+    for k in range(2, 7):
+        e = np.abs(np.array(per_k[k]))
+        ex = e.max() * FULL_SCALE_V * 1e3 / 2 ** (k - 1)
+        figs[f"kick_err_x_mv_k{k}"] = float(ex)
+        worst_u = max(worst_u, float(e.max()))
+        worst_x = max(worst_x, float(ex))
+    figs["kick_err_x_mv_max"] = worst_x
+    figs["kick_err_u_max"] = worst_u
+    figs["kick_cycles"] = used
+    return figs
+
+
+def main(argv=None):
+    d = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figs = analyse(read(d / "core_kick.dat"))
+    except CoreKickError as e:
+        print(f"core_kick: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

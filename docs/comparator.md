@@ -7,13 +7,47 @@ All figures below are from the schematic (xschem netlist, junction areas from th
 
 ## Ports
 
-- `comparator inp inn clk q qb vdd vss`: NMOS-input strongARM. clk high evaluates, clk low resets;
+- `comparator inp inn clk q qb vdd vss`: resistor-loaded NMOS preamplifier, then an NMOS-input
+  strongARM. clk high evaluates, clk low resets;
   q = 1 when v(inp) > v(inn), held through clk's low phase by a NAND SR latch. clk, q, qb are 0/vdd.
 - `detector inp inn clk q qb vdd vss`: PMOS-input strongARM for the pre-fold common mode
   (0.4 to 0.5 V); same sense and timing; NOR SR latch (its internal nodes reset to vss).
 - `cal_switch a b en enb outp outn vdd vss`: transmission gates a to outp, b to outn, on at en = 1.
 - `strobe_delay clk vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss`: s_k rises (k - 1) segment delays after
   s1; sdet beside s1. `.param TAPC` (MIM side in um) sets the segment delay.
+
+## Preamplifier against kickback (revision)
+
+A strongARM straight on a stage output (through the 10 kohm + 0.25 pF filter of comp_filter)
+moved that output by about 100 mV common mode and 30 mV differential at its strobe: the filter's
+capacitor sits across the inputs and holds only the differential kick, and the common-mode kick
+(the pair's channel forming as its tail falls) went through the filter's resistors to the stage,
+where out and fref turned part of it into a differential error that the next comparators read
+(docs/failures.md). Each comparator now has a preamplifier: pair MA1, MA2 (nfet_01v8 W=32 L=1,
+32 um2 a side), cascodes MK1, MK2 with their gates on vdd, loads RA1, RA2 (res_high_po, about
+45 kohm), tail resistor RAT (about 45 kohm, no bias line, so the port list is unchanged). Its input
+devices never switch; the strongARM's kick lands on the loads, and the cascodes keep it off the
+pair's drains. Gain about 6, a pole near 5 ns, the same on every bit.
+
+A first decision after a pause has another offset: with the clock stopped, the strongARM's tail
+creeps up through the pair for longer than a reset phase (about 1 mV at one seed of 30 at tt).
+In the converter the clock never stops; the comp_offset bench times the decision after two
+clocked strobes. A tail reset switch to vdd removed the effect but moved that seed's offset from
+-2.9 to -4.5 mV, and was dropped.
+
+Figures, `signoff sim signoff/fritfold.toml comp_offset --corner C` (schematic, 30 seeds each):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| sign comparator offset sigma, mV | 1.36 | 1.05 | 1.63 | <= 2 |
+| detector offset sigma, mV | 0.81 | 0.75 | 0.79 | <= 2 |
+| sign comparator supply, uA (10 MHz) | 14.0 | 11.8 | 17.1 | <= 20 |
+| kickback 5 ns after the strobe, mV (3.3 kohm source) | 0.23 | 0.15 | 0.60 | <= 1 |
+| decision time at 1 mV overdrive, ns | 0.89 | 1.67 | 0.63 | <= 10 at ss |
+
+(Largest of the 30 seeds for supply, kickback and decision time.) With a 16 um2 pair the sign
+comparator read 1.86 mV sigma at tt with 30 kohm loads and 1.66 mV with 45 kohm; the 32 um2 pair
+took it to 1.36 mV.
 
 ## Choices
 

@@ -141,3 +141,43 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
   old one.
 - Fix: the loop's state lives in shell variables (set), and a detector read that fails stops the
   bench.
+
+## The comparator filters passed the common-mode kick: 6 missing codes at tt
+- Failed: with the RC filters in, the ramp at tt still missed codes 0, 1, 31, 32, 62 and 63, though
+  the core's static transfer (benches/core_dc.sp, trims at code 8) gave every code with
+  |DNL| <= 0.52 LSB. A transient of the core at fourteen held inputs (trims at code 8) showed
+  comparator 2's strobe moving stage 1's output by about 100 mV common mode and 30 mV
+  differential, and u3 to u6 off their static values by up to 0.15 V_R at the next strobes.
+- Cause: the filter's capacitor sits across the comparator's inputs, so it holds only the
+  differential kick; the common-mode kick (the strongARM pair's channel forming as its tail
+  falls by about 0.5 V) went through the two 10 kohm resistors to the stage output, and out and
+  fref, whose impedances differ at a few hundred MHz, turned part of it into a differential error.
+  Each comparator's kick then reached the comparators down the chain as they strobed.
+- Fix: a resistor-loaded NMOS preamplifier in front of each strongARM (cells/comparator.cell):
+  its input devices never switch, and only their gate-drain overlap couples the strongARM's kick
+  back. The same fourteen inputs then gave their ideal codes, the disturbance at the next
+  strobes fell to about 0.02 V_R. A first preamplifier at 30 to 45 uA worked as well but broke
+  the comparator's 20 uA budget; the one kept draws 9 to 16 uA.
+
+## Codes 0 and 63 lost once the trims were calibrated: V-I linearity (tt)
+- Failed: with the comparator preamplifiers in, the core at trim code 8 gave every code on a held
+  input, but the ramp after calibration still missed codes 0 and 63, codes near 0 and +-400 mV
+  one low in magnitude and codes near +-200 mV one high.
+- Cause: the stages' V-I ran its +-30 uA signal on a 50 uA tail with 2/gm most of the
+  degeneration, so each arm bowed (4.5% of 2 V_R in stages 2 to 5, 1.3% in stage 1) and was
+  compressed at |u| = 1. At code 8, trim 2 happened to leave stage 2's fold near +193 mV, which
+  hid part of it; calibration puts that fold at +200 mV, as it must, and the compressed ends of
+  u2, then u3, fell short of 1 at x = 0 and +-400 mV.
+- Fix: I1 = 100 uA (I_P = 170 uA) and RE the larger part of the degeneration
+  (cells/fold_stage.cell): stage 1's nonlinearity 0.4% at tt, the per-stage error of the
+  stage_chain sweep within +-4 mV (was +-11 mV). The stage draws 100 uA more.
+
+## The max cell stayed under-corrected at ff (row 4, -10.3 mV)
+- Failed: the corrected fold error read -5.2 mV at tt and -10.3 mV at ff, all three corners
+  on the same side.
+- Cause: the correction is RL k I0 / 2, a resistor ratio times V, while the rounding it cancels
+  grows with n V_T; with k = 0.42 it fell short everywhere, most at 85 C.
+- Fix: k = 0.5 (25 of the 50 fingers of each pair device feed back), and the fold reference's
+  drop raised by the mean's extra RL dk I0 / 2 (RC1, RC2 170 kohm): +1.0 mV at tt, +2.8 mV at ss,
+  -4.5 mV at ff, hysteresis at most 0.62 mV (stage_fold, each corner, before the V-I change).
+  A feedback resistance that tracks n V_T would remove the spread; not built.

@@ -7,6 +7,39 @@ them. Benches: `fritfold/stage_fold.py` (row 4; `signoff sim signoff/fritfold.to
 --corner C`), `benches/headroom.sp` (`signoff sim signoff/fritfold.toml headroom --corner C`,
 table in docs/headroom.md).
 
+## Revision: I1 = 100 uA and k = 0.5 (stage_chain, stage_fold)
+
+The ramp at tt, after the comparator kicks were cured (docs/comparator.md), still lost codes 0 and
+63 once calibration had set trim 2. The stages' arms were bowed: at I1 = 50 uA the +-30 uA signal
+current was 60% of the tail and 2/gm most of the degeneration. Now I1 = 100 uA (MT x 20),
+I_P = 170 uA (MP x 34, so the loads keep 55 uA mean), LRE = 6.75 (stages 2 to 5) and 27.2 (stage
+1), 100 uA more a stage. The max cell's feedback fraction went from 0.42 to 0.5 (25 of 50 fingers)
+with RC1, RC2 at 170 kohm, since row 4 was under-corrected at every corner (docs/failures.md).
+
+Per-stage error of the stage_chain sweep at tt (stage k's output less 2|u_k| - 1, mV at its
+output; `signoff sim signoff/fritfold.toml stage_chain --corner tt`, schematic, at LRE 6.9 / 26.9,
+one step before the final lengths):
+
+| | stage 1 | stage 2 | stage 3 |
+|---|---|---|---|
+| I1 = 50 uA, range at x = 0, +-20, 50, 100, 200, 300, 350, 400 mV | -1.7 .. +8.0 | -7.4 .. +10.8 | -3.9 .. +9.3 |
+| I1 = 100 uA, same points | +1.1 .. +4.9 | -3.2 .. +2.3 | -3.8 .. +1.3 |
+| arm gains left / right (ideal 2) | 2.017 / 2.017 | 1.990 / 1.981 | 1.990 / 1.981 |
+
+Stage 1 alone (`stage_fold`, schematic, seed 1; tt at LRE 26.9, ss and ff at 27.2):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| corrected fold error, mV (signed) | -0.02 | +1.40 | -5.57 | magnitude <= 8 (row 4) |
+| hysteresis, mV | 0.40 | 0.57 | 0.27 | <= 2 |
+| uncorrected fold error, mV | -32.2 | -31.0 | -32.2 | printed |
+| stage gain error, % | +0.37 | +0.53 | -7.4 | +-2 (budget) |
+| nonlinearity, % of 2 V_R | 0.40 | 0.30 | 1.18 | 0.5 (budget) |
+| delay, ns | 2.98 | 3.35 | 2.93 | |
+
+Still open: the gain and linearity at ff (2/gm grows with temperature and is still a quarter of
+the degeneration), listed in signoff/pending as stage_gain_linearity.
+
 ## Chain revision: output level shift (stage_chain)
 
 out = m + I_F RT and fref = mr + I_F RT, where m is the max pair's common source, mr the replica's,
