@@ -2,8 +2,8 @@
 
 Fritfold is a 6-bit, 10 MS/s Gray-code cascaded-folding analog-to-digital converter on SKY130
 (1.62 to 1.98 V, 0 to 85 C). Five absolute-value (fold) stages, each with a max cell whose
-rounding at the fold is corrected by localized positive feedback, feed six strongARM
-comparators, one per Gray bit, with no track-and-hold. A SystemVerilog engine trims the fold
+rounding at the fold is corrected by localized positive feedback, feed six comparators (a
+cascoded preamplifier, then a strongARM), one per Gray bit, with no track-and-hold. A SystemVerilog engine trims the fold
 points of stages 1 to 3 at power-up against three levels that the instrument plays.
 
 The technique is the precision absolute-value converter of Yi Mingquan ("A Precision Monolithic

@@ -97,7 +97,7 @@ from that current, and the pfet_01v8 latch waits for dp near 1 V. The second cut
 switch, limits at ss; at tt and ff the tail drop moves the pair toward moderate inversion), and an
 lvt latch PMOS that turns on at a lower dp: 7.8 ns at ss.
 
-## Figures measured (schematic)
+## Figures measured (schematic, first cut: strongARM alone, before the preamplifier)
 
 Hand runs with ngspice in /tmp/ff_comp, kit header as signoff writes it; seed 1 unless stated.
 

@@ -43,10 +43,10 @@ later with valid (first valid code at the 24th falling edge).
 
 | block | current |
 |---|---|
-| fold stage (each of 5) | about 305 uA |
+| fold stage (each of 5) | about 475 uA |
 | bias tree (with iref) | 43 to 46 uA |
 | trim DACs | 2.1 uA (stage 1), about 5 uA (stages 2, 3) |
-| comparators | about 3 uA each at 10 MHz (sign comparator, comp_offset bench) |
+| comparators | 12 to 17 uA each at 10 MHz, most of it the preamplifier (sign comparator, comp_offset bench, ss to ff) |
 | detector | 5 to 13 uA at 10 MHz while calibrating |
 
 The measured total is row 5 (adc_power) in the README.

@@ -16,7 +16,9 @@ must follow, so that they are not lost before it is written.
 - Each comparator: offset, noise and tap delay, as measured.
 - **Kickback** as the error it causes at the next comparator's input at that comparator's
   strobe, referred to x, measured on the loaded chain (a comparator's kick reaches the next one
-  through the stage about one stage delay later, just as it strobes).
+  through the stage about one stage delay later, just as it strobes). The `core_kick` bench
+  gives it per comparator (kick_err_x_mv_k2 .. k6; at most 3.0 mV at x at tt with the
+  preamplifiers), and the model takes those figures at the bench's corner.
 
 ## Budget rules it must show
 - **Gain tolerance from row 6**: a shared stage gain error g moves bit 6's thresholds near each
