@@ -124,9 +124,9 @@ while $bit ge 1
   alter Vt1 dc = $&v1
   alter Vt0 dc = $&v0
   tran 0.1n 300n
-  let qlast = -1
+  let qlast = -999
   meas tran qlast FIND v(det) AT=299n
-  if qlast lt 0
+  if qlast lt -900
     echo "stage1_trim: the detector's output was not measured"
     quit 1
   end

@@ -181,3 +181,10 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
   drop raised by the mean's extra RL dk I0 / 2 (RC1, RC2 170 kohm): +1.0 mV at tt, +2.8 mV at ss,
   -4.5 mV at ff, hysteresis at most 0.62 mV (stage_fold, each corner, before the V-I change).
   A feedback resistance that tracks n V_T would remove the spread; not built.
+
+## The trim bench took a detector low of -2 uV for an unmeasured read
+- Failed: in a whole sign-off run, about half of stage1_trim's 30 seeds at ss stopped with "the
+  detector's output was not measured".
+- Cause: the read's sentinel was -1 and the test `qlast < 0`; a settled low output sits a few
+  microvolts below 0 V.
+- Fix: sentinel -999, test below -900, as the other benches have it (fritfold/stage1_trim.py).
