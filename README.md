@@ -28,20 +28,20 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole `signoff run signoff/fritfold.toml` of commit d2cdce9 on a clean clone (2026-12-22, by .ci/run; its pending list then still held a row for ramp_nonmonotonic, which met, and the max-cell fault's patch was stale: both mended since); written by tools/results.py from that run's report.
+From the whole `signoff run signoff/fritfold.toml` of commit 9d1a1e5 on a clean clone (2026-12-22, by .ci/run with an empty HOME; SIGNOFF OPEN, faults 2 of 2 caught, 90 tests passed; later commits changed only documents and pending reasons); written by tools/results.py from that run's report.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
 | cal_cycles | 22 | <= 40 | tt | schematic | met |
 | ramp_nonmonotonic | 0 | <= 0 | tt | schematic | met |
-| ramp_code_error | 4 | <= 1 | ff | schematic | missed |
-| missing_codes | 6 | <= 0 | tt | schematic | missed |
-| stage1_fold_error | 5.121 | >= -5 and <= 5 | ss sample 4 | schematic | missed |
-| maxcell_error | 10.28 | <= 8 | ff | schematic | missed |
-| maxcell_hysteresis | 0.3834 | <= 2 | ss | schematic | met |
-| power | 3.618 | <= 5 | tt | schematic | met |
-| sign_comparator_offset | 1.311 | sigma <= 2 | ff, sigma of 30 samples | schematic | met |
-| detector_offset | 0.7792 | sigma <= 2 | ff, sigma of 30 samples | schematic | met |
+| ramp_code_error | 2 | <= 1 | ff | schematic | missed |
+| missing_codes | 0 | <= 0 | tt | schematic | met |
+| stage1_fold_error | 13.05 | >= -5 and <= 5 | ss sample 11 | schematic | missed |
+| maxcell_error | 5.569 | <= 8 | ff | schematic | met |
+| maxcell_hysteresis | 0.5712 | <= 2 | ss | schematic | met |
+| power | 4.649 | <= 5 | tt | schematic | met |
+| sign_comparator_offset | 1.634 | sigma <= 2 | ff, sigma of 30 samples | schematic | met |
+| detector_offset | 0.8102 | sigma <= 2 | tt, sigma of 30 samples | schematic | met |
 | model_missing_codes | - | <= 0 | - | - | not built |
 | model_dnl | - | <= 0.8 | - | - | not built |
 | model_inl | - | <= 0.5 | - | - | not built |
@@ -55,7 +55,7 @@ From the whole `signoff run signoff/fritfold.toml` of commit d2cdce9 on a clean 
 | logic_setup_fast | 18.96 | >= 0 | tt | configured | met |
 | logic_hold_fast | 0.1289 | >= 0 | tt | configured | met |
 | logic_route | 0 | <= 0 | tt | configured | met |
-| missing_codes_20msps | 8 | <= 0 | tt | schematic | missed (stretch) |
+| missing_codes_20msps | 5 | <= 0 | tt | schematic | missed (stretch) |
 | model_sndr_nyquist | - | >= 33 | - | - | not built |
 <!-- results:end -->
 

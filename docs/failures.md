@@ -188,3 +188,16 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
 - Cause: the read's sentinel was -1 and the test `qlast < 0`; a settled low output sits a few
   microvolts below 0 V.
 - Fix: sentinel -999, test below -900, as the other benches have it (fritfold/stage1_trim.py).
+
+## Row 3 at ss: the detector decides wrong above its common mode (open)
+- Failed: after the I1 = 100 uA revision, stage1_trim at ss left fold errors of 9 to 11 mV on a
+  few seeds (errors before trim up to 16 mV), some searches ending codes away from the balance.
+- Cause, as far as run: the pre-fold mid level is 0.635 V at tt and ss at code 8 (one scratch
+  operating point of stage 1 a corner, no mismatch) and reaches 0.69 V on seed 11 at ss, above
+  the 0.4 to 0.5 V the PMOS-input detector was sized for; there its latch stayed at 1 with the
+  bus at -44 mV (a scratch transient of that seed's search step at code 4). With I_P = 160 uA
+  (32 units) the same step read 0 at 0.59 V, with 150 uA at 0.49 V. The same transient with
+  the max pair doubled, or with k = 0.42, left the outliers in place.
+- Fix in view, not made: the pre-fold mid level back to about 0.5 V (I_P, or the loads) with the
+  stage outputs' common mode and the fref sink's headroom checked at ss and ff, or a detector
+  for the mode it sees. Listed in signoff/pending.

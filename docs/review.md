@@ -15,7 +15,7 @@ gave each figure is named beside it.
 | R4 decisions read on the edge that makes them | the engine reads g and det on clk's falling edge (rtl/fritfold_logic.sv; tests/test_logic.py falling-edge case); row 1 in the transient | closed in the logic's tests; row 1 runs the engine co-simulated |
 | R5 the search truncates | half-step unit in trim_dac, on during the search and acting against the code's growth so the result rounds (cells/trim_dac.cell); rounding case in tests/test_logic.py; row 3 prints before and after | partly closed: built, tested in the logic; row 3's figure is in the README |
 | R6 the stage does not fit in 1.62 V | folded stage (PMOS splitters over loads to vss, PMOS max pair); docs/headroom.md table; `headroom` bench at ss and ff | open: the headroom bench ran on an earlier revision of the stage and found devices under the 100 mV rule at +-500 mV at ss and ff (docs/headroom.md); not re-run on the last revision |
-| R7 the detector's common mode | PMOS-input detector (cells/detector.cell); `detector_offset` row at its own common mode, every corner, 30 seeds | see row `detector_offset` in the README |
+| R7 the detector's common mode | PMOS-input detector (cells/detector.cell); `detector_offset` row at its own common mode, every corner, 30 seeds | open again: the offset row meets at 0.5 V, but since the I1 = 100 uA stage revision the pre-fold mid level is about 0.635 V (0.69 V on one seed at ss), where the detector decided wrong on that seed (docs/failures.md); row 3 shows it |
 | R8 strong inversion defeats the correction | max pair in weak inversion (cells/fold_stage.cell); `headroom` prints its gm/Id; row 4 at every corner | open: gm/Id 14.5 to 18.4 on an earlier revision (moderate inversion); row 4 in the README |
 | R9 a trim at its end code passes silently | sticky range flag in the logic (rtl/fritfold_logic.sv); beyond-range case in tests/test_logic.py | closed in the logic's tests |
 
