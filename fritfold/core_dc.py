@@ -21,6 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fritfold.wrdata import read_columns
+
 LSB_V = 12.5e-3
 FULL_SCALE_V = 0.4
 COLUMNS = ("x", "u2", "u3", "u4", "u5", "u6")
@@ -31,25 +33,8 @@ class CoreDcError(Exception):
 
 
 def read(path):
-    p = Path(path)
-    if not p.is_file():
-        raise CoreDcError(f"no waveform file {p}")
-    lines = p.read_text().splitlines()
-    if len(lines) < 3:
-        raise CoreDcError(f"{p}: too few lines")
-    names = lines[0].split()
-    missing = [c for c in COLUMNS if c not in names]
-    if missing:
-        raise CoreDcError(f"{p}: missing columns {missing}")
-    try:
-        data = np.array([[float(v) for v in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError as e:
-        raise CoreDcError(f"{p}: unparsed line: {e}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise CoreDcError(f"{p}: rows do not match the header's {len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise CoreDcError(f"{p}: non-finite values")
-    return {n: data[:, names.index(n)] for n in COLUMNS}
+    w = read_columns(path, COLUMNS, CoreDcError)
+    return {n: w[n] for n in COLUMNS}
 
 
 def codes(w):

@@ -25,6 +25,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fritfold.wrdata import read_columns
+
 FULL_SCALE_V = 0.4
 COLUMNS = ("time", "clk", "x", "s1", "s2", "s3", "s4", "s5", "s6", "u2", "u3", "u4", "u5", "u6")
 PRE_EDGE_S = 1e-9
@@ -36,28 +38,10 @@ class CoreKickError(Exception):
 
 
 def read(path):
-    p = Path(path)
-    if not p.is_file():
-        raise CoreKickError(f"no waveform file {p}")
-    lines = p.read_text().splitlines()
-    if len(lines) < 3:
-        raise CoreKickError(f"{p}: too few lines")
-    names = lines[0].split()
-    missing = [c for c in COLUMNS if c not in names]
-    if missing:
-        raise CoreKickError(f"{p}: missing columns {missing}")
-    try:
-        data = np.array([[float(v) for v in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError as e:
-        raise CoreKickError(f"{p}: unparsed line: {e}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise CoreKickError(f"{p}: rows do not match the header's {len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise CoreKickError(f"{p}: non-finite values")
-    w = {n: data[:, names.index(n)] for n in COLUMNS}
+    w = read_columns(path, COLUMNS, CoreKickError)
     if np.any(np.diff(w["time"]) <= 0):
-        raise CoreKickError(f"{p}: time does not increase")
-    return w
+        raise CoreKickError(f"{path}: time does not increase")
+    return {n: w[n] for n in COLUMNS}
 
 
 def rises(t, v, level):

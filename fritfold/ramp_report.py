@@ -29,6 +29,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fritfold.wrdata import read_columns
+
 LSB_V = 12.5e-3
 FULL_SCALE_V = 0.4
 NCODES = 64
@@ -53,27 +55,10 @@ def ideal_code(x):
 
 def read_wrdata(path):
     """-> dict of column name -> array. Fails on a missing file, a missing column or a bad row."""
-    p = Path(path)
-    if not p.is_file():
-        raise RampError(f"no waveform file {p}")
-    lines = p.read_text().splitlines()
-    if len(lines) < 3:
-        raise RampError(f"{p}: too few lines")
-    names = lines[0].split()
-    missing = [c for c in COLUMNS if c not in names]
-    if missing:
-        raise RampError(f"{p}: missing columns {missing}")
-    try:
-        data = np.array([[float(v) for v in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError as e:
-        raise RampError(f"{p}: unparsed line: {e}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise RampError(f"{p}: rows do not match the header's {len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise RampError(f"{p}: non-finite values")
-    if np.any(np.diff(data[:, names.index("time")]) <= 0):
-        raise RampError(f"{p}: time does not increase")
-    return {n: data[:, i] for i, n in enumerate(names)}
+    w = read_columns(path, COLUMNS, RampError)
+    if np.any(np.diff(w["time"]) <= 0):
+        raise RampError(f"{path}: time does not increase")
+    return w
 
 
 def crossings(t, v, level, rising=True):

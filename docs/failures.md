@@ -201,3 +201,14 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
 - Fix in view, not made: the pre-fold mid level back to about 0.5 V (I_P, or the loads) with the
   stage outputs' common mode and the fref sink's headroom checked at ss and ff, or a detector
   for the mode it sees. Listed in signoff/pending.
+
+## The comparator bench's decision-time run failed on one seed after the preamplifier went in
+- Failed: comp_offset at tt stopped on seed 10: at 1 mV below its measured offset (-2.9 mV) the
+  sign comparator read 1 on the run's first strobe.
+- Cause: the first decision after start-up: the strongARM's tail creeps up from the operating
+  point for longer than a reset phase, and that first decision has another offset (a scratch
+  rerun of the seed, approached from above and below in clocked steps, flipped at -2.75 mV both
+  ways: no hysteresis in clocked use).
+- Fix: the bench times the decision after two clocked strobes below the offset, as the
+  converter's clock never stops (benches/comp_offset.sp). A tail reset to vdd was tried and
+  dropped: it moved that seed's offset to -4.5 mV.

@@ -9,7 +9,7 @@ gave each figure is named beside it.
 
 | finding | check that closes it | state |
 |---|---|---|
-| R1 bits see the input at different times | `chain_timing` bench (stage delays and strobe tap delays on the loaded core); row 7 with measured delays in the model | open: the strobe line's spacing parameter is set to the mean stage delay that chain_timing measured at tt (5.9 ns taps against 3.2 to 7.4 ns stages, residual skew 2.7 ns, over the 1 ns budget); ss and ff not run; the model (row 7) is not built |
+| R1 bits see the input at different times | `chain_timing` bench (stage delays and strobe tap delays on the loaded core); row 7 with measured delays in the model | open: chain_timing at tt, on the revision before the comparator preamplifiers and the I1 = 100 uA stage, gave 5.9 ns taps against 3.2 to 7.4 ns stages, residual skew 2.7 ns, over the 1 ns budget; not re-run since (the preamplifier adds a pole near 5 ns on every bit alike); ss and ff not run; the model (row 7) is not built |
 | R2 absolute fold references against ratio gains | every bench makes iref as a kit res_high_po's current at a fixed voltage (benches/adc_fixture.inc, fritfold/stage_fold.py, fritfold/stage1_trim.py); rows 1 and 6 at ss and ff | partly closed: iref is V/R in every bench; row 1 runs at every corner (figures in the README); row 6 needs the model |
 | R3 trims 2 and 3 on the wrong node, too little range | trims 2 and 3 inject into the previous stage's out/fref (spice/adc_core.spice); range and step from a scratch trim deck (docs/stage.md); row 6 DNL | open: the node is right by construction; at tt the stage 2/3 trims step 4.33 mV (stage 2 needs <= 3.4) with +31.6/-33.4 mV range, measured before the last stage revision; no configuration bench measures them yet; row 6 needs the model |
 | R4 decisions read on the edge that makes them | the engine reads g and det on clk's falling edge (rtl/fritfold_logic.sv; tests/test_logic.py falling-edge case); row 1 in the transient | closed in the logic's tests; row 1 runs the engine co-simulated |
