@@ -52,7 +52,7 @@ cpad_n inn 0 0.5p
 * ---- the engine: one input vector, one output vector (rtl/fritfold_cosim.sv)
 * one threshold at vdd/2 (a level between two thresholds reads unknown). Bridge and engine
 * delays of 1 ps: with 50 ps the engine ran ahead of a rejected analog step and Icarus reported
-* time reversals (docs/failures.md).
+* time reversals (doc/failures.md).
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 Abr_in [clk rstn det g1 g2 g3 g4 g5 g6] [dclk drst ddet dg1 dg2 dg3 dg4 dg5 dg6] adcb
 * d_cosim maps an instance's node list onto the Verilog vector MSB first: din[8] .. din[0]

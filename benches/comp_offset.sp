@@ -201,7 +201,7 @@ echo "sign_kickback_mv = $&sign_kickback_mv"
 * --- decision time: the same sign comparator clocked as in the converter, two strobes at
 * offset - 5 and - 3 mV first (the comparator is never idle in the converter: the first decision
 * after start-up has its tail node still creeping up from the operating point and another offset,
-* docs/comparator.md), then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed
+* doc/comparator.md), then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed
 let newx0 = sign_offset_mv/1000 - 5m
 alterparam sx0 = $&newx0
 alterparam sstep = 2m

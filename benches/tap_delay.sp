@@ -2,7 +2,7 @@ Fritfold tap_delay: the strobe line alone, each tap loaded by its comparator's c
 * The clock comes from a source with 1 ns edges through a kit buffer. vbn and vbp come from a bench
 * mirror until bias_tree exists: a fixed 1.0 V across a kit res_high_po (about 50 kohm, 20 uA, so the
 * current follows the resistor's corner and temperature as iref does), copied at 1/4 into one
-* diode-connected NMOS unit and one diode-connected PMOS unit of docs/conventions.md.
+* diode-connected NMOS unit and one diode-connected PMOS unit of doc/conventions.md.
 * Each tap drives a real comparator (the detector on sdet) plus 5 fF of estimated wire.
 * Prints the spacing of successive rising edges s1..s6 (at the third clock cycle), s1's delay from
 * the clock source's 50% point, sdet against s1, and the high phase of s6 at 10 and at 20 MS/s.

@@ -19,7 +19,7 @@
 *   vdd vss
 *
 * Polarity: a fold stage gives out - fref = -V_R (2|u| - 1) = -V_R u(k+1) (a min-select pair,
-* docs/stage.md), so stage k+1 takes (inp, inn) = (fref_k, out_k) and sees +u(k+1); comparator
+* doc/stage.md), so stage k+1 takes (inp, inn) = (fref_k, out_k) and sees +u(k+1); comparator
 * k+1 takes (inp, inn) = (out_k, fref_k), so g(k+1) = [u(k+1) < 0] as the Gray code wants, and
 * g1 = [x > 0].
 .subckt adc_core inp inn iref clk g1 g2 g3 g4 g5 g6 det

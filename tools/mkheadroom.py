@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/headroom.sp, the per-device saturation-margin deck of stage 1 (docs/headroom.md).
+"""Write benches/headroom.sp, the per-device saturation-margin deck of stage 1 (doc/headroom.md).
 
 Run from the project's root: python3 tools/mkheadroom.py. The deck is generated: edit this file,
 then regenerate and commit both.

@@ -99,4 +99,4 @@ locked in `signoff/fritfold.limits.toml`. Only its last line `SIGNOFF PASS` is s
 | `fritfold/` | command benches and measurements (Python) |
 | `tests/` | pytest tests; `tests/cases/` inputs the project wrote |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `docs/` | design notes, the review record, design failures |
+| `doc/` | design notes, the review record, design failures |

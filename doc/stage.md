@@ -5,16 +5,16 @@ Cells: `cells/fold_stage.cell` (cells `fold_stage` and `fold_stage1`), `cells/tr
 cell source. Figures below come from the schematic netlists (no layout yet) and say which run made
 them. Benches: `fritfold/stage_fold.py` (row 4; `signoff sim signoff/fritfold.toml stage_fold
 --corner C`), `benches/headroom.sp` (`signoff sim signoff/fritfold.toml headroom --corner C`,
-table in docs/headroom.md).
+table in doc/headroom.md).
 
 ## Revision: I1 = 100 uA and k = 0.5 (stage_chain, stage_fold)
 
-The ramp at tt, after the comparator kicks were cured (docs/comparator.md), still lost codes 0 and
+The ramp at tt, after the comparator kicks were cured (doc/comparator.md), still lost codes 0 and
 63 once calibration had set trim 2. The stages' arms were bowed: at I1 = 50 uA the +-30 uA signal
 current was 60% of the tail and 2/gm most of the degeneration. Now I1 = 100 uA (MT x 20),
 I_P = 170 uA (MP x 34, so the loads keep 55 uA mean), LRE = 6.75 (stages 2 to 5) and 27.2 (stage
 1), 100 uA more a stage. The max cell's feedback fraction went from 0.42 to 0.5 (25 of 50 fingers)
-with RC1, RC2 at 170 kohm, since row 4 was under-corrected at every corner (docs/failures.md).
+with RC1, RC2 at 170 kohm, since row 4 was under-corrected at every corner (doc/failures.md).
 
 Per-stage error of the stage_chain sweep at tt (stage k's output less 2|u_k| - 1, mV at its
 output; `signoff sim signoff/fritfold.toml stage_chain --corner tt`, schematic, at LRE 6.9 / 26.9,
@@ -48,7 +48,7 @@ a shift of about 0.33 V that is a resistor ratio times V, so it holds over corne
 tail MXT is one unit (5 uA), so I0 = 20 uA as before; the replica MXR is now a whole pair side at
 20 uA (same density as a winning MX). The trim current of the next stage enters out/fref and flows
 through RT into m and mr. Stage current 305 uA (design sum). LRE = 4.6 in `fold_stage` (stages 2
-to 5). A second PMOS follower was tried first and failed over corners (docs/failures.md).
+to 5). A second PMOS follower was tried first and failed over corners (doc/failures.md).
 
 Figures from `benches/stage_chain.sp` (schematic netlists, seed 1), run by hand with a signoff-like
 header in /tmp/ff_stage2 (`run.sh CORNER benches/stage_chain.sp`; the bench is not yet in the
@@ -86,7 +86,7 @@ Open from this revision: delay rose to 4.3 to 4.4 ns (out behind RT, about 22 ko
 stage's gate); gain falls at ff (stage 2 arms -6 to -11%: its degeneration is mostly 2/gm, which
 grows with temperature); the arms' left/right asymmetry in stages 2 and 3 (4%); row 4 at ff now
 -10.4 mV (the cause in the section below is unchanged; the device-tracked feedback resistance was
-not tried); headroom not re-tabulated for the new devices (see docs/headroom.md).
+not tried); headroom not re-tabulated for the new devices (see doc/headroom.md).
 
 ## Ports
 
@@ -96,7 +96,7 @@ not tried); headroom not re-tabulated for the new devices (see docs/headroom.md)
 | fold_stage, fold_stage1 | inp inn out fref v1 v2 vbn vbnc vbp vbpc vdd vss |
 | trim_dac1, trim_dac23 | t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss |
 
-Bias lines (docs/conventions.md): vbn is the gate of nfet_01v8 W=1 L=2 at 5 uA; vbp of pfet_01v8
+Bias lines (doc/conventions.md): vbn is the gate of nfet_01v8 W=1 L=2 at 5 uA; vbp of pfet_01v8
 W=4 L=2 at 5 uA; vbnc and vbpc are the gates of their cascodes, nfet_01v8 W=1 L=1 and
 **pfet_01v8_lvt W=4 L=1** (the lvt PMOS cascode leaves a cascoded PMOS unit about 0.45 V of Vsd,
 which a pfet_01v8 cascode does not at 1.62 V). Multiples of a unit are parallel copies (`mult`): the
@@ -130,7 +130,7 @@ sky130 model gives a W=4 nf=4 device 24% less current than four W=1 devices at t
 
 Why the feedback enters at the folding nodes: the first cut fed each MX drain into a tap of the
 opposite load (the plan's wording). The winning device's drain then sits on the LOSING load, which
-is high at full scale, and the winner lost its Vsd (follower gain 0.68, docs/failures.md). Sinking
+is high at full scale, and the winner lost its Vsd (follower gain 0.68, doc/failures.md). Sinking
 a constant I_S at a low node f and passing I_S - k I_X through a common-gate device out of the
 opposite folding node (about 1.3 V, low impedance) gives the same correction with f near 0.2 V.
 
@@ -206,7 +206,7 @@ everything else from iref, so iref forces every branch.
   scale; no current-splitting compensation is in yet. Gain error +1.4% (tt), +3.3% (ss), -4.4% (ff;
   the max pair near triode at full scale), limit +-2%.
 - Headroom: the 100 mV rule fails at ss (MC, MP at +-500 mV; MS; the tree's MN0, MN2) and at ff (the
-  winning max-pair device at +-500 mV, in triode; MS). See docs/headroom.md.
+  winning max-pair device at +-500 mV, in triode; MS). See doc/headroom.md.
 - The max pair is in moderate inversion (gm/Id 14.5 to 18.4), not weak inversion.
 - trim_dac1 range +-11.6 to +-11.9 mV (limit +-12); trim_dac23 step 3.5 to 3.9 mV (stage 2 limit
   3.4); stage 3's +-30 mV needs its own cell variant (not in the configuration's cell list).
@@ -217,7 +217,7 @@ everything else from iref, so iref forces every branch.
 ## Revision after the converter ran (schematic, tt)
 
 The first converter ramps (adc_ramp at tt, run by `signoff sim ... adc_ramp --corner tt`) missed
-32 codes. Three changes followed, each described in cells/fold_stage.cell and docs/failures.md:
+32 codes. Three changes followed, each described in cells/fold_stage.cell and doc/failures.md:
 
 - **fref from the pre-fold mean.** The replica load is gone: the replica follower's gate is the
   mean of v1 and v2 (RC1, RC2, 165 kohm each) less a drop of 2.5 uA through their parallel

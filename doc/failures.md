@@ -23,7 +23,7 @@ the latch's winner. Fix: reltol = 1e-4 in the deck (1e-4 and 1e-5 agree on a mis
 ## Detector offset over 2 mV
 What failed: the PMOS-input detector shows about 3 mV offset sigma at 0.5 V, tt (single seeds 1 to 5.7 mV).
 Cause: not yet isolated; a larger pair (W=20 L=2) and weaker tail helped only about 20%, so the latch
-or the reset switches dominate. Fix: open; see docs/comparator.md.
+or the reset switches dominate. Fix: open; see doc/comparator.md.
 
 ## Fold stage: max-pair winner without Vsd (feedback into the opposite load tap)
 What failed: with each max-pair drain fed into a tap of the opposite load, out followed the winning

@@ -23,7 +23,7 @@ moved that output by about 100 mV common mode and 30 mV differential at its stro
 capacitor sits across the inputs and holds only the differential kick, and the common-mode kick
 (the pair's channel forming as its tail falls) went through the filter's resistors to the stage,
 where out and fref turned part of it into a differential error that the next comparators read
-(docs/failures.md). Each comparator now has a preamplifier: pair MA1, MA2 (nfet_01v8 W=32 L=1,
+(doc/failures.md). Each comparator now has a preamplifier: pair MA1, MA2 (nfet_01v8 W=32 L=1,
 32 um2 a side), cascodes MK1, MK2 with their gates on vdd, loads RA1, RA2 (res_high_po, about
 45 kohm), tail resistor RAT (about 45 kohm, no bias line, so the port list is unchanged). Its input
 devices never switch; the strongARM's kick lands on the loads, and the cascodes keep it off the
@@ -53,7 +53,7 @@ took it to 1.36 mV.
 
 - Each strongARM output drives a kit buffer before its latch gate. A latch gate's input load depends
   on the latch state; driven straight, it made the previous decision win (strong hysteresis, see
-  docs/failures.md). The buffers see an input that is at the reset level every cycle.
+  doc/failures.md). The buffers see an input that is at the reset level every cycle.
 - Sign comparator pair: nfet_01v8 W=16 L=1 (16 um2 a side). The kit's Vt mismatch coefficient is
   3.4 mV um for nfet_01v8 against 5.5 mV um for nfet_01v8_lvt, so the plain device is used; at 0.7 V
   common mode and ss it still decides (not yet measured over seeds there).
