@@ -36,7 +36,8 @@ build/logic/fritfold_cosim.vvp: rtl/fritfold_logic.sv rtl/fritfold_cosim.sv frit
 	$(PYTHON) -m fritfold.logic_build
 
 main: netlists logic
-	signoff sim signoff/fritfold.toml adc_ramp --corner tt
+	signoff sim signoff/fritfold.toml adc_ramp --corner tt --out build/main
+	@echo "codes (input, code, ideal): build/main/spec/adc_ramp/tt/ramp_codes.txt"
 
 signoff: netlists logic
 	signoff run signoff/fritfold.toml
@@ -44,7 +45,9 @@ signoff: netlists logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: signoff pytest
+# both run even when the sign-off fails; the target fails if either did
+test:
+	@status=0; $(MAKE) signoff || status=1; $(MAKE) pytest || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@
 *   .param xstep=...    the ramp's step (V); 0 with xamp > 0 for a sine
 *   .param xamp=... fin=...   sine amplitude (V) and frequency (Hz), added to the ramp
 *   .param nstart=...   rising clock edges after reset release to the ramp's first strobe
+*   .param rst_cycles=...   reset release in clock periods (3.2; a ramp segment 0.2)
 *
 * Clock: rising edges at tper/2 + k tper; reset is released 0.2 tper after the third edge, so the
 * first edge after release is edge 3 (k = 3). The ramp's value n holds from the falling edge
@@ -14,10 +15,14 @@
 * The instrument plays its three levels (0, +200, +100 mV) when the engine's ref_sel asks,
 * through the same 50 ohm per leg.
 .param tedge=1n
-.param trst={3.2*tper}
+.param trst={rst_cycles*tper}
 .param tramp={tper/2 + (2 + nstart)*tper - tper/2}
 
 Vdd vdd 0 {vdd}
+
+* ngspice cuts trtol from 7 to 1 where XSPICE devices are present, which tripled the time
+* points; the bridges and the engine see edges, not truncation error, so restore the default
+.options xtrtol=7
 
 * ---- iref: the instrument's constant-V/R reference, 1.2 V over a kit res_high_po
 * (W = 1 um, L = 182 um: 60 kohm at tt, so 20 uA), its current copied into the IP's iref pin.

@@ -7,21 +7,21 @@ Fritfold logic co-simulated in ngspice (d_cosim, Icarus): calibration timing thr
 *   g1..g6 all 1 (Gray 111111 = code 42), det 0 and 1 on alternate falling edges.
 * Expected: cal_done rises at the 22nd falling edge after rst_n rises; each search reads 0, 1, 0, 1
 * MSB first, so trim1 = 0101 = 5; valid at the 24th falling edge, with code 42 (bits 5 and 0: 1, 0).
-* $ROOT is the project's root: signoff replaces it; `python3 -m fritfold.logic_build --demo`
-* writes a copy with it replaced and runs that.
+* $ROOT is the project's root and $PDK_ROOT the kit's: `python3 -m fritfold.logic_build --demo`
+* writes a copy with both replaced and runs that.
 
 * ---- kit models at tt (signoff supplies its own header at each corner, drops these includes
 *      and restates these parameters after the deck)
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
 Vdd vdd 0 {vdd}

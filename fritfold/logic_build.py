@@ -69,7 +69,11 @@ def run_demo(out=OUT):
     folder = out / "demo"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "cosim_demo.sp"
-    deck.write_text(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), DEMO.read_text()))
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not Path(pdk, "sky130A").is_dir():
+        raise BuildError("PDK_ROOT does not name a folder holding sky130A")
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), DEMO.read_text())
+    deck.write_text(re.sub(r"\$PDK_ROOT\b|\$\{PDK_ROOT\}", pdk, text))
     # The kit's models need ngspice's HSPICE compatibility; signoff sets the same.
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))

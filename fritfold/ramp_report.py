@@ -112,24 +112,36 @@ def analyse(w, ramp, start_cycle, latency=LATENCY):
     strobes = after[first:first + count]
     if np.any(strobes <= done[0]):
         raise RampError("the ramp starts before calibration is done")
-    reads = after[first + latency:first + latency + count]
-    # half a cycle before the read edge the code is stable (it changes on falling edges)
     period = float(np.median(np.diff(after)))
-    read_t = reads - 0.25 * period
+    x, codes = read_codes(w, strobes, after[first + latency:first + latency + count], period)
+    r = figures(x, codes, step_lsb, first_lsb)
+    r["cal_cycles"] = cal_cycles
+    return r
+
+
+def read_codes(w, strobes, reads, period):
+    """(input at each strobe, code read for it) from the bridged code bits at the read edges."""
+    # a quarter period before the read edge the code is stable (it changes on falling edges)
+    read_t = np.asarray(reads) - 0.25 * period
     x = sample(w, "x", strobes)
+    if np.any(logic_level(sample(w, "valid", read_t), "valid") != 1):
+        raise RampError("valid is low at a ramp conversion")
+    bits = [logic_level(sample(w, f"c{i}", read_t), f"c{i}") for i in range(6)]
+    return x, sum(b << i for i, b in enumerate(bits))
+
+
+def figures(x, codes, step_lsb, first_lsb):
+    """The ramp's figures from its inputs and codes; the inputs must step as the ramp asks."""
+    x = np.asarray(x, float)
+    codes = np.asarray(codes, int)
     steps = np.diff(x) / LSB_V
     if not np.allclose(steps, step_lsb, atol=0.02):
         raise RampError(f"the input does not step by {step_lsb} LSB at the strobes "
                         f"(steps from {steps.min():.3f} to {steps.max():.3f} LSB): wrong start or count")
     if abs((x[0] + FULL_SCALE_V) / LSB_V - first_lsb) > 0.02:
         raise RampError(f"the ramp starts at {(x[0] + FULL_SCALE_V) / LSB_V:.3f} LSB, not {first_lsb}")
-    if np.any(logic_level(sample(w, "valid", read_t), "valid") != 1):
-        raise RampError("valid is low at a ramp conversion")
-    bits = [logic_level(sample(w, f"c{i}", read_t), f"c{i}") for i in range(6)]
-    codes = sum(b << i for i, b in enumerate(bits))
     ideal = ideal_code(x)
     return {
-        "cal_cycles": cal_cycles,
         "missing_codes": int(NCODES - len(set(codes.tolist()))),
         "nonmonotonic_steps": int(np.count_nonzero(np.diff(codes) < 0)),
         "max_code_error_lsb": int(np.max(np.abs(codes - ideal))),
@@ -137,6 +149,13 @@ def analyse(w, ramp, start_cycle, latency=LATENCY):
         "ideal": ideal,
         "x": x,
     }
+
+
+def write_codes(folder, r):
+    """ramp_codes.txt: input, code and ideal code of each conversion."""
+    Path(folder, "ramp_codes.txt").write_text(
+        "x_mv code ideal\n" + "".join(f"{x * 1e3:.3f} {c} {i}\n" for x, c, i in
+                                      zip(r["x"], r["codes"], r["ideal"])))
 
 
 def main(argv=None):
@@ -154,9 +173,7 @@ def main(argv=None):
         return 1
     for k in ("cal_cycles", "missing_codes", "nonmonotonic_steps", "max_code_error_lsb"):
         print(f"{k} = {r[k]}")
-    Path(os.path.dirname(path) or ".", "ramp_codes.txt").write_text(
-        "x_mv code ideal\n" + "".join(f"{x * 1e3:.3f} {c} {i}\n" for x, c, i in
-                                      zip(r["x"], r["codes"], r["ideal"])))
+    write_codes(os.path.dirname(path) or ".", r)
     return 0
 
 
