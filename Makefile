@@ -1,23 +1,20 @@
 # Fritfold: build everything from source.
-#   make            schematics, netlists, the logic's checks
-#   make sch        regenerate the xschem schematics from the leaf cells' sources (cells/*.cell)
-#                   and the generated headroom deck (tools/mkheadroom.py)
+#   make            netlists and the logic's checks
+#   make decks      regenerate the headroom deck (tools/mkheadroom.py)
 #   make netlists   netlist every schematic with xschem into build/cells/*.spice
 #   make main       row 2's ramp at typical (the main job)
 #   make test       the whole sign-off run and the pytest tests
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELL_SRC := $(wildcard cells/*.cell)
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all sch netlists logic main test signoff pytest clean
+.PHONY: all decks netlists logic main test signoff pytest clean
 
 all: netlists logic
 
-sch: $(CELL_SRC)
-	for f in $(CELL_SRC); do $(PYTHON) tools/mksch.py $$f cells || exit 1; done
+decks:
 	$(PYTHON) tools/mkheadroom.py
 
 netlists: $(NETLISTS)
