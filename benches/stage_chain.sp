@@ -4,7 +4,7 @@
 * its current copied into the iref pin by an F source at the instrument's side); stage 1
 * (fold_stage1) with trim_dac1 on its pre-fold nodes; stages 2, 3 (fold_stage) take the previous
 * stage's (fref, out) as (inp, inn), as in the core (spice/adc_core.spice, "Polarity"); trim_dac2 on
-* stage 1's (out, fref) and trim_dac3 on stage 2's; stage 4 (fold_stage) loads stage 3. All trims
+* stage 1's (out, fref) and another on stage 2's; stage 4 (fold_stage) loads stage 3. All trims
 * at code 8 with the half step off, lines from kit tie cells. A comparator on each output pair
 * (o1 f1, o2 f2, o3 f3) as in the core, its clock a slow pulse through sky130_fd_sc_hd__buf_2 (low
 * in the DC sweep: the comparators sit in reset, a real input load). Estimated wire loads as in the
@@ -63,7 +63,7 @@ cw_p3b p3b 0 5f
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 xtrim1 hi lo lo lo lo p1a p1b vbp vbpc vdd 0 trim_dac1
 xtrim2 hi lo lo lo lo o1 f1 vbp vbpc vdd 0 trim_dac2
-xtrim3 hi lo lo lo lo o2 f2 vbp vbpc vdd 0 trim_dac3
+xtrim3 hi lo lo lo lo o2 f2 vbp vbpc vdd 0 trim_dac2
 
 * ---- comparators on each output pair, clocked from a slow pulse through a kit buffer
 Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)

@@ -94,7 +94,7 @@ xgl6 qb6 vss vss vdd vdd nc_l6 sky130_fd_sc_hd__buf_1
 
 * ---- trims: stage 1 on its pre-fold; stages 2 and 3 on their own input, the previous
 * stage's output pair, which comparator 2 or 3 also sees. A higher code raises v1 against v2 of
-* the stage it trims (trim_dac1 into v1/v2 directly; trim_dac2 and trim_dac3 raise out - fref of the stage
+* the stage it trims (trim_dac1 into v1/v2 directly; the two trim_dac2 raise out - fref of the stage
 * before, which the trimmed stage takes swapped), so the detector reads [v2 > v1]: det = 1 asks
 * the engine to keep the bit (a higher code).
 xtb10 t1_0 vss vss vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
@@ -114,7 +114,7 @@ xhb2 half2 vss vss vdd vdd hb2 sky130_fd_sc_hd__buf_1
 xhb3 half3 vss vss vdd vdd hb3 sky130_fd_sc_hd__buf_1
 xtrim1 tb1_3 tb1_2 tb1_1 tb1_0 hb1 p1a p1b vbp vbpc vdd vss trim_dac1
 xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 o1 f1 vbp vbpc vdd vss trim_dac2
-xtrim3 tb3_3 tb3_2 tb3_1 tb3_0 hb3 o2 f2 vbp vbpc vdd vss trim_dac3
+xtrim3 tb3_3 tb3_2 tb3_1 tb3_0 hb3 o2 f2 vbp vbpc vdd vss trim_dac2
 
 * ---- calibration: stage k's pre-fold pair onto the detector bus
 xcb1 cal1 vss vss vdd vdd en1 sky130_fd_sc_hd__buf_1
