@@ -90,10 +90,10 @@ locked in `signoff/fritfold.limits.toml`. Only its last line `SIGNOFF PASS` is s
 
 | path | what |
 |---|---|
-| `cells/*.cell` | leaf cells' sources: device lists with the reason for each size |
-| `cells/*.sch` | the xschem schematics, generated from them by `tools/mksch.py` (`make sch`) |
+| `cells/*.sch` | leaf cells' sources: xschem schematics, the reason for each device's size beside it |
+| `cells/*.sym` | the leaf cells' xschem symbols |
 | `spice/adc_core.spice` | the converter core above the leaf cells |
-| `tools/` | the schematic and headroom-deck generators, the README's results table |
+| `tools/` | the headroom-deck generator (`make decks`), the README's results table |
 | `rtl/` | calibration engine and Gray decode (SystemVerilog), co-simulation wrapper |
 | `benches/` | ngspice decks of the benches |
 | `fritfold/` | command benches and measurements (Python) |

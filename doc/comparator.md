@@ -1,7 +1,8 @@
 # Comparator, detector, calibration switch and strobe line: design notes
 
-First cut. Sources: `cells/comparator.cell`, `cells/detector.cell`, `cells/cal_switch.cell`,
-`cells/strobe_delay.cell` (schematics written from them by tools/mksch.py); benches
+Sources: the schematics `cells/comparator.sch`, `cells/detector.sch`, `cells/cal_switch.sch`,
+`cells/comp_filter.sch` and `cells/strobe_delay.sch`, each with its symbol; the reason for each
+device's size is written beside it, and in full in the device tables below. Benches
 `benches/comp_offset.sp` (sign-off deck) and `benches/tap_delay.sp` (strobe line alone).
 All figures below are from the schematic (xschem netlist, junction areas from the kit symbols).
 
@@ -13,8 +14,10 @@ All figures below are from the schematic (xschem netlist, junction areas from th
 - `detector inp inn clk q qb vdd vss`: PMOS-input strongARM for the pre-fold common mode
   (0.4 to 0.5 V); same sense and timing; NOR SR latch (its internal nodes reset to vss).
 - `cal_switch a b en enb outp outn vdd vss`: transmission gates a to outp, b to outn, on at en = 1.
+- `comp_filter inp inn outp outn vss`: an RC between a stage's output pair (or the converter input)
+  and the comparator that decides its bit.
 - `strobe_delay clk vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss`: s_k rises (k - 1) segment delays after
-  s1; sdet beside s1. `.param TAPC` (MIM side in um) sets the segment delay.
+  s1; sdet beside s1. The side of the timing capacitors (4.15 um) sets the segment delay.
 
 ## Preamplifier against kickback (revision)
 
@@ -71,6 +74,67 @@ took it to 1.36 mV.
   I from iref = V/R, so it follows R C as the stages' resistor loads do.
 - The comparator bench needs reltol = 1e-4: with the default 1e-3 a zero-mismatch detector read
   -8.6 mV (integration error choosing the winner).
+
+## Device sizes
+
+Comparator (`comparator`, q = 1 when v(inp) > v(inn); common mode 0.7 to 1.2 V for bits 2 to 6,
+1.1 V for the sign comparator):
+
+| device | size | reason |
+|---|---|---|
+| MA1, MA2 | nfet_01v8 W=32 L=1 nf=16 | preamplifier pair, 32 um2 a side: Vt mismatch 0.85 mV sigma for the pair (kit 3.4 mV um); at 16 um2 the comparator read 1.66 mV sigma at tt; plain nfet_01v8 matches better than lvt |
+| MK1, MK2 | nfet_01v8 W=2 L=0.15, gate on vdd | cascodes with no bias line keep the strongARM's kick on pn, pp off xa, xb and so off the pair's gate-drain overlap (comp_offset kickback at tt, 16 um2 pair: 1.1 mV at 5 ns without them, 0.09 mV with them); small, so their own overlap to vdd is small |
+| RAT | res_high_po W=1 L=135 | tail of about 45 kohm: 9 to 16 uA over the 0.75 to 1.1 V input mode and the corners with no bias line, within 20 uA; it still rejects the common mode by about RA / (2 RAT) |
+| RA1, RA2 | res_high_po W=1 L=135 | loads of about 45 kohm: 5 to 8 uA drops 0.2 to 0.35 V, which the NMOS-input strongARM takes; gain gm RA about 6 (weak inversion), so the strongARM's offset counts a sixth; with the strongARM's input (about 0.12 pF) a 5 ns pole, the same on every bit |
+| M1 | nfet_01v8 W=4 L=0.15 | clocked tail, wide: the pair, not the switch, sets the current at 0.7 V common mode, and tail and drains settle to vss fast after the decision, so the input kick dies within 5 ns |
+| M2, M3 | nfet_01v8 W=16 L=1 nf=8 | strongARM pair behind the preamplifier (pp rises with inp): 16 um2 a side, 1.2 mV sigma for the pair, aiming at 1.5 mV in all |
+| M4, M5 | nfet_01v8 W=4 L=0.5 | latch NMOS, 2 um2: 3.4 mV sigma for the pair, divided by the pair's integration gain; regeneration slows as 1/L^2 (L = 1 left op, on near mid level for 2 ns) |
+| M6, M7 | pfet_01v8 W=4 L=0.5 | latch PMOS, 2 um2 for matching |
+| M8 to M11 | pfet_01v8 W=0.42 L=0.15 | reset switches on op, on, dp, dn: minimum, they only precharge within the low phase; the drain resets clear the pair so no decision is remembered |
+| X3, X4 | sky130_fd_sc_hd__buf_1 | op and on each see one buffer input, at vdd every reset, so their load does not depend on the last decision (a NAND input's load does, and gave hysteresis) |
+| X1, X2 | sky130_fd_sc_hd__nand2_1 | SR latch: op low sets q; the smallest kit NAND |
+
+Detector (`detector`, PMOS input for the pre-fold common mode; internal nodes reset to vss while
+clk is low):
+
+| device | size | reason |
+|---|---|---|
+| X0 | sky130_fd_sc_hd__inv_2 | clkb for the PMOS tail and the NMOS resets, x2 drive for five gates |
+| M1 | pfet_01v8 W=4 L=0.15 | strong clocked tail: the pair's own W/L limits the current at ss, where the pair is starved; at tt and ff the tail drop lowers the pair's Vsg toward moderate inversion |
+| M2, M3 | pfet_01v8 W=100 L=1 nf=10 | 100 um2 a side, 0.83 mV sigma for the pair (kit 5.86 mV um); W/L = 100 for current at ss (1 mV decides in 7.8 ns there); W=20 L=2 gave 1.31 mV from the pair and 29 ns at ss |
+| M4, M5 | pfet_01v8_lvt W=8 L=0.5 | latch PMOS, low Vt: it turns on at a lower dp, which halves the decision time at ss; its larger mismatch (7.7 mV for the pair at 4 um2) is divided by the pair's integration gain of 25 to 0.3 mV |
+| M6, M7 | nfet_01v8 W=4 L=0.5 | latch NMOS, 2 um2; it starts after the PMOS latch has gained, share under 0.03 mV |
+| M8 to M11 | nfet_01v8 W=0.42 L=0.5 | resets on op, on, dp, dn: L = 0.5 for matching, since their leakage and release act on the latch; the drain resets' share fell from 0.32 to 0.09 mV (W=0.42 L=0.15 before) |
+| X3, X4 | sky130_fd_sc_hd__buf_1 | as in the comparator, at vss every reset |
+| X1, X2 | sky130_fd_sc_hd__nor2_1 | SR latch: on high clears qb and so sets q; the smallest kit NOR |
+
+Calibration switch (`cal_switch`; a stage's v1/v2 onto the detector bus that three switches share):
+
+| device | size | reason |
+|---|---|---|
+| M1, M3 | nfet_01v8 W=0.84 L=0.15 | minimum length for the least channel charge; about 2 kohm at 0.5 V, small against the 10 to 20 kohm pre-fold loads; they carry the low part of the swing |
+| M2, M4 | pfet_01v8 W=0.84 L=0.15 | carry the top of the swing (0.9 V with the gate at 0); the same size as the NMOS, so their channel charges, of opposite sign, partly cancel at mid level |
+
+Comparator filter (`comp_filter`; every bit, bit 1 included, has one, so the filter's 5 ns pole is
+the same on every bit and the strobe alignment holds):
+
+| device | size | reason |
+|---|---|---|
+| RFP, RFN | res_high_po W=1 L=30 | 10 kohm: with CF a 5 ns differential pole, short against the 50 ns the signal has before a strobe |
+| CF | cap_mim_m3_1 W=11.2 L=11.2 | 0.25 pF across the comparator's inputs takes the kick charge (some 10 fC differential) as a 40 mV step, by when the comparator has decided, and passes it on to the stage over about 5 ns |
+
+Strobe line (`strobe_delay`; the five segments are drawn once as instance arrays):
+
+| device | size | reason |
+|---|---|---|
+| X0, XT1, XTD | sky130_fd_sc_hd__buf_2 | the line sees one kit-cell edge whatever drives clk; tap buffers with x2 drive for one comparator clk (about 10 fF) plus wire, sub-100 ps edges; the detector strobes at s1's time |
+| MPSka, MPSkb | pfet_01v8 W=8 L=2 | PMOS starve: 2 tree units as one device, since one current is meant; sets the rise current |
+| MNSka, MNSkb | nfet_01v8 W=2 L=2 | NMOS starve, 2 tree units; sets the fall current |
+| MPka, MPkb | pfet_01v8 W=0.84 L=0.15 | switch, small, it only steers the starved current; twice the NMOS width for equal drive |
+| MNka, MNkb | nfet_01v8 W=0.42 L=0.15 | switch, minimum |
+| Cka, Ckb | cap_mim_m3_1 W=4.15 L=4.15 | sets the segment delay to the mean stage delay, about 5.9 ns at tt, measured by chain_timing on the chain loaded by the comparators' filters (side 2.3 gave 1.6 ns, 2.95 gave 2.8 ns, 4.4 gave 6.6 ns) |
+| XBk | sky130_fd_sc_hd__buf_1 | restores the edge after the starved ramps, drives the next segment and one tap buffer |
+| XT2 to XT6 | sky130_fd_sc_hd__buf_2 | a buffer for each tap, so tap loads do not load the line |
 
 ## Detector offset: where it came from and the fix
 

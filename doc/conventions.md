@@ -3,11 +3,13 @@
 These hold between blocks; each leaf cell's source says its own sizes and reasons.
 
 ## Leaf cells
-A leaf cell's source is `cells/NAME.cell`, a device list with the reason for each size after `;`
-(format in `tools/mksch.py`). `make sch` writes the xschem schematic `cells/NAME.sch` (committed,
-marked as generated), and `make netlists` netlists every schematic with xschem into
-`build/cells/NAME.spice`, which signoff simulates. One `.param` and `.variant` lines give several
-cells from one source (stage 1 and stages 2 to 5; the two trim DACs).
+A leaf cell's source is its xschem schematic `cells/NAME.sch`, drawn with the kit's symbols, with
+the reason for each device's size written beside the device. `cells/NAME.sym` is its symbol, so the
+cell can be placed in another schematic. `make netlists` netlists every schematic with xschem into
+`build/cells/NAME.spice`, which signoff simulates. Cells that differ only in values are separate
+schematics (fold_stage1 and fold_stage differ in RE, trim_dac1 and trim_dac2 in the unit source).
+The SPICE levels above the leaf cells place them by port order, so a schematic's pins keep the
+order of its symbol.
 
 ## Supplies and levels
 vdd 1.62 to 1.98 V, vss 0. Digital lines are 0 / vdd and come from kit standard cells

@@ -106,7 +106,7 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
   matched once the stage changed; then, with fref taken from the pre-fold mean, the drop below
   the mean left out the feedback currents' RL k I0 / 2 that the mean carries and the arms do not.
 - Fix: fref's replica follower takes its gate from the mean of v1 and v2 less V_R + RL k I0 / 2
-  (RC1, RC2 of 165 kohm and a 2.5 uA sink, cells/fold_stage.cell); the sweep then follows
+  (RC1, RC2 of 165 kohm and a 2.5 uA sink, in fold_stage); the sweep then follows
   2|u| - 1 within 0.02 u at stage 1 and about 0.05 u at stages 2 and 3 at tt.
 
 ## Comparator kicks corrupted the bits down the chain (tt)
@@ -122,7 +122,7 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
 - Fix: (1) fref follows the pre-fold mean, so common-mode kicks cancel in d; (2) the level shift
   runs 60 uA through 5.5 kohm (45 uA sunk again at the pair), a quarter of the impedance; (3) an
   RC (10 kohm a leg, 0.25 pF MIM across) in front of every comparator, bit 1 included so that all
-  bits keep the same delay (cells/comp_filter.cell); the strobe spacing was set again to the
+  bits keep the same delay (comp_filter); the strobe spacing was set again to the
   stage delay the chain now has. A follower pair in front of a PMOS-input strongARM was tried
   first and coupled the kick back through its large Cgs: dropped.
 
@@ -132,7 +132,7 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
 - Cause: the half-step unit pushed in the direction of a growing code; the search keeps a bit
   while the detector says "grow", so it returned the largest code still short of the offset,
   half a step low on average.
-- Fix: the half-step unit acts against growth (cells/trim_dac.cell: Idiff = (2c - 15 - half) Iu),
+- Fix: the half-step unit acts against growth (trim_dac1, trim_dac2: Idiff = (2c - 15 - half) Iu),
   and tests/test_logic.py checks a case where rounding and truncation differ.
 
 ## The stage 1 trim bench lost its loop state between analyses
@@ -153,7 +153,7 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
   falls by about 0.5 V) went through the two 10 kohm resistors to the stage output, and out and
   fref, whose impedances differ at a few hundred MHz, turned part of it into a differential error.
   Each comparator's kick then reached the comparators down the chain as they strobed.
-- Fix: a resistor-loaded NMOS preamplifier in front of each strongARM (cells/comparator.cell):
+- Fix: a resistor-loaded NMOS preamplifier in front of each strongARM (comparator):
   its input devices never switch, and only their gate-drain overlap couples the strongARM's kick
   back. The same fourteen inputs then gave their ideal codes, the disturbance at the next
   strobes fell to about 0.02 V_R. A first preamplifier at 30 to 45 uA worked as well but broke
@@ -169,7 +169,7 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
   hid part of it; calibration puts that fold at +200 mV, as it must, and the compressed ends of
   u2, then u3, fell short of 1 at x = 0 and +-400 mV.
 - Fix: I1 = 100 uA (I_P = 170 uA) and RE the larger part of the degeneration
-  (cells/fold_stage.cell): stage 1's nonlinearity 0.4% at tt, the per-stage error of the
+  (fold_stage, fold_stage1): stage 1's nonlinearity 0.4% at tt, the per-stage error of the
   stage_chain sweep within +-4 mV (was +-11 mV). The stage draws 100 uA more.
 
 ## The max cell stayed under-corrected at ff (row 4, -10.3 mV)

@@ -19,7 +19,7 @@ MN0 60, MS1 63, MP1 70 at -500 mV, MORT 305 and MOT 508 mV. The tables below are
 - margin = |Vds| - |Vdsat| (BSIM4 Vdsat) for every device that must be saturated; the rule is
   margin >= 100 mV, each V-I leg against its own tail (split tail: M1 over MT1, M2 over MT2).
 - x = -500, -400, 0, +400, +500 mV at 1.1 V input common mode through 50 ohm per leg.
-- trim_dac1 at code 0 (c0) and code 15 (c15), half step off; trim_dac23 (stage 2's) at mid code on
+- trim_dac1 at code 0 (c0) and code 15 (c15), half step off; trim_dac2 (stage 2's) at mid code on
   out/fref; stage 2 loads out/fref.
 - Of the max pair only the device carrying at least 0.9 of the other's current is judged (the other
   is off: "off" in the tables). The trim DAC's switches are triode by design and are not listed.

@@ -13,10 +13,10 @@ gave each figure is named beside it.
 | R2 absolute fold references against ratio gains | every bench makes iref as a kit res_high_po's current at a fixed voltage (benches/adc_fixture.inc, fritfold/stage_fold.py, fritfold/stage1_trim.py); rows 1 and 6 at ss and ff | partly closed: iref is V/R in every bench; row 1 runs at every corner (figures in the README); row 6 needs the model |
 | R3 trims 2 and 3 on the wrong node, too little range | trims 2 and 3 inject into the previous stage's out/fref (spice/adc_core.spice); range and step from a scratch trim deck (doc/stage.md); row 6 DNL | open: the node is right by construction; at tt the stage 2/3 trims step 4.33 mV (stage 2 needs <= 3.4) with +31.6/-33.4 mV range, measured before the last stage revision; no configuration bench measures them yet; row 6 needs the model |
 | R4 decisions read on the edge that makes them | the engine reads g and det on clk's falling edge (rtl/fritfold_logic.sv; tests/test_logic.py falling-edge case); row 1 in the transient | closed in the logic's tests; row 1 runs the engine co-simulated |
-| R5 the search truncates | half-step unit in trim_dac, on during the search and acting against the code's growth so the result rounds (cells/trim_dac.cell); rounding case in tests/test_logic.py; row 3 prints before and after | partly closed: built, tested in the logic; row 3's figure is in the README |
+| R5 the search truncates | half-step unit in trim_dac, on during the search and acting against the code's growth so the result rounds (cells/trim_dac1.sch, cells/trim_dac2.sch); rounding case in tests/test_logic.py; row 3 prints before and after | partly closed: built, tested in the logic; row 3's figure is in the README |
 | R6 the stage does not fit in 1.62 V | folded stage (PMOS splitters over loads to vss, PMOS max pair); doc/headroom.md table; `headroom` bench at ss and ff | open: the headroom bench ran on an earlier revision of the stage and found devices under the 100 mV rule at +-500 mV at ss and ff (doc/headroom.md); not re-run on the last revision |
-| R7 the detector's common mode | PMOS-input detector (cells/detector.cell); `detector_offset` row at its own common mode, every corner, 30 seeds | open again: the offset row meets at 0.5 V, but since the I1 = 100 uA stage revision the pre-fold mid level is about 0.635 V (0.69 V on one seed at ss), where the detector decided wrong on that seed (doc/failures.md); row 3 shows it |
-| R8 strong inversion defeats the correction | max pair in weak inversion (cells/fold_stage.cell); `headroom` prints its gm/Id; row 4 at every corner | open: gm/Id 14.5 to 18.4 on an earlier revision (moderate inversion); row 4 in the README |
+| R7 the detector's common mode | PMOS-input detector (cells/detector.sch); `detector_offset` row at its own common mode, every corner, 30 seeds | open again: the offset row meets at 0.5 V, but since the I1 = 100 uA stage revision the pre-fold mid level is about 0.635 V (0.69 V on one seed at ss), where the detector decided wrong on that seed (doc/failures.md); row 3 shows it |
+| R8 strong inversion defeats the correction | max pair in weak inversion (cells/fold_stage1.sch, cells/fold_stage.sch); `headroom` prints its gm/Id; row 4 at every corner | open: gm/Id 14.5 to 18.4 on an earlier revision (moderate inversion); row 4 in the README |
 | R9 a trim at its end code passes silently | sticky range flag in the logic (rtl/fritfold_logic.sv); beyond-range case in tests/test_logic.py | closed in the logic's tests |
 
 ## Second review (cases 1 to 4)

@@ -1,8 +1,10 @@
 # Fold stage, trim DACs and bias tree: design notes
 
-Cells: `cells/fold_stage.cell` (cells `fold_stage` and `fold_stage1`), `cells/trim_dac.cell`
-(`trim_dac1`, `trim_dac23`), `cells/bias_tree.cell`. Each device's size and its reason are in the
-cell source. Figures below come from the schematic netlists (no layout yet) and say which run made
+Cells: `cells/fold_stage1.sch` (stage 1) and `cells/fold_stage.sch` (stages 2 to 5), one circuit
+with RE of L = 27.2 and 6.75; `cells/trim_dac1.sch` (stage 1's trim) and `cells/trim_dac2.sch` (the
+trims of stages 2 and 3), one circuit with different unit sources; `cells/bias_tree.sch`. Each
+schematic gives the reason for a device's size beside it, and the device tables at the end of this
+note give them in full. Figures below come from the schematic netlists (no layout yet) and say which run made
 them. Benches: `fritfold/stage_fold.py` (row 4; `signoff sim signoff/fritfold.toml stage_fold
 --corner C`), `benches/headroom.sp` (`signoff sim signoff/fritfold.toml headroom --corner C`,
 table in doc/headroom.md).
@@ -76,7 +78,7 @@ Stage 1 through `signoff sim signoff/fritfold.toml stage_fold --corner C` (schem
 | stage gain (ideal 0.75), error % | 0.756, +0.8 | 0.766, +2.1 | 0.713, -4.9 | +-2 |
 | delay, ns | 4.40 | 4.95 | 4.27 | about 3 |
 
-Trims (scratch deck /tmp/ff_stage2/trim.sp, tt only): trim_dac2 and trim_dac3 (W=0.42 L=20) step
+Trims (scratch deck /tmp/ff_stage2/trim.sp, tt only): trim_dac2 (W=0.42 L=20) steps
 4.33 mV at the next stage's input, range +31.6 / -33.4 mV; half step 2.16 mV against the code's
 direction (Idiff = (2c - 15 - half) Iu). Not met: stage 2's step <= 3.4 mV (needs a longer unit
 than the model bins allow, e.g. two units in series), stage 3's <= 4.2 mV (4.33). trim_dac1 was not
@@ -94,7 +96,7 @@ not tried); headroom not re-tabulated for the new devices (see doc/headroom.md).
 |---|---|
 | bias_tree | iref (20 uA into the pin) vbn vbnc vbp vbpc vdd vss |
 | fold_stage, fold_stage1 | inp inn out fref v1 v2 vbn vbnc vbp vbpc vdd vss |
-| trim_dac1, trim_dac23 | t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss |
+| trim_dac1, trim_dac2 | t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss (vbpc is not used) |
 
 Bias lines (doc/conventions.md): vbn is the gate of nfet_01v8 W=1 L=2 at 5 uA; vbp of pfet_01v8
 W=4 L=2 at 5 uA; vbnc and vbpc are the gates of their cascodes, nfet_01v8 W=1 L=1 and
@@ -105,34 +107,50 @@ sky130 model gives a W=4 nf=4 device 24% less current than four W=1 devices at t
 ## Stage topology
 
 ```
- inp -> M1 (lvt) --a1--+-- MP1 (I_P = 120 uA, vbp) to vdd         MXT (I0 = 20 uA) from vdd
-        |  RE          +-- MC1 (lvt CG, vbpc) -- v1 -- RL 10 k       |
- inn -> M2 (lvt) --a2--+-- ...                  v2 -- RL 10 k     out = min(v1, v2) + Vsg
-        MT1, MT2: split tail I1 = 50 uA          MX1 (gate v1), MX2 (gate v2), n-wells on out
-                                                 k = 0.425 of each MX's current -> f1 / f2
+ inp -> M1 (lvt) --a1--+-- MP1 (I_P = 170 uA, vbp) to vdd       MOT (I_F = 60 uA) -> out -- RTO -- m
+        |  RE          +-- MC1 (lvt CG, vbpc) -- v1 -- RL 10 k     MXT (5 uA) and MSM (45 uA) at m
+ inn -> M2 (lvt) --a2--+-- ...                  v2 -- RL 10 k
+        MT1, MT2: split tail I1 = 100 uA        MX1 + MX1B (gate v1), MX2 + MX2B (gate v2), source m
+                                                25 of each side's 50 fingers (k = 0.5) -> f1 / f2
    f1: sink I_S = 15 uA, MG1 (lvt CG on nb) draws I_S - k I_X1 from a2   (cross-coupled feedback)
-   fref: MXR (half MX, I0/2) on a replica load 2 RL carrying 20 uA
+   fref: replica follower MXR (gate c = mean of v1, v2 less V_R + RL k I0 / 2), its own RTR shift
 ```
 
-- Pre-fold: v1 = RL (I_P - I_D1 - I_S + k I_X2), v2 likewise. Each node swings about +-0.34 V about
-  0.55 V at full scale (the follower's gain, about 0.93, is made up in RE).
-- Max cell: the PMOS pair selects the lower node; out is its common source (the level shift).
-- Localized positive feedback: the winning side's node falls, the loser's rises, by RL k I0 / 2
-  about the fold; loop gain at the fold RL k gm = RL k I0 / (2 n V_T). RL I0 is a ratio of like
-  resistors times a voltage (iref = V/R), so it holds over the resistor corners; it does not follow
-  temperature (see "Open" below).
-- Output polarity: **d = out - fref = -V_R (2|u| - 1)**: +V_R at the fold, -V_R at u = +-1.
-  The core swaps out/fref where a stage must not invert.
-- Stage 1 input common mode 1.1 V; the output common mode, stage 2's input, is about 0.85 to 0.95 V
-  at tt.
-- Supply current 295 uA at tt (design sum; a scratch operating point of five stage-1 + stage-2 +
-  trim sets drew 3.15 mA from vdd, about 630 uA a set, consistent with 2 x 295 + bias + trims).
-
-Why the feedback enters at the folding nodes: the first cut fed each MX drain into a tap of the
-opposite load (the plan's wording). The winning device's drain then sits on the LOSING load, which
-is high at full scale, and the winner lost its Vsd (follower gain 0.68, doc/failures.md). Sinking
-a constant I_S at a low node f and passing I_S - k I_X through a common-gate device out of the
-opposite folding node (about 1.3 V, low impedance) gives the same correction with f near 0.2 V.
+- V-I: a split-tail, source-degenerated pair. The pre-fold differential gain (v1 - v2) / x =
+  2 RL / (RE + 2/gm) is 1.5 / 0.93 in stage 1, so that d follows x with slope 0.75 through the
+  follower's gain of about 0.93, and 4 / 0.93 in stages 2 to 5 (chain u(k+1) = 2|u(k)| - 1).
+- Folding: the drain currents are folded by MP1/MC1 and MP2/MC2 into the loads RL = 4 x 2.5 kohm,
+  whose tops are the pre-fold nodes v1 and v2. A local NMOS reference (MB1, MB1C, MB2 on nb) biases
+  the tails, the feedback sinks and the common-gate devices.
+- Max cell: a PMOS source-coupled pair (tail I0 = 20 uA) takes the lower of v1 and v2; its common
+  source m, shifted up by I_F RT, is out. The pair's n-wells are on m (no body effect).
+- Localized positive feedback: a fraction k of each pair device's current is taken out of the sink
+  I_S at f1 (f2), and the common-gate MG1 (MG2) draws I_S - k I_X1 from the opposite folding node,
+  so v2 = RL (I_P - I_D2 - I_S + k I_X1) and v1 likewise. The winning (lower) node falls by
+  RL k I0 / 2 and the loser rises by as much about the fold; the loop gain at the fold is
+  RL k gm = RL k I0 / (2 n V_T), near 0.85 at tt. The feedback enters at the folding nodes (about
+  1.3 V), not the loads, so the winning device's drain (f, about 0.25 V) leaves it Vsd at full
+  scale.
+- Output level shift: out = m + I_F RT and fref = mr + I_F RT (MOT, MORT: 60 uA through RTO, RTR
+  into m and mr; MSM, MSMR sink 45 uA of it again, so the pair keeps I0 = 20 uA). I_F RT is a
+  ratio of like resistors times V (iref = V/R), so the shift, about 0.33 V, holds over corners,
+  and the output common mode (0.93 to 1.08 V at tt) stays near the input common mode that the
+  next stage's NMOS V-I wants.
+- Fold reference: RC1 and RC2 take the mean of v1 and v2 at c, and MCS1/MCS2 draw 2.5 uA through
+  them in parallel, so c = (v1 + v2)/2 - 2.5 uA x 85 kohm, about mid - (V_R + RL k I0 / 2). The mean
+  of v1 and v2 carries the feedback's RL k I0 / 2 (50 mV) at every input (I_X1 + I_X2 = I0), while
+  the arms' extrapolated fold does not, so the drop is V_R plus that; the length of RC1 and RC2 was
+  set on the chain at tt so that the arms of every stage cross at d = +V_R. fref then follows the
+  pre-fold common mode as out (the lower of v1, v2) does, and a common-mode disturbance of the
+  pre-fold nodes (a comparator's kick on the stage input, carried through the V-I) cancels in
+  d = out - fref. The feedback currents shift v1 and v2 by equal and opposite amounts about the
+  fold, so c does not move with them.
+- Output polarity: **d = out - fref = -V_R (2|u| - 1)**, V_R = 150 mV: +V_R at the fold, -V_R at
+  u = +-1. The core swaps out/fref where a stage must not invert.
+- Multiples of a unit are parallel copies of the unit (mult), with the unit's width and so the
+  tree's narrow-width Vt.
+- Supply current 475 uA at tt (design sum: 2 x 170 (MP) + 5 + 60 (MXT, MOT) + 5 + 60 (MXRT, MORT)
+  + 5 (MB); the 2.5 uA of MCS comes out of the loads).
 
 ## Measured (schematic, `signoff sim signoff/fritfold.toml stage_fold --corner C`, seed 1)
 
@@ -166,9 +184,11 @@ correction needs a loop gain somewhat above ln 2, and the loop gain falls with t
 
 ## Trim DACs (scratch runs in /tmp with the signoff header and .spiceinit, seed 1)
 
-Transfer (cell header): I(ioutp) = (c + half) Iu, I(ioutn) = (15 - c) Iu, Idiff = (2c - 15 + half) Iu;
-a step is 2 Iu, half adds half a step. trim_dac1 on stage 1's v1/v2: a higher code moves the fold
-toward positive x. trim_dac23 on the previous stage's out/fref: a higher code raises d at the stage
+Transfer (currents flow out of ioutp and ioutn into the nodes they drive): I(ioutp) = c Iu,
+I(ioutn) = (15 - c + half) Iu, Idiff = (2c - 15 - half) Iu. A step is 2 Iu, and half takes half a
+step against the direction in which the code grows, so the search rounds. With half = 0 the range
+is +-7.5 steps about the mid point between codes 7 and 8. trim_dac1 on stage 1's v1/v2: a higher code moves the fold
+toward positive x. trim_dac2 on the previous stage's out/fref: a higher code raises d at the stage
 input.
 
 | figure | tt | ss | ff | limit |
@@ -176,15 +196,15 @@ input.
 | trim_dac1 step at x, mV | 1.552 | 1.584 | 1.585 | <= 1.6 |
 | trim_dac1 range at x, mV | +-11.64 | +-11.88 | +-11.89 | >= +-12 |
 | trim_dac1 half step at x, mV | 0.777 | 0.793 | 0.793 | half a step |
-| trim_dac23 step at stage 2's input, mV | 3.66 | 3.50 | 3.92 | <= 3.4 (stage 2), <= 4.2 (stage 3) |
-| trim_dac23 range at stage 2's input, mV | -26.8 / +28.1 | -25.7 / +26.9 | -28.6 / +30.2 | >= +-24 (stage 2), >= +-30 (stage 3) |
+| trim_dac2 step at stage 2's input, mV | 3.66 | 3.50 | 3.92 | <= 3.4 (stage 2), <= 4.2 (stage 3) |
+| trim_dac2 range at stage 2's input, mV | -26.8 / +28.1 | -25.7 / +26.9 | -28.6 / +30.2 | >= +-24 (stage 2), >= +-30 (stage 3) |
 
 trim_dac1: fold point of stage 1 (v1 = v2) from a DC sweep at codes 0, 7, 8, 15 and 7 with the half
-step; step = (x(15) - x(0)) / 15. trim_dac23: d = out - fref of stage 1 at x = +200 mV (stage 2's
-fold) at the same codes. Supply current 16 Iu: 2.1 uA (trim_dac1), 5.0 uA (trim_dac23), at tt.
+step; step = (x(15) - x(0)) / 15. trim_dac2: d = out - fref of stage 1 at x = +200 mV (stage 2's
+fold) at the same codes. Supply current 16 Iu: 2.1 uA (trim_dac1), 5.0 uA (trim_dac2), at tt.
 
 With 4 bits and half off the range is exactly 7.5 steps, so a step <= 1.6 mV and a range >= 12 mV
-can only both hold at exactly 1.6 mV: trim_dac1 was sized for the step. trim_dac23 injects into
+can only both hold at exactly 1.6 mV: trim_dac1 was sized for the step. trim_dac2 injects into
 follower outputs whose impedance is n V_T / I (about 1/gm of the max pair and of the replica), so
 its step follows temperature (3.5 to 3.9 mV); one cell cannot meet stage 2 (<= 3.4) and stage 3
 (>= 4.0 for +-30 mV) together. The injected current also adds up to 4.7 uA to stage 1's I0 (code
@@ -195,6 +215,56 @@ dependent), which moves stage 1's loop gain with stage 2's code.
 Supply current 43 to 46 uA at tt, ss, ff (with the 20 uA iref); unit copies within 1.7% of 5 uA
 (scratch op, ideal 20 uA into iref). It has no loop: vbnc comes from a res_high_po and a weak diode,
 everything else from iref, so iref forces every branch.
+
+## Device sizes
+
+Fold stage (`fold_stage1`, `fold_stage`; copies are parallel units):
+
+| device | size | reason |
+|---|---|---|
+| MB1, MB1C | pfet_01v8 W=4 L=2; pfet_01v8_lvt W=4 L=1 | one PMOS unit (5 uA) under the tree's cascode size into the local tail reference |
+| MB2 | nfet_01v8 W=4 L=1 | tail reference diode, W/L = 4: Vdsat about 0.12 V, so a tail fits under sources near 0.2 V at ss |
+| MT1, MT2 | nfet_01v8 W=4 L=1, 20 copies each | I1 = 100 uA at MB2's density: the +-30 uA signal current is 30% of it, and RE is most of the degeneration |
+| M1, M2 | nfet_01v8_lvt W=40 L=0.5 nf=4 | wide lvt: gm/Id estimated at about 14 at 100 uA (not measured on this revision), so 2/gm is about 1.4 kohm; common-centroid in layout |
+| RE | res_high_po W=1, L = 27.2 (stage 1) or 6.75 (stages 2 to 5) | about 10 kohm or 2.6 kohm; RE + 2/gm = 2 RL / pre-fold gain; the lengths are the slopes of the chain's DC sweep at tt with I1 = 100 uA |
+| MP1, MP2 | pfet_01v8 W=4 L=2, 34 copies each | I_P = 170 uA: the load mean I_P - I1 - I_S = 55 uA was meant to put v1, v2 at 0.55 V; a scratch operating point of stage 1 at code 8 reads 0.635 V at tt and ss, above the detector's 0.4 to 0.5 V (open) |
+| MC1, MC2 | pfet_01v8_lvt W=4 L=1, 11 copies each | common gate at 55 uA mean, the tree cascode's density: holds a1, a2 about 0.4 V below vdd |
+| RL1A to RL1D, RL2A to RL2D | res_high_po W=1 L=6.5 | RL = 4 x 2.5 kohm a side: 34 uA of signal current gives the +-0.34 V pre-fold swing; equal segments match each other and the replica |
+| MXT | pfet_01v8 W=4 L=2 | one unit into m: with MOT's 60 uA less MSM's 45 uA the pair's tail is I0 = 20 uA |
+| MSM | nfet_01v8 W=1 L=2, 9 copies | sinks 45 uA of the level shift's current at m |
+| MOT | pfet_01v8 W=4 L=2, 12 copies | I_F = 60 uA into out: large, so RTO, the output impedance that a comparator's kick meets, is small (5.5 kohm) |
+| RTO | res_high_po W=1 L=13.5 | out = m + I_F RT, about 0.33 V: a resistor times a copy of iref holds over corners, where a second Vsg would move 0.3 V from ss to ff |
+| MX1 + MX1B, MX2 + MX2B | pfet_01v8_lvt W=50 L=0.35 nf=25 each, n-well on m | a pair side has 50 fingers, 25 of them (MX1, MX2) feed back: k = 0.5, loop gain at most about 0.95 (ss); at k = 0.42 the cell stayed under-corrected (-10.3 mV at ff); 0.1 uA/um at the fold, moderate inversion; twice the width moved the ss and ff loop gains alike and cost speed |
+| MS1, MS2 | nfet_01v8 W=4 L=1, 3 copies each | I_S = 15 uA, more than k (I0 + the stage-2 trim's current into out, up to 25 uA) = 12.5 uA, so MG1 and MG2 never turn off |
+| MG1, MG2 | nfet_01v8_lvt W=40 L=0.5 nf=4 | common gate on nb, wide so that its Vgs is near the lvt threshold and f1, f2 sit about 0.2 V above vss; MG1 passes I_S - k I_X1 out of a2, MG2 out of a1 |
+| RC1, RC2 | res_high_po W=0.35 L=170 | 170 kohm: each loads its pre-fold node by RL/16 only; common-centroid in layout |
+| MCS1, MCS2 | nfet_01v8 W=1 L=2, stacked | half the unit's W/L, 2.5 uA: the drop is about 2.5 uA x 85 kohm = 200 mV, a ratio of like resistors times V |
+| MXRT, MORT, MSMR, RTR | as MXT, MOT, MSM, RTO | the replica's level shift, matched to out's |
+| MXR | pfet_01v8_lvt W=100 L=0.35 nf=50, n-well on mr | one whole max-pair side at I0: a winning device's Vsg |
+
+Trim DACs (`trim_dac1`, `trim_dac2`):
+
+| device | size | reason |
+|---|---|---|
+| MS0 to MS3 | pfet_01v8, 1, 2, 4 and 8 units; unit W=0.5 L=17.2 (trim_dac1), W=0.42 L=20 (trim_dac2) | the unit's W/L is a fixed fraction of the tree's unit; no cascode, since the pre-fold nodes reach 1.1 V at 500 mV over-range and a cascode leaves no room at ss; the long channel keeps the output conductance small. Iu is about 0.13 uA in trim_dac1; L=20 is the longest the model bins take |
+| MSH | one unit | the half step, half a code step in Idiff |
+| MP0 to MP3, MQ0 to MQ3 | pfet_01v8 W=0.42 L=0.15 | minimum switches, each carries under 1 uA: MPk to ioutp when tk = 1, MQk to ioutn when tk = 0 |
+| MPH, MDH | pfet_01v8 W=0.42 L=0.15 | the half step to ioutn when half = 1, against the code's growth; dumped to vss when half = 0, so the source stays on and toggling half does not disturb the bias |
+| X0 to X3, XH | sky130_fd_sc_hd__inv_1 | complements of the code lines and of half |
+
+Bias tree (`bias_tree`; iref = 20 uA into the iref pin):
+
+| device | size | reason |
+|---|---|---|
+| MN0, MN0C | nfet_01v8 W=1 L=2 and W=1 L=1, 4 copies each | the master: iref into four units; MN0C is a low-voltage cascode that brings MN0's Vds (about 0.45 V) near its copies' (0.5 to 0.6 V) |
+| RNC, MNC | res_high_po W=0.35 L=120; nfet_01v8 W=1 L=12 | vbnc from about 110 kohm (5 uA at tt) into a weak diode, W/L a sixth of the unit's, Vov about 2.4 times the unit's; the cascode gate needs no accuracy. A longer MNC raises MN0's Vds at ss but pushed MN0C into triode at ff (L=20 was tried) |
+| MN2 | nfet_01v8 W=1 L=2, 2 copies | 10 uA for the vbp reference, no cascode (vbp is only 0.3 V above vss at ss) |
+| MP0, MP0C | pfet_01v8 W=4 L=2 and pfet_01v8_lvt W=4 L=1, 2 copies each | the vbp reference at 10 uA; MP0C gives MP0 the Vsd of every cascoded unit |
+| MN3, MPC | nfet_01v8 W=1 L=2; pfet_01v8 W=4 L=1 | vbpc = vdd - Vsg(pfet) at one unit's current; the lvt cascode's smaller Vsg leaves the units Vsd = Vsg(pfet) - Vsg(lvt), about 0.45 V |
+| MP1, MP1C, MN1 | a PMOS unit and its lvt cascode into the NMOS unit as a diode | vbn is the unit's gate at 5 uA |
+
+The design sum of the tree's supply current at tt is 20 (iref) + 10 + 5 + 5 + about 5 (vbnc)
+= 45 uA. There is no start-up circuit.
 
 ## Open (not met or not done)
 
@@ -208,7 +278,7 @@ everything else from iref, so iref forces every branch.
 - Headroom: the 100 mV rule fails at ss (MC, MP at +-500 mV; MS; the tree's MN0, MN2) and at ff (the
   winning max-pair device at +-500 mV, in triode; MS). See doc/headroom.md.
 - The max pair is in moderate inversion (gm/Id 14.5 to 18.4), not weak inversion.
-- trim_dac1 range +-11.6 to +-11.9 mV (limit +-12); trim_dac23 step 3.5 to 3.9 mV (stage 2 limit
+- trim_dac1 range +-11.6 to +-11.9 mV (limit +-12); trim_dac2 step 3.5 to 3.9 mV (stage 2 limit
   3.4); stage 3's +-30 mV needs its own cell variant (not in the configuration's cell list).
 - Not run: mismatch seeds; supply current from a bench (the 295 uA is the design sum); the delay at
   the next stage's real input (stage 2 is mis-biased, see above); corners of the bias tree inside
@@ -217,7 +287,7 @@ everything else from iref, so iref forces every branch.
 ## Revision after the converter ran (schematic, tt)
 
 The first converter ramps (adc_ramp at tt, run by `signoff sim ... adc_ramp --corner tt`) missed
-32 codes. Three changes followed, each described in cells/fold_stage.cell and doc/failures.md:
+32 codes. Three changes followed, each described in the device tables below and in doc/failures.md:
 
 - **fref from the pre-fold mean.** The replica load is gone: the replica follower's gate is the
   mean of v1 and v2 (RC1, RC2, 165 kohm each) less a drop of 2.5 uA through their parallel
@@ -228,7 +298,7 @@ The first converter ramps (adc_ramp at tt, run by `signoff sim ... adc_ramp --co
 - **Low-impedance level shift.** 60 uA through 5.5 kohm (45 uA sunk again at m and mr, so the
   pair keeps I0 = 20 uA) in place of 15 uA through 22 kohm; the stage current rises to about
   375 uA (design sum). The stage delay fell from 4.4 to about 3 ns with a comparator as load.
-- **Comparator filters** (cells/comp_filter.cell, in the core): 10 kohm a leg and 0.25 pF across,
+- **Comparator filters** (comp_filter, in the core): 10 kohm a leg and 0.25 pF across,
   in front of every comparator. With them the stage delay on the loaded chain is 3.2 to 7.4 ns
   (chain_timing, tt; stage 1 is the fastest), and the strobe spacing was set to 5.9 ns.
 
