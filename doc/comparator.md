@@ -170,7 +170,7 @@ Hand runs with ngspice in /tmp/ff_comp, kit header as signoff writes it; seed 1 
 | sign_decision_ns (1 mV over offset) | 0.78 | 1.77 | 0.55 | <= 10 at ss |
 | sign_kickback_mv (3.3 kohm + 50 ohm, 5 ns) | 0.18 | 0.40 | 0.13 | <= 1 |
 | sign_supply_ua (10 MHz, clock driver not counted) | 2.8 | 2.6 | 3.3 | <= 20 |
-| tap spacing min..max, ns (TAPC = 3.1) | 2.87..3.13 | 4.20..4.59 | 2.24..2.45 | target 3.0 at tt |
+| tap spacing min..max, ns (capacitor side 3.1 um) | 2.87..3.13 | 4.20..4.59 | 2.24..2.45 | target 3.0 at tt |
 | s1 delay from the clock source, ns | 0.40 | 0.65 | 0.28 | |
 | s6 high phase at 10 / 20 MS/s, ns | 51.8 / 26.8 | 53.4 / 28.5 | 51.9 / 26.9 | about 50 / 25 |
 | sdet against s1, ns | -0.009 | -0.015 | -0.008 | |

@@ -28,5 +28,5 @@ named.
 |---|---|---|---|
 | 1 | A shared 2% low stage gain, with trims 2 and 3 correcting offsets only, narrows the bins beside 0 and +-200 mV to DNL -0.53 LSB, leaving little room for offsets in row 6. | tests/test_chain_cases.py::test_shared_gain_error_costs_half_an_lsb (static chain equations, fritfold/chain.py): DNL -0.525 LSB beside zero; the case holds for the plan | open: the stage gain tolerance is to be derived from row 6 (about +-0.5% against the fold reference at every corner) and checked from measured stage gains before layout; the stage's measured gains are in doc/stage.md; listed in signoff/pending |
 | 2 | Calibrating only at positive levels lets stage 1's fold error move the thresholds below zero by twice that error, so the bin below zero is 1 LSB + x_c - 2 x_f, not 1 LSB +- (x_c - x_f). | tests/test_chain_cases.py::test_stage1_fold_error_doubles_below_zero: x_f = +4.2 mV, CMP1 at -2 mV gives a 2.1 mV bin, DNL -0.83 LSB; the case holds | open: budget rule written into doc/model.md; the detector, max-pair and CMP1 offsets must hold row 6 over 30 seeds with it; listed in signoff/pending |
-| 3 | Comparator kickback arrives at the next comparator through the stage just as it strobes (about 3 ns later); the 1 mV-after-5 ns limit does not bound that error. | the loaded core, `core_kick` bench (benches/core_kick.sp, fritfold/core_kick.py): u_k at strobe k less u_k before the cycle's edge, input held, referred to x; `signoff sim signoff/fritfold.toml core_kick --corner tt`. The case held, far larger than estimated: before the comparator preamplifiers a scratch transient of the same core read up to 0.15 V_R at comparator 3 (15 mV at x) and the ramp at tt missed 6 codes | still open (and listed): fixed at the cause with a cascoded preamplifier in each comparator (cells/comparator.cell, doc/failures.md); core_kick at tt now 3.0 mV at x at most (comparator 3), 2.0 at comparator 2; ss and ff not run; not yet in the model (doc/model.md) |
+| 3 | Comparator kickback arrives at the next comparator through the stage just as it strobes (about 3 ns later); the 1 mV-after-5 ns limit does not bound that error. | the loaded core, `core_kick` bench (benches/core_kick.sp, fritfold/core_kick.py): u_k at strobe k less u_k before the cycle's edge, input held, referred to x; `signoff sim signoff/fritfold.toml core_kick --corner tt`. The case held, far larger than estimated: before the comparator preamplifiers a scratch transient of the same core read up to 0.15 V_R at comparator 3 (15 mV at x) and the ramp at tt missed 6 codes | still open (and listed): fixed at the cause with a cascoded preamplifier in each comparator (cells/comparator.sch, doc/failures.md); core_kick at tt now 3.0 mV at x at most (comparator 3), 2.0 at comparator 2; ss and ff not run; not yet in the model (doc/model.md) |
 | 4 | A model stage with delay but no bandwidth passes SNDR rows with stages that are too slow. | not run: the model is not built | not built yet: the rule (a pole after each fold at the measured bandwidth, compared with the transistor chain on a short 1 MHz sine) is in doc/model.md; listed in signoff/pending |
