@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {RA1 RA2: about 45 kohm, 5 to 8 uA drop 0.2 to 0.35 V; gain about 6} 40 -420 0 0 0.2 0.2 {}
-T {MK1 MK2: cascodes on vdd keep the strongARM kick off xa, xb} 40 -400 0 0 0.2 0.2 {}
-T {MA1 MA2: 32 um2 a side, 0.85 mV sigma for the pair} 40 -380 0 0 0.2 0.2 {}
-T {RAT: about 45 kohm tail, 9 to 16 uA, no bias line} 380 100 0 0 0.2 0.2 {}
+T {RA1 RA2: about 45 kohm, 5 to 8 uA drop 0.2 to 0.35 V; gain about 6} 40 -470 0 0 0.2 0.2 {}
+T {MK1 MK2: cascodes on vdd keep the strongARM kick off xa, xb} 40 -450 0 0 0.2 0.2 {}
+T {MA1 MA2: 32 um2 a side, 0.85 mV sigma for the pair} 40 -430 0 0 0.2 0.2 {}
+T {RAT: about 45 kohm tail, 9 to 16 uA, no bias line} 260 150 0 0 0.2 0.2 {}
 T {M1: wide clocked tail, the pair sets the current} 1160 280 0 0 0.2 0.2 {}
 T {M2 M3: 16 um2 a side, 1.2 mV sigma for the pair} 1160 300 0 0 0.2 0.2 {}
 T {M4 to M7: latch, 2 um2 for matching, L = 0.5 for speed} 820 -260 0 0 0.2 0.2 {}

@@ -23,9 +23,9 @@ T {moderate inversion, 0.1 uA/um at the fold; n-well on m} 1360 -20 0 0 0.2 0.2 
 T {MS1 MS2: I_S = 15 uA, 3 units, above k (I0 + trim) = 12.5 uA} 1360 420 0 0 0.2 0.2 {}
 T {MG1 MG2: wide lvt, f1 and f2 about 0.2 V above vss} 1360 440 0 0 0.2 0.2 {}
 T {MG1 draws I_S - k I_X1 from a2, MG2 from a1} 1360 460 0 0 0.2 0.2 {}
-T {RC1 RC2: 170 kohm, load v1 and v2 by RL/16 only} 2520 20 0 0 0.2 0.2 {}
-T {MCS1 MCS2: two units stacked, 2.5 uA:} 2420 250 0 0 0.2 0.2 {}
-T {c about V_R + 50 mV below the mean} 2420 270 0 0 0.2 0.2 {}
+T {RC1 RC2: 170 kohm, load v1 and v2 by RL/16 only} 2560 20 0 0 0.2 0.2 {}
+T {MCS1 MCS2: two units stacked, 2.5 uA:} 2440 250 0 0 0.2 0.2 {}
+T {c about V_R + 50 mV below the mean} 2440 270 0 0 0.2 0.2 {}
 T {MORT, RTR, MSMR: as MOT, RTO, MSM (matched)} 2260 -540 0 0 0.2 0.2 {}
 T {MXRT: one unit, MXR carries I0 = 20 uA} 2260 -520 0 0 0.2 0.2 {}
 T {MXR: one whole max-pair side at I0} 2740 -40 0 0 0.2 0.2 {}
@@ -119,45 +119,45 @@ N 1620 -140 1620 -120 {lab=vss}
 N 1420 40 1420 70 {lab=m}
 N 1420 40 1580 40 {lab=m}
 N 1580 40 1580 70 {lab=m}
-N 1580 40 1740 40 {lab=m}
-N 1740 40 1740 70 {lab=m}
-N 1740 40 1900 40 {lab=m}
-N 1900 40 1900 70 {lab=m}
+N 1580 40 1780 40 {lab=m}
+N 1780 40 1780 70 {lab=m}
+N 1780 40 1940 40 {lab=m}
+N 1940 40 1940 70 {lab=m}
 N 1360 100 1380 100 {lab=v1}
 N 1520 100 1540 100 {lab=v1}
-N 1780 100 1800 100 {lab=v2}
-N 1940 100 1960 100 {lab=v2}
+N 1820 100 1840 100 {lab=v2}
+N 1980 100 2000 100 {lab=v2}
 N 1580 130 1580 150 {lab=vss}
-N 1740 130 1740 150 {lab=vss}
+N 1780 130 1780 150 {lab=vss}
 N 1420 130 1420 280 {lab=f1}
 N 1420 280 1420 310 {lab=f1}
 N 1280 260 1280 280 {lab=f1}
 N 1280 280 1420 280 {lab=f1}
-N 1900 130 1900 280 {lab=f2}
-N 1900 280 1900 310 {lab=f2}
-N 2040 260 2040 280 {lab=f2}
-N 1900 280 2040 280 {lab=f2}
+N 1940 130 1940 280 {lab=f2}
+N 1940 280 1940 310 {lab=f2}
+N 2080 260 2080 280 {lab=f2}
+N 1940 280 2080 280 {lab=f2}
 N 1280 180 1280 200 {lab=a2}
-N 2040 180 2040 200 {lab=a1}
+N 2080 180 2080 200 {lab=a1}
 N 1360 340 1380 340 {lab=nb}
 N 1220 230 1240 230 {lab=nb}
-N 1940 340 1960 340 {lab=nb}
-N 2080 230 2100 230 {lab=nb}
+N 1980 340 2000 340 {lab=nb}
+N 2120 230 2140 230 {lab=nb}
 N 1420 370 1420 390 {lab=vss}
-N 1900 370 1900 390 {lab=vss}
+N 1940 370 1940 390 {lab=vss}
 N 2300 90 2300 130 {lab=c}
-N 2300 130 2380 130 {lab=c}
-N 2380 130 2460 130 {lab=c}
-N 2460 90 2460 130 {lab=c}
-N 2380 130 2380 190 {lab=c}
-N 2380 250 2380 290 {lab=cs}
-N 2340 220 2340 320 {lab=vbn}
-N 2320 320 2340 320 {lab=vbn}
-N 2380 350 2380 370 {lab=vss}
+N 2300 130 2400 130 {lab=c}
+N 2400 130 2500 130 {lab=c}
+N 2500 90 2500 130 {lab=c}
+N 2400 130 2400 190 {lab=c}
+N 2400 250 2400 290 {lab=cs}
+N 2360 220 2360 320 {lab=vbn}
+N 2340 320 2360 320 {lab=vbn}
+N 2400 350 2400 370 {lab=vss}
 N 2300 10 2300 30 {lab=v1}
-N 2460 10 2460 30 {lab=v2}
+N 2500 10 2500 30 {lab=v2}
 N 2260 60 2280 60 {lab=vss}
-N 2480 60 2500 60 {lab=vss}
+N 2520 60 2540 60 {lab=vss}
 N 2320 -370 2320 -350 {lab=fref}
 N 2320 -350 2320 -320 {lab=fref}
 N 2240 -350 2320 -350 {lab=fref}
@@ -169,7 +169,7 @@ N 2520 -240 2700 -240 {lab=mr}
 N 2700 -240 2700 -100 {lab=mr}
 N 2600 -70 2660 -70 {lab=c}
 N 2600 -70 2600 130 {lab=c}
-N 2460 130 2600 130 {lab=c}
+N 2500 130 2600 130 {lab=c}
 N 2700 -40 2700 -20 {lab=vss}
 N 2280 -290 2300 -290 {lab=vss}
 N 2320 -450 2320 -430 {lab=vdd}
@@ -527,7 +527,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1760 100 0 1 {name=MX2B
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1800 100 0 1 {name=MX2B
 L=0.35
 W=50
 body=m
@@ -542,7 +542,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1920 100 0 1 {name=MX2
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1960 100 0 1 {name=MX2
 L=0.35
 W=50
 body=m
@@ -557,13 +557,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1660 40 0 1 {name=l38 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1680 40 0 1 {name=l38 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1360 100 0 0 {name=l39 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 1520 100 0 0 {name=l40 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 1800 100 0 1 {name=l41 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 1960 100 0 1 {name=l42 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 1840 100 0 1 {name=l41 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 2000 100 0 1 {name=l42 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 1580 150 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 150 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 150 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 1400 340 0 0 {name=MS1
 L=1
 W=4
@@ -594,7 +594,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1920 340 0 1 {name=MS2
+C {sky130_fd_pr/nfet3_01v8.sym} 1960 340 0 1 {name=MS2
 L=1
 W=4
 body=vss
@@ -609,7 +609,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2060 230 0 1 {name=MG2
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2100 230 0 1 {name=MG2
 L=0.5
 W=40
 body=vss
@@ -625,28 +625,28 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_wire.sym} 1420 280 0 0 {name=l45 sig_type=std_logic lab=f1}
-C {lab_wire.sym} 1900 280 0 0 {name=l46 sig_type=std_logic lab=f2}
+C {lab_wire.sym} 1940 280 0 0 {name=l46 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1280 180 0 1 {name=l47 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 2040 180 0 1 {name=l48 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 2080 180 0 1 {name=l48 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1360 340 0 0 {name=l49 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 230 0 0 {name=l50 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1960 340 0 1 {name=l51 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2100 230 0 1 {name=l52 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2000 340 0 1 {name=l51 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2140 230 0 1 {name=l52 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1420 390 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 390 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 390 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2300 60 0 0 {name=RC1
 W=0.35
 L=170
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2460 60 0 1 {name=RC2
+C {sky130_fd_pr/res_high_po.sym} 2500 60 0 1 {name=RC2
 W=0.35
 L=170
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 220 0 0 {name=MCS1
+C {sky130_fd_pr/nfet3_01v8.sym} 2380 220 0 0 {name=MCS1
 L=2
 W=1
 body=vss
@@ -661,7 +661,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 320 0 0 {name=MCS2
+C {sky130_fd_pr/nfet3_01v8.sym} 2380 320 0 0 {name=MCS2
 L=2
 W=1
 body=vss
@@ -676,14 +676,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_wire.sym} 2380 130 0 0 {name=l55 sig_type=std_logic lab=c}
-C {lab_wire.sym} 2380 290 0 0 {name=l56 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 2320 320 0 0 {name=l57 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2380 370 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2400 130 0 0 {name=l55 sig_type=std_logic lab=c}
+C {lab_wire.sym} 2400 290 0 0 {name=l56 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 2340 320 0 0 {name=l57 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2400 370 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2300 10 0 1 {name=l59 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 2460 10 0 1 {name=l60 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 2500 10 0 1 {name=l60 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 2260 60 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2500 60 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2540 60 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 2300 -400 0 0 {name=MORT
 L=2
 W=4

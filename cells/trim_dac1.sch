@@ -13,7 +13,7 @@ T {minimum size: under 1 uA each} 400 50 0 0 0.2 0.2 {}
 T {MSH: one unit, half a code step in Idiff} 1360 -120 0 0 0.2 0.2 {}
 T {MPH: to ioutn when half = 1, against the code, so the search rounds} 1100 250 0 0 0.2 0.2 {}
 T {MDH: dumped when half = 0, the source stays on} 1100 270 0 0 0.2 0.2 {}
-T {vbpc is not used, kept for the shared port list} -300 70 0 0 0.2 0.2 {}
+T {vbpc is not used, kept for the shared port list} -330 90 0 0 0.2 0.2 {}
 N 40 100 60 100 {lab=t3,t2,t1,t0}
 N 140 100 180 100 {lab=t3b,t2b,t1b,t0b}
 N 40 200 60 200 {lab=half}
