@@ -20,9 +20,8 @@
 
 Vdd vdd 0 {vdd}
 
-* ngspice cuts trtol from 7 to 1 where XSPICE devices are present, which tripled the time
-* points; the bridges and the engine see edges, not truncation error, so restore the default
-.options xtrtol=7
+* trtol stays at the 1 that ngspice sets where XSPICE devices are present: at 7 (xtrtol) a ramp
+* segment ran 2.5 times faster but its codes came out up to 31 LSB wrong (doc/failures.md)
 
 * ---- iref: the instrument's constant-V/R reference, 1.2 V over a kit res_high_po
 * (W = 1 um, L = 182 um: 60 kohm at tt, so 20 uA), its current copied into the IP's iref pin.
