@@ -3,6 +3,7 @@
 #   make decks      regenerate the headroom deck (tools/mkheadroom.py)
 #   make netlists   netlist every schematic with xschem into build/cells/*.spice
 #   make main       row 2's ramp at typical (the main job)
+#   make sine       a 1.09 MHz sine record at typical beside an ideal quantizer
 #   make test       the whole sign-off run and the pytest tests
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -10,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all decks netlists logic main test signoff pytest clean
+.PHONY: all decks netlists logic main sine test signoff pytest clean
 
 all: netlists logic
 
@@ -35,6 +36,10 @@ build/logic/fritfold_cosim.vvp: rtl/fritfold_logic.sv rtl/fritfold_cosim.sv frit
 main: netlists logic
 	signoff sim signoff/fritfold.toml adc_ramp --corner tt --out build/main
 	@echo "codes (input, code, ideal): build/main/spec/adc_ramp/tt/ramp_codes.txt"
+
+# the transistor sine record near 1 MHz beside an ideal quantizer on the same instants
+sine: netlists logic
+	signoff sim signoff/fritfold.toml adc_sine --corner tt --out build/sine
 
 signoff: netlists logic
 	signoff run signoff/fritfold.toml

@@ -5,7 +5,7 @@
 *   .param tper=...     conversion period (s)
 *   .param xfirst=...   the ramp's first input (V), x = v(inp) - v(inn) at the instrument
 *   .param xstep=...    the ramp's step (V); 0 with xamp > 0 for a sine
-*   .param xamp=... fin=...   sine amplitude (V) and frequency (Hz), added to the ramp
+*   .param xamp=... fin=... tshift=...   sine amplitude (V), frequency (Hz) and time shift (s), added to the ramp
 *   .param nstart=...   rising clock edges after reset release to the ramp's first strobe
 *   .param rst_cycles=...   reset release in clock periods (3.2; a ramp segment 0.2)
 *
@@ -38,7 +38,7 @@ Vrst rstn 0 PWL(0 0 {trst} 0 {trst + 0.5n} {vdd})
 * ---- the instrument's input: ramp (and sine) when ref_sel = 0, else the asked level
 Bramp xr 0 V = xfirst + xstep*max(0, floor((time - tramp)/tper)
 + + min(1, ((time - tramp)/tper - floor((time - tramp)/tper))*tper/tedge) - 1)
-+ + xamp*sin(6.283185307179586*fin*max(0, time - tramp))
++ + xamp*sin(6.283185307179586*fin*(max(0, time - tramp) + tshift))
 Bx xi 0 V = (1 - max(v(rs0), v(rs1)))*v(xr) + v(rs1)*(0.2 - 0.1*v(rs0))
 Bp inpg 0 V = 1.1 + v(xi)/2
 Bn inng 0 V = 1.1 - v(xi)/2

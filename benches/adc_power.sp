@@ -3,7 +3,7 @@
 * full scale) is converted for 20 cycles; the mean of vdd * i(Vdd) over those 20 cycles is the
 * figure. The reference current's copy is fed from vdd too, so it is counted. The logic's power
 * is not in the netlist: its flow reports it apart.
-.param tper=100n xfirst=0 xstep=0 xamp=0.39 fin=0.98e6 nstart=30 rst_cycles=3.2
+.param tper=100n xfirst=0 xstep=0 xamp=0.39 fin=0.98e6 nstart=30 rst_cycles=3.2 tshift=0
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/benches/adc_fixture.inc
 .save i(Vdd) v(vdd) v(cal_done)

@@ -26,6 +26,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SEGMENT = 32        # conversions a segment
 FIRST_EDGE = 3      # rising edge of a segment's first strobe, counted from 0 at tper/2
 JOBS = 4
+SINE = (64, 7)      # conversions, sine periods: 1.09375 MHz at 10 MS/s
+SINE_SEGMENTS = 4
+SINE_AMP_V = 0.39   # just inside full scale
 TRIM_LINES = [f"t{s}_{b}" for s in (1, 2, 3) for b in range(4)]
 IDLE_LINES = ["half1", "half2", "half3", "cal1", "cal2", "cal3"]
 CAL_COLUMNS = ("time", "clk", "rstn", "cal_done", *TRIM_LINES, *IDLE_LINES)
@@ -90,13 +93,13 @@ def fixture(image):
     return text.replace(old, str(image)).replace("$ROOT", str(ROOT))
 
 
-def segment_deck(parts, image, tper, x_first, x_step, count):
+def segment_deck(parts, image, tper, x_first, x_step, count, amp=0.0, fin=1.0, tshift=0.0):
     tstop = (FIRST_EDGE + count + rr.LATENCY + 0.5) * tper
     nstart = FIRST_EDGE - 2
     header, trailer = parts
     return (header
-            + f".param tper={tper:.6g} xfirst={x_first:.9g} xstep={x_step:.9g} xamp=0 fin=1"
-            + f" nstart={nstart} rst_cycles=0.2\n"
+            + f".param tper={tper:.6g} xfirst={x_first:.9g} xstep={x_step:.9g} xamp={amp:.9g}"
+            + f" fin={fin:.9g} nstart={nstart} rst_cycles=0.2 tshift={tshift:.9g}\n"
             + (ROOT / "spice" / "adc_core.spice").read_text()
             + fixture(image)
             + f".tran 1n {tstop:.6g}\n"
@@ -136,6 +139,9 @@ def run_segment(folder, deck, init):
     (folder / "segment.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*Error|error:", log, re.M | re.I):
         raise SegmentError(f"ngspice failed in {folder} (exit {done.returncode})")
+    # d_cosim only warns when it cannot load the image, then runs with no engine
+    if re.search(r"mismatched XSPICE/co-simulator", log):
+        raise SegmentError(f"the engine did not load in {folder}")
     return time.time() - start
 
 
@@ -151,12 +157,52 @@ def segment_codes(w, count):
     return rr.read_codes(w, strobes, reads, period)
 
 
+def sndr_db(values, cycles):
+    """SNDR of a coherent record holding `cycles` whole periods: the signal's bin against every
+    other bin but DC."""
+    v = np.asarray(values, float)
+    n = len(v)
+    if n < 8 or not 0 < cycles < n / 2:
+        raise SegmentError(f"no coherent record: {n} points, {cycles} cycles")
+    power = np.abs(np.fft.rfft(v - np.mean(v))) ** 2
+    signal = power[cycles]
+    rest = float(np.sum(power[1:])) - signal
+    if signal <= 0 or rest <= 0:
+        raise SegmentError("no signal or no error in the record")
+    return 10 * np.log10(signal / rest)
+
+
+def plans_for(args, work, parts, image, tper):
+    """(folder, deck, conversions) of each segment, and what the record asks."""
+    plans = []
+    if args.ramp:
+        count, step_lsb, first_lsb = rr.RAMPS[args.ramp]
+        for k, n0 in enumerate(range(0, count, SEGMENT)):
+            n = min(SEGMENT, count - n0)
+            x0 = -rr.FULL_SCALE_V + (first_lsb + n0 * step_lsb) * rr.LSB_V
+            plans.append((work / f"segment{k}",
+                          segment_deck(parts, image, tper, x0, step_lsb * rr.LSB_V, n), n))
+        return plans
+    count, cycles = SINE
+    fin = cycles / (count * tper)
+    size = count // SINE_SEGMENTS
+    for k, n0 in enumerate(range(0, count, size)):
+        # the sine's phase at a segment's first strobe is that of conversion n0
+        plans.append((work / f"segment{k}",
+                      segment_deck(parts, image, tper, 0.0, 0.0, size, SINE_AMP_V, fin,
+                                   n0 * tper), size))
+    return plans
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--ramp", required=True, choices=sorted(rr.RAMPS))
+    kind = ap.add_mutually_exclusive_group(required=True)
+    kind.add_argument("--ramp", choices=sorted(rr.RAMPS))
+    kind.add_argument("--sine", action="store_true",
+                      help=f"{SINE[0]} conversions of {SINE[1]} sine periods, coherent")
     ap.add_argument("--jobs", type=int, default=JOBS)
     a = ap.parse_args(argv)
-    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     start = time.time()
     try:
         deck_s = start - (work / "run.sp").stat().st_mtime
@@ -164,36 +210,41 @@ def main(argv=None):
         w_cal = read_columns(work / "cal.dat", ("time", "clk"), SegmentError)
         edges = rr.crossings(w_cal["time"], w_cal["clk"], float(np.max(w_cal["clk"])) / 2)
         tper = float(np.median(np.diff(edges)))
-        count, step_lsb, first_lsb = rr.RAMPS[a.ramp]
         parts = deck_parts(work / "run.sp", (work / "cells.spice").resolve())
         image = build_engine(work, trims)
         init = spiceinit(work)
-        plans = []
-        for k, n0 in enumerate(range(0, count, SEGMENT)):
-            n = min(SEGMENT, count - n0)
-            x0 = -rr.FULL_SCALE_V + (first_lsb + n0 * step_lsb) * rr.LSB_V
-            deck = segment_deck(parts, image, tper, x0, step_lsb * rr.LSB_V, n)
-            plans.append((work / f"segment{k}", deck, n))
+        plans = plans_for(a, work, parts, image, tper)
         with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
-            cpu = list(pool.map(lambda p: run_segment(p[0], p[1], init), plans))
+            serial = list(pool.map(lambda p: run_segment(p[0], p[1], init), plans))
         xs, codes = [], []
         for folder, _, n in plans:
             x, c = segment_codes(read_columns(folder / "ramp.dat", rr.COLUMNS, SegmentError), n)
             xs.append(x)
             codes.append(c)
-        r = rr.figures(np.concatenate(xs), np.concatenate(codes), step_lsb, first_lsb)
+        x, codes = np.concatenate(xs), np.concatenate(codes)
+        if a.ramp:
+            _, step_lsb, first_lsb = rr.RAMPS[a.ramp]
+            r = rr.figures(x, codes, step_lsb, first_lsb)
+            rr.write_codes(work, r)
+            figs = {k: r[k] for k in ("missing_codes", "nonmonotonic_steps", "max_code_error_lsb")}
+        else:
+            ideal = rr.ideal_code(x)
+            figs = {"sndr_db": round(sndr_db(codes, SINE[1]), 2),
+                    "sndr_ideal_db": round(sndr_db(ideal, SINE[1]), 2),
+                    "codes_differing": int(np.count_nonzero(codes != ideal)),
+                    "max_code_difference_lsb": int(np.max(np.abs(codes - ideal)))}
+            rr.write_codes(work, {"x": x, "codes": codes, "ideal": ideal})
     except (SegmentError, rr.RampError, OSError) as e:
         print(f"ramp_segments: {e}", file=sys.stderr)
         return 1
-    rr.write_codes(work, r)
     print(f"cal_cycles = {cycles}")
     for k, t in enumerate(trims):
         print(f"trim{k + 1}_code = {t}")
-    for k in ("missing_codes", "nonmonotonic_steps", "max_code_error_lsb"):
-        print(f"{k} = {r[k]}")
+    for k, v in figs.items():
+        print(f"{k} = {v}")
     print(f"calibration_wall_s = {deck_s:.0f}")
     print(f"segments_wall_s = {time.time() - start:.0f}")
-    print(f"segments_serial_s = {sum(cpu):.0f}")
+    print(f"segments_serial_s = {sum(serial):.0f}")
     print(f"wall_s = {deck_s + time.time() - start:.0f}")
     return 0
 

@@ -154,3 +154,26 @@ def test_deck_parts_fail_on_an_element_after_the_control_block(tmp_path):
     p.write_text(RUN_SP.replace(".param mismatch_factor=1\n", "R1 a 0 1k\n"))
     with pytest.raises(rs.SegmentError):
         rs.deck_parts(p, "/abs/cells.spice")
+
+
+def test_sndr_of_an_ideal_6_bit_quantizer():
+    n, cycles = rs.SINE
+    x = rs.SINE_AMP_V * np.sin(2 * np.pi * cycles * (np.arange(n) + 0.5) / n)
+    assert rs.sndr_db(rr.ideal_code(x), cycles) == pytest.approx(38, abs=1.5)
+
+
+def test_sndr_falls_with_a_wrong_code_and_finds_the_signal_bin():
+    n, cycles = rs.SINE
+    x = rs.SINE_AMP_V * np.sin(2 * np.pi * cycles * (np.arange(n) + 0.5) / n)
+    codes = rr.ideal_code(x)
+    bad = codes.copy()
+    bad[10] += 8
+    assert rs.sndr_db(bad, cycles) < rs.sndr_db(codes, cycles) - 6
+    # an empty bin holds no signal: the record does not give a figure
+    with pytest.raises(rs.SegmentError):
+        rs.sndr_db(codes, cycles + 1)
+
+
+def test_sndr_fails_on_a_short_record():
+    with pytest.raises(rs.SegmentError):
+        rs.sndr_db([1, 2, 3], 1)

@@ -72,6 +72,10 @@ On a fresh machine of this kind (`chip`: ngspice, xschem, Icarus, Yosys, the sky
     make main      # the main job: calibration then row 2's 128-step ramp at typical, on transistors
     make test      # the tests: the whole `signoff run signoff/fritfold.toml`, then pytest
 
+`make main` takes about 7 minutes on four idle cores and prints where the codes are
+(build/main/spec/adc_ramp/tt/ramp_codes.txt: input, code, ideal code). `make test` runs pytest
+even when the sign-off fails, and fails if either did.
+
 `.ci/run` installs what the project uses (pip: `requirements.txt`) and runs `make test`.
 
 The project's design benches, which no locked row uses and `signoff run` therefore leaves out,

@@ -212,3 +212,19 @@ Fix: a resistor shift carrying a copy of iref (above); delay at tt rose from 2.3
 - Fix: the bench times the decision after two clocked strobes below the offset, as the
   converter's clock never stops (benches/comp_offset.sp). A tail reset to vdd was tried and
   dropped: it moved that seed's offset to -4.5 mV.
+
+## Converter benches over their time limit
+What failed: adc_cal, adc_ramp and adc_ramp_20m ran out of their 30 minutes on a busy 8-core
+machine, and `make main` alone took 30 minutes on an idle one.
+Cause: every conversion costs about 540 accepted time points (14 latch and strobe events a period,
+each about 40 points, and a 1 ns ceiling between them) at 4.3 Newton iterations each, with three
+quarters of the time in the kit's BSIM4 devices; 1.5 us of adc_cal at tt took 85 s of one idle
+core. ngspice also cuts trtol from 7 to 1 where XSPICE devices are present.
+Fix: the ramp decks calibrate once (stopping where cal_done rises) and their post,
+fritfold/ramp_segments.py, converts the ramp in segments of 32 conversions with the codes found
+loaded, side by side (adc_ramp at tt: 66 s of calibration and 93 s for four segments under load).
+Tried and dropped: trtol 7 (`.options xtrtol=7`) ran a segment 2.5 times faster, but its codes
+came out up to 31 LSB wrong against the same segment at trtol 1; xtrtol=3 matched trtol 1 on one
+segment but was not checked further. The KLU solver saved 15% on the profile run, but the
+calibration deck's operating point then failed every stepping method and hung in the transient
+operating point. A 10 ns step ceiling saved 2.5%.

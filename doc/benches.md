@@ -1,0 +1,47 @@
+# Converter benches
+
+The converter benches simulate the whole core (spice/adc_core.spice, about 800 kit MOSFETs) with
+the calibration engine co-simulated in Icarus through d_cosim (benches/adc_fixture.inc). The
+instrument drives the input through 50 ohm a leg, makes iref as 1.2 V over a kit res_high_po, and
+plays the three calibration levels when the engine's ref_sel asks.
+
+## Calibration once, then segments
+
+A ramp deck (adc_cal, adc_ramp, adc_ramp_20m, adc_sine) runs the calibration only: reset is
+released 3.2 periods after the start, the engine searches the trims of stages 1 to 3, and the
+transient stops where cal_done rises (`stop when`, benches/adc_cal_run.inc). The deck writes
+cal.dat with the trim, half-step and switch lines at the core's pins.
+
+The deck's post, fritfold/ramp_segments.py, reads the trim codes at the end of cal.dat and
+converts the record in segments run side by side (four at a time). A segment is the same core
+and instrument under signoff's header and cells for the run (run.sp up to its cells, and the
+parameters signoff restates after the deck), with the engine image benches/engine_loaded.sv. That
+image is the product's engine with cal_done held high and the trim lines driven with the codes
+found, so the decode path, the kit cells on every digital line and the trim DACs are those of the
+product. The segment releases reset at 0.2 periods, takes its first conversion on the fourth
+rising edge, and reads each code two rising edges after its strobe.
+
+| bench | record | segments | conversions a segment |
+|---|---|---|---|
+| adc_cal | 64-step ramp, 1 LSB, from 0.5 LSB above -400 mV | 2 | 32 |
+| adc_ramp | 128-step ramp, 0.5 LSB, from 0.25 LSB above -400 mV | 4 | 32 |
+| adc_ramp_20m | as adc_ramp, 50 ns period | 4 | 32 |
+| adc_sine | 64 conversions of a 390 mV, 1.09375 MHz sine (7 periods) | 4 | 16 |
+
+Each post prints its wall times: calibration_wall_s (the deck), segments_wall_s,
+segments_serial_s (the segments' times added, as on one core) and wall_s. The codes go to
+ramp_codes.txt in the run folder (input in mV, code, ideal code); `make main` names the file.
+
+## Simulator settings
+
+trtol stays at 1, the value ngspice sets where XSPICE devices are present. At 7 a segment ran
+2.5 times faster and its codes came out wrong (doc/failures.md). One microsecond of the converter
+costs about one minute of one idle core.
+
+## Log messages
+
+| message | meaning |
+|---|---|
+| `redefinition of .subckt sky130_fd_sc_hd__buf_1, ignored` (and buf_2, inv_1) | signoff gives each leaf cell the kit standard cells it uses, so a kit cell used by two leaf cells is defined twice in cells.spice; the definitions are the same and ngspice keeps the first |
+| `output scheduled with impossible delay (-9.02e-12) at 1.002e-11` | the engine's reset values, made at Verilog time 0 and due 1 ps later, reach ngspice at its first time point (10 ps); they are applied there, once, long before the first clock edge |
+| `Reducing trtol to 1 for xspice 'A' devices` | see Simulator settings |
