@@ -222,7 +222,9 @@ quarters of the time in the kit's BSIM4 devices; 1.5 us of adc_cal at tt took 85
 core. ngspice also cuts trtol from 7 to 1 where XSPICE devices are present.
 Fix: the ramp decks calibrate once (stopping where cal_done rises) and their post,
 fritfold/ramp_segments.py, converts the ramp in segments of 32 conversions with the codes found
-loaded, side by side (adc_ramp at tt: 66 s of calibration and 93 s for four segments under load).
+loaded, side by side. adc_ramp at tt then read 0 missing codes and at most 1 LSB of error, with
+158 s of calibration and 321 s for four segments on a machine running ten simulations (the
+segments' times added: 1259 s, so one core alone would still need about 20 minutes).
 Tried and dropped: trtol 7 (`.options xtrtol=7`) ran a segment 2.5 times faster, but its codes
 came out up to 31 LSB wrong against the same segment at trtol 1; xtrtol=3 matched trtol 1 on one
 segment but was not checked further. The KLU solver saved 15% on the profile run, but the
