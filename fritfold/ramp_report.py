@@ -39,6 +39,7 @@ RAMPS = {
     # name: (conversions, step in LSB, first input in LSB from -full scale)
     "coarse": (64, 1.0, 0.5),
     "fine": (128, 0.5, 0.25),
+    "quarter": (256, 0.25, 0.125),
 }
 COLUMNS = ("time", "clk", "rstn", "x", "cal_done", "valid", "c0", "c1", "c2", "c3", "c4", "c5")
 

@@ -1,0 +1,141 @@
+Design review
+=============
+
+Faults found in the plan (R1 to R9), in the budgets (cases 1 to 4) and in the first landed
+design (L1 to L8). Severity: *high* breaks a locked row, *medium* breaks a row at some corner or
+seed, *low* costs margin or time. The state of each row is that of the run named in the last
+column; open items also stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, and state
+   * - R1
+     - All comparators strobing together: g6 sees the input 16 ns after g1, a 1 MHz full-scale
+       sine moves 3.2 LSB in that time.
+     - high
+     - Comparator k strobes (k - 1) stage delays after comparator 1 (strobe_delay, biased from
+       the tree).
+     - chain_timing (taps against stage delays) and adc_sine (`make sine`, transistors at tt).
+       Open: adc_sine reads 29.4 dB against 38.1 dB for an ideal quantizer on the same
+       instants (see L7).
+   * - R2
+     - A fixed reference current times a poly resistor moves every fold with sheet resistance
+       (200 mV fold at 228 mV at ss).
+     - high
+     - iref is constant V/R; folds, trim units and gains are ratios.
+     - Every bench builds iref from a kit res_high_po; row 1 at ss and ff in the whole run.
+       Closed by construction; row 6 needs the model.
+   * - R3
+     - Trims 2 and 3 on the wrong node, with too little range.
+     - high
+     - Trims 2 and 3 inject into the previous stage's output pair, which comparator k reads;
+       range at least +-24 mV (stage 2) and +-30 mV (stage 3), steps at most 3.4 and 4.2 mV.
+     - Open: stage 2's step read 4.33 mV on an earlier revision; no configuration bench
+       measures the trim steps yet.
+   * - R4
+     - Decisions read on the edge that makes them.
+     - high
+     - The engine reads g and det on clk's falling edge.
+     - tests/test_logic.py (falling edge) and the planted fault logic_rising_edge_read.
+       Closed.
+   * - R5
+     - The set-and-keep search truncates (mean residual half a step).
+     - medium
+     - Half-step unit on during the search, off after it.
+     - tests/test_logic.py rounding case; row 3 prints the error before and after the trim.
+       Closed in the logic.
+   * - R6
+     - The stage does not fit in 1.62 V with NMOS splitting and loads to vdd.
+     - high
+     - Folded stage: PMOS splitting devices over loads to vss, PMOS max pair.
+     - headroom bench at ss and ff (doc/headroom.md). Open: not re-run on the last revision.
+   * - R7
+     - The detector reads the pre-fold level, where an NMOS-input strongARM fails.
+     - high
+     - PMOS-input detector; its offset row at its own common mode.
+     - comp_offset (detector_offset) with the detector at stage 1's pre-fold level from a
+       stage 1 in the same deck (see L2).
+   * - R8
+     - In strong inversion the exact correction needs loop gain 0.83, over the 0.8 ceiling.
+     - medium
+     - Max pair in weak or moderate inversion at every corner.
+     - Row 4 at every corner; stage_gain prints the loop gain (see L5).
+   * - R9
+     - A trim at its end code passes silently.
+     - medium
+     - Sticky range flag per stage.
+     - tests/test_logic.py beyond-range case. Closed in the logic.
+   * - Case 1
+     - A shared 2% low stage gain narrows the bins beside 0 and +-200 mV to DNL -0.53 LSB.
+     - medium
+     - Stage gains held within +-0.5% of 2 at every corner (see L4).
+     - tests/test_chain_cases.py; stage_gain at tt, ss and ff. Open: the model is not built.
+   * - Case 2
+     - Stage 1's fold error moves the thresholds below zero by twice its value.
+     - medium
+     - Budget rule in doc/model.md; row 6 over 30 seeds.
+     - tests/test_chain_cases.py. Open: the model is not built.
+   * - Case 3
+     - A comparator's kickback reaches the next comparator through the stage as it strobes.
+     - high
+     - Cascoded preamplifier in each comparator.
+     - core_kick (loaded core): 3.0 mV at x at most at tt. Open at ss and ff; not in the
+       model.
+   * - Case 4
+     - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
+     - medium
+     - A pole after each fold at the measured bandwidth, compared with the transistor sine.
+     - Open: the model is not built; the transistor record exists (adc_sine).
+   * - L1
+     - adc_cal, adc_ramp and adc_ramp_20m ran out of 30 minutes on a busy machine.
+     - high
+     - Calibrate once and convert the ramp in segments with the codes found loaded, side by
+       side (doc/benches.md); trtol kept at 1 after 7 gave wrong codes.
+     - adc_ramp at tt: 158 s calibration and 321 s of segments under load, missing codes 0,
+       largest error 1 LSB. Open on one core: the segments' times add to about 20 minutes.
+   * - L2
+     - The detector was measured at 0.5 V while stage 1's pre-fold level is 0.635 to 0.644 V.
+     - high
+     - Detector measured at the level the stage makes at each corner; seeds 1 and 11
+       reproduced inside stage1_trim.
+     - comp_offset and stage1_trim (one clocked transient a seed).
+   * - L3
+     - Bit comparators measured at 1.1 V only; stage outputs span 0.68 to 1.28 V.
+     - medium
+     - Offset and decision time over the span at ss and ff, 30 seeds.
+     - comp_offset at 0.68, 0.98 and 1.28 V.
+   * - L4
+     - Stage 1's slope 0.694 at ff (0.754 at ss): the winning max-pair device has 132 mV of
+       source-drain at +400 mV.
+     - high
+     - Room for the winning device at ff; gains printed at every corner.
+     - stage_gain at tt, ss and ff; row 1 at ff.
+   * - L5
+     - Max-cell loop gain 0.89 at ss, 0.915 with stage 2's trim at code 15, unmeasured.
+     - medium
+     - Loop gain printed at every corner at both end codes.
+     - stage_gain.
+   * - L6
+     - The trim bench searched with `alter` and fresh operating points.
+     - medium
+     - One clocked transient a seed, the engine co-simulated, trims switched on the falling
+       edge through kit cells.
+     - stage1_trim.
+   * - L7
+     - A full-scale 1.09 MHz sine reads 29.4 dB against 38.05 dB for an ideal quantizer.
+     - high
+     - Strobe taps that track the stage delay over corners; comp_filter removed if no longer
+       needed.
+     - adc_sine (`make sine`) at tt: 29.38 dB against 38.05 dB, 52 of 64 codes differ, by 4
+       LSB at most. Open: the taps are not changed yet.
+   * - L8
+     - A 1-LSB ramp at ss off row 1's offset misses 7 codes.
+     - high
+     - At its causes (L2, L4, L5, cases 1 and 2).
+     - adc_ramp_quarter (256 conversions at quarter-LSB steps, ss), a project row.
