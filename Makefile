@@ -3,6 +3,7 @@
 #   make sch        regenerate the xschem schematics from the leaf cells' sources (cells/*.cell)
 #                   and the generated headroom deck (tools/mkheadroom.py)
 #   make netlists   netlist every schematic with xschem into build/cells/*.spice
+#   make layout     draw stage 1 and its trim DAC with Magic into build/layout
 #   make main       row 2's ramp at typical (the main job)
 #   make test       the whole sign-off run and the pytest tests
 SHELL := /bin/bash
@@ -12,7 +13,7 @@ CELL_SRC := $(wildcard cells/*.cell)
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all sch netlists logic main test signoff pytest clean
+.PHONY: all sch netlists logic layout main test signoff pytest clean
 
 all: netlists logic
 
@@ -35,10 +36,16 @@ logic: build/logic/fritfold_cosim.vvp
 build/logic/fritfold_cosim.vvp: rtl/fritfold_logic.sv rtl/fritfold_cosim.sv fritfold/logic_build.py
 	$(PYTHON) -m fritfold.logic_build
 
+# Magic's Tcl errors leave its exit status at 0: the GDS files are the check.
+layout: layout/stage1.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage1.tcl > build/layout.log 2>&1
+	@for c in fold_stage1 trim_dac1; do test -s build/layout/$$c.gds || { echo "Magic wrote no $$c.gds (build/layout.log)"; exit 1; }; done
+
 main: netlists logic
 	signoff sim signoff/fritfold.toml adc_ramp --corner tt
 
-signoff: netlists logic
+signoff: netlists logic layout
 	signoff run signoff/fritfold.toml
 
 pytest:
