@@ -71,10 +71,6 @@ xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
 xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
 xc1 inp inn clkb q1 qb1 vdd 0 comparator
 xc2 o1 f1 clkb q2 qb2 vdd 0 comparator
-cw_o1 o1 0 8f
-cw_f1 f1 0 8f
-cw_p1a p1a 0 5f
-cw_p1b p1b 0 5f
 * the trim code's lines from kit cells, as in the core
 Vt0 t0 0 DC 0
 Vt1 t1 0 DC 0

@@ -8,11 +8,11 @@ Circuit (each of the two copies): bias_tree fed with iref = V/R (a res_high_po W
 1.0 V across it at the instrument's side, its current copied into iref); stage 1 (fold_stage1) with
 trim_dac1 on v1/v2 and trim_dac2 (stage 2's trim) on out/fref, both at mid code 8 with the half step
 off, lines driven by kit tie cells; loaded by stage 2 (fold_stage) and a comparator-input stand-in
-(two nfet_01v8 W=10 L=1 gates on out and fref) plus 20 fF estimated wire load on each; the input
+(two nfet_01v8 W=10 L=1 gates on out and fref); the input
 through 50 ohm per leg at 1.1 V common mode, a slow triangle x = -0.3 -> +0.3 -> -0.3 V.
 The uncorrected copy is the same stage with its two feedback paths removed (the max-pair drains
-XMX1, XMX2 moved from the opposite load taps to vss) in a bench-only netlist written here from
-SIGNOFF_NETLIST with the subcircuit renamed; nothing in the product switches the correction off.
+on f1, f2 moved to vss) in a bench-only netlist written here from SIGNOFF_NETLIST, schematic or
+extracted, with the subcircuit renamed; nothing in the product switches the correction off.
 
 A second deck steps x from 0 to +0.2 V and back (0.5 ns edges) and measures stage 1's delay: input
 50% to output d 50%, the larger of the two edges.
@@ -62,7 +62,12 @@ def subckt_names(text):
 
 
 def uncorrected(netlist_text):
-    """fold_stage1 renamed fold_stage1_nofb, with XMX1 and XMX2's drains moved to vss."""
+    """fold_stage1 renamed fold_stage1_nofb, with the max pair's feedback drains moved to vss.
+
+    The feedback devices are found by what they connect, so that the schematic netlist (XMX1,
+    XMX2) and an extracted one (any number of fingers, renumbered, either diffusion named first)
+    give the same copy: every PMOS with a diffusion on f1 or f2 has that diffusion moved to vss.
+    """
     m = re.search(r"^\s*\.subckt\s+fold_stage1\s.*?^\s*\.ends\b.*?$", netlist_text, re.M | re.S | re.I)
     if not m:
         raise BenchError("no fold_stage1 subcircuit in the netlist")
@@ -70,16 +75,23 @@ def uncorrected(netlist_text):
     body = re.sub(r"(\.subckt\s+)fold_stage1\b", r"\1fold_stage1_nofb", body, count=1, flags=re.I)
     ports = re.search(r"\.subckt\s+\S+\s+([^\n]*)", body, re.I).group(1).split()
     vss = ports[-1]
-    moved = 0
+    moved = {"f1": 0, "f2": 0}
+    gate_of = {"f1": "v1", "f2": "v2"}
     lines = body.split("\n")
     for i, line in enumerate(lines):
         tok = line.split()
-        if tok and tok[0].upper() in ("XMX1", "XMX2"):
-            tok[1] = vss
-            lines[i] = " ".join(tok)
-            moved += 1
-    if moved != 2:
-        raise BenchError(f"found {moved} of the two max-pair devices XMX1, XMX2 in fold_stage1")
+        if len(tok) < 6 or tok[0][0].upper() not in "XM" or "pfet" not in tok[5].lower():
+            continue
+        for k in (1, 3):
+            node = tok[k].lower()
+            if node in moved:
+                if tok[2].lower() != gate_of[node]:
+                    raise BenchError(f"{tok[0]} has a diffusion on {node} but its gate on {tok[2]}")
+                tok[k] = vss
+                moved[node] += 1
+        lines[i] = " ".join(tok)
+    if not moved["f1"] or not moved["f2"]:
+        raise BenchError(f"max-pair feedback devices found on f1, f2: {moved['f1']}, {moved['f2']}")
     return "\n".join(lines) + "\n"
 
 
@@ -126,8 +138,6 @@ Xca{k} 0 out{k} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=2
 Xcb{k} 0 fref{k} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcc{k} 0 o2{k} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcd{k} 0 f2{k} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cwo{k} out{k} 0 20f
-Cwf{k} fref{k} 0 20f
 """
 
 
@@ -243,7 +253,8 @@ def main():
         raise BenchError("sweep has no down leg")
     lin = arm_linearity(cols["xc"], cols["dc"])
     dl = delay(sdir, inc, vdd)
-    print(f"# stage_fold at corner {corner}, {vdd} V, {env('SIGNOFF_TEMP')} C (schematic netlist)")
+    source = "extracted" if "extracted by Magic" in Path(env("SIGNOFF_NETLIST")).read_text() else "schematic"
+    print(f"# stage_fold at corner {corner}, {vdd} V, {env('SIGNOFF_TEMP')} C ({source} netlist)")
     print(f"maxcell_error_mv = {abs(fc.fold_error) * 1e3:.4f}")
     print(f"hysteresis_mv = {fc.hysteresis * 1e3:.4f}")
     print(f"maxcell_error_uncorrected_mv = {abs(fu.fold_error) * 1e3:.4f}")
