@@ -1,23 +1,42 @@
-# Magic script: draws fold_stage1 and trim_dac1 into build/layout (CELL.mag and CELL.gds).
-# Devices come from the kit's generators inside Magic. Every unit sits in a row with its guard
-# ring abutting its neighbour's, and each row has a wiring channel below (sources and drains,
-# resistor bottoms, ring taps) and above (gates, resistor tops): metal1 drops, metal2 tracks,
-# metal3 buses at the left edge.
-
-# unit sizes (w l nf per unit; the schematic's multiplier is the unit count in the rows below)
-set size(mp)    {sky130_fd_pr__pfet_01v8     4    2    2}
-set size(mp1)   {sky130_fd_pr__pfet_01v8     4    2    1}
-set size(mc)    {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
-set size(mx)    {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
-set size(nt)    {sky130_fd_pr__nfet_01v8     4    1    1}
-set size(nin)   {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
-set size(ns)    {sky130_fd_pr__nfet_01v8     1    2    1}
-set size(rl)    {res 1    6.5}
-set size(rt)    {res 1    6.75}
-set size(re)    {res 1    13.6}
-set size(rc)    {res 0.35 17}
-set size(tu)    {sky130_fd_pr__pfet_01v8     0.5  17.2 1}
-set size(tsw)   {sky130_fd_pr__pfet_01v8     0.42 0.15 1}
+# device sizes: w, l and fingers of one unit; a device is as many units as the rows below give it
+# (the schematic's mult and nf), and a resistor is a series string of these segments
+set size(MB1)  {sky130_fd_pr__pfet_01v8     4    2    1}
+set size(MB1C) {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
+set size(MB2)  {sky130_fd_pr__nfet_01v8     4    1    1}
+set size(MT1)  {sky130_fd_pr__nfet_01v8     4    1    1}
+set size(MT2)  {sky130_fd_pr__nfet_01v8     4    1    1}
+set size(M1)   {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
+set size(M2)   {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
+set size(RE)   {res 1    13.6}
+set size(MP1)  {sky130_fd_pr__pfet_01v8     4    2    1}
+set size(MP2)  {sky130_fd_pr__pfet_01v8     4    2    1}
+set size(MC1)  {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
+set size(MC2)  {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
+set size(RL1)  {res 1    6.5}
+set size(RL2)  {res 1    6.5}
+set size(MXT)  {sky130_fd_pr__pfet_01v8     4    2    1}
+set size(MSM)  {sky130_fd_pr__nfet_01v8     1    2    1}
+set size(MOT)  {sky130_fd_pr__pfet_01v8     4    2    1}
+set size(RTO)  {res 1    6.75}
+set size(MX1)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
+set size(MX1B) {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
+set size(MX2)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
+set size(MX2B) {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
+set size(MS1)  {sky130_fd_pr__nfet_01v8     4    1    1}
+set size(MS2)  {sky130_fd_pr__nfet_01v8     4    1    1}
+set size(MG1)  {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
+set size(MG2)  {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
+set size(RC1)  {res 0.35 17}
+set size(RC2)  {res 0.35 17}
+set size(MCS1) {sky130_fd_pr__nfet_01v8     1    2    1}
+set size(MCS2) {sky130_fd_pr__nfet_01v8     1    2    1}
+set size(MXRT) {sky130_fd_pr__pfet_01v8     4    2    1}
+set size(MORT) {sky130_fd_pr__pfet_01v8     4    2    1}
+set size(MSMR) {sky130_fd_pr__nfet_01v8     1    2    1}
+set size(RTR)  {res 1    6.75}
+set size(MXR)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
+set size(TS)   {sky130_fd_pr__pfet_01v8     0.5  17.2 1}
+set size(TSW)  {sky130_fd_pr__pfet_01v8     0.42 0.15 1}
 
 set pitch_track 0.7
 set pitch_bus 0.8
@@ -80,20 +99,21 @@ proc bounds {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# one generated unit per size key: its def name and terminal geometry
-proc unit {key} {
+# one generated cell per size, shared by the devices of that size: its def and terminals
+proc unit {name} {
     global size unitdef
+    set key [join $size($name) _]
     if {[info exists unitdef($key)]} {return $unitdef($key)}
     box values 0 0 0 0
-    lassign $size($key) device w l nf
+    lassign $size($name) device w l nf
     if {$device eq "res"} {
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen_$key w $w wmax $w l $l guard 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen w $w wmax $w l $l guard 0
     } else {
-        magic::gencell sky130::$device gen_$key w $w l $l nf $nf m 1 guard 1 topc 1 botc 0 \
+        magic::gencell sky130::$device gen w $w l $l nf $nf m 1 guard 1 topc 1 botc 0 \
             viagb 0 viagt 0 viagl 0 viagr 0
     }
-    set def [instance list celldef gen_$key]
-    select cell gen_$key
+    set def [instance list celldef gen]
+    select cell gen
     delete
     set s [shapes $def]
     set all {}
@@ -437,11 +457,11 @@ proc finish {top} {
     gds write $top.gds
 }
 
-# a run of units of one size: pattern letters name the devices in legend
-proc units {key pattern legend} {
+# a run of units: each letter of pattern names an entry of legend, {device nets...}
+proc units {pattern legend} {
     set out {}
     foreach letter [split [string map {" " ""} $pattern] ""] {
-        lappend out [concat $key [dict get $legend $letter]]
+        lappend out [dict get $legend $letter]
     }
     return $out
 }
@@ -452,96 +472,104 @@ proc reverse {pattern} {
 
 # fold_stage1
 set rows {}
+
+# tails and feedback sinks, two rows point-symmetric about the array centre
 set nmos {
-    d {vss vss vss vss}
-    b {nb nb vss vss}
-    p {s1 nb vss vss}
-    q {s2 nb vss vss}
-    f {f1 nb vss vss}
-    g {f2 nb vss vss}
+    d {MT1 vss vss vss vss}
+    b {MB2 nb nb vss vss}
+    p {MT1 s1 nb vss vss}
+    q {MT2 s2 nb vss vss}
+    f {MS1 f1 nb vss vss}
+    g {MS2 f2 nb vss vss}
 }
 set tails "pqqp pqqp pqqp pqqp pqqp"
-row n1 [units nt "d f g $tails g f d" $nmos]
-row n1 [units nt "d f b [reverse $tails] g d" $nmos]
+row n1 [units "d f g $tails g f d" $nmos]
+row n1 [units "d f b [reverse $tails] g d" $nmos]
 
-row n2 [units nin "d A B B A G H H G d" {
-    d {vss vss vss vss}
-    A {a1 inp s1 vss}
-    B {a2 inn s2 vss}
-    G {a2 nb f1 vss}
-    H {a1 nb f2 vss}
-}]
-
-row n3 [units ns "d C MNNM MNNM MNNM MNNM M N S d" {
-    d {vss vss vss vss}
-    C {c vbn cs vss}
-    S {cs vbn vss vss}
-    M {m vbn vss vss}
-    N {mr vbn vss vss}
+# input pair and feedback common-gate pair, each common-centroid
+row n2 [units "d A B B A G H H G d" {
+    d {M1  vss vss vss vss}
+    A {M1  a1 inp s1 vss}
+    B {M2  a2 inn s2 vss}
+    G {MG1 a2 nb f1 vss}
+    H {MG2 a1 nb f2 vss}
 }]
 
-set loads [units rl "d 1 5 6 2 3 7 8 4 d" {
-    d {vss vss}
-    1 {v1 u1} 2 {t1 u1} 3 {t1 w1} 4 {vss w1}
-    5 {v2 u2} 6 {t2 u2} 7 {t2 w2} 8 {vss w2}
+# level-shift sinks interdigitated, the reference sink stack at the ends
+row n3 [units "d C MNNM MNNM MNNM MNNM M N S d" {
+    d {MSM  vss vss vss vss}
+    C {MCS1 c vbn cs vss}
+    S {MCS2 cs vbn vss vss}
+    M {MSM  m vbn vss vss}
+    N {MSMR mr vbn vss vss}
 }]
-set shifts [units rt "d o r s p d" {
-    d {vss vss}
-    o {out ro} p {m ro}
-    r {fref rr} s {mr rr}
+
+# loads interdigitated; level-shift and degeneration resistors as halves in common centroid
+set loads [units "d 1 5 6 2 3 7 8 4 d" {
+    d {RL1 vss vss}
+    1 {RL1 v1 u1} 2 {RL1 t1 u1} 3 {RL1 t1 w1} 4 {RL1 vss w1}
+    5 {RL2 v2 u2} 6 {RL2 t2 u2} 7 {RL2 t2 w2} 8 {RL2 vss w2}
 }]
-set degeneration [units re "d a b d" {
-    d {vss vss}
-    a {s1 re} b {s2 re}
+set shifts [units "d o r s p d" {
+    d {RTO vss vss}
+    o {RTO out ro} p {RTO m ro}
+    r {RTR fref rr} s {RTR mr rr}
+}]
+set degeneration [units "d a b d" {
+    d {RE vss vss}
+    a {RE s1 re} b {RE s2 re}
 }]
 row r1 [concat $loads $shifts $degeneration]
 
-# RC1 and RC2 as ten 17 um segments each, in series through the channels
-set legend {z {vss vss}}
+# RC1 and RC2 as ten segments each, in series through the channels, in common centroid
+set legend {z {RC1 vss vss}}
 foreach side {1 2} {
     set letters [expr {$side == 1 ? "abcdefghij" : "ABCDEFGHIJ"}]
     for {set j 0} {$j < 10} {incr j} {
         set lower [expr {$j == 0 ? "v$side" : "rc${side}_$j"}]
         set upper [expr {$j == 9 ? "c" : "rc${side}_[expr {$j + 1}]"}]
         if {$j % 2 == 0} {
-            dict set legend [string index $letters $j] [list $lower $upper]
+            dict set legend [string index $letters $j] [list RC$side $lower $upper]
         } else {
-            dict set legend [string index $letters $j] [list $upper $lower]
+            dict set legend [string index $letters $j] [list RC$side $upper $lower]
         }
     }
 }
-row r2 [units rc "z aABb cCDd eEFf gGHh iIJj z" $legend]
+row r2 [units "z aABb cCDd eEFf gGHh iIJj z" $legend]
 
+# max pair and replica: five units a device do not fold about one point, so the odd unit of
+# each sits next to the centre; the replica's wells (on mr) flank the pair's (on m)
 set pair {
-    d {m m m m}
-    e {mr mr mr mr}
-    A {f1 v1 m m}
-    B {vss v1 m m}
-    C {f2 v2 m m}
-    D {vss v2 m m}
-    R {vss c mr mr}
+    d {MX1  m m m m}
+    e {MXR  mr mr mr mr}
+    A {MX1  f1 v1 m m}
+    B {MX1B vss v1 m m}
+    C {MX2  f2 v2 m m}
+    D {MX2B vss v2 m m}
+    R {MXR  vss c mr mr}
 }
-row px [units mx "e RRRRR e d ABCDACDCBA d" $pair]
-row px [units mx "d ABCDDBDCBA d e RRRRR e" $pair]
+row px [units "e RRRRR e d ABCDACDCBA d" $pair]
+row px [units "d ABCDDBDCBA d e RRRRR e" $pair]
 
 set pmos {
-    d {vdd vdd vdd vdd}
-    A {a1 vbp vdd vdd}
-    B {a2 vbp vdd vdd}
-    T {m vbp vdd vdd}
-    R {mr vbp vdd vdd}
-    O {out vbp vdd vdd}
-    F {fref vbp vdd vdd}
-    M {nbc vbp vdd vdd}
-    C {nb vbpc nbc vdd}
-    1 {v1 vbpc a1 vdd}
-    2 {v2 vbpc a2 vdd}
+    d {MP1  vdd vdd vdd vdd}
+    c {MC1  vdd vdd vdd vdd}
+    A {MP1  a1 vbp vdd vdd}
+    B {MP2  a2 vbp vdd vdd}
+    T {MXT  m vbp vdd vdd}
+    R {MXRT mr vbp vdd vdd}
+    O {MOT  out vbp vdd vdd}
+    F {MORT fref vbp vdd vdd}
+    M {MB1  nbc vbp vdd vdd}
+    C {MB1C nb vbpc nbc vdd}
+    1 {MC1  v1 vbpc a1 vdd}
+    2 {MC2  v2 vbpc a2 vdd}
 }
 set sources "ABBA ABBA ABBA ABBA ABBA ABBA ABBA ABBA AB"
-row p1 [units mp1 "d $sources d" $pmos]
-row p1 [units mp1 "d [reverse $sources] d" $pmos]
-row p2 [units mp1 "d M T OFFO OFFO OFFO OFFO OFFO OFFO R d" $pmos]
-row p3 [units mc "d C 1221 1221 1221 1221 1221 12 d" $pmos]
+row p1 [units "d $sources d" $pmos]
+row p1 [units "d [reverse $sources] d" $pmos]
+row p2 [units "d M T OFFO OFFO OFFO OFFO OFFO OFFO R d" $pmos]
+row p3 [units "c C 1221 1221 1221 1221 1221 12 c" $pmos]
 
 set bus_order {inp inn out fref v1 v2 vbn vbnc vbp vbpc vdd vss}
 lassign [build fold_stage1] busx ytop
@@ -550,23 +578,26 @@ finish fold_stage1
 
 # trim_dac1
 set rows {}
+
+# unit sources: bit 3 on the outside, bit 0 and the half-step unit mirrored about the centre
 set sources {
-    d {vdd vdd vdd vdd}
-    0 {c0 vbp vdd vdd}
-    1 {c1 vbp vdd vdd}
-    2 {c2 vbp vdd vdd}
-    3 {c3 vbp vdd vdd}
-    h {ch vbp vdd vdd}
+    d {TS vdd vdd vdd vdd}
+    0 {TS c0 vbp vdd vdd}
+    1 {TS c1 vbp vdd vdd}
+    2 {TS c2 vbp vdd vdd}
+    3 {TS c3 vbp vdd vdd}
+    h {TS ch vbp vdd vdd}
 }
-row u [units tu "d 3231 0323 d" $sources]
-row u [units tu "d 323h 1323 d" $sources]
-row s [units tsw "z abcdefghij z" {
-    z {vdd vdd vdd vdd}
-    a {ioutp t0b c0 vdd}  b {ioutn t0 c0 vdd}
-    c {ioutp t1b c1 vdd}  d {ioutn t1 c1 vdd}
-    e {ioutp t2b c2 vdd}  f {ioutn t2 c2 vdd}
-    g {ioutp t3b c3 vdd}  h {ioutn t3 c3 vdd}
-    i {ioutn halfb ch vdd}  j {vss half ch vdd}
+row u [units "d 3231 0323 d" $sources]
+row u [units "d 323h 1323 d" $sources]
+
+row s [units "z abcdefghij z" {
+    z {TSW vdd vdd vdd vdd}
+    a {TSW ioutp t0b c0 vdd}  b {TSW ioutn t0 c0 vdd}
+    c {TSW ioutp t1b c1 vdd}  d {TSW ioutn t1 c1 vdd}
+    e {TSW ioutp t2b c2 vdd}  f {TSW ioutn t2 c2 vdd}
+    g {TSW ioutp t3b c3 vdd}  h {TSW ioutn t3 c3 vdd}
+    i {TSW ioutn halfb ch vdd}  j {TSW vss half ch vdd}
 }]
 row cells {{t0 t0b} {t1 t1b} {t2 t2b} {t3 t3b} {half halfb}}
 
