@@ -1,5 +1,5 @@
 # device sizes: w, l and fingers of one unit; a device is as many units as the rows below give it
-# (the schematic's mult and nf), and a resistor is a series string of these segments
+# (the schematic's mult and nf). A resistor unit is w, l and the segments of its snake.
 set size(MB1)  {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MB1C) {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
 set size(MB2)  {sky130_fd_pr__nfet_01v8     4    1    1}
@@ -7,17 +7,17 @@ set size(MT1)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(MT2)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(M1)   {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
 set size(M2)   {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
-set size(RE)   {res 1    13.6}
+set size(RE)   {res 1    27.2  1}
 set size(MP1)  {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MP2)  {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MC1)  {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
 set size(MC2)  {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
-set size(RL1)  {res 1    6.5}
-set size(RL2)  {res 1    6.5}
+set size(RL1)  {res 1    6.5   1}
+set size(RL2)  {res 1    6.5   1}
 set size(MXT)  {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MSM)  {sky130_fd_pr__nfet_01v8     1    2    1}
 set size(MOT)  {sky130_fd_pr__pfet_01v8     4    2    1}
-set size(RTO)  {res 1    6.75}
+set size(RTO)  {res 1    13.5  1}
 set size(MX1)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
 set size(MX1B) {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
 set size(MX2)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
@@ -26,14 +26,16 @@ set size(MS1)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(MS2)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(MG1)  {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
 set size(MG2)  {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
-set size(RC1)  {res 0.35 17}
-set size(RC2)  {res 0.35 17}
+# RC1 and RC2 are two snakes each, in series, for the common centroid (the second contact head
+# adds 0.6%); Magic takes 0.91 um off the drawn length at each bend, so a segment is 17.73 um.
+set size(RC1)  {res 0.35 17.73 5}
+set size(RC2)  {res 0.35 17.73 5}
 set size(MCS1) {sky130_fd_pr__nfet_01v8     1    2    1}
 set size(MCS2) {sky130_fd_pr__nfet_01v8     1    2    1}
 set size(MXRT) {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MORT) {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MSMR) {sky130_fd_pr__nfet_01v8     1    2    1}
-set size(RTR)  {res 1    6.75}
+set size(RTR)  {res 1    13.5  1}
 set size(MXR)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
 set size(TS)   {sky130_fd_pr__pfet_01v8     0.5  17.2 1}
 set size(TSW)  {sky130_fd_pr__pfet_01v8     0.42 0.15 1}
@@ -107,7 +109,8 @@ proc unit {name} {
     box values 0 0 0 0
     lassign $size($name) device w l nf
     if {$device eq "res"} {
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen w $w wmax $w l $l guard 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen w $w wmax $w l $l nx $nf \
+            snake [expr {$nf > 1}] guard 0
     } else {
         magic::gencell sky130::$device gen w $w l $l nf $nf m 1 guard 1 topc 1 botc 0 \
             viagb 0 viagt 0 viagl 0 viagr 0
@@ -121,8 +124,14 @@ proc unit {name} {
         if {$layer ni {checkpaint properties fixed}} {set all [concat $all $rects]}
     }
     set info [dict create def $def bbox [bounds $all]]
-    set contacts [dict get $s viali]
     if {$device eq "res"} {
+        # a narrow snake's heads stop at local interconnect: metal 1 is added where it is placed
+        if {[dict exists $s viali]} {
+            set contacts [dict get $s viali]
+        } else {
+            set contacts [dict get $s xpolycontact]
+            dict set info bare 1
+        }
         set top {}; set bottom {}
         foreach r $contacts {
             if {[lindex $r 1] > 0} {lappend top $r} else {lappend bottom $r}
@@ -131,6 +140,7 @@ proc unit {name} {
         dict set info bottom [bounds $bottom]
         dict set info ring [dict get $info bbox]
     } else {
+        set contacts [dict get $s viali]
         set diff {}
         foreach layer {ndiff pdiff} {
             if {[dict exists $s $layer]} {set diff [concat $diff [dict get $s $layer]]}
@@ -207,6 +217,14 @@ proc draw_row {index name entries y} {
             set ox [expr {$x - $rx1}]
             place [dict get $info def] $ox $y
             lassign $nets top bottom
+            if {[dict exists $info bare]} {
+                foreach head {top bottom} {
+                    lassign [dict get $info $head] a b c d
+                    set hx [expr {$ox + ($a + $c) / 2}]
+                    rect mcon [expr {$hx - 0.085}] [expr {$y + $b + 0.1}] [expr {$hx + 0.085}] [expr {$y + $d - 0.1}]
+                    rect metal1 [expr {$hx - 0.115}] [expr {$y + $b + 0.04}] [expr {$hx + 0.115}] [expr {$y + $d - 0.04}]
+                }
+            }
             lassign [dict get $info top] a b c d
             drop "$index.above" $top [expr {$ox + ($a + $c) / 2}] [expr {$y + $d}]
             lassign [dict get $info bottom] a b c d
@@ -504,38 +522,31 @@ row n3 [units "d C MNNM MNNM MNNM MNNM M N S d" {
     N {MSMR mr vbn vss vss}
 }]
 
-# loads interdigitated; level-shift and degeneration resistors as halves in common centroid
+# loads interdigitated. RTO and RTR are one piece each, side by side: split for a common centroid,
+# each would carry a second contact head, 10% more resistance than the schematic's, and the
+# level shift would move by as much.
 set loads [units "d 1 5 6 2 3 7 8 4 d" {
     d {RL1 vss vss}
     1 {RL1 v1 u1} 2 {RL1 t1 u1} 3 {RL1 t1 w1} 4 {RL1 vss w1}
     5 {RL2 v2 u2} 6 {RL2 t2 u2} 7 {RL2 t2 w2} 8 {RL2 vss w2}
 }]
-set shifts [units "d o r s p d" {
+set shifts [units "d o r d" {
     d {RTO vss vss}
-    o {RTO out ro} p {RTO m ro}
-    r {RTR fref rr} s {RTR mr rr}
+    o {RTO out m}
+    r {RTR fref mr}
 }]
-set degeneration [units "d a b d" {
+set degeneration [units "d e d" {
     d {RE vss vss}
-    a {RE s1 re} b {RE s2 re}
+    e {RE s1 s2}
 }]
 row r1 [concat $loads $shifts $degeneration]
 
-# RC1 and RC2 as ten segments each, in series through the channels, in common centroid
-set legend {z {RC1 vss vss}}
-foreach side {1 2} {
-    set letters [expr {$side == 1 ? "abcdefghij" : "ABCDEFGHIJ"}]
-    for {set j 0} {$j < 10} {incr j} {
-        set lower [expr {$j == 0 ? "v$side" : "rc${side}_$j"}]
-        set upper [expr {$j == 9 ? "c" : "rc${side}_[expr {$j + 1}]"}]
-        if {$j % 2 == 0} {
-            dict set legend [string index $letters $j] [list RC$side $lower $upper]
-        } else {
-            dict set legend [string index $letters $j] [list RC$side $upper $lower]
-        }
-    }
-}
-row r2 [units "z aABb cCDd eEFf gGHh iIJj z" $legend]
+# RC1 and RC2 as two snakes each, in common centroid
+row r2 [units "d a A B b d" {
+    d {RC1 vss vss}
+    a {RC1 v1 rc1} b {RC1 c rc1}
+    A {RC2 v2 rc2} B {RC2 c rc2}
+}]
 
 # max pair and replica: five units a device do not fold about one point, so the odd unit of
 # each sits next to the centre; the replica's wells (on mr) flank the pair's (on m)
