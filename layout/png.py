@@ -1,8 +1,4 @@
-"""Writes doc/fold_stage1_layout.png from build/layout/fold_stage1.gds (after `make layout`).
-
-Run: $PYTHON_EXE layout/png.py [--commit HASH]. The picture is generated; it names the commit of
-the layout script it shows.
-"""
+"""Draws doc/CELL_layout.png from build/layout/CELL.gds; run with $PYTHON_EXE after `make layout`."""
 import argparse
 import os
 import subprocess
