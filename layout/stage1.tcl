@@ -170,7 +170,7 @@ proc drop {chan net x y} {
     lappend drops($chan) [list $net $x $y]
 }
 
-# rows: each entry {key nets...}; MOS nets are {drain gate source bulk}, resistor nets {top bottom}
+# rows: each entry {device nets...}; MOS nets are {drain gate source bulk}, resistor nets {top bottom}
 proc row {name entries} {
     global rows
     lappend rows [list $name $entries]
@@ -576,6 +576,7 @@ set pmos {
     1 {MC1  v1 vbpc a1 vdd}
     2 {MC2  v2 vbpc a2 vdd}
 }
+# folding sources, two rows point-symmetric; level-shift sources; folding cascodes
 set sources "ABBA ABBA ABBA ABBA ABBA ABBA ABBA ABBA AB"
 row p1 [units "d $sources d" $pmos]
 row p1 [units "d [reverse $sources] d" $pmos]
