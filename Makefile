@@ -2,16 +2,17 @@
 #   make            netlists and the logic's checks
 #   make decks      regenerate the headroom deck (tools/mkheadroom.py)
 #   make netlists   netlist every schematic with xschem into build/cells/*.spice
+#   make layout     draw stage 1 and its trim DAC with Magic into build/layout
 #   make main       row 2's ramp at typical (the main job)
 #   make sine       a 1.09 MHz sine record at typical beside an ideal quantizer
-#   make test       the whole sign-off run and the pytest tests
+#   make test       the whole sign-off runs of both configurations and the pytest tests
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all decks netlists logic main sine test signoff pytest clean
+.PHONY: all decks netlists logic layout main sine test signoff pytest clean
 
 all: netlists logic
 
@@ -33,16 +34,24 @@ logic: build/logic/fritfold_cosim.vvp
 build/logic/fritfold_cosim.vvp: rtl/fritfold_logic.sv rtl/fritfold_cosim.sv fritfold/logic_build.py
 	$(PYTHON) -m fritfold.logic_build
 
-main: netlists logic
+# Magic's Tcl errors leave its exit status at 0: the GDS files are the check.
+layout: layout/stage1.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage1.tcl > build/layout.log 2>&1
+	@for c in fold_stage1 trim_dac1; do test -s build/layout/$$c.gds || { echo "Magic wrote no $$c.gds (build/layout.log)"; exit 1; }; done
+
+main: netlists logic layout
 	signoff sim signoff/fritfold.toml adc_ramp --corner tt --out build/main
 	@echo "codes (input, code, ideal): build/main/spec/adc_ramp/tt/ramp_codes.txt"
 
 # the transistor sine record near 1 MHz beside an ideal quantizer on the same instants
-sine: netlists logic
+sine: netlists logic layout
 	signoff sim signoff/fritfold.toml adc_sine --corner tt --out build/sine
 
-signoff: netlists logic
-	signoff run signoff/fritfold.toml
+# stage 1's configuration first: it is short, and its layout checks are the converter's too
+signoff: netlists logic layout
+	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
+	  signoff run signoff/fritfold.toml || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
