@@ -44,16 +44,12 @@ xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
 xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
 xst3 f2 o2 o3 f3 p3a p3b vbn vbnc vbp vbpc vdd 0 fold_stage
 xst4 f3 o3 o4 f4 p4a p4b vbn vbnc vbp vbpc vdd 0 fold_stage
-cw_o1 o1 0 8f
-cw_f1 f1 0 8f
 cw_o2 o2 0 8f
 cw_f2 f2 0 8f
 cw_o3 o3 0 8f
 cw_f3 f3 0 8f
 cw_o4 o4 0 8f
 cw_f4 f4 0 8f
-cw_p1a p1a 0 5f
-cw_p1b p1b 0 5f
 cw_p2a p2a 0 5f
 cw_p2b p2b 0 5f
 cw_p3a p3a 0 5f

@@ -44,9 +44,8 @@ xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd vss fold_stage
 xst3 f2 o2 o3 f3 p3a p3b vbn vbnc vbp vbpc vdd vss fold_stage
 xst4 f3 o3 o4 f4 p4a p4b vbn vbnc vbp vbpc vdd vss fold_stage
 xst5 f4 o4 o5 f5 p5a p5b vbn vbnc vbp vbpc vdd vss fold_stage
-* stage outputs run about 60 um to the next stage and its comparator
-cw_o1 o1 vss 8f
-cw_f1 f1 vss 8f
+* stage outputs run about 60 um to the next stage and its comparator (stage 1 is drawn: its
+* extraction carries its wiring)
 cw_o2 o2 vss 8f
 cw_f2 f2 vss 8f
 cw_o3 o3 vss 8f
@@ -55,9 +54,7 @@ cw_o4 o4 vss 8f
 cw_f4 f4 vss 8f
 cw_o5 o5 vss 8f
 cw_f5 f5 vss 8f
-* pre-fold nodes of stages 1..3 also run about 40 um to their calibration switch
-cw_p1a p1a vss 5f
-cw_p1b p1b vss 5f
+* pre-fold nodes of stages 2 and 3 also run about 40 um to their calibration switch
 cw_p2a p2a vss 5f
 cw_p2b p2b vss 5f
 cw_p3a p3a vss 5f
