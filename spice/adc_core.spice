@@ -5,7 +5,7 @@
 * the analog blocks passes through a kit standard cell (sky130_fd_sc_hd), and every comparator
 * decision leaves through one. Ideal capacitors are estimated wire loads only (marked cw_*):
 * about 0.1 fF/um of metal 1-2 over an assumed floorplan (stages about 60 um apart, the detector
-* bus about 200 um long); no layout exists yet.
+* bus about 200 um long); stage 1 and its trim DAC are drawn and simulated as extracted.
 *
 * Ports:
 *   inp inn       analog input (1.1 V common mode, +-200 mV a leg), from the pads
