@@ -1,0 +1,40 @@
+# Crossed corners
+
+The locked corners pair slow transistors with the low supply, cold and high resistors and
+capacitors (ss), and fast transistors with the high supply, heat and low resistors and capacitors
+(ff). The crossed corners of signoff/fritfold_crossings.toml pull those pairs apart:
+
+| corner | transistors | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ff_1v62 | ff | 1.62 V | 85 C | low |
+| ss_rc_low | ss | 1.62 V | 0 C | low |
+| ff_rc_high | ff | 1.98 V | 85 C | high |
+
+Slow and cold is the ss corner itself. Each block's shortest bench ran once at each crossed corner
+(`signoff sim signoff/fritfold_crossings.toml BENCH --corner CORNER`, comp_offset with 5 samples),
+on the schematics of the revision before stage 1 was drawn.
+
+| block | bench | figure | ff_1v62 | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| fold stage 1 | stage_fold | max-cell error (row 4, at most 8 mV) | 6.35 mV | 1.59 mV | 3.82 mV |
+| | | hysteresis (at most 2 mV) | 0.28 mV | 0.36 mV | 0.37 mV |
+| | | gain error against 0.75 | -9.1% | -2.2% | -6.8% |
+| | | stage delay | 3.02 ns | 2.64 ns | 3.59 ns |
+| strobe line | tap_delay | tap spacing | 3.82 to 3.89 ns | 4.46 to 4.51 ns | 9.19 to 9.36 ns |
+| | | s6 after s1 | 19.3 ns | 22.4 ns | 46.5 ns |
+| calibration switch | switch_inject | peak injection on the bus | 17.9 mV | 16.6 mV | 24.9 mV |
+| | | leakage into the pre-fold node | 0.47 pA | 0.001 pA | 0.34 pA |
+| comparators | comp_offset | sign comparator offset, sigma of 5 (at most 2 mV) | 0.89 mV | 0.33 mV | 1.22 mV |
+| | | detector offset, sigma of 5 (at most 2 mV) | 0.76 mV | 0.79 mV | 0.79 mV |
+| core | core_dc | static missing codes, trims at code 8 | 14 | not run | not run |
+
+Run times: stage_fold 57 to 84 s, tap_delay about 2 minutes, switch_inject 6 s, comp_offset
+50 to 78 s, core_dc 19 minutes (left out at the other two corners for its length).
+
+## What the crossings show
+
+The strobe line does not track the stages where resistors and transistors part. With high
+resistors and fast transistors the taps are 9.2 ns apart against a 3.6 ns stage delay, so bit 6
+strobes about 28 ns after its signal arrives; this is R1's residual skew, open in
+signoff/pending (r1_strobe_skew). The stage's gain error at ff_1v62 (-9.1%) is that of the ff
+corner (L4), worse at the low supply. The other blocks hold their rows at the crossed corners.
