@@ -9,17 +9,17 @@ T {MB2: W/L = 4, Vdsat about 0.12 V,} 60 440 0 0 0.2 0.2 {}
 T {so a tail fits under 0.2 V sources} 60 460 0 0 0.2 0.2 {}
 T {M1 M2: wide lvt, 2/gm about 1.4 kohm,} 360 280 0 0 0.2 0.2 {}
 T {so RE is most of the degeneration} 360 300 0 0 0.2 0.2 {}
-T {RE: about 10 kohm, pre-fold gain 1.5} 560 520 0 0 0.2 0.2 {}
+T {RE: about 9.6 kohm, gain centred between ss and ff} 560 520 0 0 0.2 0.2 {}
 T {RE + 2/gm = 2 RL / pre-fold gain} 560 540 0 0 0.2 0.2 {}
 T {MT1 MT2: I1 = 100 uA, 20 units: the signal current 30% of it} 360 620 0 0 0.2 0.2 {}
 T {MP1 MP2: I_P = 170 uA, 34 units} 560 -520 0 0 0.2 0.2 {}
 T {MC1 MC2: 55 uA mean, 11 cascode units} 560 -500 0 0 0.2 0.2 {}
 T {RL = 4 x 2.5 kohm: 34 uA signal gives +-0.34 V} 560 220 0 0 0.2 0.2 {}
-T {MOT: I_F = 60 uA, 12 units, so RTO is only 5.5 kohm} 1360 -540 0 0 0.2 0.2 {}
-T {RTO: out = m + I_F RT, about 0.33 V, V/R over corners} 1360 -520 0 0 0.2 0.2 {}
+T {MOT: I_F = 60 uA, 12 units, so RTO is only 2.5 kohm} 1360 -540 0 0 0.2 0.2 {}
+T {RTO: out = m + I_F RT, about 0.15 V, V/R over corners} 1360 -520 0 0 0.2 0.2 {}
 T {MXT: one unit; MSM: 9 units, 45 uA; the pair keeps I0 = 20 uA} 1360 -500 0 0 0.2 0.2 {}
 T {MX1 + MX1B, MX2 + MX2B: 50 fingers a side, 25 feed back (k = 0.5)} 1360 -40 0 0 0.2 0.2 {}
-T {moderate inversion, 0.1 uA/um at the fold; n-well on m} 1360 -20 0 0 0.2 0.2 {}
+T {L = 0.65 lifts m 0.15 V and cuts gds: Vsd >= 0.28 V at ff; n-well on m} 1360 -20 0 0 0.2 0.2 {}
 T {MS1 MS2: I_S = 15 uA, 3 units, above k (I0 + trim) = 12.5 uA} 1360 420 0 0 0.2 0.2 {}
 T {MG1 MG2: wide lvt, f1 and f2 about 0.2 V above vss} 1360 440 0 0 0.2 0.2 {}
 T {MG1 draws I_S - k I_X1 from a2, MG2 from a1} 1360 460 0 0 0.2 0.2 {}
@@ -303,7 +303,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 700 470 3 0 {name=RE
 W=1
-L=27.2
+L=28.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -455,7 +455,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1420 -290 0 0 {name=RTO
 W=1
-L=13.5
+L=6.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -498,7 +498,7 @@ C {lab_pin.sym} 1560 -400 0 0 {name=l35 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1560 -170 0 0 {name=l36 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1620 -120 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1400 100 0 0 {name=MX1
-L=0.35
+L=0.65
 W=50
 body=m
 nf=25
@@ -513,7 +513,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1560 100 0 0 {name=MX1B
-L=0.35
+L=0.65
 W=50
 body=m
 nf=25
@@ -528,7 +528,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1800 100 0 1 {name=MX2B
-L=0.35
+L=0.65
 W=50
 body=m
 nf=25
@@ -543,7 +543,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1960 100 0 1 {name=MX2
-L=0.35
+L=0.65
 W=50
 body=m
 nf=25
@@ -701,7 +701,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 2320 -290 0 0 {name=RTR
 W=1
-L=13.5
+L=6.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -736,7 +736,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2680 -70 0 0 {name=MXR
-L=0.35
+L=0.65
 W=100
 body=mr
 nf=50
