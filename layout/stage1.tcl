@@ -7,7 +7,7 @@ set size(MT1)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(MT2)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(M1)   {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
 set size(M2)   {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
-set size(RE)   {res 1    27.2  1}
+set size(RE)   {res 1    28.3  1}
 set size(MP1)  {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MP2)  {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MC1)  {sky130_fd_pr__pfet_01v8_lvt 4    1    1}
@@ -17,11 +17,11 @@ set size(RL2)  {res 1    6.5   1}
 set size(MXT)  {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MSM)  {sky130_fd_pr__nfet_01v8     1    2    1}
 set size(MOT)  {sky130_fd_pr__pfet_01v8     4    2    1}
-set size(RTO)  {res 1    13.5  1}
-set size(MX1)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
-set size(MX1B) {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
-set size(MX2)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
-set size(MX2B) {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
+set size(RTO)  {res 1    6.3   1}
+set size(MX1)  {sky130_fd_pr__pfet_01v8_lvt 2    0.65 5}
+set size(MX1B) {sky130_fd_pr__pfet_01v8_lvt 2    0.65 5}
+set size(MX2)  {sky130_fd_pr__pfet_01v8_lvt 2    0.65 5}
+set size(MX2B) {sky130_fd_pr__pfet_01v8_lvt 2    0.65 5}
 set size(MS1)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(MS2)  {sky130_fd_pr__nfet_01v8     4    1    1}
 set size(MG1)  {sky130_fd_pr__nfet_01v8_lvt 10   0.5  2}
@@ -35,8 +35,8 @@ set size(MCS2) {sky130_fd_pr__nfet_01v8     1    2    1}
 set size(MXRT) {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MORT) {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MSMR) {sky130_fd_pr__nfet_01v8     1    2    1}
-set size(RTR)  {res 1    13.5  1}
-set size(MXR)  {sky130_fd_pr__pfet_01v8_lvt 2    0.35 5}
+set size(RTR)  {res 1    6.3   1}
+set size(MXR)  {sky130_fd_pr__pfet_01v8_lvt 2    0.65 5}
 set size(TS)   {sky130_fd_pr__pfet_01v8     0.5  17.2 1}
 set size(TSW)  {sky130_fd_pr__pfet_01v8     0.42 0.15 1}
 
