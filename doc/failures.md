@@ -230,3 +230,40 @@ came out up to 31 LSB wrong against the same segment at trtol 1; xtrtol=3 matche
 segment but was not checked further. The KLU solver saved 15% on the profile run, but the
 calibration deck's operating point then failed every stepping method and hung in the transient
 operating point. A 10 ns step ceiling saved 2.5%.
+
+## Row 1 at ff: stage gain 8% low (attempts 1 to 3)
+What failed: stage 1's gain read -8.1% and stage 2's -5.8% at ff (stage_gain), and row 1 read
+2 LSB at ff.
+Cause: the lvt max pair at L = 0.35 has only 92 mV of Vsg at ff, so its common source m sits
+about 90 mV above the winning pre-fold node; the winning MX1 kept 128 mV of Vsd at x = +400 mV,
+MSM 0.36 V against its 0.30 V Vdsat, and the follower's gain fell to 0.87 (0.92 at tt). The
+cause first written down, 2/gm growing with temperature, was wrong: 2/gm falls from ss to ff.
+Attempt 1: pair and replica at L = 0.5 (0.1 V more Vsg), RTO and RTR cut to 9 um to hold the
+output level. Vsd at ff 221 mV; stage 1 +3.1, +3.1, -0.4% and stage 2 +3.7, +5.1, -0.8% (tt,
+ss, ff): RE had been set at tt to absorb the old follower loss.
+Attempt 2: attempt 1 with RE re-centred (27.65 and 7.0 um). Stage 1 +1.8, +1.8, -1.6%; stage 2
++1.6, +2.9, -2.7%. With the pair's drains on vss in a scratch run the figure did not improve, so
+room was no longer the limit: RE falls 11% with the resistor corner while 2/gm does not, and the
+short channel's output conductance lowers the follower at 85 C.
+Attempt 3 (kept): pair and replica at L = 0.65 (gds about 35% lower), RTO and RTR 6.3 um, RE
+28.3 and 7.2 um. Follower gain 0.958, 0.957, 0.948; stage 1 +1.45, +1.25, -1.22%; stage 2
++1.41, +2.52, -2.41%; loop gain (return ratio, trim 2 at codes 0 and 15) at most 0.747 at ss;
+row 4 0.89, 0.84, 4.76 mV; row 1 reads 1 LSB at tt, ss and ff (adc_cal, schematic).
+Still open: the +-0.5% gain target. The spread left is in the V-I (pre-fold slope 0.787, 0.789,
+0.775), larger in stages 2 to 5 where RE is only about 2.7 kohm against a 2/gm of about 1.4 kohm;
+closing it needs more gm or an RE that does not follow the resistor corner.
+
+## Stage 1 layout: geometry doubled, a dummy drawn as a resistor, split resistors
+What failed: LVS found every port shorted to the substrate after a second run of the script; then
+9 resistors against 7; then the extracted gain error went from +0.4% to -3.4% at tt.
+Cause: Magic's `load` read back the previous run's cell and painted over it; a row's dummy and one
+of its devices shared a letter; RE, RTO and RTR split in halves for the common centroid each
+carried a second kit contact head.
+Fix: the script deletes build/layout before drawing; distinct letters; RE, RTO and RTR drawn in one
+piece each, RC1 and RC2 in halves (their second head adds 0.6%).
+
+## Trim bench: dc sweeps slow under gmin stepping
+What failed: the first stage_gain bench, built on `dc` sweeps, ran out of its 10 minutes at tt.
+Cause: under signoff's .spiceinit (ngbehavior=hsa) every sweep point of a deck with the
+comparators started dynamic gmin stepping, about 1.5 s a point.
+Fix: slow transient ramps in place of the sweeps.
