@@ -262,7 +262,7 @@ carried a second kit contact head.
 Fix: the script deletes build/layout before drawing; distinct letters; RE, RTO and RTR drawn in one
 piece each, RC1 and RC2 in halves (their second head adds 0.6%).
 
-## Trim bench: dc sweeps slow under gmin stepping
+## Stage gain bench: dc sweeps slow under gmin stepping
 What failed: the first stage_gain bench, built on `dc` sweeps, ran out of its 10 minutes at tt.
 Cause: under signoff's .spiceinit (ngbehavior=hsa) every sweep point of a deck with the
 comparators started dynamic gmin stepping, about 1.5 s a point.

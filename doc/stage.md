@@ -1,7 +1,7 @@
 # Fold stage, trim DACs and bias tree: design notes
 
 Cells: `cells/fold_stage1.sch` (stage 1) and `cells/fold_stage.sch` (stages 2 to 5), one circuit
-with RE of L = 27.2 and 6.75; `cells/trim_dac1.sch` (stage 1's trim) and `cells/trim_dac2.sch` (the
+with RE of L = 28.3 and 7.2; `cells/trim_dac1.sch` (stage 1's trim) and `cells/trim_dac2.sch` (the
 trims of stages 2 and 3), one circuit with different unit sources; `cells/bias_tree.sch`. Each
 schematic gives the reason for a device's size beside it, and the device tables at the end of this
 note give them in full. Figures below come from the schematic netlists (no layout yet) and say which run made
@@ -14,7 +14,7 @@ table in doc/headroom.md).
 The ramp at tt, after the comparator kicks were cured (doc/comparator.md), still lost codes 0 and
 63 once calibration had set trim 2. The stages' arms were bowed: at I1 = 50 uA the +-30 uA signal
 current was 60% of the tail and 2/gm most of the degeneration. Now I1 = 100 uA (MT x 20),
-I_P = 170 uA (MP x 34, so the loads keep 55 uA mean), LRE = 6.75 (stages 2 to 5) and 27.2 (stage
+I_P = 170 uA (MP x 34, so the loads keep 55 uA mean), LRE = 7.2 (stages 2 to 5) and 28.3 (stage
 1), 100 uA more a stage. The max cell's feedback fraction went from 0.42 to 0.5 (25 of 50 fingers)
 with RC1, RC2 at 170 kohm, since row 4 was under-corrected at every corner (doc/failures.md).
 
@@ -46,7 +46,7 @@ the degeneration), listed in signoff/pending as stage_gain_linearity.
 
 out = m + I_F RT and fref = mr + I_F RT, where m is the max pair's common source, mr the replica's,
 I_F = 15 uA (MOT, MORT: three PMOS units from vdd) and RT = res_high_po W=1 L=54 (about 22 kohm):
-a shift of about 0.33 V that is a resistor ratio times V, so it holds over corners. The pair's own
+a shift of about 0.15 V that is a resistor ratio times V, so it holds over corners. The pair's own
 tail MXT is one unit (5 uA), so I0 = 20 uA as before; the replica MXR is now a whole pair side at
 20 uA (same density as a winning MX). The trim current of the next stage enters out/fref and flows
 through RT into m and mr. Stage current 305 uA (design sum). LRE = 4.6 in `fold_stage` (stages 2
@@ -133,7 +133,7 @@ sky130 model gives a W=4 nf=4 device 24% less current than four W=1 devices at t
   scale.
 - Output level shift: out = m + I_F RT and fref = mr + I_F RT (MOT, MORT: 60 uA through RTO, RTR
   into m and mr; MSM, MSMR sink 45 uA of it again, so the pair keeps I0 = 20 uA). I_F RT is a
-  ratio of like resistors times V (iref = V/R), so the shift, about 0.33 V, holds over corners,
+  ratio of like resistors times V (iref = V/R), so the shift, about 0.15 V, holds over corners,
   and the output common mode (0.93 to 1.08 V at tt) stays near the input common mode that the
   next stage's NMOS V-I wants.
 - Fold reference: RC1 and RC2 take the mean of v1 and v2 at c, and MCS1/MCS2 draw 2.5 uA through
@@ -226,21 +226,21 @@ Fold stage (`fold_stage1`, `fold_stage`; copies are parallel units):
 | MB2 | nfet_01v8 W=4 L=1 | tail reference diode, W/L = 4: Vdsat about 0.12 V, so a tail fits under sources near 0.2 V at ss |
 | MT1, MT2 | nfet_01v8 W=4 L=1, 20 copies each | I1 = 100 uA at MB2's density: the +-30 uA signal current is 30% of it, and RE is most of the degeneration |
 | M1, M2 | nfet_01v8_lvt W=40 L=0.5 nf=4 | wide lvt: gm/Id estimated at about 14 at 100 uA (not measured on this revision), so 2/gm is about 1.4 kohm; common-centroid in layout |
-| RE | res_high_po W=1, L = 27.2 (stage 1) or 6.75 (stages 2 to 5) | about 10 kohm or 2.6 kohm; RE + 2/gm = 2 RL / pre-fold gain; the lengths are the slopes of the chain's DC sweep at tt with I1 = 100 uA |
+| RE | res_high_po W=1, L = 28.3 (stage 1) or 7.2 (stages 2 to 5) | about 10 kohm or 2.7 kohm; RE + 2/gm = 2 RL / pre-fold gain; the lengths centre the stage gains between ss and ff (stage_gain) |
 | MP1, MP2 | pfet_01v8 W=4 L=2, 34 copies each | I_P = 170 uA: the load mean I_P - I1 - I_S = 55 uA was meant to put v1, v2 at 0.55 V; a scratch operating point of stage 1 at code 8 reads 0.635 V at tt and ss, above the detector's 0.4 to 0.5 V (open) |
 | MC1, MC2 | pfet_01v8_lvt W=4 L=1, 11 copies each | common gate at 55 uA mean, the tree cascode's density: holds a1, a2 about 0.4 V below vdd |
 | RL1A to RL1D, RL2A to RL2D | res_high_po W=1 L=6.5 | RL = 4 x 2.5 kohm a side: 34 uA of signal current gives the +-0.34 V pre-fold swing; equal segments match each other and the replica |
 | MXT | pfet_01v8 W=4 L=2 | one unit into m: with MOT's 60 uA less MSM's 45 uA the pair's tail is I0 = 20 uA |
 | MSM | nfet_01v8 W=1 L=2, 9 copies | sinks 45 uA of the level shift's current at m |
-| MOT | pfet_01v8 W=4 L=2, 12 copies | I_F = 60 uA into out: large, so RTO, the output impedance that a comparator's kick meets, is small (5.5 kohm) |
-| RTO | res_high_po W=1 L=13.5 | out = m + I_F RT, about 0.33 V: a resistor times a copy of iref holds over corners, where a second Vsg would move 0.3 V from ss to ff |
-| MX1 + MX1B, MX2 + MX2B | pfet_01v8_lvt W=50 L=0.35 nf=25 each, n-well on m | a pair side has 50 fingers, 25 of them (MX1, MX2) feed back: k = 0.5, loop gain at most about 0.95 (ss); at k = 0.42 the cell stayed under-corrected (-10.3 mV at ff); 0.1 uA/um at the fold, moderate inversion; twice the width moved the ss and ff loop gains alike and cost speed |
+| MOT | pfet_01v8 W=4 L=2, 12 copies | I_F = 60 uA into out: large, so RTO, the output impedance that a comparator's kick meets, is small (2.5 kohm) |
+| RTO | res_high_po W=1 L=6.3 | out = m + I_F RT, about 0.15 V (the longer max pair raised m by 0.15 V): a resistor times a copy of iref holds over corners, where a second Vsg would move 0.3 V from ss to ff |
+| MX1 + MX1B, MX2 + MX2B | pfet_01v8_lvt W=50 L=0.65 nf=25 each, n-well on m | L = 0.65 keeps the winner's Vsd at 0.28 V or more at ff and cuts gds (follower gain 0.95 at every corner; at L = 0.35 it was 0.87 at ff); a pair side has 50 fingers, 25 of them (MX1, MX2) feed back: k = 0.5, loop gain at most about 0.95 (ss); at k = 0.42 the cell stayed under-corrected (-10.3 mV at ff); 0.1 uA/um at the fold, moderate inversion; twice the width moved the ss and ff loop gains alike and cost speed |
 | MS1, MS2 | nfet_01v8 W=4 L=1, 3 copies each | I_S = 15 uA, more than k (I0 + the stage-2 trim's current into out, up to 25 uA) = 12.5 uA, so MG1 and MG2 never turn off |
 | MG1, MG2 | nfet_01v8_lvt W=40 L=0.5 nf=4 | common gate on nb, wide so that its Vgs is near the lvt threshold and f1, f2 sit about 0.2 V above vss; MG1 passes I_S - k I_X1 out of a2, MG2 out of a1 |
 | RC1, RC2 | res_high_po W=0.35 L=170 | 170 kohm: each loads its pre-fold node by RL/16 only; common-centroid in layout |
 | MCS1, MCS2 | nfet_01v8 W=1 L=2, stacked | half the unit's W/L, 2.5 uA: the drop is about 2.5 uA x 85 kohm = 200 mV, a ratio of like resistors times V |
 | MXRT, MORT, MSMR, RTR | as MXT, MOT, MSM, RTO | the replica's level shift, matched to out's |
-| MXR | pfet_01v8_lvt W=100 L=0.35 nf=50, n-well on mr | one whole max-pair side at I0: a winning device's Vsg |
+| MXR | pfet_01v8_lvt W=100 L=0.65 nf=50, n-well on mr | one whole max-pair side at I0: a winning device's Vsg |
 
 Trim DACs (`trim_dac1`, `trim_dac2`):
 
@@ -295,7 +295,7 @@ The first converter ramps (adc_ramp at tt, run by `signoff sim ... adc_ramp --co
   nodes now cancels in d. A DC sweep of the whole core at trim code 8 (a scratch deck built from
   the chain_timing run folder) then followed 2|u| - 1 within 0.02 u at stage 1 and about 0.05 u
   at stages 2 and 3, except within about 20 mV of the folds of stages 2 and 3.
-- **Low-impedance level shift.** 60 uA through 5.5 kohm (45 uA sunk again at m and mr, so the
+- **Low-impedance level shift.** 60 uA through 2.5 kohm (45 uA sunk again at m and mr, so the
   pair keeps I0 = 20 uA) in place of 15 uA through 22 kohm; the stage current rises to about
   375 uA (design sum). The stage delay fell from 4.4 to about 3 ns with a comparator as load.
 - **Comparator filters** (comp_filter, in the core): 10 kohm a leg and 0.25 pF across,
