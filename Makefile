@@ -5,6 +5,7 @@
 #   make layout     draw stage 1 and its trim DAC with Magic into build/layout
 #   make main       row 2's ramp at typical (the main job)
 #   make sine       a 1.09 MHz sine record at typical beside an ideal quantizer
+#   make quarter    row 1's ramp at quarter-LSB steps at ss
 #   make test       the whole sign-off runs of both configurations and the pytest tests
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -12,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all decks netlists logic layout main sine test signoff pytest clean
+.PHONY: all decks netlists logic layout main sine quarter test signoff pytest clean
 
 all: netlists logic
 
@@ -49,6 +50,10 @@ sine: netlists logic layout
 	signoff sim signoff/fritfold.toml adc_sine --corner tt --out build/sine
 
 # stage 1's configuration first: it is short, and its layout checks are the converter's too
+# row 1's ramp at quarter-LSB steps at ss, where the static chain error sat between its samples
+quarter: netlists logic layout
+	signoff sim signoff/fritfold.toml adc_ramp_quarter --corner ss --out build/quarter
+
 signoff: netlists logic layout
 	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
 	  signoff run signoff/fritfold.toml || status=1; exit $$status

@@ -138,4 +138,7 @@ column; open items also stand in signoff/pending.
      - A 1-LSB ramp at ss off row 1's offset misses 7 codes.
      - high
      - At its causes (L2, L4, L5, cases 1 and 2).
-     - adc_ramp_quarter (256 conversions at quarter-LSB steps, ss), a project row.
+     - adc_ramp_quarter (`make quarter`: 256 conversions at quarter-LSB steps, ss, drawn stage 1,
+       after the L4 fix): no missing codes, largest error 2 LSB (4 conversions), near x = 0
+       (-39 to +27 mV) and at both ends, with trims 2 and 3 at code 15, the end of their range.
+       Open.

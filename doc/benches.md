@@ -26,6 +26,7 @@ rising edge, and reads each code two rising edges after its strobe.
 | adc_cal | 64-step ramp, 1 LSB, from 0.5 LSB above -400 mV | 2 | 32 |
 | adc_ramp | 128-step ramp, 0.5 LSB, from 0.25 LSB above -400 mV | 4 | 32 |
 | adc_ramp_20m | as adc_ramp, 50 ns period | 4 | 32 |
+| adc_ramp_quarter | 256-step ramp, 0.25 LSB, from 0.125 LSB above -400 mV (`make quarter`, ss) | 8 | 32 |
 | adc_sine | 64 conversions of a 390 mV, 1.09375 MHz sine (7 periods) | 4 | 16 |
 
 Each post prints its wall times: calibration_wall_s (the deck), segments_wall_s,
