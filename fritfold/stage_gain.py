@@ -355,11 +355,17 @@ def main():
     rows = analyse(coarse, fine)
 
     x_balance, _ = fold_gain(fine["x"], fine["pb1"] - fine["pa1"])
+    # the extraction renames devices, so the pair's operating point is read on the schematic
+    try:
+        op_netlists = includes(str(Path("build/cells/fold_stage1.spice").resolve()), header, CELLS)
+    except NetlistError as e:
+        raise StageGainError(str(e)) from None
     path = work / "stage_gain_op.sp"
-    path.write_text(op_deck(vdd, header, netlists, x_balance))
+    path.write_text(op_deck(vdd, header, op_netlists, x_balance))
     op = results(run_ngspice(path, work / "stage_gain_op.log"),
                  ("maxpair_gm_id", "maxpair_side_a", "maxpair_k", "unbalance"))
 
+    print("# gains and loop gains from the netlist signoff gave; maxpair_* from the schematic")
     print(f"# stage_gain at corner {corner}, {vdd} V, {temp} C; arms from {ARM_START:g} to "
           f"{STAGE1_ARM_END:g} (stage 1) and {STAGE2_ARM_END:g} (stage 2) of full scale from the fold")
     for name, value, fmt in rows:
