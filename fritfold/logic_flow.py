@@ -57,6 +57,23 @@ def route_violations(logs, reports):
     return max(int(counts[-1]), listed)
 
 
+def logic_power(report):
+    """{corner: total power in W} from the flow's finishing report_power (default activities,
+    the 100 ns clock of the SDC)."""
+    if not report.exists():
+        raise FlowError(f"no finishing report {report}")
+    text = report.read_text(errors="replace")
+    start = text.rfind("report_power")
+    if start < 0:
+        raise FlowError(f"{report}: no report_power section")
+    found = {corner: float(total) for corner, total in re.findall(
+        r"(?m)^Corner: (\w+)\s*\n(?:(?!Corner:).*\n)*?Total\s+\S+\s+\S+\s+\S+\s+(\S+)",
+        text[start:])}
+    if set(found) != {"slow", "fast"}:
+        raise FlowError(f"{report}: power of the slow and fast corners not found")
+    return found
+
+
 def netlist_bench(netlist, folder, pdk_root):
     """Failed checks of the Icarus benches on the routed netlist; raises when they cannot run."""
     models = Path(pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
@@ -125,6 +142,7 @@ def main():
         violations = route_violations(WORK / "logs" / "sky130hd" / DESIGN / "base",
                                       WORK / "reports" / "sky130hd" / DESIGN / "base")
         netlist_errors = netlist_bench(results / "6_final.v", WORK, pdk_root)
+        power = logic_power(WORK / "reports" / "sky130hd" / DESIGN / "base" / "6_finish.rpt")
     except FlowError as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1
@@ -132,6 +150,8 @@ def main():
         print(f"{name} = {found[name]}")
     print(f"route_violations = {violations}")
     print(f"netlist_bench_errors = {netlist_errors}")
+    for corner in ("slow", "fast"):
+        print(f"logic_power_{corner}_uw = {power[corner] * 1e6:.1f}")
     return 0
 
 

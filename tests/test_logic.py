@@ -230,3 +230,27 @@ def test_route_violations_fails_on_missing_or_garbled_input(tmp_path, log, repor
     from fritfold import logic_flow
     with pytest.raises(logic_flow.FlowError):
         logic_flow.route_violations(*_route_files(tmp_path, log, report))
+
+
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def test_logic_power_reads_each_corner_from_the_finishing_report(tmp_path):
+    from fritfold import logic_flow
+    power = logic_flow.logic_power(FIXTURES / "finish_power.rpt")
+    assert power == {"slow": pytest.approx(73.0e-6), "fast": pytest.approx(103e-6)}
+    # corners in the other order keep their own totals
+    text = (FIXTURES / "finish_power.rpt").read_text()
+    a, b = text.index("Corner: slow"), text.index("Corner: fast")
+    swapped = text[:a] + text[b:] + text[a:b]
+    (tmp_path / "r.rpt").write_text(swapped)
+    assert logic_flow.logic_power(tmp_path / "r.rpt")["slow"] == pytest.approx(73.0e-6)
+
+
+def test_logic_power_fails_without_a_power_section(tmp_path):
+    from fritfold import logic_flow
+    (tmp_path / "r.rpt").write_text("finish report_checks\nCorner: slow\n")
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.logic_power(tmp_path / "r.rpt")
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.logic_power(tmp_path / "missing.rpt")

@@ -49,10 +49,14 @@ later with valid (first valid code at the 24th falling edge).
 | comparators | 12 to 17 uA each at 10 MHz, most of it the preamplifier (sign comparator, comp_offset bench, ss to ff) |
 | detector | 5 to 13 uA at 10 MHz while calibrating |
 
-The measured total is row 5 (adc_power) in the README.
+The analog total is row 5 (adc_power) in the README: 4.65 mW at tt on the schematic in the last
+whole run that printed it. The calibration logic is not in that netlist; the stock flow's
+report_power on the routed logic, with default switching activities and the 100 ns clock, gives
+73 uW at its slow Liberty corner and 103 uW at its fast one (logic_flow, logic_power_slow_uw and
+logic_power_fast_uw). The total is then about 4.75 mW at tt, within the 5 mW limit by 0.25 mW.
 
 ## Not characterised yet
 
 Noise (ngspice transients are silent; an estimate from .noise is still to be made), the
-extracted layout, the real-number model's linearity (rows 6 and 7), and the 20 MS/s stretch row
+real-number model's linearity (rows 6 and 7), and the 20 MS/s stretch row
 beyond what the README's table shows. signoff/pending lists every open row.
