@@ -1,206 +1,420 @@
-"""stage1_trim: stage 1's fold point before and after the trim search (row 3), a command bench.
-
-One run is one mismatch sample (signoff sets SIGNOFF_SEED in the header it writes). In one
-ngspice session, with one mismatch draw throughout:
-  1. before: trim at code 8 with the half step off; a slow DC sweep of x across 0 through the
-     50 ohm legs; stage 1's output pair is written to before.dat;
-  2. the search, as the engine does it: the instrument holds x = 0 (the calibration level),
-     the calibration switch routes stage 1's pre-fold pair to the detector, code 8 with the half
-     step on; four steps MSB first: set the bit, strobe the detector on a clock through a kit
-     buffer, read its latch, keep the bit when it says the code must grow;
-  3. after: the found code with the half step off, the same sweep, written to after.dat.
-The fold point is where the lines fitted to the two arms of the stage's output cross
-(fritfold.foldfit), input-referred in mV. Figures: fold_error_mv (after), fold_error_before_mv,
-trim_code.
-
-Stage 1 is loaded as in the core: stage 2 and comparator 2 on its output pair, comparator 1 on
-the input, the calibration switch and an off switch of another stage on the detector bus.
-"""
+import argparse
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from fritfold import foldfit
 from fritfold.benchnet import NetlistError, includes
+from fritfold.wrdata import read_columns
 
-TRIM1_OUT = ("p1a", "p1b")   # trim_dac1 (ioutp, ioutn) as adc_core connects them
-DET_IN = ("busb", "busa")     # detector (inp, inn) as adc_core connects them
-SWEEP_MV = 60.0       # half-width of the sweep across the fold, at x
-SWEEP_STEP_MV = 0.5
-WINDOW_V = 0.015      # left out of the arms' line fits around x = 0: the rounded fold plus the
-                      # largest untrimmed fold error the trim covers (+-12 mV)
-IREF_L_UM = 182       # res_high_po W = 1 um: 60 kohm at tt, 1.2 V across it gives 20 uA
+CELLS = ("bias_tree", "fold_stage1", "fold_stage", "comparator", "comp_filter", "trim_dac1",
+         "trim_dac2", "cal_switch", "detector", "strobe_delay")
+
+PERIOD_S = 100e-9
+RESET_CYCLES = 3.2          # rst_n rises 0.2 period after the third falling edge, as in the fixture
+SEARCH_READS = (6, 7, 8, 9)  # falling edges after reset release that read det for bits 3 .. 0
+STOP_CYCLES = 12.5          # F9 is at 12 periods; the last half period lets the lines settle
+MID_CODE = 8
+
+SWEEP_MV = 60.0
+SWEEP_STEP_MV = 1.0
+# left out of the arms' line fits around x = 0: the rounded fold plus the largest untrimmed fold
+# error the trim covers (+-12 mV)
+WINDOW_V = 0.015
+IREF_L_UM = 182
+GAIN_SPAN_V = 3e-3
+
+# The search deck's pre-fold differential just before the first strobe and the sweep deck's
+# operating point in the same state must agree: they then carry one mismatch draw.
+DRAW_MATCH_V = 1.5e-3
+
+SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_3", "hb1", "en1",
+                  "busa", "busb", "fl1", "xdet.op", "xdet.on")
+SWEEP_COLUMNS = ("x", "d", "pf")
+DEBUG_NODES = ("xdet.tail", "xdet.dp", "xdet.dn", "qd", "qbd",
+               "xst1.m", "xst1.f1", "xst1.f2", "xst1.c", "xst1.mr", "p1a", "p1b", "o1", "f1",
+               "inp", "inn", "ci2", "cn2", "s1", "s2")
 
 
 class BenchError(Exception):
     pass
 
 
-CELLS = ("bias_tree", "fold_stage1", "fold_stage", "comparator", "trim_dac1", "cal_switch",
-         "detector")
+def core_part(vdd, header, netlists):
+    """Stage 1 and what adc_core puts around it, up to stage 3.
 
+    Both decks put these instances first and in this order: ngspice draws mismatch in instance
+    order, so both carry one draw."""
+    return f""".include {header}
+""" + "".join(f".include {p}\n" for p in netlists) + f"""
+Vdd vdd 0 {vdd}
 
-def deck(vdd, header, netlists):
-    """The deck's text; the search runs in its control block."""
-    # the same connections as spice/adc_core.spice (xtrim1, xdet)
-    tp, tn = TRIM1_OUT
-    dp, dn = DET_IN
-    return f"""* stage1_trim: stage 1, its trim DAC, the calibration switch and the detector
-.include {header}
-""" + "".join(f".include {p}\n" for p in netlists) + f"""Vdd vdd 0 {vdd}
 * iref: the instrument's 1.2 V over a kit res_high_po, its current copied into the IP
 Vbg vbg 0 1.2
 Visense vbg nrref 0
 xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L={IREF_L_UM} mult=1 m=1
 Firef vdd iref Visense 1
 xbias iref vbn vbnc vbp vbpc vdd 0 bias_tree
+
+* the chain, its comparators, trims and switches as adc_core connects them
+xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
+xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
+xc1 ci1 cn1 s1 q1 qb1 vdd 0 comparator
+xc2 ci2 cn2 s2 q2 qb2 vdd 0 comparator
+xtb10 t1_0 0 0 vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
+xtb11 t1_1 0 0 vdd vdd tb1_1 sky130_fd_sc_hd__buf_1
+xtb12 t1_2 0 0 vdd vdd tb1_2 sky130_fd_sc_hd__buf_1
+xtb13 t1_3 0 0 vdd vdd tb1_3 sky130_fd_sc_hd__buf_1
+xhb1 half1 0 0 vdd vdd hb1 sky130_fd_sc_hd__buf_1
+xtrim1 tb1_3 tb1_2 tb1_1 tb1_0 hb1 p1a p1b vbp vbpc vdd 0 trim_dac1
+xcb1 cal1 0 0 vdd vdd en1 sky130_fd_sc_hd__buf_1
+xci1 cal1 0 0 vdd vdd enb1 sky130_fd_sc_hd__inv_1
+xsw1 p1a p1b en1 enb1 busa busb vdd 0 cal_switch
+xsw2 p2a p2b en2 enb2 busa busb vdd 0 cal_switch
+xclkbuf clk 0 0 vdd vdd clkb sky130_fd_sc_hd__buf_2
+xdet busb busa sdet qd qbd vdd 0 detector
+xdb qd 0 0 vdd vdd det sky130_fd_sc_hd__buf_1
+xdl qbd 0 0 vdd vdd nc_dl sky130_fd_sc_hd__buf_1
+xdelay clkb vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd 0 strobe_delay
+xf1 inp inn ci1 cn1 0 comp_filter
+xf2 o1 f1 ci2 cn2 0 comp_filter
+xgb1 q1 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_1
+xgb2 q2 0 0 vdd vdd g2 sky130_fd_sc_hd__buf_1
+xgl1 qb1 0 0 vdd vdd nc_l1 sky130_fd_sc_hd__buf_1
+xgl2 qb2 0 0 vdd vdd nc_l2 sky130_fd_sc_hd__buf_1
+xtb20 t2_0 0 0 vdd vdd tb2_0 sky130_fd_sc_hd__buf_1
+xtb21 t2_1 0 0 vdd vdd tb2_1 sky130_fd_sc_hd__buf_1
+xtb22 t2_2 0 0 vdd vdd tb2_2 sky130_fd_sc_hd__buf_1
+xtb23 t2_3 0 0 vdd vdd tb2_3 sky130_fd_sc_hd__buf_1
+xhb2 half2 0 0 vdd vdd hb2 sky130_fd_sc_hd__buf_1
+xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 o1 f1 vbp vbpc vdd 0 trim_dac2
+xcb2 cal2 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
+xci2 cal2 0 0 vdd vdd enb2 sky130_fd_sc_hd__inv_1
+
+* stage 3 gives switch 3 its pre-fold nodes; trim 3, the comparators from 3 on and stages 4 and
+* 5 load only stage 2 and later stages, and are left out
+xst3 f2 o2 o3 f3 p3a p3b vbn vbnc vbp vbpc vdd 0 fold_stage
+xcb3 cal3 0 0 vdd vdd en3 sky130_fd_sc_hd__buf_1
+xci3 cal3 0 0 vdd vdd enb3 sky130_fd_sc_hd__inv_1
+xsw3 p3a p3b en3 enb3 busa busb vdd 0 cal_switch
+
+* wire loads as in adc_core
+cw_s1 s1 0 10f
+cw_s2 s2 0 15f
+cw_s3 s3 0 20f
+cw_s4 s4 0 25f
+cw_s5 s5 0 30f
+cw_s6 s6 0 35f
+cw_sdet sdet 0 20f
+cw_o1 o1 0 8f
+cw_f1 f1 0 8f
+cw_o2 o2 0 8f
+cw_f2 f2 0 8f
+cw_o3 o3 0 8f
+cw_f3 f3 0 8f
+cw_p1a p1a 0 5f
+cw_p1b p1b 0 5f
+cw_p2a p2a 0 5f
+cw_p2b p2b 0 5f
+cw_p3a p3a 0 5f
+cw_p3b p3b 0 5f
+cw_busa busa 0 25f
+cw_busb busb 0 25f
+cpad_p inp 0 0.5p
+cpad_n inn 0 0.5p
+"""
+
+
+def search_deck(vdd, header, netlists, image, save_nodes=False):
+    """One clocked transient: the engine co-simulated from reset through stage 1's four reads."""
+    tstop = STOP_CYCLES * PERIOD_S
+    trst = RESET_CYCLES * PERIOD_S
+    debug = ""
+    if save_nodes:
+        debug = ("save " + " ".join(f"v({n})" for n in DEBUG_NODES) + "\n"
+                 "set filetype=binary\n")
+    saved = " ".join(SEARCH_COLUMNS[1:])
+    return "* stage1_trim search: stage 1's trim search with the engine in the transient\n" \
+        + core_part(vdd, header, netlists) + f"""
+* clock and reset as in the converter benches
+Vclk clkg 0 PULSE(0 {vdd} {PERIOD_S / 2} 0.5n 0.5n {PERIOD_S / 2 - 0.5e-9} {PERIOD_S})
+Rclk clkg clk 50
+Vrst rstn 0 PWL(0 0 {trst} 0 {trst + 0.5e-9} {vdd})
+Vlo lo 0 0
+
+* the instrument plays the level the engine asks for (0 mV for stage 1) through 50 ohm a leg
+Bx xi 0 V = v(rs1)*(0.2 - 0.1*v(rs0))
+Bp inpg 0 V = 1.1 + v(xi)/2
+Bn inng 0 V = 1.1 - v(xi)/2
+Rp inpg inp 50
+Rn inng inn 50
+
+* the engine (rtl/fritfold_cosim.sv) with the converter benches' bridges and delays
+.model adcb adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+Abr_in [clk rstn det g1 g2 lo lo lo lo] [dclk drst ddet dg1 dg2 dg3 dg4 dg5 dg6] adcb
+Aeng [dg6 dg5 dg4 dg3 dg2 dg1 ddet drst dclk]
++ [dfl3 dfl2 dfl1 ddone drs1 drs0 dcal3 dcal2 dcal1 dh3 dh2 dh1 dt3_3 dt3_2 dt3_1 dt3_0
++  dt2_3 dt2_2 dt2_1 dt2_0 dt1_3 dt1_2 dt1_1 dt1_0 dvalid dc5 dc4 dc3 dc2 dc1 dc0] engine
+.model engine d_cosim simulation="ivlng" sim_args=["{image}"] delay=1p
+.model dacv dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n
++ input_load=1f)
+Abr_ctl [dt1_0 dt1_1 dt1_2 dt1_3 dt2_0 dt2_1 dt2_2 dt2_3 dt3_0 dt3_1 dt3_2 dt3_3
++ dh1 dh2 dh3 dcal1 dcal2 dcal3]
++ [t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3 half1 half2 half3 cal1 cal2 cal3]
++ dacv
+.model dac1 dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n input_load=1f)
+Abr_obs [drs0 drs1 dfl1] [rs0 rs1 fl1] dac1
+
+* The detector decides on sub-millivolt inputs against 1.8 V swings: at the default reltol the
+* integration error can pick its winner (comp_offset).
+.option reltol=1e-4
+
+.control
+set num_threads=1
+save {" ".join(f"v({c})" for c in SEARCH_COLUMNS[1:])}
+{debug}tran 0.1n {tstop}
+{"write search_nodes.raw" if save_nodes else ""}
+linearize {saved}
+set wr_singlescale
+set wr_vecnames
+wrdata search.dat {saved}
+.endc
+.end
+"""
+
+
+def sweep_deck(vdd, header, netlists, code):
+    """The fold before trim (code 8) and after (the searched code), half step and switch off, and
+    one operating point in the search's first state."""
+    def lines(c, half, cal):
+        bits = [(c >> k) & 1 for k in range(4)]
+        out = [f"alter Vt1_{k} dc = {vdd * b}" for k, b in enumerate(bits)]
+        return "\n".join(out + [f"alter Vh1 dc = {vdd * half}", f"alter Vcal1 dc = {vdd * cal}"])
+
+    sweep = f"dc Vx {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m"
+    write = ("let x = v(xi)\nlet d = v(f1) - v(o1)\nlet pf = v(p1b) - v(p1a)\n"
+             "set wr_singlescale\nset wr_vecnames\n")
+    mid = "\n".join(f"Vt{s}_{k} t{s}_{k} 0 DC {vdd if k == 3 else 0}"
+                    for s in (1, 2) for k in range(4))
+    return "* stage1_trim sweeps: stage 1's fold before and after the search\n" \
+        + core_part(vdd, header, netlists) + f"""
+* the engine's lines held: clock low, trim 2 at code 8
+Vclk clk 0 0
+{mid}
+Vh1 half1 0 0
+Vh2 half2 0 0
+Vcal1 cal1 0 0
+Vcal2 cal2 0 0
+Vcal3 cal3 0 0
+
 * the instrument: x through 50 ohm a leg at 1.1 V common mode
 Vx xi 0 DC 0
 Bp inpg 0 V = 1.1 + v(xi)/2
 Bn inng 0 V = 1.1 - v(xi)/2
 Rp inpg inp 50
 Rn inng inn 50
-cpad_p inp 0 0.5p
-cpad_n inn 0 0.5p
-* stage 1 and its loads as in the core
-xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
-xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
-xc1 inp inn clkb q1 qb1 vdd 0 comparator
-xc2 o1 f1 clkb q2 qb2 vdd 0 comparator
-cw_o1 o1 0 8f
-cw_f1 f1 0 8f
-cw_p1a p1a 0 5f
-cw_p1b p1b 0 5f
-* the trim code's lines from kit cells, as in the core
-Vt0 t0 0 DC 0
-Vt1 t1 0 DC 0
-Vt2 t2 0 DC 0
-Vt3 t3 0 DC {vdd}
-Vh h 0 DC 0
-xtb0 t0 0 0 vdd vdd tb0 sky130_fd_sc_hd__buf_1
-xtb1 t1 0 0 vdd vdd tb1 sky130_fd_sc_hd__buf_1
-xtb2 t2 0 0 vdd vdd tb2 sky130_fd_sc_hd__buf_1
-xtb3 t3 0 0 vdd vdd tb3 sky130_fd_sc_hd__buf_1
-xhb h 0 0 vdd vdd hb sky130_fd_sc_hd__buf_1
-xtrim tb3 tb2 tb1 tb0 hb {tp} {tn} vbp vbpc vdd 0 trim_dac1
-* the calibration switch on, and one of another stage's switches off on the same bus
-Vcal cal 0 DC {vdd}
-xcb cal 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-xci cal 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
-xsw1 p1a p1b en enb busa busb vdd 0 cal_switch
-xsw2 p2a p2b 0 vdd busa busb vdd 0 cal_switch
-cw_busa busa 0 25f
-cw_busb busb 0 25f
-* the detector, strobed by a 10 MHz clock through 50 ohm and a kit buffer
-Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
-Rclk clkg clk 50
-xclkb clk 0 0 vdd vdd clkb sky130_fd_sc_hd__buf_2
-xdet {dp} {dn} clkb qd qbd vdd 0 detector
-xdb qd 0 0 vdd vdd det sky130_fd_sc_hd__buf_1
+
 .control
 set num_threads=1
-* 1. before trim: code 8, half step off
-dc Vx {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m
-let d = v(f1) - v(o1)
-wrdata before.dat d
-* 2. the search at x = 0: code 8 with the half step on, four steps MSB first.
-* Loop state lives in shell variables: each analysis makes a new current plot, and vectors
-* made with let stay behind in the old one.
-alter Vh dc = {vdd}
-set code = 0
-set bit = 8
-while $bit ge 1
-  let trial = $code + $bit
-  let v3 = (floor(trial/8) - 2*floor(trial/16))*{vdd}
-  let v2 = (floor(trial/4) - 2*floor(trial/8))*{vdd}
-  let v1 = (floor(trial/2) - 2*floor(trial/4))*{vdd}
-  let v0 = (trial - 2*floor(trial/2))*{vdd}
-  alter Vt3 dc = $&v3
-  alter Vt2 dc = $&v2
-  alter Vt1 dc = $&v1
-  alter Vt0 dc = $&v0
-  tran 0.1n 300n
-  let qlast = -999
-  meas tran qlast FIND v(det) AT=299n
-  if qlast lt -900
-    echo "stage1_trim: the detector's output was not measured"
-    quit 1
-  end
-  let trial = $code + $bit
-  echo "search_step trial=$&trial det=$&qlast"
-  if qlast gt {vdd / 2}
-    set code = "$&trial"
-  end
-  let nbit = floor($bit/2)
-  set bit = "$&nbit"
-end
-echo "trim_code = $code"
-* 3. after trim: the found code, half step off
-let v3 = (floor($code/8) - 2*floor($code/16))*{vdd}
-let v2 = (floor($code/4) - 2*floor($code/8))*{vdd}
-let v1 = (floor($code/2) - 2*floor($code/4))*{vdd}
-let v0 = ($code - 2*floor($code/2))*{vdd}
-alter Vt3 dc = $&v3
-alter Vt2 dc = $&v2
-alter Vt1 dc = $&v1
-alter Vt0 dc = $&v0
-alter Vh dc = 0
-dc Vx {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m
-let d = v(f1) - v(o1)
-wrdata after.dat d
+* the search's first state: x = 0, code 8, half step and switch on
+{lines(MID_CODE, 1, 1)}
+op
+let prefold_diff_v = v(p1b) - v(p1a)
+let prefold_mid_v = (v(p1a) + v(p1b))/2
+print prefold_diff_v prefold_mid_v
+
+{lines(MID_CODE, 0, 0)}
+{sweep}
+{write}wrdata before.dat x d pf
+
+{lines(code, 0, 0)}
+{sweep}
+{write}wrdata after.dat x d pf
 .endc
 .end
 """
 
 
+def rises(t, v, level):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def falls(t, v, level):
+    i = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def logic_level(value, vdd, what):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise BenchError(f"{what} at {value:.3f} V, neither low nor high")
+
+
+def read_code(w, at, vdd):
+    return sum(logic_level(np.interp(at, w["time"], w[f"tb1_{k}"]), vdd, f"trim line {k}") << k
+               for k in range(4))
+
+
+def search_trace(w, vdd, t_reset):
+    """The engine's reads of stage 1's search from the transient's waveforms.
+
+    -> (steps, code, range_flag): steps are (trial code, det, bus differential in V at the
+    detector's strobe, decision time in s) for bits 3 .. 0, the decision time None where neither
+    side of the detector's latch (op, on) reached vdd/2 before the read; code is the trim code
+    the lines hold at the end."""
+    t = np.asarray(w["time"], float)
+    if len(t) < 10 or np.any(np.diff(t) <= 0):
+        raise BenchError("the search waveform's time does not increase")
+    half = vdd / 2
+    edges = falls(t, np.asarray(w["clk"], float), half)
+    edges = edges[edges > t_reset]
+    strobes = rises(t, np.asarray(w["sdet"], float), half)
+    if len(edges) < max(SEARCH_READS):
+        raise BenchError(f"{len(edges)} falling clock edges after reset, "
+                         f"the search needs {max(SEARCH_READS)}")
+    steps = []
+    for n in SEARCH_READS:
+        te = edges[n - 1]
+        before = te - 1e-9
+        for name in ("hb1", "en1"):
+            if logic_level(np.interp(before, t, w[name]), vdd, name) != 1:
+                raise BenchError(f"{name} is low at the read on falling edge {n}")
+        trial = read_code(w, before, vdd)
+        det = logic_level(np.interp(before, t, w["det"]), vdd, f"det at falling edge {n}")
+        strobe = strobes[(strobes < te) & (strobes > te - PERIOD_S)]
+        if len(strobe) != 1:
+            raise BenchError(f"{len(strobe)} detector strobes before falling edge {n}")
+        ts = strobe[0] - 0.1e-9
+        bus = float(np.interp(ts, t, w["busb"]) - np.interp(ts, t, w["busa"]))
+        high = (t > strobe[0]) & (t < te)
+        up = [rises(t[high], np.asarray(w[f"xdet.{side}"], float)[high], half)
+              for side in ("op", "on")]
+        first = min((r[0] for r in up if len(r)), default=None)
+        steps.append((trial, det, bus, None if first is None else first - strobe[0]))
+    code = MID_CODE
+    for n, (trial, det, *_) in enumerate(steps):
+        if trial != code:
+            raise BenchError(f"bit {3 - n} was tried at code {trial}, the reads before give {code}")
+        if not det:
+            code -= 1 << (3 - n)
+        if n < 3:
+            code += 1 << (2 - n)
+    held = read_code(w, t[-1], vdd)
+    if held != code:
+        raise BenchError(f"the lines hold code {held} after the search, its reads give {code}")
+    flag = logic_level(float(w["fl1"][-1]), 1.0, "range flag 1")
+    return steps, code, flag
+
+
+def zero_cross(x, v):
+    """x where v, a monotonic sweep against x, crosses zero (linear interpolation)."""
+    x = np.asarray(x, float)
+    v = np.asarray(v, float)
+    i = np.nonzero(np.sign(v[:-1]) * np.sign(v[1:]) <= 0)[0]
+    if len(i) != 1:
+        raise BenchError(f"the pre-fold difference crosses zero {len(i)} times in the sweep")
+    k = i[0]
+    if v[k] == v[k + 1]:
+        return float(x[k])
+    return float(x[k] - v[k] * (x[k + 1] - x[k]) / (v[k + 1] - v[k]))
+
+
 def read_sweep(path):
-    """(x in V, d in V) from a wrdata file of one vector against the sweep."""
-    p = Path(path)
-    if not p.is_file():
-        raise BenchError(f"no sweep file {p}")
-    rows = []
-    for line in p.read_text().splitlines():
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(v) for v in line.split()])
-        except ValueError:
-            raise BenchError(f"{p}: unparsed line '{line}'") from None
-    a = np.array(rows)
-    if a.ndim != 2 or a.shape[1] < 2 or len(a) < 20:
-        raise BenchError(f"{p}: too few points")
-    return a[:, 0], a[:, 1]
+    w = read_columns(path, SWEEP_COLUMNS, BenchError)
+    if len(w["x"]) < 20:
+        raise BenchError(f"{path}: too few points")
+    return w
 
 
-def run():
+def sweep_figures(w):
+    """(fold point, pre-fold null, pre-fold gain at the null) of one sweep: x in V, gain in V/V.
+    The gain is a line's slope within GAIN_SPAN_V of the null: the max cell's correction makes
+    the pre-fold pair steepest near its fold."""
+    x = np.asarray(w["x"], float)
+    fold = foldfit.fold_fit(x, w["d"], window=WINDOW_V).x_fold
+    null = zero_cross(x, w["pf"])
+    near = np.abs(x - null) <= GAIN_SPAN_V
+    if near.sum() < 3:
+        raise BenchError("fewer than 3 sweep points near the pre-fold null")
+    gain = float(np.polyfit(x[near], np.asarray(w["pf"], float)[near], 1)[0])
+    return fold, null, gain
+
+
+def ngspice(work, deck_name, text):
+    (work / deck_name).write_text(text)
+    log = work / deck_name.replace(".sp", ".log")
+    r = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True)
+    log.write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or re.search(r"^\s*Error|error:", r.stdout + r.stderr, re.M | re.I):
+        raise BenchError(f"ngspice failed (exit {r.returncode}); see {log}")
+    return r.stdout
+
+
+def printed(stdout, name):
+    m = re.findall(rf"^{name}\s*=\s*(\S+)", stdout, re.M)
+    if len(m) != 1:
+        raise BenchError(f"{name} printed {len(m)} times")
+    return float(m[0])
+
+
+def run(save_nodes=False):
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
     nets = includes(os.environ["SIGNOFF_NETLIST"], header, CELLS)
-    (work / "stage1_trim.sp").write_text(deck(vdd, header, nets))
-    r = subprocess.run(["ngspice", "-b", "stage1_trim.sp"], cwd=work, capture_output=True,
-                       text=True)
-    (work / "stage1_trim.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or re.search(r"^\s*Error|error:", r.stdout + r.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed (exit {r.returncode}); see {work / 'stage1_trim.log'}")
-    m = re.findall(r"^trim_code = (\S+)", r.stdout, re.M)
-    steps = re.findall(r"^search_step trial=(\S+) det=(\S+)", r.stdout, re.M)
-    if len(m) != 1 or len(steps) != 4:
-        raise BenchError("the search did not run its four steps")
-    code = int(round(float(m[0])))
-    before = foldfit.fold_fit(*read_sweep(work / "before.dat"), window=WINDOW_V).x_fold
-    after = foldfit.fold_fit(*read_sweep(work / "after.dat"), window=WINDOW_V).x_fold
-    return {"fold_error_mv": after * 1e3, "fold_error_before_mv": before * 1e3,
-            "trim_code": code}
+    image = Path("build/logic/fritfold_cosim.vvp").resolve()
+    if not image.is_file():
+        raise BenchError(f"no engine image {image} (make logic)")
+    start = time.monotonic()
+
+    ngspice(work, "stage1_trim_search.sp", search_deck(vdd, header, nets, image, save_nodes))
+    wave = read_columns(work / "search.dat", SEARCH_COLUMNS, BenchError)
+    steps, code, flag = search_trace(wave, vdd, RESET_CYCLES * PERIOD_S)
+    t_search = time.monotonic() - start
+
+    out = ngspice(work, "stage1_trim_sweep.sp", sweep_deck(vdd, header, nets, code))
+    op_diff = printed(out, "prefold_diff_v")
+    if abs(op_diff - steps[0][2]) > DRAW_MATCH_V:
+        raise BenchError(f"the search's first bus read {steps[0][2] * 1e3:.3f} mV against "
+                         f"{op_diff * 1e3:.3f} mV at the sweep deck's operating point")
+    before = sweep_figures(read_sweep(work / "before.dat"))
+    after = sweep_figures(read_sweep(work / "after.dat"))
+    wall = time.monotonic() - start
+
+    decided = [s[3] for s in steps if s[3] is not None]
+    for n, (trial, det, bus, decision) in enumerate(steps):
+        took = "none" if decision is None else f"{decision * 1e9:.2f}"
+        print(f"search_step bit={3 - n} trial={trial} det={det} bus_mv={bus * 1e3:.3f} "
+              f"decision_ns={took}")
+    figures = {"fold_error_mv": after[0] * 1e3, "fold_error_before_mv": before[0] * 1e3,
+               "trim_code": code, "range_flag": flag,
+               "prefold_null_before_mv": before[1] * 1e3, "prefold_null_mv": after[1] * 1e3,
+               "fold_minus_null_mv": (after[0] - after[1]) * 1e3, "prefold_gain": after[2],
+               "prefold_mid_v": printed(out, "prefold_mid_v"),
+               "op_prefold_diff_mv": op_diff * 1e3,
+               "det_undecided_reads": len(steps) - len(decided),
+               "search_wall_s": t_search, "wall_s": wall}
+    if decided:
+        figures["det_decision_ns_max"] = max(decided) * 1e9
+    return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fritfold.stage1_trim")
+    parser.add_argument("--save-nodes", action="store_true",
+                        help="also write the detector's and the max pair's nodes "
+                             "(search_nodes.raw)")
+    args = parser.parse_args(argv)
     try:
-        figs = run()
+        figs = run(args.save_nodes)
     except (BenchError, NetlistError, ValueError, KeyError) as e:
         print(f"stage1_trim: {e}", file=sys.stderr)
         return 1
