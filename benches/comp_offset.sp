@@ -1,23 +1,23 @@
-Fritfold comp_offset: sign comparator at 1.1 V and calibration detector at the pre-fold mode, slow ramps
+Fritfold comp_offset: comparators over the stage outputs' common modes and the detector at stage 1's pre-fold level, slow ramps
 * Each comparator is driven differentially through 50 ohm a leg from a ramp that moves by one step a
 * clock cycle, so strobe k sees x0 + k*step. The input at which q first reads 1 (read on clk's falling
 * edge, as the engine does) is the offset, interpolated halfway between the last 0 and the first 1.
 * A ramp whose first decision is not 0, or that never flips, or whose last decision is not 1, voids
 * the run (no bound is printed in place of a figure).
-* A second, short run on the same sign comparator (same mismatch draw) puts 1 mV overdrive about its
-* measured offset for the decision time. A third comparator, fed through 50 ohm plus a 3.3 kohm
-* res_high_po a leg (a stage's output impedance), gives the kickback 5 ns after its strobe.
-* Detector common mode 0.5 V: the middle of the pre-fold swing (0.1 to 0.9 V) where the pre-fold pair
-* crosses at a fold point, and the top of its 0.4 to 0.5 V mid level, where the PMOS pair has least
-* gate drive, so the least favourable point of that mid level.
+* The sign comparator sits at 1.1 V, three more copies of the comparator at the ends and the middle
+* of the common modes the stage outputs give (0.68 V, stage 2 at ff, to 1.28 V, stage 1 at ss).
+* The detector's ramp rides on the mean of stage 1's pre-fold pair, from a stage 1 in this deck at
+* x = 0 with its trim at code 8 and the half step on (the search's first state).
+* A second, short run on the same draw puts 1 mV overdrive about each measured offset for the
+* decision times. A sixth comparator, fed through 50 ohm plus a 3.3 kohm res_high_po a leg (a
+* stage's output impedance), gives the kickback 5 ns after its strobe.
 
 .param tper=100n          $ 10 MS/s
 .param tclk0=50n          $ first rising edge of the clock source starts here (1 ns edges)
 .param ncyc=100           $ ramp length in cycles: -10 to +10 mV
-.param cms=1.1            $ sign comparator common mode
-.param cmd=0.5            $ detector common mode
-.param sx0=-10m sstep=0.2m   $ sign ramp: first strobe sees -10 mV, +0.2 mV a cycle (5 sigma reach)
-.param dx0=-10m dstep=0.2m   $ detector ramp: the same
+.param cm_sign=1.1 cm_low=0.68 cm_mid=0.98 cm_high=1.28
+.param x0_sign=-10m x0_low=-10m x0_mid=-10m x0_high=-10m x0_det=-10m
+.param step_sign=0.2m step_low=0.2m step_mid=0.2m step_high=0.2m step_det=0.2m
 .param tstop={tclk0 + ncyc*tper}
 .param tmid={tclk0 + 0.5n}   $ 50% point of the first source edge: x(tmid + k*tper) = x0 + k*step
 * the same numbers as vectors for the control section
@@ -26,10 +26,19 @@ Fritfold comp_offset: sign comparator at 1.1 V and calibration detector at the p
 .csparam c_tmid={tmid}
 .csparam c_ncyc={ncyc}
 .csparam c_tstop={tstop}
-.csparam c_sx0={sx0}
-.csparam c_sstep={sstep}
-.csparam c_dx0={dx0}
-.csparam c_dstep={dstep}
+.csparam c_cm_low={cm_low}
+.csparam c_cm_mid={cm_mid}
+.csparam c_cm_high={cm_high}
+.csparam c_x0_sign={x0_sign}
+.csparam c_x0_low={x0_low}
+.csparam c_x0_mid={x0_mid}
+.csparam c_x0_high={x0_high}
+.csparam c_x0_det={x0_det}
+.csparam c_step_sign={step_sign}
+.csparam c_step_low={step_low}
+.csparam c_step_mid={step_mid}
+.csparam c_step_high={step_high}
+.csparam c_step_det={step_det}
 
 * supplies: the sign comparator has its own, for its average current
 Vdd   vdd  0 {vdd}
@@ -41,28 +50,74 @@ Vck  ck0 0 PULSE(0 {vdd} {tclk0} 1n 1n {tper/2 - 1n} {tper})
 Xbck ck0 vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * sign comparator: differential ramp about 1.1 V through 50 ohm a leg
-Vsp  sp0 0 PWL(0 {cms + 0.5*(sx0 - sstep*tmid/tper)} {tstop} {cms + 0.5*(sx0 + sstep*(tstop - tmid)/tper)})
-Vsn  sn0 0 PWL(0 {cms - 0.5*(sx0 - sstep*tmid/tper)} {tstop} {cms - 0.5*(sx0 + sstep*(tstop - tmid)/tper)})
+Vsp  sp0 0 PWL(0 {cm_sign + 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm_sign + 0.5*(x0_sign + step_sign*(tstop - tmid)/tper)})
+Vsn  sn0 0 PWL(0 {cm_sign - 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm_sign - 0.5*(x0_sign + step_sign*(tstop - tmid)/tper)})
 Rsp  sp0 sinp 50
 Rsn  sn0 sinn 50
-Xs   sinp sinn clk sq sqb vdds vss comparator
+Xs   sinp sinn clk q_sign qb_sign vdds vss comparator
 * each output drives one kit cell input, as in the core
-Xsl1 sq  vss vss vdd vdd sql  sky130_fd_sc_hd__inv_1
-Xsl2 sqb vss vss vdd vdd sqbl sky130_fd_sc_hd__inv_1
+Xsl1 q_sign  vss vss vdd vdd sql  sky130_fd_sc_hd__inv_1
+Xsl2 qb_sign vss vss vdd vdd sqbl sky130_fd_sc_hd__inv_1
 
-* detector: differential ramp about the pre-fold mode through 50 ohm a leg
-Vdp  dp0 0 PWL(0 {cmd + 0.5*(dx0 - dstep*tmid/tper)} {tstop} {cmd + 0.5*(dx0 + dstep*(tstop - tmid)/tper)})
-Vdn  dn0 0 PWL(0 {cmd - 0.5*(dx0 - dstep*tmid/tper)} {tstop} {cmd - 0.5*(dx0 + dstep*(tstop - tmid)/tper)})
+* bit comparators at the low, middle and high common mode, driven alike
+Vlp  lp0 0 PWL(0 {cm_low + 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low + 0.5*(x0_low + step_low*(tstop - tmid)/tper)})
+Vln  ln0 0 PWL(0 {cm_low - 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low - 0.5*(x0_low + step_low*(tstop - tmid)/tper)})
+Rlp  lp0 linp 50
+Rln  ln0 linn 50
+Xl   linp linn clk q_low qb_low vdd vss comparator
+Xll1 q_low  vss vss vdd vdd lql  sky130_fd_sc_hd__inv_1
+Xll2 qb_low vss vss vdd vdd lqbl sky130_fd_sc_hd__inv_1
+
+Vmp  mp0 0 PWL(0 {cm_mid + 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid + 0.5*(x0_mid + step_mid*(tstop - tmid)/tper)})
+Vmn  mn0 0 PWL(0 {cm_mid - 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid - 0.5*(x0_mid + step_mid*(tstop - tmid)/tper)})
+Rmp  mp0 minp 50
+Rmn  mn0 minn 50
+Xm   minp minn clk q_mid qb_mid vdd vss comparator
+Xml1 q_mid  vss vss vdd vdd mql  sky130_fd_sc_hd__inv_1
+Xml2 qb_mid vss vss vdd vdd mqbl sky130_fd_sc_hd__inv_1
+
+Vhp  hp0 0 PWL(0 {cm_high + 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm_high + 0.5*(x0_high + step_high*(tstop - tmid)/tper)})
+Vhn  hn0 0 PWL(0 {cm_high - 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm_high - 0.5*(x0_high + step_high*(tstop - tmid)/tper)})
+Rhp  hp0 hinp 50
+Rhn  hn0 hinn 50
+Xh   hinp hinn clk q_high qb_high vdd vss comparator
+Xhl1 q_high  vss vss vdd vdd hql  sky130_fd_sc_hd__inv_1
+Xhl2 qb_high vss vss vdd vdd hqbl sky130_fd_sc_hd__inv_1
+
+* stage 1 at x = 0 for the detector's level: iref as the converter benches make it, the input at
+* 1.1 V through 50 ohm a leg, trim code 8 with the half step on through kit buffers
+Vbg vbg 0 1.2
+Visense vbg nrref 0
+xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
+Firef vdd iref Visense 1
+xbias iref vbn vbnc vbp vbpc vdd vss bias_tree
+Vin  in0 0 1.1
+Rip  in0 stinp 50
+Rin  in0 stinn 50
+xst1 stinp stinn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd vss fold_stage1
+Vhi  hi 0 {vdd}
+xtb0 vss vss vss vdd vdd tb0 sky130_fd_sc_hd__buf_1
+xtb1 vss vss vss vdd vdd tb1 sky130_fd_sc_hd__buf_1
+xtb2 vss vss vss vdd vdd tb2 sky130_fd_sc_hd__buf_1
+xtb3 hi vss vss vdd vdd tb3 sky130_fd_sc_hd__buf_1
+xhb  hi vss vss vdd vdd hb sky130_fd_sc_hd__buf_1
+xtrim tb3 tb2 tb1 tb0 hb p1a p1b vbp vbpc vdd vss trim_dac1
+* trim 2 at code 8 on stage 1's output pair, as in the core: its currents reach the max cell
+xtrim2 tb3 tb2 tb1 tb0 tb0 o1 f1 vbp vbpc vdd vss trim_dac2
+
+* detector: differential ramp about stage 1's pre-fold mean through 50 ohm a leg
+Bdp  dp0 0 V = 0.5*(v(p1a) + v(p1b)) + 0.5*(x0_det + step_det*(time - tmid)/tper)
+Bdn  dn0 0 V = 0.5*(v(p1a) + v(p1b)) - 0.5*(x0_det + step_det*(time - tmid)/tper)
 Rdp  dp0 dinp 50
 Rdn  dn0 dinn 50
-Xd   dinp dinn clk dq dqb vdd vss detector
-Xdl1 dq  vss vss vdd vdd dql  sky130_fd_sc_hd__inv_1
-Xdl2 dqb vss vss vdd vdd dqbl sky130_fd_sc_hd__inv_1
+Xd   dinp dinn clk q_det qb_det vdd vss detector
+Xdl1 q_det  vss vss vdd vdd dql  sky130_fd_sc_hd__inv_1
+Xdl2 qb_det vss vss vdd vdd dqbl sky130_fd_sc_hd__inv_1
 
 * kickback: a comparator fed as a bit comparator is, through 50 ohm and a stage's output
 * resistance (res_high_po W=1 L=10, about 3.3 kohm), at 1.1 V and 2 mV differential
-Vkp  kp0 0 {cms + 1m}
-Vkn  kn0 0 {cms - 1m}
+Vkp  kp0 0 {cm_sign + 1m}
+Vkn  kn0 0 {cm_sign - 1m}
 Rkp  kp0 kp1 50
 Rkn  kn0 kn1 50
 XRkp kp1 kinp vss sky130_fd_pr__res_high_po W=1 L=10
@@ -83,83 +138,72 @@ let tper = c_tper
 let tmid = c_tmid
 let ncyc = c_ncyc
 let tstop = c_tstop
-save clk sq sqb dq dqb kinp kinn i(Vdds)
+set bad = 0
+save clk q_sign q_low q_mid q_high q_det kinp kinn i(Vdds) p1a p1b
 tran 1n $&tstop
 
-* --- decisions are read on clk's falling edge: first read 50 ns after the first strobe
+* decisions are read on clk's falling edge: first read 50 ns after the first strobe
 let tread0 = tmid + 50n
 let tlast = tmid + (ncyc - 1)*tper + 50n
-let bad = 0
+let p1a_v = -999
+let p1b_v = -999
+meas tran p1a_v FIND v(p1a) AT=$&tread0
+meas tran p1b_v FIND v(p1b) AT=$&tread0
+if p1a_v < -900 or p1b_v < -900
+  echo "ERROR: the pre-fold level was not measured"
+  set bad = 1
+end
+let detector_cm_v = (p1a_v + p1b_v)/2
+echo "detector_cm_v = $&detector_cm_v"
 
 * Each decision is read at its cycle's falling clock edge (as the engine reads it), cycle by cycle:
 * q may glitch high while the latch resolves, so its first rising edge is not the first 1.
-* sign comparator
-let k = 0
-let ks = -1
-let s_first = -999
-let s_last = -999
-meas tran s_first FIND v(sq) AT=$&tread0
-meas tran s_last FIND v(sq) AT=$&tlast
-if s_first < -900 or s_last < -900
-  echo "ERROR: a sign comparator measure failed"
-  let bad = 1
-end
-while k < ncyc
-  let tr = tread0 + k*tper
-  let qk = -999
-  meas tran qk FIND v(sq) AT=$&tr
-  if qk < -900
-    echo "ERROR: a sign comparator read failed"
-    let bad = 1
+foreach c sign low mid high det
+  let k = 0
+  let kq = -1
+  let q_first = -999
+  let q_last = -999
+  meas tran q_first FIND v(q_$c) AT=$&tread0
+  meas tran q_last FIND v(q_$c) AT=$&tlast
+  if q_first < -900 or q_last < -900
+    echo "ERROR: a measure of comparator $c failed"
+    set bad = 1
   end
-  if qk > vh and ks < 0
-    let ks = k
+  while k < ncyc
+    let tr = tread0 + k*tper
+    let qk = -999
+    meas tran qk FIND v(q_$c) AT=$&tr
+    if qk < -900
+      echo "ERROR: a read of comparator $c failed"
+      set bad = 1
+    end
+    if qk > vh and kq < 0
+      let kq = k
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-if s_first > vh
-  echo "ERROR: sign comparator read 1 at the first step: the ramp starts above its threshold"
-  let bad = 1
-end
-if s_last < vh or ks < 0
-  echo "ERROR: sign comparator still reads 0 at the last step: the ramp never crossed its threshold"
-  let bad = 1
-end
-let sign_offset_mv = 1000*(c_sx0 + (ks - 0.5)*c_sstep)
-
-* detector
-let k = 0
-let kd = -1
-let d_first = -999
-let d_last = -999
-meas tran d_first FIND v(dq) AT=$&tread0
-meas tran d_last FIND v(dq) AT=$&tlast
-if d_first < -900 or d_last < -900
-  echo "ERROR: a detector measure failed"
-  let bad = 1
-end
-while k < ncyc
-  let tr = tread0 + k*tper
-  let qk = -999
-  meas tran qk FIND v(dq) AT=$&tr
-  if qk < -900
-    echo "ERROR: a detector read failed"
-    let bad = 1
+  if q_first > vh
+    echo "ERROR: comparator $c read 1 at the first step: the ramp starts above its threshold"
+    set bad = 1
   end
-  if qk > vh and kd < 0
-    let kd = k
+  if q_last < vh or kq < 0
+    echo "ERROR: comparator $c still reads 0 at the last step: the ramp never crossed its threshold"
+    set bad = 1
   end
-  let k = k + 1
+  let offset_mv = 1000*(c_x0_$c + (kq - 0.5)*c_step_$c)
+  set off_$c = "$&offset_mv"
+  let newx0 = offset_mv/1000 - 5m
+  alterparam x0_$c = $&newx0
+  alterparam step_$c = 2m
 end
-if d_first > vh
-  echo "ERROR: detector read 1 at the first step: the ramp starts above its threshold"
-  let bad = 1
-end
-if d_last < vh or kd < 0
-  echo "ERROR: detector still reads 0 at the last step: the ramp never crossed its threshold"
-  let bad = 1
-end
-let detector_offset_mv = 1000*(c_dx0 + (kd - 0.5)*c_dstep)
+echo "sign_offset_mv = $off_sign"
+echo "detector_offset_mv = $off_det"
+echo "low_cm_v = $&c_cm_low"
+echo "mid_cm_v = $&c_cm_mid"
+echo "high_cm_v = $&c_cm_high"
+echo "low_offset_mv = $off_low"
+echo "mid_offset_mv = $off_mid"
+echo "high_offset_mv = $off_high"
 
 * sign comparator's average supply current over whole cycles of the ramp
 let s_iavg = 999
@@ -168,9 +212,10 @@ let t_b = tmid + 90*tper
 meas tran s_iavg AVG i(Vdds) FROM=$&t_a TO=$&t_b
 if s_iavg > 900
   echo "ERROR: sign comparator supply current measure failed"
-  let bad = 1
+  set bad = 1
 end
 let sign_supply_ua = -1e6*s_iavg
+echo "sign_supply_ua = $&sign_supply_ua"
 
 * kickback: the input legs 5 ns after the 11th strobe against 1 ns before it
 let t_k0 = tmid + 10*tper - 1n
@@ -185,49 +230,54 @@ meas tran kn_a FIND v(kinn) AT=$&t_k0
 meas tran kn_b FIND v(kinn) AT=$&t_k5
 if kp_a < -900 or kp_b < -900 or kn_a < -900 or kn_b < -900
   echo "ERROR: a kickback measure failed"
-  let bad = 1
+  set bad = 1
 end
 let sign_kickback_mv = 1000*max(abs(kp_b - kp_a), abs(kn_b - kn_a))
+echo "sign_kickback_mv = $&sign_kickback_mv"
 
-if bad > 0
+* Decision times: each comparator clocked as in the converter, two strobes at offset - 5 and - 3 mV
+* first (the comparator is never idle in the converter: the first decision after start-up has its
+* tail node still creeping up from the operating point and another offset, doc/comparator.md),
+* then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed. A ramp that failed above
+* leaves nothing to time.
+if $bad gt 0
   echo "ERROR: comp_offset run void"
   quit 1
 end
-echo "sign_offset_mv = $&sign_offset_mv"
-echo "detector_offset_mv = $&detector_offset_mv"
-echo "sign_supply_ua = $&sign_supply_ua"
-echo "sign_kickback_mv = $&sign_kickback_mv"
-
-* --- decision time: the same sign comparator clocked as in the converter, two strobes at
-* offset - 5 and - 3 mV first (the comparator is never idle in the converter: the first decision
-* after start-up has its tail node still creeping up from the operating point and another offset,
-* doc/comparator.md), then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed
-let newx0 = sign_offset_mv/1000 - 5m
-alterparam sx0 = $&newx0
-alterparam sstep = 2m
 alterparam ncyc = 5
 reset
-tran 0.01n 550n
+tran 0.05n 550n
 let tck1 = -999
-let tq1 = -999
-let q0 = -999
+meas tran tck1 WHEN v(clk)=$&vh RISE=4
 let t0r = tmid + 2*tper + 50n
 let t1s = tmid + 3*tper - 10n
-meas tran q0 FIND v(sq) AT=$&t0r
-meas tran tck1 WHEN v(clk)=$&vh RISE=4
 let t1r = tmid + 3*tper + 50n
-let q1 = -999
-meas tran q1 FIND v(sq) AT=$&t1r
-meas tran tq1 WHEN v(sq)=$&vh RISE=LAST FROM=$&t1s TO=$&t1r
-if q0 < -900 or q1 < -900 or tck1 < -900 or tq1 < -900
-  echo "ERROR: a decision-time measure failed"
+foreach c sign low mid high det
+  let q0 = -999
+  let q1 = -999
+  let tq1 = -999
+  meas tran q0 FIND v(q_$c) AT=$&t0r
+  meas tran q1 FIND v(q_$c) AT=$&t1r
+  meas tran tq1 WHEN v(q_$c)=$&vh RISE=LAST FROM=$&t1s TO=$&t1r
+  if q0 < -900 or q1 < -900 or tck1 < -900 or tq1 < -900
+    echo "ERROR: a decision-time measure of comparator $c failed"
+    set bad = 1
+  end
+  if q0 > vh or q1 < vh
+    echo "ERROR: at 1 mV below (above) its offset comparator $c read 1 (0)"
+    set bad = 1
+  end
+  let decision_ns = 1e9*(tq1 - tck1)
+  set dec_$c = "$&decision_ns"
+end
+if $bad gt 0
+  echo "ERROR: comp_offset decision times void"
   quit 1
 end
-if q0 > vh or q1 < vh
-  echo "ERROR: at 1 mV below (above) its offset the sign comparator read 1 (0)"
-  quit 1
-end
-let sign_decision_ns = 1e9*(tq1 - tck1)
-echo "sign_decision_ns = $&sign_decision_ns"
+echo "sign_decision_ns = $dec_sign"
+echo "detector_decision_ns = $dec_det"
+echo "low_decision_ns = $dec_low"
+echo "mid_decision_ns = $dec_mid"
+echo "high_decision_ns = $dec_high"
 .endc
 .end

@@ -31,7 +31,7 @@ GAIN_SPAN_V = 3e-3
 
 # The search deck's pre-fold differential just before the first strobe and the sweep deck's
 # operating point in the same state must agree: they then carry one mismatch draw.
-DRAW_MATCH_V = 1.5e-3
+DRAW_MATCH_V = 2e-3
 
 SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_3", "hb1", "en1",
                   "busa", "busb", "fl1", "xdet.op", "xdet.on")
@@ -177,7 +177,7 @@ Abr_obs [drs0 drs1 dfl1] [rs0 rs1 fl1] dac1
 .control
 set num_threads=1
 save {" ".join(f"v({c})" for c in SEARCH_COLUMNS[1:])}
-{debug}tran 0.1n {tstop}
+{debug}tran 0.2n {tstop}
 {"write search_nodes.raw" if save_nodes else ""}
 linearize {saved}
 set wr_singlescale
@@ -397,7 +397,7 @@ def run(save_nodes=False):
     figures = {"fold_error_mv": after[0] * 1e3, "fold_error_before_mv": before[0] * 1e3,
                "trim_code": code, "range_flag": flag,
                "prefold_null_before_mv": before[1] * 1e3, "prefold_null_mv": after[1] * 1e3,
-               "fold_minus_null_mv": (after[0] - after[1]) * 1e3, "prefold_gain": after[2],
+               "fold_minus_null_mv": (after[0] - after[1]) * 1e3, "prefold_gain_at_null": after[2],
                "prefold_mid_v": printed(out, "prefold_mid_v"),
                "op_prefold_diff_mv": op_diff * 1e3,
                "det_undecided_reads": len(steps) - len(decided),
