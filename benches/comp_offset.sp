@@ -1,7 +1,8 @@
-Fritfold comp_offset: comparators over the stage outputs' common modes and the detector at stage 1's pre-fold level, slow ramps
-* Each comparator is driven differentially through 50 ohm a leg from a ramp that moves by one step a
-* clock cycle, so strobe k sees x0 + k*step. The input at which q first reads 1 (read on clk's falling
-* edge, as the engine does) is the offset, interpolated halfway between the last 0 and the first 1.
+Fritfold comp_offset: comparators over the stage outputs' common modes, the detector at stage 1's pre-fold level
+* Each comparator is driven differentially through 50 ohm a leg from a slow ramp that moves by one
+* step a clock cycle, so strobe k sees x0 + k*step. The input at which q first reads 1 (read on
+* clk's falling edge, as the engine does) is the offset, interpolated halfway between the last 0
+* and the first 1.
 * A ramp whose first decision is not 0, or that never flips, or whose last decision is not 1, voids
 * the run (no bound is printed in place of a figure).
 * The sign comparator sits at 1.1 V, three more copies of the comparator at the ends and the middle
@@ -9,8 +10,9 @@ Fritfold comp_offset: comparators over the stage outputs' common modes and the d
 * The detector's ramp rides on the mean of stage 1's pre-fold pair, from a stage 1 in this deck at
 * x = 0 with its trim at code 8 and the half step on (the search's first state).
 * A second, short run on the same draw puts 1 mV overdrive about each measured offset for the
-* decision times. A sixth comparator, fed through 50 ohm plus a 3.3 kohm res_high_po a leg (a
-* stage's output impedance), gives the kickback 5 ns after its strobe.
+* decision times; a comparator that has not decided by the engine's read is flagged late. A sixth
+* comparator, fed through 50 ohm plus a 3.3 kohm res_high_po a leg (a stage's output impedance),
+* gives the kickback 5 ns after its strobe.
 
 .param tper=100n          $ 10 MS/s
 .param tclk0=50n          $ first rising edge of the clock source starts here (1 ns edges)
@@ -154,7 +156,6 @@ if p1a_v < -900 or p1b_v < -900
   set bad = 1
 end
 let detector_cm_v = (p1a_v + p1b_v)/2
-echo "detector_cm_v = $&detector_cm_v"
 
 * Each decision is read at its cycle's falling clock edge (as the engine reads it), cycle by cycle:
 * q may glitch high while the latch resolves, so its first rising edge is not the first 1.
@@ -196,14 +197,6 @@ foreach c sign low mid high det
   alterparam x0_$c = $&newx0
   alterparam step_$c = 2m
 end
-echo "sign_offset_mv = $off_sign"
-echo "detector_offset_mv = $off_det"
-echo "low_cm_v = $&c_cm_low"
-echo "mid_cm_v = $&c_cm_mid"
-echo "high_cm_v = $&c_cm_high"
-echo "low_offset_mv = $off_low"
-echo "mid_offset_mv = $off_mid"
-echo "high_offset_mv = $off_high"
 
 * sign comparator's average supply current over whole cycles of the ramp
 let s_iavg = 999
@@ -215,7 +208,6 @@ if s_iavg > 900
   set bad = 1
 end
 let sign_supply_ua = -1e6*s_iavg
-echo "sign_supply_ua = $&sign_supply_ua"
 
 * kickback: the input legs 5 ns after the 11th strobe against 1 ns before it
 let t_k0 = tmid + 10*tper - 1n
@@ -233,17 +225,27 @@ if kp_a < -900 or kp_b < -900 or kn_a < -900 or kn_b < -900
   set bad = 1
 end
 let sign_kickback_mv = 1000*max(abs(kp_b - kp_a), abs(kn_b - kn_a))
+
+if $bad gt 0
+  echo "ERROR: comp_offset run void"
+  quit 1
+end
+echo "detector_cm_v = $&detector_cm_v"
+echo "sign_offset_mv = $off_sign"
+echo "detector_offset_mv = $off_det"
+echo "low_cm_v = $&c_cm_low"
+echo "mid_cm_v = $&c_cm_mid"
+echo "high_cm_v = $&c_cm_high"
+echo "low_offset_mv = $off_low"
+echo "mid_offset_mv = $off_mid"
+echo "high_offset_mv = $off_high"
+echo "sign_supply_ua = $&sign_supply_ua"
 echo "sign_kickback_mv = $&sign_kickback_mv"
 
 * Decision times: each comparator clocked as in the converter, two strobes at offset - 5 and - 3 mV
 * first (the comparator is never idle in the converter: the first decision after start-up has its
 * tail node still creeping up from the operating point and another offset, doc/comparator.md),
-* then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed. A ramp that failed above
-* leaves nothing to time.
-if $bad gt 0
-  echo "ERROR: comp_offset run void"
-  quit 1
-end
+* then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed.
 alterparam ncyc = 5
 reset
 tran 0.05n 550n
@@ -258,26 +260,52 @@ foreach c sign low mid high det
   let tq1 = -999
   meas tran q0 FIND v(q_$c) AT=$&t0r
   meas tran q1 FIND v(q_$c) AT=$&t1r
-  meas tran tq1 WHEN v(q_$c)=$&vh RISE=LAST FROM=$&t1s TO=$&t1r
-  if q0 < -900 or q1 < -900 or tck1 < -900 or tq1 < -900
+  if q0 < -900 or q1 < -900 or tck1 < -900
     echo "ERROR: a decision-time measure of comparator $c failed"
     set bad = 1
   end
-  if q0 > vh or q1 < vh
-    echo "ERROR: at 1 mV below (above) its offset comparator $c read 1 (0)"
+  if q0 > vh
+    echo "ERROR: at 1 mV below its offset comparator $c read 1"
     set bad = 1
   end
-  let decision_ns = 1e9*(tq1 - tck1)
-  set dec_$c = "$&decision_ns"
+  set late_$c = 1
+  set dec_$c = 0
+  if q1 > vh
+    meas tran tq1 WHEN v(q_$c)=$&vh RISE=LAST FROM=$&t1s TO=$&t1r
+    if tq1 < -900
+      echo "ERROR: the decision of comparator $c was not timed"
+      set bad = 1
+    end
+    let decision_ns = 1e9*(tq1 - tck1)
+    set late_$c = 0
+    set dec_$c = "$&decision_ns"
+  end
 end
 if $bad gt 0
   echo "ERROR: comp_offset decision times void"
   quit 1
 end
-echo "sign_decision_ns = $dec_sign"
-echo "detector_decision_ns = $dec_det"
-echo "low_decision_ns = $dec_low"
-echo "mid_decision_ns = $dec_mid"
-echo "high_decision_ns = $dec_high"
+* A comparator still at 0 when the engine would read it, half a period after the strobe at 1 mV
+* above its offset, is late: its flag is printed, and no time.
+echo "sign_late_1mv = $late_sign"
+if $late_sign eq 0
+  echo "sign_decision_ns = $dec_sign"
+end
+echo "detector_late_1mv = $late_det"
+if $late_det eq 0
+  echo "detector_decision_ns = $dec_det"
+end
+echo "low_late_1mv = $late_low"
+if $late_low eq 0
+  echo "low_decision_ns = $dec_low"
+end
+echo "mid_late_1mv = $late_mid"
+if $late_mid eq 0
+  echo "mid_decision_ns = $dec_mid"
+end
+echo "high_late_1mv = $late_high"
+if $late_high eq 0
+  echo "high_decision_ns = $dec_high"
+end
 .endc
 .end

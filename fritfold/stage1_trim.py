@@ -29,12 +29,14 @@ WINDOW_V = 0.015
 IREF_L_UM = 182
 GAIN_SPAN_V = 3e-3
 
-# The search deck's pre-fold differential just before the first strobe and the sweep deck's
-# operating point in the same state must agree: they then carry one mismatch draw.
-DRAW_MATCH_V = 2e-3
+# The search transient before its first clock edge (the engine in reset: code 8, half step and
+# switch off, x = 0) and the before sweep at x = 0 are one state of one circuit: their pre-fold
+# differences agree when the two decks carry one mismatch draw. The transient's lines leave the
+# bridges' unknown level at time 0 and settle within about 40 ns.
+DRAW_MATCH_V = 0.5e-3
 
 SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_3", "hb1", "en1",
-                  "busa", "busb", "fl1", "xdet.op", "xdet.on")
+                  "busa", "busb", "fl1", "xdet.op", "xdet.on", "p1a", "p1b")
 SWEEP_COLUMNS = ("x", "d", "pf")
 DEBUG_NODES = ("xdet.tail", "xdet.dp", "xdet.dn", "qd", "qbd",
                "xst1.m", "xst1.f1", "xst1.f2", "xst1.c", "xst1.mr", "p1a", "p1b", "o1", "f1",
@@ -327,6 +329,24 @@ def zero_cross(x, v):
     return float(x[k] - v[k] * (x[k + 1] - x[k]) / (v[k + 1] - v[k]))
 
 
+def draw_check(wave, before_sweep, vdd):
+    """Raise unless the search transient 1 ns before its first clock edge and the before sweep
+    at x = 0 agree."""
+    t = np.asarray(wave["time"], float)
+    edges = rises(t, np.asarray(wave["clk"], float), vdd / 2)
+    if not len(edges):
+        raise BenchError("the clock never rises in the search")
+    before_edge = edges[0] - 1e-9
+    at_start = float(np.interp(before_edge, t, wave["p1b"])
+                     - np.interp(before_edge, t, wave["p1a"]))
+    at_zero = float(np.interp(0.0, before_sweep["x"], before_sweep["pf"]))
+    if abs(at_start - at_zero) > DRAW_MATCH_V:
+        raise BenchError(f"the pre-fold difference is {at_start * 1e3:.4f} mV at the search's "
+                         f"start and {at_zero * 1e3:.4f} mV in the before sweep at x = 0: the "
+                         "decks do not carry one mismatch draw")
+    return at_start - at_zero
+
+
 def read_sweep(path):
     w = read_columns(path, SWEEP_COLUMNS, BenchError)
     if len(w["x"]) < 20:
@@ -382,10 +402,9 @@ def run(save_nodes=False):
 
     out = ngspice(work, "stage1_trim_sweep.sp", sweep_deck(vdd, header, nets, code))
     op_diff = printed(out, "prefold_diff_v")
-    if abs(op_diff - steps[0][2]) > DRAW_MATCH_V:
-        raise BenchError(f"the search's first bus read {steps[0][2] * 1e3:.3f} mV against "
-                         f"{op_diff * 1e3:.3f} mV at the sweep deck's operating point")
-    before = sweep_figures(read_sweep(work / "before.dat"))
+    before_sweep = read_sweep(work / "before.dat")
+    draw_check(wave, before_sweep, vdd)
+    before = sweep_figures(before_sweep)
     after = sweep_figures(read_sweep(work / "after.dat"))
     wall = time.monotonic() - start
 
@@ -397,7 +416,8 @@ def run(save_nodes=False):
     figures = {"fold_error_mv": after[0] * 1e3, "fold_error_before_mv": before[0] * 1e3,
                "trim_code": code, "range_flag": flag,
                "prefold_null_before_mv": before[1] * 1e3, "prefold_null_mv": after[1] * 1e3,
-               "fold_minus_null_mv": (after[0] - after[1]) * 1e3, "prefold_gain_at_null": after[2],
+               "fold_minus_null_mv": (after[0] - after[1]) * 1e3,
+               "prefold_gain_at_null": after[2],
                "prefold_mid_v": printed(out, "prefold_mid_v"),
                "op_prefold_diff_mv": op_diff * 1e3,
                "det_undecided_reads": len(steps) - len(decided),
@@ -409,9 +429,11 @@ def run(save_nodes=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fritfold.stage1_trim")
+    # the environment variable reaches the bench through signoff sim
     parser.add_argument("--save-nodes", action="store_true",
+                        default=os.environ.get("STAGE1_TRIM_SAVE_NODES") == "1",
                         help="also write the detector's and the max pair's nodes "
-                             "(search_nodes.raw)")
+                             "(search_nodes.raw); STAGE1_TRIM_SAVE_NODES=1 does the same")
     args = parser.parse_args(argv)
     try:
         figs = run(args.save_nodes)

@@ -1,0 +1,117 @@
+"""The comp_offset deck's measurements on ideal comparators of known offset and delay.
+
+The deck runs unchanged in ngspice except for its cells, which are replaced by stubs: each
+comparator samples sign(v(inp) - v(inn) - off) on clk's rising edge and shows it DELAY_NS later,
+and stage 1's pre-fold pair sits at 0.64 V and 0.66 V."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).parents[1] / "benches" / "comp_offset.sp"
+VDD = 1.8
+DELAY_NS = 4.0
+OFFSETS_MV = {"Xs": 1.55, "Xl": -3.05, "Xm": 0.45, "Xh": 4.05, "Xd": -2.55, "Xk": 0.0}
+# the deck reports each offset halfway between the last input read 0 and the first read 1
+EXPECTED_MV = {"sign": 1.5, "low": -3.1, "mid": 0.5, "high": 4.1, "detector": -2.5}
+
+
+def stubs(delay_ns):
+    return f"""
+.param vdd={VDD}
+.subckt sky130_fd_sc_hd__buf_2 a vgnd vnb vpb vpwr x
+bx x vgnd v = v(a, vgnd)
+.ends
+.subckt sky130_fd_sc_hd__buf_1 a vgnd vnb vpb vpwr x
+bx x vgnd v = v(a, vgnd)
+.ends
+.subckt sky130_fd_sc_hd__inv_1 a vgnd vnb vpb vpwr y
+by y vgnd v = v(vpwr, a)
+.ends
+.subckt sky130_fd_pr__res_high_po a b body w=1 l=1 mult=1
+r1 a b {{2000*l/w}}
+.ends
+.subckt bias_tree iref vbn vbnc vbp vbpc vdd vss
+r1 iref vss 10k
+vn vbn vss 0.6
+vnc vbnc vss 0.9
+vp vbp vss 1.2
+vpc vbpc vss 0.9
+.ends
+.subckt fold_stage1 inp inn out fref v1 v2 vbn vbnc vbp vbpc vdd vss
+v1 v1 vss 0.64
+v2 v2 vss 0.66
+vo out vss 1.0
+vf fref vss 1.0
+.ends
+.subckt trim_dac1 t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss
+r1 ioutp ioutn 1e12
+.ends
+.subckt trim_dac2 t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss
+r1 ioutp ioutn 1e12
+.ends
+.subckt ideal_latch inp inn clk q qb vdd vss off=0
+bd d vss v = (v(inp) - v(inn) - off > 0) ? {VDD} : 0
+abr [d clk] [dd dclk] toDigital
+adff dd dclk null null dq dqb dff
+abk [dq dqb] [q qb] toAnalog
+.model toDigital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p)
+.model dff d_dff(clk_delay={delay_ns}n set_delay=1n reset_delay=1n rise_delay=1p fall_delay=1p)
+.model toAnalog dac_bridge(out_low=0 out_high={VDD} t_rise=0.1n t_fall=0.1n)
+.ends
+.subckt comparator inp inn clk q qb vdd vss off=0
+x1 inp inn clk q qb vdd vss ideal_latch off={{off}}
+.ends
+.subckt detector inp inn clk q qb vdd vss off=0
+x1 inp inn clk q qb vdd vss ideal_latch off={{off}}
+.ends
+"""
+
+
+def run_deck(tmp_path, offsets_mv, delay_ns=DELAY_NS):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    text = DECK.read_text()
+    title, body = text.split("\n", 1)
+    for name, off in offsets_mv.items():
+        body, n = re.subn(rf"(?m)^({name}\s.*\s(comparator|detector))\s*$",
+                          rf"\1 off={off}m", body)
+        assert n == 1, f"instance {name} not found in the deck"
+    deck = tmp_path / "comp_offset.sp"
+    deck.write_text(title + "\n" + stubs(delay_ns) + body)
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=600)
+    figures = {m[0]: float(m[1]) for m in
+               re.findall(r"^(\w+) = (\S+)\s*$", r.stdout, re.M)}
+    return r, figures
+
+
+def test_known_offsets_and_delay(tmp_path):
+    r, figures = run_deck(tmp_path, OFFSETS_MV)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    assert "ERROR" not in r.stdout
+    for name, expected in EXPECTED_MV.items():
+        assert figures[f"{name}_offset_mv"] == pytest.approx(expected, abs=0.01), name
+    assert figures["detector_cm_v"] == pytest.approx(0.65, abs=1e-6)
+    for name in ("sign", "low", "mid", "high", "detector"):
+        assert figures[f"{name}_decision_ns"] == pytest.approx(DELAY_NS, abs=0.3), name
+        assert figures[f"{name}_late_1mv"] == 0
+
+
+def test_late_decisions_are_flagged(tmp_path):
+    # decisions shown 60 ns after the strobe: after the engine's read on the falling edge
+    r, figures = run_deck(tmp_path, OFFSETS_MV, delay_ns=60.0)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    for name in ("sign", "low", "mid", "high", "detector"):
+        assert figures[f"{name}_late_1mv"] == 1
+        assert f"{name}_decision_ns" not in figures
+
+
+def test_comparator_that_never_flips_voids_the_run(tmp_path):
+    r, figures = run_deck(tmp_path, dict(OFFSETS_MV, Xl=50.0))
+    assert r.returncode != 0
+    assert "comparator low still reads 0" in r.stdout
+    assert "low_offset_mv" not in figures
+    assert "low_decision_ns" not in figures
