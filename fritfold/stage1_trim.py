@@ -29,11 +29,12 @@ WINDOW_V = 0.015
 IREF_L_UM = 182
 GAIN_SPAN_V = 3e-3
 
-# The search transient before its first clock edge (the engine in reset: code 8, half step and
+# The search transient before the switch closes (the engine's reset state: code 8, half step and
 # switch off, x = 0) and the before sweep at x = 0 are one state of one circuit: their pre-fold
 # differences agree when the two decks carry one mismatch draw. The transient's lines leave the
-# bridges' unknown level at time 0 and settle within about 40 ns.
-DRAW_MATCH_V = 0.5e-3
+# bridges' unknown level at time 0, and its trim DAC settles over about 200 ns; the strobes move
+# the pre-fold pair by a few tenths of a millivolt.
+DRAW_MATCH_V = 1e-3
 
 SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_3", "hb1", "en1",
                   "busa", "busb", "fl1", "xdet.op", "xdet.on", "p1a", "p1b")
@@ -330,20 +331,21 @@ def zero_cross(x, v):
 
 
 def draw_check(wave, before_sweep, vdd):
-    """Raise unless the search transient 1 ns before its first clock edge and the before sweep
-    at x = 0 agree."""
+    """Raise unless the search transient 1 ns before the last clock edge ahead of the switch's
+    closing and the before sweep at x = 0 agree."""
     t = np.asarray(wave["time"], float)
+    closing = rises(t, np.asarray(wave["en1"], float), vdd / 2)
     edges = rises(t, np.asarray(wave["clk"], float), vdd / 2)
-    if not len(edges):
-        raise BenchError("the clock never rises in the search")
-    before_edge = edges[0] - 1e-9
+    if not len(closing) or not np.any(edges < closing[0]):
+        raise BenchError("no clock edge before the switch closes in the search")
+    before_edge = edges[edges < closing[0]][-1] - 1e-9
     at_start = float(np.interp(before_edge, t, wave["p1b"])
                      - np.interp(before_edge, t, wave["p1a"]))
     at_zero = float(np.interp(0.0, before_sweep["x"], before_sweep["pf"]))
     if abs(at_start - at_zero) > DRAW_MATCH_V:
-        raise BenchError(f"the pre-fold difference is {at_start * 1e3:.4f} mV at the search's "
-                         f"start and {at_zero * 1e3:.4f} mV in the before sweep at x = 0: the "
-                         "decks do not carry one mismatch draw")
+        raise BenchError(f"the pre-fold difference is {at_start * 1e3:.4f} mV before the search's "
+                         f"switch closes and {at_zero * 1e3:.4f} mV in the before sweep at x = 0: "
+                         "the decks do not carry one mismatch draw")
     return at_start - at_zero
 
 

@@ -50,7 +50,7 @@ def search_wave(target, mv_per_code=2.0, strobe_delay=1e-9, invert_det=False, de
          "hb1": np.where(on, VDD, 0.0), "en1": np.where(on, VDD, 0.0),
          "busa": np.full(len(t), 0.65), "busb": 0.65 + bus,
          "xdet.op": latch, "xdet.on": np.zeros(len(t)),
-         "p1a": np.full(len(t), 0.66), "p1b": np.where(t < period / 2, 0.63, 0.70)}
+         "p1a": np.full(len(t), 0.66), "p1b": np.where(t < setup, 0.63, 0.70)}
     for k in range(4):
         w[f"tb1_{k}"] = VDD * ((code >> k) & 1)
     return w
@@ -105,7 +105,7 @@ def test_switch_off_at_a_read_fails():
 
 
 def test_draw_check():
-    # the pre-fold difference before the first clock edge is -30 mV
+    # the pre-fold difference before the switch closes is -30 mV
     x = np.linspace(-0.06, 0.06, 121)
     same = {"x": x, "pf": 6.0 * (x - 0.005)}
     assert st.draw_check(search_wave(5.5), same, VDD) == pytest.approx(0.0, abs=1e-9)
