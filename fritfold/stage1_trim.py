@@ -19,6 +19,7 @@ PERIOD_S = 100e-9
 RESET_CYCLES = 3.2          # rst_n rises 0.2 period after the third falling edge, as in the fixture
 SEARCH_READS = (6, 7, 8, 9)  # falling edges after reset release that read det for bits 3 .. 0
 STOP_CYCLES = 12.5          # F9 is at 12 periods; the last half period lets the lines settle
+WAVE_STEP_S = 0.2e-9        # the transient's step, and the grid of its written waveforms
 MID_CODE = 8
 
 SWEEP_MV = 60.0
@@ -37,9 +38,9 @@ GAIN_SPAN_V = 3e-3
 DRAW_MATCH_V = 1e-3
 
 SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_3", "hb1", "en1",
-                  "busa", "busb", "fl1", "xdet.op", "xdet.on", "p1a", "p1b")
+                  "busa", "busb", "fl1", "xdet.sp", "xdet.sn", "p1a", "p1b")
 SWEEP_COLUMNS = ("x", "d", "pf")
-DEBUG_NODES = ("xdet.tail", "xdet.dp", "xdet.dn", "qd", "qbd",
+DEBUG_NODES = ("xdet.tail", "xdet.dp", "xdet.dn", "xdet.op", "xdet.on", "qd", "qbd",
                "xst1.m", "xst1.f1", "xst1.f2", "xst1.c", "xst1.mr", "p1a", "p1b", "o1", "f1",
                "inp", "inn", "ci2", "cn2", "s1", "s2")
 
@@ -180,7 +181,7 @@ Abr_obs [drs0 drs1 dfl1] [rs0 rs1 fl1] dac1
 .control
 set num_threads=1
 save {" ".join(f"v({c})" for c in SEARCH_COLUMNS[1:])}
-{debug}tran 0.2n {tstop}
+{debug}tran {WAVE_STEP_S} {tstop}
 {"write search_nodes.raw" if save_nodes else ""}
 linearize {saved}
 set wr_singlescale
@@ -271,8 +272,9 @@ def search_trace(w, vdd, t_reset):
 
     -> (steps, code, range_flag): steps are (trial code, det, bus differential in V at the
     detector's strobe, decision time in s) for bits 3 .. 0, the decision time None where neither
-    side of the detector's latch (op, on) reached vdd/2 before the read; code is the trim code
-    the lines hold at the end."""
+    buffer after the detector's latch nodes (sp, sn) rose before the read; code is the trim code
+    the lines hold at the end. det is read at the clock's falling edge itself: a detector that
+    decides in the last nanosecond of the high phase is read by the engine."""
     t = np.asarray(w["time"], float)
     if len(t) < 10 or np.any(np.diff(t) <= 0):
         raise BenchError("the search waveform's time does not increase")
@@ -291,16 +293,16 @@ def search_trace(w, vdd, t_reset):
             if logic_level(np.interp(before, t, w[name]), vdd, name) != 1:
                 raise BenchError(f"{name} is low at the read on falling edge {n}")
         trial = read_code(w, before, vdd)
-        det = logic_level(np.interp(before, t, w["det"]), vdd, f"det at falling edge {n}")
+        det = logic_level(np.interp(te, t, w["det"]), vdd, f"det at falling edge {n}")
         strobe = strobes[(strobes < te) & (strobes > te - PERIOD_S)]
         if len(strobe) != 1:
             raise BenchError(f"{len(strobe)} detector strobes before falling edge {n}")
         ts = strobe[0] - 0.1e-9
         bus = float(np.interp(ts, t, w["busb"]) - np.interp(ts, t, w["busa"]))
-        high = (t > strobe[0]) & (t < te)
+        high = (t > strobe[0]) & (t <= te + WAVE_STEP_S)
         up = [rises(t[high], np.asarray(w[f"xdet.{side}"], float)[high], half)
-              for side in ("op", "on")]
-        first = min((r[0] for r in up if len(r)), default=None)
+              for side in ("sp", "sn")]
+        first = min((r[0] for r in up if len(r) and r[0] <= te), default=None)
         steps.append((trial, det, bus, None if first is None else first - strobe[0]))
     code = MID_CODE
     for n, (trial, det, *_) in enumerate(steps):

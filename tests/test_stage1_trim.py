@@ -13,10 +13,12 @@ STEP = 0.2e-9
 T_RESET = st.RESET_CYCLES * st.PERIOD_S
 
 
-def search_wave(target, mv_per_code=2.0, strobe_delay=1e-9, invert_det=False, decide_s=5e-9):
+def search_wave(target, mv_per_code=2.0, strobe_delay=1e-9, invert_det=False, decide_s=5e-9,
+                det_lag_s=0.0):
     """The engine's search against a detector that reads bus > 0, with the bus at
     mv_per_code * (target - code) mV: det = 1 while the code is below target. One side of the
-    detector's latch rises decide_s after each strobe (None: neither does)."""
+    detector's latch rises decide_s after each strobe (None: neither does), and det follows
+    det_lag_s after the strobe."""
     t = np.arange(0, st.STOP_CYCLES * st.PERIOD_S, STEP)
     period = st.PERIOD_S
     clk = np.where((t >= period / 2) & ((t - period / 2) % period < period / 2), VDD, 0.0)
@@ -36,7 +38,7 @@ def search_wave(target, mv_per_code=2.0, strobe_delay=1e-9, invert_det=False, de
         bus[held] = 1e-3 * mv_per_code * (target - current)
         grow = bus[held][0] > 0
         strobe = tr - period / 2 + strobe_delay
-        det[(t >= strobe) & (t < strobe + period)] = VDD * grow
+        det[(t >= strobe + det_lag_s) & (t < strobe + det_lag_s + period)] = VDD * grow
         if decide_s is not None:
             latch[(t >= strobe + decide_s) & (t < strobe + period / 2)] = VDD
         if not grow:
@@ -49,7 +51,7 @@ def search_wave(target, mv_per_code=2.0, strobe_delay=1e-9, invert_det=False, de
     w = {"time": t, "clk": clk, "sdet": sdet, "det": det, "fl1": np.zeros(len(t)),
          "hb1": np.where(on, VDD, 0.0), "en1": np.where(on, VDD, 0.0),
          "busa": np.full(len(t), 0.65), "busb": 0.65 + bus,
-         "xdet.op": latch, "xdet.on": np.zeros(len(t)),
+         "xdet.sp": latch, "xdet.sn": np.zeros(len(t)),
          "p1a": np.full(len(t), 0.66), "p1b": np.where(t < setup, 0.63, 0.70)}
     for k in range(4):
         w[f"tb1_{k}"] = VDD * ((code >> k) & 1)
@@ -64,6 +66,15 @@ def test_search_known_answer():
     assert [s[3] for s in steps] == pytest.approx([5e-9] * 4, abs=2 * STEP)
     assert code == 5
     assert flag == 0
+
+
+def test_decision_at_the_read_edge_is_read():
+    # det settles 0.3 ns before the falling edge that reads it, as the engine sees it
+    lag = st.PERIOD_S / 2 - 1e-9 - 0.3e-9
+    steps, code, _ = st.search_trace(search_wave(5.5, decide_s=lag, det_lag_s=lag), VDD, T_RESET)
+    assert [s[1] for s in steps] == [0, 1, 0, 1]
+    assert [s[3] for s in steps] == pytest.approx([lag] * 4, abs=2 * STEP)
+    assert code == 5
 
 
 def test_undecided_latch_is_seen():
