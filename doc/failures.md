@@ -267,3 +267,31 @@ What failed: the first stage_gain bench, built on `dc` sweeps, ran out of its 10
 Cause: under signoff's .spiceinit (ngbehavior=hsa) every sweep point of a deck with the
 comparators started dynamic gmin stepping, about 1.5 s a point.
 Fix: slow transient ramps in place of the sweeps.
+
+## The old trim bench read the detector's power-up state
+What failed: on seed 1 at ss the bench reported code 9 and a fold of +10.9 mV after trim.
+Cause: each search step started the latch from an operating point and the detector never
+decided, so det = 1 at code 8 with the bus at -50 mV was that operating point's state.
+Fix: the search runs as one clocked transient with the engine co-simulated (stage1_trim). On the
+same seed the fold point and the pre-fold null part by 0.67 mV before trim, less than the 1.70 mV
+step, so the earlier cause (null and fold parting by more than a step) is not shown.
+
+## The detector does not decide at stage 1's pre-fold level at ss (open)
+What failed: in the clocked search at ss the engine read the latch's held state on 7 of 30
+seeds; row 3 read -8.9 to +6.5 mV, 10 of 30 beyond +-5 mV.
+Cause: above about 0.67 V on its gates at 1.62 V and 0 C, the PMOS pair's drains do not lift the
+latch nodes to the buffers' threshold before clk falls (1 mV decides in 13 ns at 0.56 V, 45 ns at
+0.66 V, not at all by 0.67 V); stage 1's pre-fold level spreads from 0.55 to 0.72 V over seeds.
+Fix: open. A detector that decides within the high phase up to about 0.72 V at ss, or a lower
+pre-fold level.
+
+## Untrimmed fold error beyond the trim's range (open)
+What failed: the fold error before trim has a sigma of 10.5 mV at ss against the 3 mV budget;
+seeds 4, 11 and 30 read +19.2, +19.3 and -17.6 mV against a reach of about +-13 mV.
+Fix: open. Seed 11's earlier cause (the detector above its range) is not what the run shows: its
+four reads were right and the offset lies beyond the range.
+
+## Comparator offset at 0.68 V common mode, ff (open)
+What failed: offset sigma 3.67 mV at ff over 30 seeds (limit of the comparator rows 2 mV).
+Cause, expected rather than isolated: the preamplifier's resistor tail loses current at the low
+common mode. Fix: open.
