@@ -104,29 +104,37 @@ column; open items also stand in signoff/pending.
      - high
      - Detector measured at the level the stage makes at each corner; seeds 1 and 11
        reproduced inside stage1_trim.
-     - comp_offset and stage1_trim (one clocked transient a seed).
+     - comp_offset and stage1_trim (one clocked transient a seed), ss, 30 seeds: the detector does
+       not decide within clk's high phase above about 0.67 V (stage 1's pre-fold level spreads from
+       0.55 to 0.72 V at ss), so row 3 reads -8.9 to +6.5 mV; seed 1's search read the held latch on
+       every step; seed 11's offset (+19.3 mV) lies beyond the trim's range. Open.
    * - L3
      - Bit comparators measured at 1.1 V only; stage outputs span 0.68 to 1.28 V.
      - medium
      - Offset and decision time over the span at ss and ff, 30 seeds.
-     - comp_offset at 0.68, 0.98 and 1.28 V.
+     - comp_offset at 0.68, 0.98 and 1.28 V, 30 seeds at ss and ff: 3.67 mV sigma at 0.68 V and ff
+       (limit 2 mV), at most 1.53 mV elsewhere. Open at the low end.
    * - L4
      - Stage 1's slope 0.694 at ff (0.754 at ss): the winning max-pair device has 132 mV of
        source-drain at +400 mV.
      - high
      - Room for the winning device at ff; gains printed at every corner.
-     - stage_gain at tt, ss and ff; row 1 at ff.
+     - stage_gain at tt, ss and ff: the winner keeps 280 mV of Vsd at ff, row 1 reads 1 LSB at
+       tt, ss and ff (schematic); stage gains +-1.6% (stage 1) and +-3% (stage 2) after three
+       attempts, the rest in the V-I. Open against +-0.5%.
    * - L5
      - Max-cell loop gain 0.89 at ss, 0.915 with stage 2's trim at code 15, unmeasured.
      - medium
      - Loop gain printed at every corner at both end codes.
-     - stage_gain.
+     - stage_gain, project row maxcell_loop_gain: 0.743 at tt (drawn stage 1), at most 0.747 at
+       ss (schematic). Closed; hysteresis over seeds not built.
    * - L6
      - The trim bench searched with `alter` and fresh operating points.
      - medium
      - One clocked transient a seed, the engine co-simulated, trims switched on the falling
        edge through kit cells.
-     - stage1_trim.
+     - stage1_trim: the engine co-simulated, trims through kit cells, stage 1 loaded as in the
+       core. Closed; what it shows is under L2.
    * - L7
      - A full-scale 1.09 MHz sine reads 29.4 dB against 38.05 dB for an ideal quantizer.
      - high
