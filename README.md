@@ -78,10 +78,13 @@ even when the sign-off fails, and fails if either did.
 
 `.ci/run` installs what the project uses (pip: `requirements.txt`) and runs `make test`.
 
-The project's design benches, which no locked row uses and `signoff run` therefore leaves out,
-run one at a time: `signoff sim signoff/fritfold.toml BENCH --corner tt` for BENCH in
-`chain_timing` (stage and strobe-tap delays), `stage_chain` (stages 1 to 3 against 2|u| - 1),
-`headroom` (saturation margins, ss and ff), `tap_delay`, `switch_inject`.
+The project's design benches, which no row uses and `signoff run` therefore leaves out, run one
+at a time: `signoff sim signoff/fritfold.toml BENCH --corner tt` for BENCH in `chain_timing`
+(stage and strobe-tap delays), `stage_chain` (stages 1 to 3 against 2|u| - 1), `headroom`
+(saturation margins, ss and ff), `tap_delay`, `switch_inject`, `core_dc`, `core_kick`. Longer
+records are make targets: `make sine` (a 1.09 MHz sine beside an ideal quantizer, tt) and
+`make quarter` (row 1's ramp at quarter-LSB steps, ss). The crossed corners are in
+`signoff/fritfold_crossings.toml` (doc/crossings.md).
 
 ## The sign-off tool
 
@@ -96,11 +99,12 @@ locked in `signoff/fritfold.limits.toml`. Only its last line `SIGNOFF PASS` is s
 |---|---|
 | `cells/*.sch` | leaf cells' sources: xschem schematics, the reason for each device's size beside it |
 | `cells/*.sym` | the leaf cells' xschem symbols |
+| `layout/` | stage 1 and its trim DAC drawn by a Magic Tcl script (`make layout`), the layout picture's script |
 | `spice/adc_core.spice` | the converter core above the leaf cells |
 | `tools/` | the headroom-deck generator (`make decks`), the README's results table |
 | `rtl/` | calibration engine and Gray decode (SystemVerilog), co-simulation wrapper |
 | `benches/` | ngspice decks of the benches |
 | `fritfold/` | command benches and measurements (Python) |
-| `tests/` | pytest tests; `tests/cases/` inputs the project wrote |
-| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `doc/` | design notes, the review record, design failures |
+| `tests/` | pytest tests; `tests/cases/` inputs the project wrote, `tests/fixtures/` files from the tools, `tests/faults/` planted faults |
+| `signoff/` | the sign-off configurations (the converter, stage 1 as drawn, the crossed corners), the locked limits' copies, the pending list |
+| `doc/` | design notes, the review table (design_review.rst), design failures, bench notes, crossed corners |
