@@ -10,6 +10,7 @@ import numpy as np
 
 from fritfold import foldfit
 from fritfold.benchnet import NetlistError, includes
+from fritfold.core_kick import falls, rises
 from fritfold.wrdata import read_columns
 
 CELLS = ("bias_tree", "fold_stage1", "fold_stage", "comparator", "comp_filter", "trim_dac1",
@@ -238,16 +239,6 @@ print prefold_diff_v prefold_mid_v
 .endc
 .end
 """
-
-
-def rises(t, v, level):
-    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
-def falls(t, v, level):
-    i = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def logic_level(value, vdd, what):
