@@ -24,7 +24,7 @@ WAVE_STEP_S = 0.2e-9        # the transient's step, and the grid of its written 
 MID_CODE = 8
 
 SWEEP_MV = 60.0
-SWEEP_STEP_MV = 1.0
+SWEEP_STEP_MV = 2.0       # a dc point costs about 2 s here (gmin stepping on every point)
 # left out of the arms' line fits around x = 0: the rounded fold plus the largest untrimmed fold
 # error the trim covers (+-12 mV)
 WINDOW_V = 0.015
