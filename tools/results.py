@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Write the README's results table from a whole `signoff run` (build/signoff/fritfold).
+"""Write the README's results table from the whole `signoff run` of both configurations
+(build/signoff/fritfold and build/signoff/fritfold_stage1).
 
-Reads the run's report.json (each row's worst figure) and spec/values.csv (where it was
-measured and from which netlist), the locked limits for each row's bound, and replaces the text
-between the README's `<!-- results:begin -->` and `<!-- results:end -->` markers. The table says
-which run made it. Usage: python3 tools/results.py "RUN DESCRIPTION"
+Reads each run's report.json (each row's worst figure) and spec/values.csv (where it was
+measured and from which netlist), the locked and project rows for each bound, and replaces the
+text between the README's `<!-- results:begin -->` and `<!-- results:end -->` markers. The table
+says which run made it. Usage: python3 tools/results.py "RUN DESCRIPTION"
 """
 import csv
 import json
@@ -13,7 +14,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build/signoff/fritfold"
+RUNS = [(ROOT / "build/signoff/fritfold", ["signoff/fritfold.limits.toml", "signoff/fritfold.toml"]),
+        (ROOT / "build/signoff/fritfold_stage1", ["signoff/fritfold_stage1.limits.toml"])]
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 
@@ -29,38 +31,38 @@ def bound(spec):
     return s
 
 
+def row(spec, fig, rows):
+    name = spec["name"]
+    lim = bound(spec)
+    if fig is None:
+        state = "not built" if name.startswith(("model", "logic_bench")) else "no figure"
+        return f"| {name} | - | {lim} | - | - | {state} |"
+    lo, hi = spec.get("min", float("-inf")), spec.get("max", float("inf"))
+    state = "met" if lo <= fig <= hi else "missed"
+    if spec.get("stretch"):
+        state += " (stretch)"
+    src = sorted({r["netlist"] for r in rows}) or ["command"]
+    worst = next((r["where"] for r in rows if abs(float(r["value"]) - fig) < 1e-9 * max(1, abs(fig))),
+                 rows[0]["where"] if rows else "-")
+    return f"| {name} | {fig:.4g} | {lim} | {worst} | {', '.join(src)} | {state} |"
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit(__doc__)
-    limits = tomllib.loads((ROOT / "signoff/fritfold.limits.toml").read_text())
-    report = json.loads((RUN / "report.json").read_text())
-    figures = report["figures"]
-    where = {}
-    with open(RUN / "spec/values.csv") as f:
-        for r in csv.DictReader(f):
-            where.setdefault(r["row"], []).append(r)
-    lines = [f"From {sys.argv[1]}; written by tools/results.py from that run's report.",
+    lines = [f"From {sys.argv[1]}; written by tools/results.py from that run's reports.",
              "",
              "| row | worst figure | limit | where (worst) | source | state |",
              "|---|---|---|---|---|---|"]
-    for spec in limits["spec"]:
-        name = spec["name"]
-        fig = figures.get(f"spec.{name}")
-        rows = where.get(name, [])
-        lim = bound(spec)
-        if fig is None:
-            state = "not built" if name.startswith(("model", "logic_bench")) else "no figure"
-            lines.append(f"| {name} | - | {lim} | - | - | {state} |")
-            continue
-        lo, hi = spec.get("min", float("-inf")), spec.get("max", float("inf"))
-        met = lo <= fig <= hi
-        state = "met" if met else "missed"
-        if spec.get("stretch"):
-            state += " (stretch)"
-        src = sorted({r["netlist"] for r in rows}) or ["command"]
-        worst = next((r["where"] for r in rows if abs(float(r["value"]) - fig) < 1e-9 * max(1, abs(fig))),
-                     rows[0]["where"] if rows else "-")
-        lines.append(f"| {name} | {fig:.4g} | {lim} | {worst} | {', '.join(src)} | {state} |")
+    for run, configs in RUNS:
+        specs = [spec for c in configs for spec in tomllib.loads((ROOT / c).read_text()).get("spec", [])]
+        figures = json.loads((run / "report.json").read_text())["figures"]
+        where = {}
+        with open(run / "spec/values.csv") as f:
+            for r in csv.DictReader(f):
+                where.setdefault(r["row"], []).append(r)
+        for spec in specs:
+            lines.append(row(spec, figures.get(f"spec.{spec['name']}"), where.get(spec["name"], [])))
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
