@@ -59,6 +59,15 @@ From the whole `signoff run signoff/fritfold.toml` of commit 9d1a1e5 on a clean 
 | model_sndr_nyquist | - | >= 33 | - | - | not built |
 <!-- results:end -->
 
+Since that run (a whole run of the present revision on a clean clone started at 07:02 on
+2026-12-23, by .ci/run with an empty HOME; the table above is not yet rewritten from it):
+signoff/fritfold_stage1.toml ended SIGNOFF PASS, with stage 1 drawn and extracted
+(stage1_maxcell_error 0.84, 0.93 and 4.68 mV at tt, ss and ff, limit 8 mV; fold_stage1
+30,843 um2 with 2,149 fF of wiring, trim_dac1 11,171 um2; DRC and LVS clean; both planted faults
+caught). In the converter configuration on the drawn stage, row 1 (ramp_code_error) read 1 LSB at
+tt, ss and ff and row 2 (missing_codes) 0 at tt; row 3 read -9.4 to +12.9 mV at ss on 29 seeds
+(signoff/pending).
+
 Sources: "schematic" is the xschem leaf cells netlisted with their junction areas, under the
 hand-written SPICE core with estimated wire loads; nothing is laid out yet, and the
 real-number model is not built. Every unmet row, cell and fault is listed in
