@@ -69,7 +69,8 @@ tt, ss and ff and row 2 (missing_codes) 0 at tt; row 3 read -9.4 to +12.9 mV at 
 (signoff/pending).
 
 Sources: "schematic" is the xschem leaf cells netlisted with their junction areas, under the
-hand-written SPICE core with estimated wire loads; nothing is laid out yet, and the
+hand-written SPICE core with estimated wire loads; "layout" is stage 1 and its trim DAC as
+drawn and extracted (capacitance only), which every converter bench now simulates; the
 real-number model is not built. Every unmet row, cell and fault is listed in
 [signoff/pending](signoff/pending) with its best figure and reason.
 
