@@ -65,7 +65,9 @@ signoff/fritfold_stage1.toml ended SIGNOFF PASS, with stage 1 drawn and extracte
 (stage1_maxcell_error 0.84, 0.93 and 4.68 mV at tt, ss and ff, limit 8 mV; fold_stage1
 30,843 um2 with 2,149 fF of wiring, trim_dac1 11,171 um2; DRC and LVS clean; both planted faults
 caught). In the converter configuration on the drawn stage, row 1 (ramp_code_error) read 1 LSB at
-tt, ss and ff and row 2 (missing_codes) 0 at tt; row 3 read -9.4 to +12.9 mV at ss on 29 seeds
+tt, ss and ff and row 2 (missing_codes) 0 at tt; row 4 (maxcell_error) read 0.84, 0.93 and 4.68 mV
+with hysteresis at most 1.18 mV; row 5 (power) read 4.654 mW at tt, plus 73 to 103 uW of logic
+from the flow; row 3 read -9.4 to +12.9 mV at ss on 29 seeds
 (signoff/pending).
 
 Sources: "schematic" is the xschem leaf cells netlisted with their junction areas, under the
