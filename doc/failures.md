@@ -295,3 +295,11 @@ four reads were right and the offset lies beyond the range.
 What failed: offset sigma 3.67 mV at ff over 30 seeds (limit of the comparator rows 2 mV).
 Cause, expected rather than isolated: the preamplifier's resistor tail loses current at the low
 common mode. Fix: open.
+
+## Ramp segments ran without their engine
+What failed: a re-run of the segmented ramp read valid low at every conversion.
+Cause: the post was started with a relative SIGNOFF_DIR, so the loaded engine's image was named
+by a relative path that the segments' own folders could not reach; d_cosim only warned
+("mismatched XSPICE/co-simulator input counts") and simulated with no engine.
+Fix: the run folder is resolved to an absolute path, and a segment whose log carries that warning
+fails.
