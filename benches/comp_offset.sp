@@ -1,25 +1,30 @@
 Fritfold comp_offset: comparators over the stage outputs' common modes, the detector at stage 1's pre-fold level
+* fritfold/comp_offset.py runs it after benches/prefold_level.sp, and sets cm_det to the level found
 * Each comparator is driven differentially through 50 ohm a leg from a slow ramp that moves by one
 * step a clock cycle, so strobe k sees x0 + k*step. The input at which q first reads 1 (read on
-* clk's falling edge, as the engine does) is the offset, interpolated halfway between the last 0
-* and the first 1.
-* A ramp whose first decision is not 0, or that never flips, or whose last decision is not 1, voids
-* the run (no bound is printed in place of a figure).
+* clk's falling edge, as the engine does) is the offset, halfway between the last 0 and the first 1.
+* A coarse ramp (-12 to +12 mV, 1 mV a cycle) finds each offset; a fine ramp (0.2 mV a cycle,
+* from 3.5 mV below to 2.1 mV above the coarse figure, after three reads that do not count) gives
+* it. The fine window reaches further down: the first reads after a transient's start, and the
+* coarse ramp's larger overdrive, put a comparator's first 1 late (at 0.68 V, tt and ff, 2 of 30).
+* A comparator whose ramp starts above its threshold or never crosses it gives no figures, and
+* prints its name in void_comparators; the others are still measured.
 * The sign comparator sits at 1.1 V, three more copies of the comparator at the ends and the middle
 * of the common modes the stage outputs give (0.68 V, stage 2 at ff, to 1.28 V, stage 1 at ss).
-* The detector's ramp rides on the mean of stage 1's pre-fold pair, from a stage 1 in this deck at
-* x = 0 with its trim at code 8 and the half step on (the search's first state).
-* A second, short run on the same draw puts 1 mV overdrive about each measured offset for the
+* The detector's ramp rides on cm_det, the mean of stage 1's pre-fold pair at x = 0 with its trim
+* at code 8 and the half step on (the search's first state), from an operating point of the same
+* sample (a stage 1 in this transient tripled its cost).
+* A third, short run on the same draw puts 1 mV overdrive about each measured offset for the
 * decision times; a comparator that has not decided by the engine's read is flagged late. A sixth
 * comparator, fed through 50 ohm plus a 3.3 kohm res_high_po a leg (a stage's output impedance),
 * gives the kickback 5 ns after its strobe.
 
 .param tper=100n          $ 10 MS/s
 .param tclk0=50n          $ first rising edge of the clock source starts here (1 ns edges)
-.param ncyc=100           $ ramp length in cycles: -10 to +10 mV
+.param ncyc=25            $ coarse ramp: -12 to +12 mV
 .param cm_sign=1.1 cm_low=0.68 cm_mid=0.98 cm_high=1.28
-.param x0_sign=-10m x0_low=-10m x0_mid=-10m x0_high=-10m x0_det=-10m
-.param step_sign=0.2m step_low=0.2m step_mid=0.2m step_high=0.2m step_det=0.2m
+.param x0_sign=-12m x0_low=-12m x0_mid=-12m x0_high=-12m x0_det=-12m
+.param step_sign=1m step_low=1m step_mid=1m step_high=1m step_det=1m
 .param tstop={tclk0 + ncyc*tper}
 .param tmid={tclk0 + 0.5n}   $ 50% point of the first source edge: x(tmid + k*tper) = x0 + k*step
 * the same numbers as vectors for the control section
@@ -31,6 +36,7 @@ Fritfold comp_offset: comparators over the stage outputs' common modes, the dete
 .csparam c_cm_low={cm_low}
 .csparam c_cm_mid={cm_mid}
 .csparam c_cm_high={cm_high}
+.csparam c_cm_det={cm_det}
 .csparam c_x0_sign={x0_sign}
 .csparam c_x0_low={x0_low}
 .csparam c_x0_mid={x0_mid}
@@ -52,66 +58,45 @@ Vck  ck0 0 PULSE(0 {vdd} {tclk0} 1n 1n {tper/2 - 1n} {tper})
 Xbck ck0 vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * sign comparator: differential ramp about 1.1 V through 50 ohm a leg
-Vsp  sp0 0 PWL(0 {cm_sign + 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm_sign + 0.5*(x0_sign + step_sign*(tstop - tmid)/tper)})
-Vsn  sn0 0 PWL(0 {cm_sign - 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm_sign - 0.5*(x0_sign + step_sign*(tstop - tmid)/tper)})
-Rsp  sp0 sinp 50
-Rsn  sn0 sinn 50
+Vsp  xp_sign 0 PWL(0 {cm_sign + 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm_sign + 0.5*(x0_sign + step_sign*(tstop - tmid)/tper)})
+Vsn  xn_sign 0 PWL(0 {cm_sign - 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm_sign - 0.5*(x0_sign + step_sign*(tstop - tmid)/tper)})
+Rsp  xp_sign sinp 50
+Rsn  xn_sign sinn 50
 Xs   sinp sinn clk q_sign qb_sign vdds vss comparator
 * each output drives one kit cell input, as in the core
 Xsl1 q_sign  vss vss vdd vdd sql  sky130_fd_sc_hd__inv_1
 Xsl2 qb_sign vss vss vdd vdd sqbl sky130_fd_sc_hd__inv_1
 
 * bit comparators at the low, middle and high common mode, driven alike
-Vlp  lp0 0 PWL(0 {cm_low + 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low + 0.5*(x0_low + step_low*(tstop - tmid)/tper)})
-Vln  ln0 0 PWL(0 {cm_low - 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low - 0.5*(x0_low + step_low*(tstop - tmid)/tper)})
-Rlp  lp0 linp 50
-Rln  ln0 linn 50
+Vlp  xp_low 0 PWL(0 {cm_low + 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low + 0.5*(x0_low + step_low*(tstop - tmid)/tper)})
+Vln  xn_low 0 PWL(0 {cm_low - 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low - 0.5*(x0_low + step_low*(tstop - tmid)/tper)})
+Rlp  xp_low linp 50
+Rln  xn_low linn 50
 Xl   linp linn clk q_low qb_low vdd vss comparator
 Xll1 q_low  vss vss vdd vdd lql  sky130_fd_sc_hd__inv_1
 Xll2 qb_low vss vss vdd vdd lqbl sky130_fd_sc_hd__inv_1
 
-Vmp  mp0 0 PWL(0 {cm_mid + 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid + 0.5*(x0_mid + step_mid*(tstop - tmid)/tper)})
-Vmn  mn0 0 PWL(0 {cm_mid - 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid - 0.5*(x0_mid + step_mid*(tstop - tmid)/tper)})
-Rmp  mp0 minp 50
-Rmn  mn0 minn 50
+Vmp  xp_mid 0 PWL(0 {cm_mid + 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid + 0.5*(x0_mid + step_mid*(tstop - tmid)/tper)})
+Vmn  xn_mid 0 PWL(0 {cm_mid - 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid - 0.5*(x0_mid + step_mid*(tstop - tmid)/tper)})
+Rmp  xp_mid minp 50
+Rmn  xn_mid minn 50
 Xm   minp minn clk q_mid qb_mid vdd vss comparator
 Xml1 q_mid  vss vss vdd vdd mql  sky130_fd_sc_hd__inv_1
 Xml2 qb_mid vss vss vdd vdd mqbl sky130_fd_sc_hd__inv_1
 
-Vhp  hp0 0 PWL(0 {cm_high + 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm_high + 0.5*(x0_high + step_high*(tstop - tmid)/tper)})
-Vhn  hn0 0 PWL(0 {cm_high - 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm_high - 0.5*(x0_high + step_high*(tstop - tmid)/tper)})
-Rhp  hp0 hinp 50
-Rhn  hn0 hinn 50
+Vhp  xp_high 0 PWL(0 {cm_high + 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm_high + 0.5*(x0_high + step_high*(tstop - tmid)/tper)})
+Vhn  xn_high 0 PWL(0 {cm_high - 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm_high - 0.5*(x0_high + step_high*(tstop - tmid)/tper)})
+Rhp  xp_high hinp 50
+Rhn  xn_high hinn 50
 Xh   hinp hinn clk q_high qb_high vdd vss comparator
 Xhl1 q_high  vss vss vdd vdd hql  sky130_fd_sc_hd__inv_1
 Xhl2 qb_high vss vss vdd vdd hqbl sky130_fd_sc_hd__inv_1
 
-* stage 1 at x = 0 for the detector's level: iref as the converter benches make it, the input at
-* 1.1 V through 50 ohm a leg, trim code 8 with the half step on through kit buffers
-Vbg vbg 0 1.2
-Visense vbg nrref 0
-xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
-Firef vdd iref Visense 1
-xbias iref vbn vbnc vbp vbpc vdd vss bias_tree
-Vin  in0 0 1.1
-Rip  in0 stinp 50
-Rin  in0 stinn 50
-xst1 stinp stinn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd vss fold_stage1
-Vhi  hi 0 {vdd}
-xtb0 vss vss vss vdd vdd tb0 sky130_fd_sc_hd__buf_1
-xtb1 vss vss vss vdd vdd tb1 sky130_fd_sc_hd__buf_1
-xtb2 vss vss vss vdd vdd tb2 sky130_fd_sc_hd__buf_1
-xtb3 hi vss vss vdd vdd tb3 sky130_fd_sc_hd__buf_1
-xhb  hi vss vss vdd vdd hb sky130_fd_sc_hd__buf_1
-xtrim tb3 tb2 tb1 tb0 hb p1a p1b vbp vbpc vdd vss trim_dac1
-* trim 2 at code 8 on stage 1's output pair, as in the core: its currents reach the max cell
-xtrim2 tb3 tb2 tb1 tb0 tb0 o1 f1 vbp vbpc vdd vss trim_dac2
-
-* detector: differential ramp about stage 1's pre-fold mean through 50 ohm a leg
-Bdp  dp0 0 V = 0.5*(v(p1a) + v(p1b)) + 0.5*(x0_det + step_det*(time - tmid)/tper)
-Bdn  dn0 0 V = 0.5*(v(p1a) + v(p1b)) - 0.5*(x0_det + step_det*(time - tmid)/tper)
-Rdp  dp0 dinp 50
-Rdn  dn0 dinn 50
+* detector: differential ramp about stage 1's pre-fold mean (cm_det) through 50 ohm a leg
+Vdp  xp_det 0 PWL(0 {cm_det + 0.5*(x0_det - step_det*tmid/tper)} {tstop} {cm_det + 0.5*(x0_det + step_det*(tstop - tmid)/tper)})
+Vdn  xn_det 0 PWL(0 {cm_det - 0.5*(x0_det - step_det*tmid/tper)} {tstop} {cm_det - 0.5*(x0_det + step_det*(tstop - tmid)/tper)})
+Rdp  xp_det dinp 50
+Rdn  xn_det dinn 50
 Xd   dinp dinn clk q_det qb_det vdd vss detector
 Xdl1 q_det  vss vss vdd vdd dql  sky130_fd_sc_hd__inv_1
 Xdl2 qb_det vss vss vdd vdd dqbl sky130_fd_sc_hd__inv_1
@@ -138,109 +123,158 @@ set num_threads=1
 let vh = c_vdd/2
 let tper = c_tper
 let tmid = c_tmid
-let ncyc = c_ncyc
-let tstop = c_tstop
 set bad = 0
-save clk q_sign q_low q_mid q_high q_det kinp kinn i(Vdds) p1a p1b
-tran 1n $&tstop
-
-* decisions are read on clk's falling edge: first read 50 ns after the first strobe
-let tread0 = tmid + 50n
-let tlast = tmid + (ncyc - 1)*tper + 50n
-let p1a_v = -999
-let p1b_v = -999
-meas tran p1a_v FIND v(p1a) AT=$&tread0
-meas tran p1b_v FIND v(p1b) AT=$&tread0
-if p1a_v < -900 or p1b_v < -900
-  echo "ERROR: the pre-fold level was not measured"
-  set bad = 1
-end
-let detector_cm_v = (p1a_v + p1b_v)/2
-
-* Each decision is read at its cycle's falling clock edge (as the engine reads it), cycle by cycle:
-* q may glitch high while the latch resolves, so its first rising edge is not the first 1.
+set void_comparators = ""
 foreach c sign low mid high det
-  let k = 0
-  let kq = -1
-  let q_first = -999
-  let q_last = -999
-  meas tran q_first FIND v(q_$c) AT=$&tread0
-  meas tran q_last FIND v(q_$c) AT=$&tlast
-  if q_first < -900 or q_last < -900
-    echo "ERROR: a measure of comparator $c failed"
-    set bad = 1
+  let void_$c = 0
+end
+save clk q_sign q_low q_mid q_high q_det kinp kinn i(Vdds)
++ xp_sign xn_sign xp_low xn_low xp_mid xn_mid xp_high xn_high xp_det xn_det
+
+* pass 0 the coarse ramp, pass 1 the fine one
+let pass = 0
+while pass < 2
+  if pass gt 0
+    alterparam ncyc = 31
+    reset
   end
-  while k < ncyc
-    let tr = tread0 + k*tper
-    let qk = -999
-    meas tran qk FIND v(q_$c) AT=$&tr
-    if qk < -900
-      echo "ERROR: a read of comparator $c failed"
+  let ncyc = 25 + 6*pass
+  let kfirst = 3*pass
+  let tstop = tmid + ncyc*tper
+  tran 1n $&tstop 0 5n
+  let tread0 = tmid + 50n
+  let tfirst = tread0 + kfirst*tper
+  let tlast = tmid + (ncyc - 1)*tper + 50n
+
+  if pass eq 0
+* sign comparator's average supply current over whole cycles of the coarse ramp
+    let s_iavg = 999
+    let t_a = tmid + 2*tper
+    let t_b = tmid + 22*tper
+    meas tran s_iavg AVG i(Vdds) FROM=$&t_a TO=$&t_b
+    if s_iavg > 900
+      echo "ERROR: sign comparator supply current measure failed"
       set bad = 1
     end
-    if qk > vh and kq < 0
-      let kq = k
-    end
-    let k = k + 1
-  end
-  if q_first > vh
-    echo "ERROR: comparator $c read 1 at the first step: the ramp starts above its threshold"
-    set bad = 1
-  end
-  if q_last < vh or kq < 0
-    echo "ERROR: comparator $c still reads 0 at the last step: the ramp never crossed its threshold"
-    set bad = 1
-  end
-  let offset_mv = 1000*(c_x0_$c + (kq - 0.5)*c_step_$c)
-  set off_$c = "$&offset_mv"
-  let newx0 = offset_mv/1000 - 5m
-  alterparam x0_$c = $&newx0
-  alterparam step_$c = 2m
-end
-
-* sign comparator's average supply current over whole cycles of the ramp
-let s_iavg = 999
-let t_a = tmid + 10*tper
-let t_b = tmid + 90*tper
-meas tran s_iavg AVG i(Vdds) FROM=$&t_a TO=$&t_b
-if s_iavg > 900
-  echo "ERROR: sign comparator supply current measure failed"
-  set bad = 1
-end
-let sign_supply_ua = -1e6*s_iavg
+    let sign_supply_ua = -1e6*s_iavg
+    echo "sign_supply_ua = $&sign_supply_ua"
 
 * kickback: the input legs 5 ns after the 11th strobe against 1 ns before it
-let t_k0 = tmid + 10*tper - 1n
-let t_k5 = tmid + 10*tper + 5n
-let kp_a = -999
-let kp_b = -999
-let kn_a = -999
-let kn_b = -999
-meas tran kp_a FIND v(kinp) AT=$&t_k0
-meas tran kp_b FIND v(kinp) AT=$&t_k5
-meas tran kn_a FIND v(kinn) AT=$&t_k0
-meas tran kn_b FIND v(kinn) AT=$&t_k5
-if kp_a < -900 or kp_b < -900 or kn_a < -900 or kn_b < -900
-  echo "ERROR: a kickback measure failed"
-  set bad = 1
-end
-let sign_kickback_mv = 1000*max(abs(kp_b - kp_a), abs(kn_b - kn_a))
+    let t_k0 = tmid + 10*tper - 1n
+    let t_k5 = tmid + 10*tper + 5n
+    let kp_a = -999
+    let kp_b = -999
+    let kn_a = -999
+    let kn_b = -999
+    meas tran kp_a FIND v(kinp) AT=$&t_k0
+    meas tran kp_b FIND v(kinp) AT=$&t_k5
+    meas tran kn_a FIND v(kinn) AT=$&t_k0
+    meas tran kn_b FIND v(kinn) AT=$&t_k5
+    if kp_a < -900 or kp_b < -900 or kn_a < -900 or kn_b < -900
+      echo "ERROR: a kickback measure failed"
+      set bad = 1
+    end
+    let sign_kickback_mv = 1000*max(abs(kp_b - kp_a), abs(kn_b - kn_a))
+    echo "sign_kickback_mv = $&sign_kickback_mv"
+  end
 
+* Each decision is read at its cycle's falling clock edge (as the engine reads it), cycle by
+* cycle: q may glitch high while the latch resolves, so its first rising edge is not the first 1.
+  foreach c sign low mid high det
+    if void_$c eq 0
+      let k = kfirst
+      let kq = -1
+      let q_first = -999
+      let q_last = -999
+      meas tran q_first FIND v(q_$c) AT=$&tfirst
+      meas tran q_last FIND v(q_$c) AT=$&tlast
+      if q_first < -900 or q_last < -900
+        echo "ERROR: a measure of comparator $c failed"
+        set bad = 1
+      end
+      while k < ncyc
+        let tr = tread0 + k*tper
+        let qk = -999
+        meas tran qk FIND v(q_$c) AT=$&tr
+        if qk < -900
+          echo "ERROR: a read of comparator $c failed"
+          set bad = 1
+        end
+        if qk > vh and kq < 0
+          let kq = k
+        end
+        let k = k + 1
+      end
+      if q_first > vh
+        echo "VOID: comparator $c read 1 at the first step: the ramp starts above its threshold"
+        let void_$c = 1
+      end
+      if q_last < vh or kq < 0
+        echo "VOID: comparator $c still reads 0 at the last step: the ramp never crossed its threshold"
+        let void_$c = 1
+      end
+    end
+    if void_$c eq 0
+* the input at the strobes before and after the first 1, from the ramp's own source
+      let ta = tmid + (kq - 1)*tper
+      let tb = tmid + kq*tper
+      let pa = -999
+      let na = -999
+      let pb = -999
+      let nb = -999
+      meas tran pa FIND v(xp_$c) AT=$&ta
+      meas tran na FIND v(xn_$c) AT=$&ta
+      meas tran pb FIND v(xp_$c) AT=$&tb
+      meas tran nb FIND v(xn_$c) AT=$&tb
+      if pa < -900 or na < -900 or pb < -900 or nb < -900
+        echo "ERROR: the ramp of comparator $c was not read"
+        set bad = 1
+      end
+      let offset_mv = 500*(pa - na + pb - nb)
+      set off_$c = "$&offset_mv"
+      if pass eq 0
+        let newx0 = offset_mv/1000 - 4.1m
+        alterparam x0_$c = $&newx0
+        alterparam step_$c = 0.2m
+      else
+        let newx0 = offset_mv/1000 - 5m
+        alterparam x0_$c = $&newx0
+        alterparam step_$c = 2m
+      end
+    end
+  end
+  let pass = pass + 1
+end
+
+foreach c sign low mid high det
+  if void_$c gt 0
+    set void_comparators = "$void_comparators $c"
+  end
+end
 if $bad gt 0
   echo "ERROR: comp_offset run void"
   quit 1
 end
-echo "detector_cm_v = $&detector_cm_v"
-echo "sign_offset_mv = $off_sign"
-echo "detector_offset_mv = $off_det"
+echo "detector_cm_v = $&c_cm_det"
 echo "low_cm_v = $&c_cm_low"
 echo "mid_cm_v = $&c_cm_mid"
 echo "high_cm_v = $&c_cm_high"
-echo "low_offset_mv = $off_low"
-echo "mid_offset_mv = $off_mid"
-echo "high_offset_mv = $off_high"
-echo "sign_supply_ua = $&sign_supply_ua"
-echo "sign_kickback_mv = $&sign_kickback_mv"
+echo "void_comparators:$void_comparators"
+if void_sign eq 0
+  echo "sign_offset_mv = $off_sign"
+end
+if void_det eq 0
+  echo "detector_offset_mv = $off_det"
+end
+if void_low eq 0
+  echo "low_offset_mv = $off_low"
+end
+if void_mid eq 0
+  echo "mid_offset_mv = $off_mid"
+end
+if void_high eq 0
+  echo "high_offset_mv = $off_high"
+end
 
 * Decision times: each comparator clocked as in the converter, two strobes at offset - 5 and - 3 mV
 * first (the comparator is never idle in the converter: the first decision after start-up has its
@@ -248,7 +282,7 @@ echo "sign_kickback_mv = $&sign_kickback_mv"
 * then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed.
 alterparam ncyc = 5
 reset
-tran 0.05n 550n
+tran 0.05n 550n 0 0.2n
 let tck1 = -999
 meas tran tck1 WHEN v(clk)=$&vh RISE=4
 let t0r = tmid + 2*tper + 50n
@@ -258,19 +292,21 @@ foreach c sign low mid high det
   let q0 = -999
   let q1 = -999
   let tq1 = -999
-  meas tran q0 FIND v(q_$c) AT=$&t0r
-  meas tran q1 FIND v(q_$c) AT=$&t1r
-  if q0 < -900 or q1 < -900 or tck1 < -900
-    echo "ERROR: a decision-time measure of comparator $c failed"
-    set bad = 1
-  end
-  if q0 > vh
-    echo "ERROR: at 1 mV below its offset comparator $c read 1"
-    set bad = 1
-  end
   set late_$c = 1
   set dec_$c = 0
-  if q1 > vh
+  if void_$c eq 0
+    meas tran q0 FIND v(q_$c) AT=$&t0r
+    meas tran q1 FIND v(q_$c) AT=$&t1r
+    if q0 < -900 or q1 < -900 or tck1 < -900
+      echo "ERROR: a decision-time measure of comparator $c failed"
+      set bad = 1
+    end
+    if q0 > vh
+      echo "ERROR: at 1 mV below its offset comparator $c read 1"
+      set bad = 1
+    end
+  end
+  if void_$c eq 0 and q1 > vh
     meas tran tq1 WHEN v(q_$c)=$&vh RISE=LAST FROM=$&t1s TO=$&t1r
     if tq1 < -900
       echo "ERROR: the decision of comparator $c was not timed"
@@ -287,25 +323,35 @@ if $bad gt 0
 end
 * A comparator still at 0 when the engine would read it, half a period after the strobe at 1 mV
 * above its offset, is late: its flag is printed, and no time.
-echo "sign_late_1mv = $late_sign"
-if $late_sign eq 0
-  echo "sign_decision_ns = $dec_sign"
+if void_sign eq 0
+  echo "sign_late_1mv = $late_sign"
+  if $late_sign eq 0
+    echo "sign_decision_ns = $dec_sign"
+  end
 end
-echo "detector_late_1mv = $late_det"
-if $late_det eq 0
-  echo "detector_decision_ns = $dec_det"
+if void_det eq 0
+  echo "detector_late_1mv = $late_det"
+  if $late_det eq 0
+    echo "detector_decision_ns = $dec_det"
+  end
 end
-echo "low_late_1mv = $late_low"
-if $late_low eq 0
-  echo "low_decision_ns = $dec_low"
+if void_low eq 0
+  echo "low_late_1mv = $late_low"
+  if $late_low eq 0
+    echo "low_decision_ns = $dec_low"
+  end
 end
-echo "mid_late_1mv = $late_mid"
-if $late_mid eq 0
-  echo "mid_decision_ns = $dec_mid"
+if void_mid eq 0
+  echo "mid_late_1mv = $late_mid"
+  if $late_mid eq 0
+    echo "mid_decision_ns = $dec_mid"
+  end
 end
-echo "high_late_1mv = $late_high"
-if $late_high eq 0
-  echo "high_decision_ns = $dec_high"
+if void_high eq 0
+  echo "high_late_1mv = $late_high"
+  if $late_high eq 0
+    echo "high_decision_ns = $dec_high"
+  end
 end
 .endc
 .end

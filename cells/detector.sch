@@ -6,8 +6,8 @@ S {}
 E {}
 T {X0: x2 drive for the tail and four resets} 600 -340 0 0 0.2 0.2 {}
 T {M1: strong clocked tail, the pair limits the current at ss} 1160 -360 0 0 0.2 0.2 {}
-T {M2 M3: 100 um2 a side, 0.83 mV sigma for the pair;} 1160 -340 0 0 0.2 0.2 {}
-T {W/L = 100 for current at ss, 7.8 ns for 1 mV} 1160 -320 0 0 0.2 0.2 {}
+T {M2 M3: lvt, 100 um2 a side: gate drive up to 0.70 V} 1160 -340 0 0 0.2 0.2 {}
+T {common mode at ss, 1.5 mV sigma there} 1160 -320 0 0 0.2 0.2 {}
 T {M4 M5: lvt latch, halves the decision time at ss} 800 200 0 0 0.2 0.2 {}
 T {M6 M7: latch NMOS, 2 um2} 800 220 0 0 0.2 0.2 {}
 T {M8 to M11: resets, L = 0.5 for matching} 800 240 0 0 0.2 0.2 {}
@@ -90,7 +90,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -140 0 0 {name=M2
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -140 0 0 {name=M2
 L=1
 W=100
 body=vdd
@@ -102,10 +102,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1240 -140 0 1 {name=M3
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1240 -140 0 1 {name=M3
 L=1
 W=100
 body=vdd
@@ -117,7 +117,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -20 0 0 {name=M4

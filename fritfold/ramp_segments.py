@@ -2,7 +2,7 @@
 
 The deck (adc_cal, adc_ramp, adc_ramp_20m) calibrates with the engine co-simulated and writes
 cal.dat. This post reads the trim codes the engine left at the core's pins and converts the
-ramp in segments of SEGMENT conversions, each a transient of the same core and instrument with
+ramp in JOBS segments, each a transient of the same core and instrument with
 those codes loaded (benches/engine_loaded.sv: the product's decode path, no new search), run
 side by side. Each segment takes the deck's header and cells (run.sp, cells.spice), so it
 simulates the same models, corner and netlists as the calibration.
@@ -23,9 +23,8 @@ from fritfold import ramp_report as rr
 from fritfold.wrdata import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
-SEGMENT = 32        # conversions a segment
 FIRST_EDGE = 3      # rising edge of a segment's first strobe, counted from 0 at tper/2
-JOBS = 4
+JOBS = 4            # segments of a ramp, all side by side
 SINE = (64, 7)      # conversions, sine periods: 1.09375 MHz at 10 MS/s
 SINE_SEGMENTS = 4
 SINE_AMP_V = 0.39   # just inside full scale
@@ -172,13 +171,19 @@ def sndr_db(values, cycles):
     return 10 * np.log10(signal / rest)
 
 
+def segment_size(count, jobs):
+    """Conversions a segment: the ramp split into one segment a job."""
+    return -(-count // max(1, jobs))
+
+
 def plans_for(args, work, parts, image, tper):
     """(folder, deck, conversions) of each segment, and what the record asks."""
     plans = []
     if args.ramp:
         count, step_lsb, first_lsb = rr.RAMPS[args.ramp]
-        for k, n0 in enumerate(range(0, count, SEGMENT)):
-            n = min(SEGMENT, count - n0)
+        size = segment_size(count, args.jobs)
+        for k, n0 in enumerate(range(0, count, size)):
+            n = min(size, count - n0)
             x0 = -rr.FULL_SCALE_V + (first_lsb + n0 * step_lsb) * rr.LSB_V
             plans.append((work / f"segment{k}",
                           segment_deck(parts, image, tper, x0, step_lsb * rr.LSB_V, n), n))

@@ -20,11 +20,16 @@ PERIOD_S = 100e-9
 RESET_CYCLES = 3.2          # rst_n rises 0.2 period after the third falling edge, as in the fixture
 SEARCH_READS = (6, 7, 8, 9)  # falling edges after reset release that read det for bits 3 .. 0
 STOP_CYCLES = 12.5          # F9 is at 12 periods; the last half period lets the lines settle
-WAVE_STEP_S = 0.2e-9        # the transient's step, and the grid of its written waveforms
+WAVE_STEP_S = 0.2e-9        # the grid of the written waveforms
+SEARCH_MAX_STEP_S = 1e-9    # the transient's longest step; the edges set their own
 MID_CODE = 8
 
 SWEEP_MV = 60.0
-SWEEP_STEP_MV = 2.0       # a dc point costs about 2 s here (gmin stepping on every point)
+# the transfer from slow ramps of x in a transient: a dc sweep on this circuit starts gmin
+# stepping at every point (about 2 s a point); at 2.5 mV/us the stage lags by about 0.05 mV
+RAMP_HOLD_S = 0.5e-6
+RAMP_S = 48e-6
+RAMP_STEP_S = 40e-9
 # left out of the arms' line fits around x = 0: the rounded fold plus the largest untrimmed fold
 # error the trim covers (+-12 mV)
 WINDOW_V = 0.015
@@ -40,7 +45,7 @@ DRAW_MATCH_V = 1e-3
 
 SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_3", "hb1", "en1",
                   "busa", "busb", "fl1", "xdet.sp", "xdet.sn", "p1a", "p1b")
-SWEEP_COLUMNS = ("x", "d", "pf")
+SWEEP_COLUMNS = ("time", "x", "d", "pf")
 DEBUG_NODES = ("xdet.tail", "xdet.dp", "xdet.dn", "xdet.op", "xdet.on", "qd", "qbd",
                "xst1.m", "xst1.f1", "xst1.f2", "xst1.c", "xst1.mr", "p1a", "p1b", "o1", "f1",
                "inp", "inn", "ci2", "cn2", "s1", "s2")
@@ -178,7 +183,7 @@ Abr_obs [drs0 drs1 dfl1] [rs0 rs1 fl1] dac1
 .control
 set num_threads=1
 save {" ".join(f"v({c})" for c in SEARCH_COLUMNS[1:])}
-{debug}tran {WAVE_STEP_S} {tstop}
+{debug}tran {WAVE_STEP_S} {tstop} 0 {SEARCH_MAX_STEP_S}
 {"write search_nodes.raw" if save_nodes else ""}
 linearize {saved}
 set wr_singlescale
@@ -197,12 +202,12 @@ def sweep_deck(vdd, header, netlists, code):
         out = [f"alter Vt1_{k} dc = {vdd * b}" for k, b in enumerate(bits)]
         return "\n".join(out + [f"alter Vh1 dc = {vdd * half}", f"alter Vcal1 dc = {vdd * cal}"])
 
-    sweep = f"dc Vx {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m"
+    sweep = f"tran {RAMP_STEP_S:.4g} {RAMP_HOLD_S + RAMP_S:.4g} 0 {RAMP_STEP_S:.4g}"
     write = ("let x = v(xi)\nlet d = v(f1) - v(o1)\nlet pf = v(p1b) - v(p1a)\n"
              "set wr_singlescale\nset wr_vecnames\n")
     mid = "\n".join(f"Vt{s}_{k} t{s}_{k} 0 DC {vdd if k == 3 else 0}"
                     for s in (1, 2) for k in range(4))
-    return "* stage1_trim sweeps: stage 1's fold before and after the search\n" \
+    return "* stage1_trim ramps: stage 1's fold before and after the search\n" \
         + core_part(vdd, header, netlists) + f"""
 * the engine's lines held: clock low, trim 2 at code 8
 Vclk clk 0 0
@@ -213,8 +218,9 @@ Vcal1 cal1 0 0
 Vcal2 cal2 0 0
 Vcal3 cal3 0 0
 
-* the instrument: x through 50 ohm a leg at 1.1 V common mode
-Vx xi 0 DC 0
+* the instrument: x through 50 ohm a leg at 1.1 V common mode; 0 at the operating point, a slow
+* ramp across the fold in the transients
+Vx xi 0 DC 0 PWL(0 {-SWEEP_MV}m {RAMP_HOLD_S:.4g} {-SWEEP_MV}m {RAMP_HOLD_S + RAMP_S:.4g} {SWEEP_MV}m)
 Bp inpg 0 V = 1.1 + v(xi)/2
 Bn inng 0 V = 1.1 - v(xi)/2
 Rp inpg inp 50
@@ -339,9 +345,14 @@ def draw_check(wave, before_sweep, vdd):
 
 
 def read_sweep(path):
+    """The ramp's part of a transient: from the end of the hold on, x rising."""
     w = read_columns(path, SWEEP_COLUMNS, BenchError)
+    on = np.asarray(w["time"], float) >= RAMP_HOLD_S
+    w = {k: np.asarray(v, float)[on] for k, v in w.items()}
     if len(w["x"]) < 20:
         raise BenchError(f"{path}: too few points")
+    if np.any(np.diff(w["x"]) <= 0):
+        raise BenchError(f"{path}: x does not rise along the ramp")
     return w
 
 

@@ -1,8 +1,6 @@
-"""The comp_offset deck's measurements on ideal comparators of known offset and delay.
-
-The deck runs unchanged in ngspice except for its cells, which are replaced by stubs: each
-comparator samples sign(v(inp) - v(inn) - off) on clk's rising edge and shows it DELAY_NS later,
-and stage 1's pre-fold pair sits at 0.64 V and 0.66 V."""
+"""comp_offset on ideal comparators of known offset and delay: each comparator stub samples
+sign(v(inp) - v(inn) - off) on clk's rising edge and shows it DELAY_NS later, and stage 1's stub
+holds its pre-fold pair at 0.64 V and 0.66 V."""
 import re
 import shutil
 import subprocess
@@ -10,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-DECK = Path(__file__).parents[1] / "benches" / "comp_offset.sp"
+from fritfold import comp_offset as co
+
 VDD = 1.8
 DELAY_NS = 4.0
 OFFSETS_MV = {"Xs": 1.55, "Xl": -3.05, "Xm": 0.45, "Xh": 4.05, "Xd": -2.55, "Xk": 0.0}
@@ -70,22 +69,20 @@ x1 inp inn clk q qb vdd vss ideal_latch off={{off}}
 """
 
 
-def run_deck(tmp_path, offsets_mv, delay_ns=DELAY_NS):
+def run_deck(tmp_path, offsets_mv, delay_ns=DELAY_NS, cm_det=0.65):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    text = DECK.read_text()
-    title, body = text.split("\n", 1)
+    (tmp_path / "stubs.spice").write_text(stubs(delay_ns))
+    text = co.deck_text(co.OFFSET_DECK, [tmp_path / "stubs.spice"], {"cm_det": cm_det})
     for name, off in offsets_mv.items():
-        body, n = re.subn(rf"(?m)^({name}\s.*\s(comparator|detector))\s*$",
-                          rf"\1 off={off}m", body)
+        text, n = re.subn(rf"(?m)^({name}\s.*\s(comparator|detector))\s*$",
+                          rf"\1 off={off}m", text)
         assert n == 1, f"instance {name} not found in the deck"
     deck = tmp_path / "comp_offset.sp"
-    deck.write_text(title + "\n" + stubs(delay_ns) + body)
+    deck.write_text(text)
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
                        text=True, timeout=600)
-    figures = {m[0]: float(m[1]) for m in
-               re.findall(r"^(\w+) = (\S+)\s*$", r.stdout, re.M)}
-    return r, figures
+    return r, co.figures(r.stdout)
 
 
 def test_known_offsets_and_delay(tmp_path):
@@ -109,9 +106,54 @@ def test_late_decisions_are_flagged(tmp_path):
         assert f"{name}_decision_ns" not in figures
 
 
-def test_comparator_that_never_flips_voids_the_run(tmp_path):
+def test_comparator_that_never_flips_gives_no_figure(tmp_path):
     r, figures = run_deck(tmp_path, dict(OFFSETS_MV, Xl=50.0))
-    assert r.returncode != 0
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     assert "comparator low still reads 0" in r.stdout
-    assert "low_offset_mv" not in figures
-    assert "low_decision_ns" not in figures
+    assert re.search(r"^void_comparators: low\s*$", r.stdout, re.M)
+    for name in ("offset_mv", "decision_ns", "late_1mv"):
+        assert f"low_{name}" not in figures
+    assert figures["sign_offset_mv"] == pytest.approx(EXPECTED_MV["sign"], abs=0.01)
+    assert figures["detector_offset_mv"] == pytest.approx(EXPECTED_MV["detector"], abs=0.01)
+
+
+def test_comparator_above_the_ramp_gives_no_figure(tmp_path):
+    r, figures = run_deck(tmp_path, dict(OFFSETS_MV, Xd=-20.0))
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    assert "comparator det read 1 at the first step" in r.stdout
+    assert "detector_offset_mv" not in figures
+    assert figures["high_offset_mv"] == pytest.approx(EXPECTED_MV["high"], abs=0.01)
+
+
+def stub_env(tmp_path, monkeypatch, netlist_text):
+    (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+    (tmp_path / "cells.spice").write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_command_sets_the_detector_at_the_prefold_level(tmp_path, monkeypatch, capsys):
+    stub_env(tmp_path, monkeypatch, stubs(DELAY_NS).replace("v2 v2 vss 0.66", "v2 v2 vss 0.70"))
+    assert co.main() == 0
+    out = capsys.readouterr().out
+    figures = co.figures(out)
+    assert figures["prefold_mid_v"] == pytest.approx(0.67, abs=1e-6)
+    assert figures["prefold_diff_mv"] == pytest.approx(60.0, abs=1e-3)
+    assert figures["detector_cm_v"] == pytest.approx(0.67, abs=1e-6)
+    assert figures["sign_offset_mv"] == pytest.approx(0.0, abs=0.2)
+    assert "void_comparators: none" in out
+
+
+def test_command_without_a_cell_fails(tmp_path, monkeypatch):
+    stub_env(tmp_path, monkeypatch, stubs(DELAY_NS).replace(".subckt detector", ".subckt other"))
+    monkeypatch.chdir(tmp_path)
+    assert co.main() == 1
+
+
+def test_garbled_figures_fail():
+    with pytest.raises(co.BenchError, match="not a number"):
+        co.figures("sign_offset_mv = 1.5x\n")
+    with pytest.raises(co.BenchError, match="twice"):
+        co.figures("a = 1\na = 2\n")

@@ -82,9 +82,11 @@ def segment_wave(x0, step, count, codes=None):
 def test_segments_join_into_the_whole_ramp():
     count, step, first = rr.RAMPS["fine"]
     xs, cs = [], []
-    for n0 in range(0, count, rs.SEGMENT):
+    size = rs.segment_size(count, rs.JOBS)
+    assert size * rs.JOBS == count
+    for n0 in range(0, count, size):
         x0 = -rr.FULL_SCALE_V + (first + n0 * step) * rr.LSB_V
-        x, c = rs.segment_codes(segment_wave(x0, step * rr.LSB_V, rs.SEGMENT), rs.SEGMENT)
+        x, c = rs.segment_codes(segment_wave(x0, step * rr.LSB_V, size), size)
         xs.append(x)
         cs.append(c)
     r = rr.figures(np.concatenate(xs), np.concatenate(cs), step, first)
@@ -177,3 +179,10 @@ def test_sndr_falls_with_a_wrong_code_and_finds_the_signal_bin():
 def test_sndr_fails_on_a_short_record():
     with pytest.raises(rs.SegmentError):
         rs.sndr_db([1, 2, 3], 1)
+
+
+def test_segment_size_covers_the_ramp():
+    assert rs.segment_size(64, 4) == 16
+    assert rs.segment_size(128, 4) == 32
+    assert rs.segment_size(65, 4) == 17
+    assert rs.segment_size(10, 0) == 10

@@ -156,3 +156,25 @@ def test_garbled_sweep_fails():
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(st.BenchError, match="no waveform file"):
         st.read_sweep(tmp_path / "after.dat")
+
+
+def write_ramp(path, t, x):
+    rows = ["time x d pf"] + [f"{a:.9e} {b:.9e} {0.15 - 0.3 * abs(b):.9e} {6 * b:.9e}"
+                              for a, b in zip(t, x)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_ramp_read_drops_the_hold(tmp_path):
+    t = np.linspace(0, st.RAMP_HOLD_S + st.RAMP_S, 251)
+    x = np.interp(t, [0, st.RAMP_HOLD_S, st.RAMP_HOLD_S + st.RAMP_S], [-0.06, -0.06, 0.06])
+    write_ramp(tmp_path / "before.dat", t, x)
+    w = st.read_sweep(tmp_path / "before.dat")
+    assert w["time"][0] >= st.RAMP_HOLD_S
+    assert w["x"][0] > -0.06 and w["x"][-1] == pytest.approx(0.06)
+
+
+def test_ramp_that_does_not_rise_fails(tmp_path):
+    t = np.linspace(st.RAMP_HOLD_S, st.RAMP_HOLD_S + st.RAMP_S, 100)
+    write_ramp(tmp_path / "after.dat", t, np.linspace(0.06, -0.06, 100))
+    with pytest.raises(st.BenchError, match="does not rise"):
+        st.read_sweep(tmp_path / "after.dat")

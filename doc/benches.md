@@ -13,7 +13,7 @@ transient stops where cal_done rises (`stop when`, benches/adc_cal_run.inc). The
 cal.dat with the trim, half-step and switch lines at the core's pins.
 
 The deck's post, fritfold/ramp_segments.py, reads the trim codes at the end of cal.dat and
-converts the record in segments run side by side (four at a time). A segment is the same core
+converts the record in four segments run side by side (fritfold/ramp_segments.py, JOBS). A segment is the same core
 and instrument under signoff's header and cells for the run (run.sp up to its cells, and the
 parameters signoff restates after the deck), with the engine image benches/engine_loaded.sv. That
 image is the product's engine with cal_done held high and the trim lines driven with the codes
@@ -23,10 +23,10 @@ rising edge, and reads each code two rising edges after its strobe.
 
 | bench | record | segments | conversions a segment |
 |---|---|---|---|
-| adc_cal | 64-step ramp, 1 LSB, from 0.5 LSB above -400 mV | 2 | 32 |
+| adc_cal | 64-step ramp, 1 LSB, from 0.5 LSB above -400 mV | 4 | 16 |
 | adc_ramp | 128-step ramp, 0.5 LSB, from 0.25 LSB above -400 mV | 4 | 32 |
 | adc_ramp_20m | as adc_ramp, 50 ns period | 4 | 32 |
-| adc_ramp_quarter | 256-step ramp, 0.25 LSB, from 0.125 LSB above -400 mV (`make quarter`, ss) | 8 | 32 |
+| adc_ramp_quarter | 256-step ramp, 0.25 LSB, from 0.125 LSB above -400 mV (`make quarter`, ss) | 4 | 64 |
 | adc_sine | 64 conversions of a 390 mV, 1.09375 MHz sine (7 periods) | 4 | 16 |
 
 Each post prints its wall times: calibration_wall_s (the deck), segments_wall_s,
@@ -37,7 +37,22 @@ ramp_codes.txt in the run folder (input in mV, code, ideal code); `make main` na
 
 trtol stays at 1, the value ngspice sets where XSPICE devices are present. At 7 a segment ran
 2.5 times faster and its codes came out wrong (doc/failures.md). One microsecond of the converter
-costs about one minute of one idle core.
+costs about two minutes of one idle core. Two looser settings were tried on adc_ramp's four
+segments at tt and kept out: chgtol = 1e-13 (accepted time points halved, segments 2 times faster)
+changed 6 of 128 codes by one and made one step non-monotonic; bypass = 1 ran 1.4 times faster on
+a short segment with 14% fewer time points, so it changes the solution too and was not pursued.
+
+## Other command benches
+
+comp_offset finds stage 1's pre-fold level at x = 0 from an operating point of the drawn stage
+(benches/prefold_level.sp), then runs the comparators and the detector alone in one transient
+(benches/comp_offset.sp, cm_det set to that level): a coarse ramp of 1 mV a cycle finds each
+offset, a fine one of 0.2 mV a cycle gives it. With stage 1 inside the comparators' transient a
+sample took three times as long. A comparator that never crosses its ramp gives no figures and is
+named in void_comparators.
+
+stage1_trim reads the fold before and after the search from slow transient ramps of x (2.5 mV/us):
+a dc sweep of the same circuit starts gmin stepping at every point, about 2 s a point.
 
 ## Log messages
 

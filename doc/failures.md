@@ -276,14 +276,16 @@ Fix: the search runs as one clocked transient with the engine co-simulated (stag
 same seed the fold point and the pre-fold null part by 0.67 mV before trim, less than the 1.70 mV
 step, so the earlier cause (null and fold parting by more than a step) is not shown.
 
-## The detector does not decide at stage 1's pre-fold level at ss (open)
+## The detector does not decide at stage 1's pre-fold level at ss
 What failed: in the clocked search at ss the engine read the latch's held state on 7 of 30
-seeds; row 3 read -8.9 to +6.5 mV, 10 of 30 beyond +-5 mV.
-Cause: above about 0.67 V on its gates at 1.62 V and 0 C, the PMOS pair's drains do not lift the
-latch nodes to the buffers' threshold before clk falls (1 mV decides in 13 ns at 0.56 V, 45 ns at
+seeds; row 3 read -8.9 to +6.5 mV, 10 of 30 beyond +-5 mV. On seed 2 the first read saw 17.9 mV
+on the bus and the detector had not decided by clk's fall.
+Cause: above about 0.67 V on its gates at 1.62 V and 0 C, the pfet_01v8 pair (|Vt| near 0.9 V
+there with its source below vdd) has too little Vsg left, and its drains do not lift the latch
+nodes to the buffers' threshold before clk falls (1 mV decides in 13 ns at 0.56 V, 45 ns at
 0.66 V, not at all by 0.67 V); stage 1's pre-fold level spreads from 0.55 to 0.72 V over seeds.
-Fix: open. A detector that decides within the high phase up to about 0.72 V at ss, or a lower
-pre-fold level.
+Fix: the pair is pfet_01v8_lvt at the same size. comp_offset at ss, 30 seeds, pre-fold levels
+0.64 to 0.70 V: every seed decides, 2.2 to 2.4 ns at 1 mV, offset sigma 1.50 mV (limit 2).
 
 ## Untrimmed fold error beyond the trim's range (open)
 What failed: the fold error before trim has a sigma of 10.5 mV at ss against the 3 mV budget;
