@@ -289,9 +289,23 @@ Fix: the pair is pfet_01v8_lvt at the same size. comp_offset at ss, 30 seeds, pr
 
 ## Untrimmed fold error beyond the trim's range (open)
 What failed: the fold error before trim has a sigma of 10.5 mV at ss against the 3 mV budget;
-seeds 4, 11 and 30 read +19.2, +19.3 and -17.6 mV against a reach of about +-13 mV.
+seeds 4, 11 and 30 read +19.2, +19.3 and -17.6 mV against a reach of about +-13 mV. With the lvt
+detector pair (stage1_trim, 30 seeds at ss, drawn stage 1) the sigma before trim is 8.4 mV
+(-16.0 to +16.9 mV), 29 seeds end within +-3.7 mV and seed 4 (-16.04 mV before, code 15, one step
+1.57 mV) ends at -5.03 mV.
 Fix: open. Seed 11's earlier cause (the detector above its range) is not what the run shows: its
 four reads were right and the offset lies beyond the range.
+
+## The detector's threshold in the search (open)
+What failed: with the lvt pair every read decides in about 2 ns, but on seeds 3, 8 and 15 at ss
+the search ends one or two codes from the best (+3.2 mV on seed 15 where code 9 gives about
+-0.2 mV).
+Cause, read from the runs rather than isolated: the reads disagree with the bus difference the
+detector sees at its strobe by 5 to 7 mV on the bus (seed 15 read 1 at -6.9 mV, seed 3 read 0 at
++5.5 mV), where comp_offset, driving the detector through 50 ohm, reads a 1.5 mV sigma. In the
+search the bus hangs on the pre-fold nodes through the switches, so the strobe's kick through
+the 100 um2 pair and any state the latch keeps act on the input; most wrong reads repeat the read
+before. Fix: open.
 
 ## Comparator offset at 0.68 V common mode, ff (open)
 What failed: offset sigma 3.67 mV at ff over 30 seeds (limit of the comparator rows 2 mV).
