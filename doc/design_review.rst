@@ -103,17 +103,19 @@ column; open items also stand in signoff/pending.
      - The detector was measured at 0.5 V while stage 1's pre-fold level is 0.635 to 0.644 V.
      - high
      - Detector measured at the level the stage makes at each corner; seeds 1 and 11
-       reproduced inside stage1_trim.
-     - comp_offset and stage1_trim (one clocked transient a seed), ss, 30 seeds: the detector does
-       not decide within clk's high phase above about 0.67 V (stage 1's pre-fold level spreads from
-       0.55 to 0.72 V at ss), so row 3 reads -8.9 to +6.5 mV; seed 1's search read the held latch on
-       every step; seed 11's offset (+19.3 mV) lies beyond the trim's range. Open.
+       reproduced inside stage1_trim: above about 0.67 V at ss the pfet_01v8 pair did not
+       decide within clk's high phase. The pair is now pfet_01v8_lvt.
+     - comp_offset (an operating point of the drawn stage 1 for the level, then the
+       comparators), 30 seeds at tt, ss and ff: detector offset sigma 1.49, 1.50 and 1.51 mV at
+       0.56 to 0.73 V, every seed decides in under 2.4 ns. stage1_trim at ss, 30 seeds: row 3
+       reads -5.03 to +3.66 mV, seed 4 beyond the trim's reach; the detector's in-circuit reads
+       part from its ramp-measured offset on some seeds. Row 3 open (signoff/pending).
    * - L3
      - Bit comparators measured at 1.1 V only; stage outputs span 0.68 to 1.28 V.
      - medium
      - Offset and decision time over the span at ss and ff, 30 seeds.
-     - comp_offset at 0.68, 0.98 and 1.28 V, 30 seeds at ss and ff: 3.67 mV sigma at 0.68 V and ff
-       (limit 2 mV), at most 1.53 mV elsewhere. Open at the low end.
+     - comp_offset at 0.68, 0.98 and 1.28 V, 30 seeds at ss and ff: 3.5 mV sigma at 0.68 V and ff
+       (limit 2 mV), 1.95 mV at 0.68 V and ss, at most 1.51 mV elsewhere. Open at the low end.
    * - L4
      - Stage 1's slope 0.694 at ff (0.754 at ss): the winning max-pair device has 132 mV of
        source-drain at +400 mV.
