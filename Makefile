@@ -49,14 +49,15 @@ main: netlists logic layout
 sine: netlists logic layout
 	signoff sim signoff/fritfold.toml adc_sine --corner tt --out build/sine
 
-# stage 1's configuration first: it is short, and its layout checks are the converter's too
 # row 1's ramp at quarter-LSB steps at ss, where the static chain error sat between its samples
 quarter: netlists logic layout
 	signoff sim signoff/fritfold.toml adc_ramp_quarter --corner ss --out build/quarter
 
+# both configurations side by side; stage 1's report follows the converter's
 signoff: netlists logic layout
-	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
-	  signoff run signoff/fritfold.toml || status=1; exit $$status
+	@status=0; signoff run signoff/fritfold_stage1.toml > build/signoff_stage1.log 2>&1 & s1=$$!; \
+	  signoff run signoff/fritfold.toml || status=1; wait $$s1 || status=1; \
+	  cat build/signoff_stage1.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

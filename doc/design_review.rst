@@ -36,8 +36,9 @@ column; open items also stand in signoff/pending.
      - high
      - Trims 2 and 3 inject into the previous stage's output pair, which comparator k reads;
        range at least +-24 mV (stage 2) and +-30 mV (stage 3), steps at most 3.4 and 4.2 mV.
-     - Open: stage 2's step read 4.33 mV on an earlier revision; no configuration bench
-       measures the trim steps yet.
+     - stage_gain (project rows trim2_reach, trim2_step) at tt, ss and ff: trim 2 moves stage 2's
+       fold -7.4 / +6.5 mV at its input (step 0.93 mV) against +-24 mV; a unit 3.5 times wider
+       reached +-13.5 mV and raised the max-cell loop gain to 0.793. Open; trim 3 not measured.
    * - R4
      - Decisions read on the edge that makes them.
      - high

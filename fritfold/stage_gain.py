@@ -1,4 +1,5 @@
-"""Command bench stage_gain: the fold stages' gain, the max pair's room and the max-cell loop gain."""
+"""Command bench stage_gain: the fold stages' gain, the max pair's room, the max-cell loop gain and
+trim 2's reach at stage 2's input."""
 import os
 import re
 import subprocess
@@ -39,7 +40,8 @@ CODES = {"c": (1, 0, 0, 0), "a": (0, 0, 0, 0), "b": (1, 1, 1, 1)}
 PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 COLUMNS = ("x", "out1", "ref1", "out2", "ref2", "pa1", "pb1", "m1", "fa1", "fb1",
-           "pa2", "pb2", "m2", "fa2", "fb2", "pa1a", "pb1a", "pa1b", "pb1b")
+           "pa2", "pb2", "m2", "fa2", "fb2", "pa1a", "pb1a", "pa1b", "pb1b",
+           "out2a", "ref2a", "out2b", "ref2b")
 
 
 class StageGainError(Exception):
@@ -234,6 +236,7 @@ def sweep_deck(vdd, header, netlists):
               "let pa2 = v(p2ac)", "let pb2 = v(p2bc)",
               "let m2 = v(xst2c.m)", "let fa2 = v(xst2c.f1)", "let fb2 = v(xst2c.f2)",
               "let pa1a = v(p1aa)", "let pb1a = v(p1ba)", "let pa1b = v(p1ab)", "let pb1b = v(p1bb)",
+              "let out2a = v(o2a)", "let ref2a = v(f2a)", "let out2b = v(o2b)", "let ref2b = v(f2b)",
               "wrdata stage_gain_sweep.dat " + " ".join(COLUMNS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -290,6 +293,24 @@ def results(text, names):
     return {n: float(found[n]) for n in names}
 
 
+def trim2_reach(x2, d2_by_code, fold_mid):
+    """Trim 2's reach at stage 2's input, from stage 2's fold on the code-8 copy's input axis
+    with trim 2 at codes 0 and 15 (the trim shifts stage 1's output pair, so the fold moves
+    against it on that axis): the shift at each end code from code 8, the step, and the smaller
+    reach of the two ends."""
+    folds = {code: stage_fit(x2, d, ARM_START * V_R, STAGE2_ARM_END * V_R,
+                             f"stage 2 at trim 2 code {code}", guess=fold_mid)[2]
+             for code, d in d2_by_code.items()}
+    lo, hi = folds[0] - fold_mid, folds[15] - fold_mid
+    if lo * hi >= 0:
+        raise StageGainError(f"trim 2's end codes move stage 2's fold the same way "
+                             f"({lo * 1e3:.3f}, {hi * 1e3:.3f} mV)")
+    return [("trim2_shift_code0_mv", lo * 1e3, ".3f"),
+            ("trim2_shift_code15_mv", hi * 1e3, ".3f"),
+            ("trim2_step_mv", abs(hi - lo) / 15 * 1e3, ".3f"),
+            ("trim2_reach_mv", min(abs(lo), abs(hi)) * 1e3, ".3f")]
+
+
 def analyse(coarse, fine):
     """Every printed figure from the two sweeps, as (name, value, format) rows."""
     x = coarse["x"]
@@ -314,6 +335,8 @@ def analyse(coarse, fine):
                  (f"stage{stage}_gain_error_right_pct", errors[1], ".3f"),
                  (f"stage{stage}_gain_error_worst_pct", max(errors, key=abs), ".3f")]
     rows.append(("stage1_fold_x_mv", s1[2] * 1e3, ".3f"))
+    rows += trim2_reach(x2, {0: (coarse["out2a"] - coarse["ref2a"])[upper],
+                             15: (coarse["out2b"] - coarse["ref2b"])[upper]}, s2[2])
 
     one = ("pa1", "pb1", "m1", "fa1", "fb1")
     two = ("pa2", "pb2", "m2", "fa2", "fb2")

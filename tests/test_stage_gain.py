@@ -118,3 +118,27 @@ def test_decks_hold_the_loads_and_codes():
     assert "xtrim2a loa loa loa loa loa o1a f1a" in text
     assert "xtrim2b hib hib hib hib lob o1b f1b" in text
     assert "xtrim2c hic loc loc loc loc o1c f1c" in text
+
+
+def stage2_output(x2, fold):
+    return sg.V_R - np.abs(x2 - fold)
+
+
+def test_trim2_reach_known():
+    x2 = np.arange(-0.15, 0.15 + 1e-9, 5e-4)
+    got = dict((n, v) for n, v, _ in sg.trim2_reach(
+        x2, {0: stage2_output(x2, 0.029), 15: stage2_output(x2, -0.022)}, 0.001))
+    assert got["trim2_shift_code0_mv"] == pytest.approx(28.0, abs=1e-6)
+    assert got["trim2_shift_code15_mv"] == pytest.approx(-23.0, abs=1e-6)
+    assert got["trim2_step_mv"] == pytest.approx(51.0 / 15, abs=1e-6)
+    assert got["trim2_reach_mv"] == pytest.approx(23.0, abs=1e-6)
+    # the other way round: the smaller end is still the reach
+    got = dict((n, v) for n, v, _ in sg.trim2_reach(
+        x2, {0: stage2_output(x2, -0.020), 15: stage2_output(x2, 0.030)}, 0.0))
+    assert got["trim2_reach_mv"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_trim2_one_sided_fails():
+    x2 = np.arange(-0.15, 0.15 + 1e-9, 5e-4)
+    with pytest.raises(sg.StageGainError, match="same way"):
+        sg.trim2_reach(x2, {0: stage2_output(x2, 0.01), 15: stage2_output(x2, 0.02)}, 0.0)

@@ -319,3 +319,15 @@ by a relative path that the segments' own folders could not reach; d_cosim only 
 ("mismatched XSPICE/co-simulator input counts") and simulated with no engine.
 Fix: the run folder is resolved to an absolute path, and a segment whose log carries that warning
 fails.
+
+## Trim 2's reach at stage 2's input (open)
+What failed: stage_gain, with stage 2's fold read on the code-8 chain's input axis at trim 2
+codes 0 and 15, gives -7.4 / +6.5 mV at tt (-7.6 / +6.6 at ss, -7.4 / +6.5 at ff), step 0.93 mV,
+against the +-24 mV the review asks (R3). An earlier scratch bench read 3.66 mV a step as the shift
+of stage 1's out - fref at x = +200 mV, before the max pair's L = 0.65 revision.
+Cause: trim_dac2 injects into stage 1's follower outputs, whose impedance is about n V_T / I of the
+winning max-pair device and the replica; the L = 0.65 revision lowered it.
+Attempt: the unit 3.5 times wider (W = 1.47, L = 20): step 1.92 mV, reach +13.5 / -15.3 mV, and the
+max-cell loop gain at code 15 rose from 0.743 to 0.793 (tt), since the injected current adds to
+the followers' and the step falls as it grows. Reverted. Fix: open; the trim needs an injection
+point with a resistive impedance (stage 2's own pre-fold nodes, as trim 1 uses stage 1's).
