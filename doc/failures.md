@@ -300,25 +300,13 @@ four reads were right and the offset lies beyond the range.
 What failed: with the lvt pair every read decides in about 2 ns, but on seeds 3, 8 and 15 at ss
 the search ends one or two codes from the best (+3.2 mV on seed 15 where code 9 gives about
 -0.2 mV).
-Cause, read from the runs rather than isolated: the reads disagree with the bus difference the
-detector sees at its strobe by 5 to 7 mV on the bus (seed 15 read 1 at -6.9 mV, seed 3 read 0 at
-+5.5 mV), where comp_offset, driving the detector through 50 ohm, reads a 1.5 mV sigma. In the
-search the bus hangs on the pre-fold nodes through the switches, so the strobe's kick through
-the 100 um2 pair and any state the latch keeps act on the input; most wrong reads repeat the read
-before. Fix: open.
-
-## Comparator offset at 0.68 V common mode, ff (open)
-What failed: offset sigma 3.67 mV at ff over 30 seeds (limit of the comparator rows 2 mV).
-Cause, expected rather than isolated: the preamplifier's resistor tail loses current at the low
-common mode. Fix: open.
-
-## Ramp segments ran without their engine
-What failed: a re-run of the segmented ramp read valid low at every conversion.
-Cause: the post was started with a relative SIGNOFF_DIR, so the loaded engine's image was named
-by a relative path that the segments' own folders could not reach; d_cosim only warned
-("mismatched XSPICE/co-simulator input counts") and simulated with no engine.
-Fix: the run folder is resolved to an absolute path, and a segment whose log carries that warning
-fails.
+Cause, shown on seed 15 re-run with its nodes saved (STAGE1_TRIM_SAVE_NODES=1): the strobe kicks
+the bus. The tail's rise couples through the 100 um2 pair's gate capacitance onto the bus lines,
+which hang on the pre-fold nodes through the switches: the bus common mode jumps 35 to 75 mV, and
+its difference moves +5 to +9 mV within 0.6 ns of the strobe, before the latch decides (read 11:
+-6.9 mV before the strobe, +0.7 mV at 0.6 ns, +4.9 mV at 1 ns; read 1). comp_offset drives the
+detector through 50 ohm a leg and does not see it. Fix: open (a buffer between bus and detector,
+or a pair with less gate charge).
 
 ## Trim 2's reach at stage 2's input (open)
 What failed: stage_gain, with stage 2's fold read on the code-8 chain's input axis at trim 2
