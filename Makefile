@@ -53,11 +53,11 @@ sine: netlists logic layout
 quarter: netlists logic layout
 	signoff sim signoff/fritfold.toml adc_ramp_quarter --corner ss --out build/quarter
 
-# both configurations side by side; stage 1's report follows the converter's
+# stage 1's configuration first: alongside the converter's it would slow the calibrations that
+# start together
 signoff: netlists logic layout
-	@status=0; signoff run signoff/fritfold_stage1.toml > build/signoff_stage1.log 2>&1 & s1=$$!; \
-	  signoff run signoff/fritfold.toml || status=1; wait $$s1 || status=1; \
-	  cat build/signoff_stage1.log; exit $$status
+	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
+	  signoff run signoff/fritfold.toml || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,7 @@ transient stops where cal_done rises (`stop when`, benches/adc_cal_run.inc). The
 cal.dat with the trim, half-step and switch lines at the core's pins.
 
 The deck's post, fritfold/ramp_segments.py, reads the trim codes at the end of cal.dat and
-converts the record in four segments run side by side (fritfold/ramp_segments.py, JOBS). A segment is the same core
+converts the record in segments run side by side, four or eight (`--jobs`). A segment is the same core
 and instrument under signoff's header and cells for the run (run.sp up to its cells, and the
 parameters signoff restates after the deck), with the engine image benches/engine_loaded.sv. That
 image is the product's engine with cal_done held high and the trim lines driven with the codes
@@ -24,8 +24,8 @@ rising edge, and reads each code two rising edges after its strobe.
 | bench | record | segments | conversions a segment |
 |---|---|---|---|
 | adc_cal | 64-step ramp, 1 LSB, from 0.5 LSB above -400 mV | 4 | 16 |
-| adc_ramp | 128-step ramp, 0.5 LSB, from 0.25 LSB above -400 mV | 4 | 32 |
-| adc_ramp_20m | as adc_ramp, 50 ns period | 4 | 32 |
+| adc_ramp | 128-step ramp, 0.5 LSB, from 0.25 LSB above -400 mV | 8 | 16 |
+| adc_ramp_20m | as adc_ramp, 50 ns period | 8 | 16 |
 | adc_ramp_quarter | 256-step ramp, 0.25 LSB, from 0.125 LSB above -400 mV (`make quarter`, ss) | 4 | 64 |
 | adc_sine | 64 conversions of a 390 mV, 1.09375 MHz sine (7 periods) | 4 | 16 |
 
