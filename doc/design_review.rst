@@ -86,8 +86,8 @@ column; open items also stand in signoff/pending.
      - A comparator's kickback reaches the next comparator through the stage as it strobes.
      - high
      - Cascoded preamplifier in each comparator.
-     - core_kick (loaded core): 3.0 mV at x at most at tt. Open at ss and ff; not in the
-       model.
+     - core_kick (loaded core, schematic): at most 3.0 mV at x at tt, 0.92 mV at ss and 6.26 mV
+       at ff (bit 5). Open at ff; not in the model.
    * - Case 4
      - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
      - medium
@@ -98,8 +98,9 @@ column; open items also stand in signoff/pending.
      - high
      - Calibrate once and convert the ramp in segments with the codes found loaded, side by
        side (doc/benches.md); trtol kept at 1 after 7 gave wrong codes.
-     - adc_ramp at tt: 158 s calibration and 321 s of segments under load, missing codes 0,
-       largest error 1 LSB. Open on one core: the segments' times add to about 20 minutes.
+     - Whole run of 38275eb on a clean clone (52 minutes): adc_cal 1265 to 1291 s, adc_ramp
+       1615 s of 1800 (now eight segments), missing codes 0, row 1 1 LSB at tt and ss, 2 at ff.
+       Open on one core, and against the 30-minute aim (signoff/pending ci_time).
    * - L2
      - The detector was measured at 0.5 V while stage 1's pre-fold level is 0.635 to 0.644 V.
      - high
