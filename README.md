@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole `signoff run signoff/fritfold.toml` of commit 9d1a1e5 on a clean clone (2026-12-22, by .ci/run with an empty HOME; SIGNOFF OPEN, faults 2 of 2 caught, 90 tests passed; later commits changed only documents and pending reasons); written by tools/results.py from that run's report.
+From the whole run of commit 652a3bd on a clean clone (2026-12-23, .ci/run with an empty HOME, 49 minutes on 8 cores: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 151 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -36,12 +36,12 @@ From the whole `signoff run signoff/fritfold.toml` of commit 9d1a1e5 on a clean 
 | ramp_nonmonotonic | 0 | <= 0 | tt | schematic | met |
 | ramp_code_error | 2 | <= 1 | ff | schematic | missed |
 | missing_codes | 0 | <= 0 | tt | schematic | met |
-| stage1_fold_error | 13.05 | >= -5 and <= 5 | ss sample 11 | schematic | missed |
-| maxcell_error | 5.569 | <= 8 | ff | schematic | met |
-| maxcell_hysteresis | 0.5712 | <= 2 | ss | schematic | met |
-| power | 4.649 | <= 5 | tt | schematic | met |
-| sign_comparator_offset | 1.634 | sigma <= 2 | ff, sigma of 30 samples | schematic | met |
-| detector_offset | 0.8102 | sigma <= 2 | tt, sigma of 30 samples | schematic | met |
+| stage1_fold_error | -5.028 | >= -5 and <= 5 | ss sample 4 | configured | missed |
+| maxcell_error | 4.681 | <= 8 | ff | configured | met |
+| maxcell_hysteresis | 1.183 | <= 2 | ss | configured | met |
+| power | 4.658 | <= 5 | tt | schematic | met |
+| sign_comparator_offset | 1.036 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
+| detector_offset | 1.505 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
 | model_missing_codes | - | <= 0 | - | - | not built |
 | model_dnl | - | <= 0.8 | - | - | not built |
 | model_inl | - | <= 0.5 | - | - | not built |
@@ -57,23 +57,27 @@ From the whole `signoff run signoff/fritfold.toml` of commit 9d1a1e5 on a clean 
 | logic_route | 0 | <= 0 | tt | configured | met |
 | missing_codes_20msps | 5 | <= 0 | tt | schematic | missed (stretch) |
 | model_sndr_nyquist | - | >= 33 | - | - | not built |
+| stage1_gain_error | 1.573 | >= -0.5 and <= 0.5 | tt | configured | missed |
+| stage2_gain_error | 2.955 | >= -0.5 and <= 0.5 | ss | configured | missed |
+| trim2_reach | 6.493 | >= 24 | tt | configured | missed |
+| trim2_step | 0.947 | <= 3.4 | ss | configured | met |
+| maxcell_loop_gain | 0.7469 | <= 0.8 | ss | configured | met |
+| stage1_maxcell_error | 4.681 | <= 8 | ff | layout | met |
 <!-- results:end -->
 
-Since that run (a whole run of the present revision on a clean clone started at 07:02 on
-2026-12-23, by .ci/run with an empty HOME; the table above is not yet rewritten from it):
-signoff/fritfold_stage1.toml ended SIGNOFF PASS, with stage 1 drawn and extracted
-(stage1_maxcell_error 0.84, 0.93 and 4.68 mV at tt, ss and ff, limit 8 mV; fold_stage1
-30,843 um2 with 2,149 fF of wiring, trim_dac1 11,171 um2; DRC and LVS clean; both planted faults
-caught). In the converter configuration on the drawn stage, row 1 (ramp_code_error) read 1 LSB at
-tt, ss and ff and row 2 (missing_codes) 0 at tt; row 4 (maxcell_error) read 0.84, 0.93 and 4.68 mV
-with hysteresis at most 1.18 mV; row 5 (power) read 4.654 mW at tt, plus 73 to 103 uW of logic
-from the flow; row 3 read -9.4 to +12.9 mV at ss on 29 seeds
-(signoff/pending).
+Later commits change only documents and pending reasons. In that run stage 1 and its trim DAC are
+drawn and extracted (fold_stage1 30,843 um2, trim_dac1 11,171 um2; DRC and LVS clean; both planted
+layout and schematic faults caught), and every converter bench simulates them as extracted. Bench
+wall times on the loaded machine: adc_cal 1344 to 1376 s, adc_ramp 1377 s (limit 1800 each),
+adc_ramp_20m 474 s, adc_power 571 s, stage1_trim 153 to 755 s a seed (limit 1200), stage_fold 280 s,
+comp_offset under 30 s a seed, stage_gain about 90 s, logic_flow 78 s. The logic adds 73 to 103 uW
+to row 5 (logic_flow, from the flow's power report).
 
-Sources: "schematic" is the xschem leaf cells netlisted with their junction areas, under the
-hand-written SPICE core with estimated wire loads; "layout" is stage 1 and its trim DAC as
-drawn and extracted (capacitance only), which every converter bench now simulates; the
-real-number model is not built. Every unmet row, cell and fault is listed in
+Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
+their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and
+extracted (capacitance only); "configured" is a command bench on its cell's netlist (the drawn
+stage 1 as extracted, the other leaf cells from their schematics); "layout" is stage 1 alone as
+extracted. The real-number model is not built. Every unmet row, cell and fault is listed in
 [signoff/pending](signoff/pending) with its best figure and reason.
 
 ## Two commands
@@ -82,9 +86,10 @@ On a fresh machine of this kind (`chip`: ngspice, xschem, Icarus, Yosys, the sky
 `$PDK_ROOT`, and `signoff`):
 
     make main      # the main job: calibration then row 2's 128-step ramp at typical, on transistors
-    make test      # the tests: the whole `signoff run signoff/fritfold.toml`, then pytest
+    make test      # the tests: the whole `signoff run` of both configurations, then pytest
 
-`make main` takes about 7 minutes on four idle cores and prints where the codes are
+`make main` (a calibration, then eight segments side by side; 23 minutes on the loaded machine of
+the whole run, not timed idle) prints where the codes are
 (build/main/spec/adc_ramp/tt/ramp_codes.txt: input, code, ideal code). `make test` runs pytest
 even when the sign-off fails, and fails if either did.
 
