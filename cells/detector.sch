@@ -6,7 +6,7 @@ S {}
 E {}
 T {X0: x2 drive for the tail and four resets} 600 -340 0 0 0.2 0.2 {}
 T {M1: strong clocked tail, the pair limits the current at ss} 1160 -360 0 0 0.2 0.2 {}
-T {M2 M3: lvt, 100 um2 a side: gate drive up to 0.70 V} 1160 -340 0 0 0.2 0.2 {}
+T {M2 M3: lvt, 100 um2 a side: decides at 0.56 to 0.73 V} 1160 -340 0 0 0.2 0.2 {}
 T {common mode at ss, 1.5 mV sigma there} 1160 -320 0 0 0.2 0.2 {}
 T {M4 M5: lvt latch, halves the decision time at ss} 800 200 0 0 0.2 0.2 {}
 T {M6 M7: latch NMOS, 2 um2} 800 220 0 0 0.2 0.2 {}

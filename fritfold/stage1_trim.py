@@ -353,6 +353,8 @@ def read_sweep(path):
         raise BenchError(f"{path}: too few points")
     if np.any(np.diff(w["x"]) <= 0):
         raise BenchError(f"{path}: x does not rise along the ramp")
+    if w["x"][-1] < 0.99e-3 * SWEEP_MV:
+        raise BenchError(f"{path}: the ramp ends at {w['x'][-1] * 1e3:.1f} mV, short of +{SWEEP_MV:g} mV")
     return w
 
 

@@ -178,3 +178,10 @@ def test_ramp_that_does_not_rise_fails(tmp_path):
     write_ramp(tmp_path / "after.dat", t, np.linspace(0.06, -0.06, 100))
     with pytest.raises(st.BenchError, match="does not rise"):
         st.read_sweep(tmp_path / "after.dat")
+
+
+def test_ramp_cut_short_fails(tmp_path):
+    t = np.linspace(st.RAMP_HOLD_S, st.RAMP_HOLD_S + st.RAMP_S / 2, 100)
+    write_ramp(tmp_path / "after.dat", t, np.linspace(-0.06, 0.0, 100))
+    with pytest.raises(st.BenchError, match="short of"):
+        st.read_sweep(tmp_path / "after.dat")
