@@ -1,23 +1,4 @@
 Fritfold comp_offset: comparators over the stage outputs' common modes, the detector at stage 1's pre-fold level
-* fritfold/comp_offset.py runs it after benches/prefold_level.sp, and sets cm_det to the level found
-* Each comparator is driven differentially through 50 ohm a leg from a slow ramp that moves by one
-* step a clock cycle, so strobe k sees x0 + k*step. The input at which q first reads 1 (read on
-* clk's falling edge, as the engine does) is the offset, halfway between the last 0 and the first 1.
-* A coarse ramp (-12 to +12 mV, 1 mV a cycle) finds each offset; a fine ramp (0.2 mV a cycle,
-* from 3.5 mV below to 2.1 mV above the coarse figure, after three reads that do not count) gives
-* it. The fine window reaches further down: the first reads after a transient's start, and the
-* coarse ramp's larger overdrive, put a comparator's first 1 late (at 0.68 V, tt and ff, 2 of 30).
-* A comparator whose ramp starts above its threshold or never crosses it gives no figures, and
-* prints its name in void_comparators; the others are still measured.
-* The sign comparator sits at 1.1 V, three more copies of the comparator at the ends and the middle
-* of the common modes the stage outputs give (0.68 V, stage 2 at ff, to 1.28 V, stage 1 at ss).
-* The detector's ramp rides on cm_det, the mean of stage 1's pre-fold pair at x = 0 with its trim
-* at code 8 and the half step on (the search's first state), from an operating point of the same
-* sample (a stage 1 in this transient tripled its cost).
-* A third, short run on the same draw puts 1 mV overdrive about each measured offset for the
-* decision times; a comparator that has not decided by the engine's read is flagged late. A sixth
-* comparator, fed through 50 ohm plus a 3.3 kohm res_high_po a leg (a stage's output impedance),
-* gives the kickback 5 ns after its strobe.
 
 .param tper=100n          $ 10 MS/s
 .param tclk0=50n          $ first rising edge of the clock source starts here (1 ns edges)
@@ -131,7 +112,9 @@ end
 save clk q_sign q_low q_mid q_high q_det kinp kinn i(Vdds)
 + xp_sign xn_sign xp_low xn_low xp_mid xn_mid xp_high xn_high xp_det xn_det
 
-* pass 0 the coarse ramp, pass 1 the fine one
+* pass 0 the coarse ramp, pass 1 the fine one; the fine window reaches further down and its
+* first three reads do not count: the first reads after a transient's start, and the coarse
+* ramp's larger overdrive, put a comparator's first 1 late (0.68 V, tt and ff, 2 of 30)
 let pass = 0
 while pass < 2
   if pass gt 0

@@ -1,10 +1,8 @@
 Fritfold prefold_level: stage 1's pre-fold pair at x = 0, trim code 8 with the half step on
-* the level the detector reads in the search's first state; comp_offset sets its detector there
-* iref as the converter benches make it, the input at 1.1 V through 50 ohm a leg, the trim lines
-* through kit buffers, trim 2 at code 8 on stage 1's output pair as in the core
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* iref as the converter benches make it
 Vbg vbg 0 1.2
 Visense vbg nrref 0
 xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1

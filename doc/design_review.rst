@@ -55,13 +55,16 @@ column; open items also stand in signoff/pending.
      - The stage does not fit in 1.62 V with NMOS splitting and loads to vdd.
      - high
      - Folded stage: PMOS splitting devices over loads to vss, PMOS max pair.
-     - headroom bench at ss and ff (doc/headroom.md). Open: not re-run on the last revision.
+     - headroom bench at ss and ff on the present stage (doc/headroom.md, schematic, seed 1):
+       smallest margin 0.45 mV at ss (MC1/MC2 at +-500 mV over-range), 61.5 mV at ff, against
+       100 mV. Open.
    * - R7
      - The detector reads the pre-fold level, where an NMOS-input strongARM fails.
      - high
-     - PMOS-input detector; its offset row at its own common mode.
-     - comp_offset (detector_offset) with the detector at stage 1's pre-fold level from a
-       stage 1 in the same deck (see L2).
+     - PMOS-input detector, its pair lvt for gate drive at ss; its offset row at its own common
+       mode.
+     - comp_offset (detector_offset) with the detector at stage 1's pre-fold level from an
+       operating point of the drawn stage 1 (see L2). Met at tt, ss and ff.
    * - R8
      - In strong inversion the exact correction needs loop gain 0.83, over the 0.8 ceiling.
      - medium
@@ -130,8 +133,8 @@ column; open items also stand in signoff/pending.
      - Max-cell loop gain 0.89 at ss, 0.915 with stage 2's trim at code 15, unmeasured.
      - medium
      - Loop gain printed at every corner at both end codes.
-     - stage_gain, project row maxcell_loop_gain: 0.743 at tt (drawn stage 1), at most 0.747 at
-       ss (schematic). Closed; hysteresis over seeds not built.
+     - stage_gain, project row maxcell_loop_gain, drawn stage 1: 0.743 at tt, 0.747 at ss, 0.681
+       at ff (whole run of 652a3bd). Closed; hysteresis over seeds not built.
    * - L6
      - The trim bench searched with `alter` and fresh operating points.
      - medium

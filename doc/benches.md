@@ -49,7 +49,13 @@ comp_offset finds stage 1's pre-fold level at x = 0 from an operating point of t
 (benches/comp_offset.sp, cm_det set to that level): a coarse ramp of 1 mV a cycle finds each
 offset, a fine one of 0.2 mV a cycle gives it. With stage 1 inside the comparators' transient a
 sample took three times as long. A comparator that never crosses its ramp gives no figures and is
-named in void_comparators.
+named in void_comparators. Each comparator is driven differentially through 50 ohm a leg from a
+ramp that moves one step a clock cycle; the offset is halfway between the inputs of the last 0 and
+the first 1, each decision read on clk's falling edge as the engine reads it. The sign comparator
+sits at 1.1 V, three copies at 0.68, 0.98 and 1.28 V (the stage outputs' span), the detector at
+cm_det. A third, short run puts 1 mV of overdrive about each offset for the decision times (a
+comparator still at 0 when the engine would read it is flagged late), and a sixth comparator fed
+through 50 ohm plus 3.3 kohm a leg gives the kickback 5 ns after its strobe.
 
 stage1_trim reads the fold before and after the search from slow transient ramps of x (2.5 mV/us):
 a dc sweep of the same circuit starts gmin stepping at every point, about 2 s a point.

@@ -327,3 +327,11 @@ Cause, read from the run: the ends of the ramp move inward as the chain's gain i
 (stage 1 -1.14%, stage 2 -2.95%, stage_gain); the trims that the faster detector finds at ff
 (7, 8, 11) leave no room for it, where the slower detector's had left 1 LSB.
 Fix: open; the stage gains (rows stage1_gain_error, stage2_gain_error) are the cause to mend.
+
+## comp_offset's fine ramp started above a comparator's threshold
+What failed: the first cut of the two-ramp comp_offset voided the 0.68 V comparator on 2 of 30
+seeds at tt and at ff: its fine ramp, 2.1 mV below the coarse figure, read 1 at its first step.
+Cause: the first reads after a transient's start, and the coarse ramp's 1 mV steps of overdrive,
+put the comparator's first 1 later than its threshold by more than 2.1 mV.
+Fix: the fine ramp starts 4.1 mV below the coarse figure and its first three reads do not count;
+30 seeds at ff then gave a figure on every seed (sigma 3.5 mV at 0.68 V).
