@@ -323,7 +323,7 @@ point with a resistive impedance (stage 2's own pre-fold nodes, as trim 1 uses s
 ## Row 1 at ff after the lvt detector (open)
 What failed: adc_cal at ff read 2 LSB (whole run of 38275eb): code 2 at -393.75 mV, and the lower
 end one code high from -394 to -270 mV while the upper end reads one code low.
-Cause, read from the run: the ends of the ramp move inward as the chain's gain is low at ff
+Cause, inferred and not isolated: the ends of the ramp move inward as the chain's gain is low at ff
 (stage 1 -1.14%, stage 2 -2.95%, stage_gain); the trims that the faster detector finds at ff
 (7, 8, 11) leave no room for it, where the slower detector's had left 1 LSB.
 Fix: open; the stage gains (rows stage1_gain_error, stage2_gain_error) are the cause to mend.
