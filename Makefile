@@ -3,6 +3,7 @@
 #   make decks      regenerate the headroom deck (tools/mkheadroom.py)
 #   make netlists   netlist every schematic with xschem into build/cells/*.spice
 #   make layout     draw stage 1 and its trim DAC with Magic into build/layout
+#   make pex        their extraction with parallel fingers merged, for the converter benches
 #   make main       row 2's ramp at typical (the main job)
 #   make sine       a 1.09 MHz sine record at typical beside an ideal quantizer
 #   make quarter    row 1's ramp at quarter-LSB steps at ss
@@ -13,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all decks netlists logic layout main sine quarter test signoff pytest clean
+.PHONY: all decks netlists logic layout pex main sine quarter test signoff pytest clean
 
 all: netlists logic
 
@@ -41,21 +42,28 @@ layout: layout/stage1.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage1.tcl > build/layout.log 2>&1
 	@for c in fold_stage1 trim_dac1; do test -s build/layout/$$c.gds || { echo "Magic wrote no $$c.gds (build/layout.log)"; exit 1; }; done
 
-main: netlists logic layout
+# signoff's extraction of the drawn cells (the netlist its checks simulate), then one instance a
+# group of parallel fingers: the converter benches run about twice as fast
+pex: netlists layout
+	signoff extract signoff/fritfold_stage1.toml fold_stage1 trim_dac1
+	@mkdir -p build/pex
+	for c in fold_stage1 trim_dac1; do $(PYTHON) -m fritfold.pex_merge build/extracted/$$c.spice build/pex/$$c.spice || exit 1; done
+
+main: netlists logic layout pex
 	signoff sim signoff/fritfold.toml adc_ramp --corner tt --out build/main
 	@echo "codes (input, code, ideal): build/main/spec/adc_ramp/tt/ramp_codes.txt"
 
 # the transistor sine record near 1 MHz beside an ideal quantizer on the same instants
-sine: netlists logic layout
+sine: netlists logic layout pex
 	signoff sim signoff/fritfold.toml adc_sine --corner tt --out build/sine
 
 # row 1's ramp at quarter-LSB steps at ss, where the static chain error sat between its samples
-quarter: netlists logic layout
+quarter: netlists logic layout pex
 	signoff sim signoff/fritfold.toml adc_ramp_quarter --corner ss --out build/quarter
 
 # stage 1's configuration first: alongside the converter's it would slow the calibrations that
 # start together
-signoff: netlists logic layout
+signoff: netlists logic layout pex
 	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
 	  signoff run signoff/fritfold.toml || status=1; exit $$status
 

@@ -17,9 +17,9 @@ CELLS = ("bias_tree", "fold_stage1", "fold_stage", "comparator", "comp_filter", 
          "trim_dac2", "cal_switch", "detector", "strobe_delay")
 
 PERIOD_S = 100e-9
-RESET_CYCLES = 3.2          # rst_n rises 0.2 period after the third falling edge, as in the fixture
+RESET_CYCLES = 1.2          # rst_n rises 0.2 period after the first falling edge
 SEARCH_READS = (6, 7, 8, 9)  # falling edges after reset release that read det for bits 3 .. 0
-STOP_CYCLES = 12.5          # F9 is at 12 periods; the last half period lets the lines settle
+STOP_CYCLES = 10.5          # F9 is at 10 periods; the last half period lets the lines settle
 WAVE_STEP_S = 0.2e-9        # the grid of the written waveforms
 SEARCH_MAX_STEP_S = 1e-9    # the transient's longest step; the edges set their own
 MID_CODE = 8
@@ -176,9 +176,7 @@ Abr_ctl [dt1_0 dt1_1 dt1_2 dt1_3 dt2_0 dt2_1 dt2_2 dt2_3 dt3_0 dt3_1 dt3_2 dt3_3
 .model dac1 dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n input_load=1f)
 Abr_obs [drs0 drs1 dfl1] [rs0 rs1 fl1] dac1
 
-* The detector decides on sub-millivolt inputs against 1.8 V swings: at the default reltol the
-* integration error can pick its winner (comp_offset).
-.option reltol=1e-4
+* default reltol: 1e-4 gave the same codes and figures on 30 seeds at ss (doc/benches.md)
 
 .control
 set num_threads=1

@@ -203,7 +203,7 @@ def arm_linearity(x, d):
 
 
 def delay(sdir, inc, vdd):
-    t0, tr, th = 2e-6, 0.5e-9, 100e-9
+    t0, tr, th = 0.1e-6, 0.5e-9, 100e-9
     pts = [(0, 0.0), (t0, 0.0), (t0 + tr, 0.2), (t0 + th, 0.2), (t0 + th + tr, 0.0), (t0 + 2 * th, 0.0)]
     src = lambda s: pwl([(t, CM + s * x / 2) for t, x in pts])
     deck = ["* stage_fold: step delay of stage 1",

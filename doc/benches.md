@@ -33,6 +33,21 @@ Each post prints its wall times: calibration_wall_s (the deck), segments_wall_s,
 segments_serial_s (the segments' times added, as on one core) and wall_s. The codes go to
 ramp_codes.txt in the run folder (input in mV, code, ideal code); `make main` names the file.
 
+## Extracted stage 1
+
+The converter configuration simulates stage 1 and its trim DAC from signoff's own extraction
+(capacitance only) with each group of parallel fingers merged into one kit instance
+(`make pex`, fritfold/pex_merge.py): fingers with the same model, gate, body, size and channel
+nets become one instance with mult = m = their count, so the kit's mismatch scales as for the
+fingers apart, and each side's diffusion area and perimeter are the fingers' mean on that net;
+the 58 dummies whose four terminals share one net are left out, and every wire capacitance is
+kept. Stage 1's 409 transistors become 28 instances and the trim DAC's 42 become 25, 398
+instances fewer in the converter. On adc_cal's first two ramp segments at tt the merged netlist
+gave the same 32 codes as signoff's extraction, the first segment in 211 s against 425 s run side
+by side; stage_fold at tt gave the same figures to the digits printed, and stage_gain at tt the
+same stage 1 gain error and trim 2 reach as the last whole run (1.573%, 6.493 mV). The stage's own configuration, signoff/fritfold_stage1.toml, keeps
+signoff's extraction as it is.
+
 ## Simulator settings
 
 trtol stays at 1, the value ngspice sets where XSPICE devices are present. At 7 a segment ran
@@ -58,7 +73,16 @@ comparator still at 0 when the engine would read it is flagged late), and a sixt
 through 50 ohm plus 3.3 kohm a leg gives the kickback 5 ns after its strobe.
 
 stage1_trim reads the fold before and after the search from slow transient ramps of x (2.5 mV/us):
-a dc sweep of the same circuit starts gmin stepping at every point, about 2 s a point.
+a dc sweep of the same circuit starts gmin stepping at every point, about 2 s a point. The search
+transient releases reset 1.2 periods after its start and runs at the default reltol. At reltol
+1e-4 with reset at 3.2 periods it took 2.4 times as long (one seed at ss: 12805 against 5357
+accepted time points, 158 against 78 s for the same 1.25 us), and the 30 seeds at ss gave the same
+codes, range flags and fold errors before and after trim in both settings (signoff sim, ss,
+30 samples, drawn stage 1, both runs side by side on one machine).
+
+stage_fold measures the stage delay from a step 100 ns after the start. The step at 2 us, with
+the deck's 0.02 ns step ceiling over the whole transient, took five sixths of the bench's time
+and read 6.360 ns at tt against 6.365 ns now, with the same fold figures (signoff sim, tt).
 
 ## Log messages
 
