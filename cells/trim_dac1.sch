@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {complements of the code lines} 0 20 0 0 0.2 0.2 {}
-T {unit W=0.5 L=17.2: Iu about 0.13 uA, a 1.6 mV step at stage 1} 380 -320 0 0 0.2 0.2 {}
+T {unit W=0.5 L=12.3: Iu about 0.18 uA, a 2.3 mV step at stage 1, reach +-16 mV (untrimmed sigma 8.6 mV at ss)} 380 -320 0 0 0.2 0.2 {}
 T {MS3 to MS0: 8, 4, 2, 1 parallel units, one code step = 2 Iu} 380 -300 0 0 0.2 0.2 {}
 T {no cascode: the pre-fold nodes reach 1.1 V, no room at ss; the long channel keeps the output conductance small} 380 -280 0 0 0.2 0.2 {}
 T {MP to ioutp when tk = 1, MQ to ioutn when tk = 0} 400 30 0 0 0.2 0.2 {}
@@ -73,7 +73,7 @@ C {sky130_stdcells/inv_1.sym} 100 200 0 0 {name=XH VGND=vss VNB=vss VPB=vdd VPWR
 C {lab_pin.sym} 40 200 0 0 {name=l3 sig_type=std_logic lab=half}
 C {lab_pin.sym} 180 200 0 1 {name=l4 sig_type=std_logic lab=halfb}
 C {sky130_fd_pr/pfet3_01v8.sym} 400 -200 0 0 {name=MS3
-L=17.2
+L=12.3
 W=0.5
 body=vdd
 nf=1
@@ -90,7 +90,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 -250 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l6 sig_type=std_logic lab=c3}
 C {sky130_fd_pr/pfet3_01v8.sym} 600 -200 0 0 {name=MS2
-L=17.2
+L=12.3
 W=0.5
 body=vdd
 nf=1
@@ -107,7 +107,7 @@ spiceprefix=X
 C {lab_pin.sym} 620 -250 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -100 0 1 {name=l8 sig_type=std_logic lab=c2}
 C {sky130_fd_pr/pfet3_01v8.sym} 800 -200 0 0 {name=MS1
-L=17.2
+L=12.3
 W=0.5
 body=vdd
 nf=1
@@ -124,7 +124,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 -250 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -100 0 1 {name=l10 sig_type=std_logic lab=c1}
 C {sky130_fd_pr/pfet3_01v8.sym} 1000 -200 0 0 {name=MS0
-L=17.2
+L=12.3
 W=0.5
 body=vdd
 nf=1
@@ -141,7 +141,7 @@ spiceprefix=X
 C {lab_pin.sym} 1020 -250 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -100 0 1 {name=l12 sig_type=std_logic lab=c0}
 C {sky130_fd_pr/pfet3_01v8.sym} 1300 -200 0 0 {name=MSH
-L=17.2
+L=12.3
 W=0.5
 body=vdd
 nf=1

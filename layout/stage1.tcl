@@ -37,7 +37,7 @@ set size(MORT) {sky130_fd_pr__pfet_01v8     4    2    1}
 set size(MSMR) {sky130_fd_pr__nfet_01v8     1    2    1}
 set size(RTR)  {res 1    6.3   1}
 set size(MXR)  {sky130_fd_pr__pfet_01v8_lvt 2    0.65 5}
-set size(TS)   {sky130_fd_pr__pfet_01v8     0.5  17.2 1}
+set size(TS)   {sky130_fd_pr__pfet_01v8     0.5  12.3 1}
 set size(TSW)  {sky130_fd_pr__pfet_01v8     0.42 0.15 1}
 
 set pitch_track 0.7

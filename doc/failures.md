@@ -287,14 +287,22 @@ nodes to the buffers' threshold before clk falls (1 mV decides in 13 ns at 0.56 
 Fix: the pair is pfet_01v8_lvt at the same size. comp_offset at ss, 30 seeds, pre-fold levels
 0.64 to 0.70 V: every seed decides, 2.2 to 2.4 ns at 1 mV, offset sigma 1.50 mV (limit 2).
 
-## Untrimmed fold error beyond the trim's range (open)
+## Untrimmed fold error beyond the trim's range
 What failed: the fold error before trim has a sigma of 10.5 mV at ss against the 3 mV budget;
 seeds 4, 11 and 30 read +19.2, +19.3 and -17.6 mV against a reach of about +-13 mV. With the lvt
 detector pair (stage1_trim, 30 seeds at ss, drawn stage 1) the sigma before trim is 8.4 mV
 (-16.0 to +16.9 mV), 29 seeds end within +-3.7 mV and seed 4 (-16.04 mV before, code 15, one step
-1.57 mV) ends at -5.03 mV.
-Fix: open. Seed 11's earlier cause (the detector above its range) is not what the run shows: its
-four reads were right and the offset lies beyond the range.
+1.57 mV) ends at -5.03 mV. On the extraction with merged fingers (other mismatch draws, sigma
+before trim 8.6 mV) seed 24 reads -14.81 mV before and -5.06 mV at code 15.
+Cause: the stage's own mismatch is 2.9 times the plan's 3 mV; trim_dac1, sized for the 1.6 mV step
+of the plan, reaches about +-11 mV, 1.3 sigma. Seed 11's earlier cause (the detector above its
+range) is not what the run shows: its four reads were right and the offset lies beyond the range.
+Fix: trim_dac1's unit sources at L = 12.3 in place of 17.2 (1.4 times the current): the step at
+x is 2.27 mV on average at ss (1.98 to 2.51 over the seeds), the reach about +16 / -18 mV, and the
+30 seeds at ss end within -2.85 to +3.60 mV, seed 24 at -0.70 mV (stage1_trim, signoff sim at ss,
+30 samples; DRC and LVS clean). The step exceeds the plan's 1.6 mV: the rounding residual grows
+from +-0.8 to +-1.15 mV at x, a trade written in the review table (R3 and row 3). The mismatch
+itself is not reduced.
 
 ## The detector's threshold in the search (open)
 What failed: with the lvt pair every read decides in about 2 ns, but on seeds 3, 8 and 15 at ss

@@ -204,7 +204,10 @@ step; step = (x(15) - x(0)) / 15. trim_dac2: d = out - fref of stage 1 at x = +2
 fold) at the same codes. Supply current 16 Iu: 2.1 uA (trim_dac1), 5.0 uA (trim_dac2), at tt.
 
 With 4 bits and half off the range is exactly 7.5 steps, so a step <= 1.6 mV and a range >= 12 mV
-can only both hold at exactly 1.6 mV: trim_dac1 was sized for the step. trim_dac2 injects into
+can only both hold at exactly 1.6 mV: trim_dac1 was first sized for the step (the table above).
+The untrimmed fold error then read a sigma of 8.6 mV at ss, not the planned 3 mV, and trim_dac1's
+unit was shortened to L = 12.3: step 2.27 mV at x on average at ss (1.98 to 2.51 over 30 seeds,
+stage1_trim), reach about +16 / -18 mV. trim_dac2 injects into
 follower outputs whose impedance is n V_T / I (about 1/gm of the max pair and of the replica), so
 its step follows temperature (3.5 to 3.9 mV); one cell cannot meet stage 2 (<= 3.4) and stage 3
 (>= 4.0 for +-30 mV) together. The injected current also adds up to 4.7 uA to stage 1's I0 (code
@@ -246,7 +249,7 @@ Trim DACs (`trim_dac1`, `trim_dac2`):
 
 | device | size | reason |
 |---|---|---|
-| MS0 to MS3 | pfet_01v8, 1, 2, 4 and 8 units; unit W=0.5 L=17.2 (trim_dac1), W=0.42 L=20 (trim_dac2) | the unit's W/L is a fixed fraction of the tree's unit; no cascode, since the pre-fold nodes reach 1.1 V at 500 mV over-range and a cascode leaves no room at ss; the long channel keeps the output conductance small. Iu is about 0.13 uA in trim_dac1; L=20 is the longest the model bins take |
+| MS0 to MS3 | pfet_01v8, 1, 2, 4 and 8 units; unit W=0.5 L=12.3 (trim_dac1), W=0.42 L=20 (trim_dac2) | the unit's W/L is a fixed fraction of the tree's unit; no cascode, since the pre-fold nodes reach 1.1 V at 500 mV over-range and a cascode leaves no room at ss; the long channel keeps the output conductance small. Iu is about 0.18 uA in trim_dac1 (L=17.2 and 0.13 uA before the reach was widened, doc/failures.md); L=20 is the longest the model bins take |
 | MSH | one unit | the half step, half a code step in Idiff |
 | MP0 to MP3, MQ0 to MQ3 | pfet_01v8 W=0.42 L=0.15 | minimum switches, each carries under 1 uA: MPk to ioutp when tk = 1, MQk to ioutn when tk = 0 |
 | MPH, MDH | pfet_01v8 W=0.42 L=0.15 | the half step to ioutn when half = 1, against the code's growth; dumped to vss when half = 0, so the source stays on and toggling half does not disturb the bias |
