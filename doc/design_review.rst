@@ -39,6 +39,10 @@ column; open items also stand in signoff/pending.
      - stage_gain (project rows trim2_reach, trim2_step) at tt, ss and ff: trim 2 moves stage 2's
        fold -7.4 / +6.5 mV at its input (step 0.93 mV) against +-24 mV; a unit 3.5 times wider
        reached +-13.5 mV and raised the max-cell loop gain to 0.793. Open; trim 3 not measured.
+       Trim 1 (a revised budget): unit at L = 12.3, step 2.27 mV at x against the plan's 1.6 mV,
+       for a reach of about +16 / -18 mV, since the untrimmed fold error reads sigma 8.6 mV at ss
+       against the planned 3 mV; the rounding residual grows to +-1.15 mV (stage1_trim at ss,
+       30 seeds; signoff/pending trim1_step).
    * - R4
      - Decisions read on the edge that makes them.
      - high
@@ -113,8 +117,9 @@ column; open items also stand in signoff/pending.
      - comp_offset (an operating point of the drawn stage 1 for the level, then the
        comparators), 30 seeds at tt, ss and ff: detector offset sigma 1.49, 1.50 and 1.51 mV at
        0.56 to 0.73 V, every seed decides in under 2.4 ns. stage1_trim at ss, 30 seeds: row 3
-       reads -5.03 to +3.66 mV, seed 4 beyond the trim's reach; the detector's in-circuit reads
-       part from its ramp-measured offset on some seeds. Row 3 open (signoff/pending).
+       read -5.03 to +3.66 mV, seed 4 beyond the trim's reach; with trim_dac1's reach widened
+       (R3) it reads -2.85 to +3.60 mV (met). The detector's in-circuit reads part from its
+       ramp-measured offset on some seeds (the strobe kicks the bus, doc/failures.md).
    * - L3
      - Bit comparators measured at 1.1 V only; stage outputs span 0.68 to 1.28 V.
      - medium

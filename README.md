@@ -75,9 +75,9 @@ to row 5 (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and
-extracted (capacitance only); "configured" is a command bench on its cell's netlist (the drawn
-stage 1 as extracted, the other leaf cells from their schematics); "layout" is stage 1 alone as
-extracted. The real-number model is not built. Every unmet row, cell and fault is listed in
+extracted (capacitance only, parallel fingers merged by `make pex`, doc/benches.md); "configured"
+is a command bench on its cell's netlist (the drawn stage 1 as extracted and merged, the other
+leaf cells from their schematics); "layout" is stage 1 alone as signoff extracts it. The real-number model is not built. Every unmet row, cell and fault is listed in
 [signoff/pending](signoff/pending) with its best figure and reason.
 
 ## Two commands
