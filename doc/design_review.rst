@@ -139,7 +139,9 @@ column; open items also stand in signoff/pending.
      - medium
      - Loop gain printed at every corner at both end codes.
      - stage_gain, project row maxcell_loop_gain, drawn stage 1: 0.743 at tt, 0.747 at ss, 0.681
-       at ff (whole run of 652a3bd). Closed; hysteresis over seeds not built.
+       at ff (whole run of 652a3bd). Row 4 over 30 seeds at ss (project rows
+       maxcell_hysteresis_seeds and maxcell_error_seeds, drawn stage 1 merged): hysteresis 0.90
+       to 1.87 mV, corrected error 0.28 to 5.74 mV (signoff sim at ss). Closed.
    * - L6
      - The trim bench searched with `alter` and fresh operating points.
      - medium
