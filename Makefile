@@ -61,13 +61,11 @@ sine: netlists logic layout pex
 quarter: netlists logic layout pex
 	signoff sim signoff/fritfold.toml adc_ramp_quarter --corner ss --out build/quarter
 
-# both configurations side by side, their logs printed in turn when both have ended
+# stage 1's configuration first: side by side with the converter's it slowed the converter's
+# calibrations that start together (.ci/run of 1ffb9c1: 44 minutes; 37.5 minutes in turn)
 signoff: netlists logic layout pex
-	@status=0; \
-	  signoff run signoff/fritfold_stage1.toml > build/signoff_stage1.log 2>&1 & s1=$$!; \
-	  signoff run signoff/fritfold.toml > build/signoff_converter.log 2>&1 || status=1; \
-	  wait $$s1 || status=1; \
-	  cat build/signoff_stage1.log build/signoff_converter.log; exit $$status
+	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
+	  signoff run signoff/fritfold.toml || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit 652a3bd on a clean clone (2026-12-23, .ci/run with an empty HOME, 49 minutes on 8 cores: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 151 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit 1ffb9c1 on a clean clone (2026-12-23, .ci/run with an empty HOME, 44 minutes on 8 cores with both configurations side by side: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -36,12 +36,12 @@ From the whole run of commit 652a3bd on a clean clone (2026-12-23, .ci/run with 
 | ramp_nonmonotonic | 0 | <= 0 | tt | schematic | met |
 | ramp_code_error | 2 | <= 1 | ff | schematic | missed |
 | missing_codes | 0 | <= 0 | tt | schematic | met |
-| stage1_fold_error | -5.028 | >= -5 and <= 5 | ss sample 4 | configured | missed |
-| maxcell_error | 4.681 | <= 8 | ff | configured | met |
-| maxcell_hysteresis | 1.183 | <= 2 | ss | configured | met |
-| power | 4.658 | <= 5 | tt | schematic | met |
+| stage1_fold_error | 3.595 | >= -5 and <= 5 | ss sample 25 | configured | met |
+| maxcell_error | 4.708 | <= 8 | ff | configured | met |
+| maxcell_hysteresis | 1.177 | <= 2 | ss | configured | met |
+| power | 4.66 | <= 5 | tt | schematic | met |
 | sign_comparator_offset | 1.036 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
-| detector_offset | 1.505 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
+| detector_offset | 1.578 | sigma <= 2 | tt, sigma of 30 samples | configured | met |
 | model_missing_codes | - | <= 0 | - | - | not built |
 | model_dnl | - | <= 0.8 | - | - | not built |
 | model_inl | - | <= 0.5 | - | - | not built |
@@ -55,23 +55,26 @@ From the whole run of commit 652a3bd on a clean clone (2026-12-23, .ci/run with 
 | logic_setup_fast | 18.96 | >= 0 | tt | configured | met |
 | logic_hold_fast | 0.1289 | >= 0 | tt | configured | met |
 | logic_route | 0 | <= 0 | tt | configured | met |
-| missing_codes_20msps | 5 | <= 0 | tt | schematic | missed (stretch) |
+| missing_codes_20msps | 7 | <= 0 | tt | schematic | missed (stretch) |
 | model_sndr_nyquist | - | >= 33 | - | - | not built |
-| stage1_gain_error | 1.573 | >= -0.5 and <= 0.5 | tt | configured | missed |
-| stage2_gain_error | 2.955 | >= -0.5 and <= 0.5 | ss | configured | missed |
-| trim2_reach | 6.493 | >= 24 | tt | configured | missed |
+| stage1_gain_error | 1.577 | >= -0.5 and <= 0.5 | tt | configured | missed |
+| stage2_gain_error | 2.964 | >= -0.5 and <= 0.5 | ss | configured | missed |
+| trim2_reach | 6.494 | >= 24 | tt | configured | missed |
 | trim2_step | 0.947 | <= 3.4 | ss | configured | met |
-| maxcell_loop_gain | 0.7469 | <= 0.8 | ss | configured | met |
-| stage1_maxcell_error | 4.681 | <= 8 | ff | layout | met |
+| maxcell_loop_gain | 0.7455 | <= 0.8 | ss | configured | met |
+| stage1_maxcell_error | 4.708 | <= 8 | ff | layout | met |
 <!-- results:end -->
 
-Later commits change only documents and pending reasons. In that run stage 1 and its trim DAC are
-drawn and extracted (fold_stage1 30,843 um2, trim_dac1 11,171 um2; DRC and LVS clean; both planted
-layout and schematic faults caught), and every converter bench simulates them as extracted. Bench
-wall times on the loaded machine: adc_cal 1344 to 1376 s, adc_ramp 1377 s (limit 1800 each),
-adc_ramp_20m 474 s, adc_power 571 s, stage1_trim 153 to 755 s a seed (limit 1200), stage_fold 280 s,
-comp_offset under 30 s a seed, stage_gain about 90 s, logic_flow 78 s. The logic adds 73 to 103 uW
-to row 5 (logic_flow, from the flow's power report).
+Later commits add the project rows maxcell_hysteresis_seeds and maxcell_error_seeds (row 4 over
+30 seeds at ss: hysteresis 0.90 to 1.87 mV, error 0.28 to 5.74 mV, signoff sim) and run the two
+configurations in turn. In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1
+and trim_dac1; DRC and LVS clean; both planted layout and schematic faults caught), and every
+converter bench simulates them as extracted with parallel fingers merged. Bench wall times on the
+loaded machine: adc_cal 1471 to 1488 s, adc_ramp 1523 s (limit 1800 each; calibration 433 to 526 s,
+segments about 1000 s), adc_ramp_20m 506 s; the converter's spec took 2424 s. With the two
+configurations in turn (`make signoff` on the sources of be71162) adc_cal took 1251 to 1272 s, adc_ramp 1262 s,
+the converter's spec 2137 s and the whole 37.5 minutes. The logic adds 73 to 103 uW to row 5
+(logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and
@@ -88,8 +91,8 @@ On a fresh machine of this kind (`chip`: ngspice, xschem, Icarus, Yosys, the sky
     make main      # the main job: calibration then row 2's 128-step ramp at typical, on transistors
     make test      # the tests: the whole `signoff run` of both configurations, then pytest
 
-`make main` (a calibration, then eight segments side by side; 23 minutes on the loaded machine of
-the whole run, not timed idle) prints where the codes are
+`make main` (a calibration, then eight segments side by side; 21 to 25 minutes on the loaded
+machine of the whole run, not timed idle) prints where the codes are
 (build/main/spec/adc_ramp/tt/ramp_codes.txt: input, code, ideal code). `make test` runs pytest
 even when the sign-off fails, and fails if either did.
 
