@@ -107,6 +107,8 @@ column; open items also stand in signoff/pending.
        side (doc/benches.md); trtol kept at 1 after 7 gave wrong codes.
      - Whole run of 38275eb on a clean clone (52 minutes): adc_cal 1265 to 1291 s, adc_ramp
        1615 s of 1800 (now eight segments), missing codes 0, row 1 1 LSB at tt and ss, 2 at ff.
+       Stage 1 simulated with its parallel fingers merged (doc/benches.md, same codes, a segment
+       in half the time): `make signoff` 37.5 minutes, adc_cal 1251 to 1272 s, adc_ramp 1262 s.
        Open on one core, and against the 30-minute aim (signoff/pending ci_time).
    * - L2
      - The detector was measured at 0.5 V while stage 1's pre-fold level is 0.635 to 0.644 V.

@@ -73,7 +73,8 @@ converter bench simulates them as extracted with parallel fingers merged. Bench 
 loaded machine: adc_cal 1471 to 1488 s, adc_ramp 1523 s (limit 1800 each; calibration 433 to 526 s,
 segments about 1000 s), adc_ramp_20m 506 s; the converter's spec took 2424 s. With the two
 configurations in turn (`make signoff` on the sources of be71162) adc_cal took 1251 to 1272 s, adc_ramp 1262 s,
-the converter's spec 2137 s and the whole 37.5 minutes. The logic adds 73 to 103 uW to row 5
+the converter's spec 2137 s and the whole 37.5 minutes; the clean-clone .ci/run of 3b4e339, in turn
+and with row 4's 30 seeds, took 52 minutes (adc_cal 1450 to 1618 s, adc_ramp 1601 s). The logic adds 73 to 103 uW to row 5
 (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
