@@ -56,6 +56,8 @@ costs about two minutes of one idle core. Two looser settings were tried on adc_
 segments at tt and kept out: chgtol = 1e-13 (accepted time points halved, segments 2 times faster)
 changed 6 of 128 codes by one and made one step non-monotonic; bypass = 1 ran 1.4 times faster on
 a short segment with 14% fewer time points, so it changes the solution too and was not pursued.
+xtrtol = 3, tried on adc_cal's four segments at tt, changed one of 64 codes (13 against 12) and
+saved little time; it is not used.
 
 ## Other command benches
 
@@ -78,11 +80,12 @@ transient releases reset 1.2 periods after its start and runs at the default rel
 1e-4 with reset at 3.2 periods it took 2.4 times as long (one seed at ss: 12805 against 5357
 accepted time points, 158 against 78 s for the same 1.25 us), and the 30 seeds at ss gave the same
 codes, range flags and fold errors before and after trim in both settings (signoff sim, ss,
-30 samples, drawn stage 1, both runs side by side on one machine).
+30 samples, drawn stage 1 as signoff extracts it, trim_dac1 at L = 17.2, both runs side by side on
+one machine); the comparison was not repeated on the merged extraction or the L = 12.3 trim DAC.
 
 stage_fold measures the stage delay from a step 100 ns after the start. The step at 2 us, with
 the deck's 0.02 ns step ceiling over the whole transient, took five sixths of the bench's time
-and read 6.360 ns at tt against 6.365 ns now, with the same fold figures (signoff sim, tt).
+and read 6.360 ns at tt against 6.365 ns now, with the same fold figures (signoff sim, tt). Not compared at ss or ff.
 
 ## Log messages
 
