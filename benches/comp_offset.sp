@@ -2,10 +2,10 @@ Fritfold comp_offset: comparators over the stage outputs' common modes, the dete
 
 .param tper=100n          $ 10 MS/s
 .param tclk0=50n          $ first rising edge of the clock source starts here (1 ns edges)
-.param ncyc=25            $ coarse ramp: -12 to +12 mV
+.param ncyc=14            $ coarse ramp: -13 to +13 mV
 .param cm_sign=1.1 cm_low=0.68 cm_mid=0.98 cm_high=1.28
-.param x0_sign=-12m x0_low=-12m x0_mid=-12m x0_high=-12m x0_det=-12m
-.param step_sign=1m step_low=1m step_mid=1m step_high=1m step_det=1m
+.param x0_sign=-13m x0_low=-13m x0_mid=-13m x0_high=-13m x0_det=-13m
+.param step_sign=2m step_low=2m step_mid=2m step_high=2m step_det=2m
 .param tstop={tclk0 + ncyc*tper}
 .param tmid={tclk0 + 0.5n}   $ 50% point of the first source edge: x(tmid + k*tper) = x0 + k*step
 * the same numbers as vectors for the control section
@@ -118,10 +118,10 @@ save clk q_sign q_low q_mid q_high q_det kinp kinn i(Vdds)
 let pass = 0
 while pass < 2
   if pass gt 0
-    alterparam ncyc = 31
+    alterparam ncyc = 26
     reset
   end
-  let ncyc = 25 + 6*pass
+  let ncyc = 14 + 12*pass
   let kfirst = 3*pass
   let tstop = tmid + ncyc*tper
   tran 1n $&tstop 0 5n
@@ -133,7 +133,7 @@ while pass < 2
 * sign comparator's average supply current over whole cycles of the coarse ramp
     let s_iavg = 999
     let t_a = tmid + 2*tper
-    let t_b = tmid + 22*tper
+    let t_b = tmid + 12*tper
     meas tran s_iavg AVG i(Vdds) FROM=$&t_a TO=$&t_b
     if s_iavg > 900
       echo "ERROR: sign comparator supply current measure failed"
@@ -216,7 +216,7 @@ while pass < 2
       let offset_mv = 500*(pa - na + pb - nb)
       set off_$c = "$&offset_mv"
       if pass eq 0
-        let newx0 = offset_mv/1000 - 4.1m
+        let newx0 = offset_mv/1000 - 3.2m
         alterparam x0_$c = $&newx0
         alterparam step_$c = 0.2m
       else

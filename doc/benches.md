@@ -63,9 +63,12 @@ saved little time; it is not used.
 
 comp_offset finds stage 1's pre-fold level at x = 0 from an operating point of the drawn stage
 (benches/prefold_level.sp), then runs the comparators and the detector alone in one transient
-(benches/comp_offset.sp, cm_det set to that level): a coarse ramp of 1 mV a cycle finds each
-offset, a fine one of 0.2 mV a cycle gives it. With stage 1 inside the comparators' transient a
-sample took three times as long. A comparator that never crosses its ramp gives no figures and is
+(benches/comp_offset.sp, cm_det set to that level): a coarse ramp of 2 mV a cycle over +-13 mV
+(14 cycles) finds each offset, a fine one of 0.2 mV a cycle over 26 cycles gives it. The coarse
+ramp had 1 mV steps over 25 cycles and the fine one 31 cycles: with the shorter ramps 30 samples
+at ss gave the same offsets on every comparator, and 30 at ff the same but for one copy at 0.68 V
+on one seed (0.7 against 0.5 mV, one fine step); a sample took 26 to 30 s instead of 42 with other
+runs beside it. With stage 1 inside the comparators' transient a sample took three times as long. A comparator that never crosses its ramp gives no figures and is
 named in void_comparators. Each comparator is driven differentially through 50 ohm a leg from a
 ramp that moves one step a clock cycle; the offset is halfway between the inputs of the last 0 and
 the first 1, each decision read on clk's falling edge as the engine reads it. The sign comparator
