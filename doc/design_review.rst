@@ -22,8 +22,8 @@ column; open items also stand in signoff/pending.
      - Comparator k strobes (k - 1) stage delays after comparator 1 (strobe_delay, biased from
        the tree).
      - chain_timing (taps against stage delays) and adc_sine (`make sine`, transistors at tt).
-       Open: adc_sine reads 29.4 dB against 38.1 dB for an ideal quantizer on the same
-       instants (see L7).
+       Open: residual skew 4.7 ns at tt, 3.9 at ss, 11.1 at ff, up to 16.9 at the crossed
+       corners; the taps move as R x C x vdd, the stages far less (doc/crossings.md); see L7.
    * - R2
      - A fixed reference current times a poly resistor moves every fold with sheet resistance
        (200 mV fold at 228 mV at ss).
@@ -93,8 +93,9 @@ column; open items also stand in signoff/pending.
      - A comparator's kickback reaches the next comparator through the stage as it strobes.
      - high
      - Cascoded preamplifier in each comparator.
-     - core_kick (loaded core, schematic): at most 3.0 mV at x at tt, 0.92 mV at ss and 6.26 mV
-       at ff (bit 5). Open at ff; not in the model.
+     - core_kick (loaded core, merged extraction of stage 1): at most 3.75 mV at x at tt,
+       0.92 mV at ss and 6.25 mV at ff (bit 5); 13.15 mV at tt without the comparator filters.
+       Open at ff; not in the model.
    * - Case 4
      - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
      - medium
@@ -155,9 +156,12 @@ column; open items also stand in signoff/pending.
      - A full-scale 1.09 MHz sine reads 29.4 dB against 38.05 dB for an ideal quantizer.
      - high
      - Strobe taps that track the stage delay over corners; comp_filter removed if no longer
-       needed.
-     - adc_sine (`make sine`) at tt: 29.38 dB against 38.05 dB, 52 of 64 codes differ, by 4
-       LSB at most. Open: the taps are not changed yet.
+       needed. The filter stays: without it the kicks at the next strobes reach 13.15 mV at x
+       (core_kick, tt). Bit by bit the sine is lost to the chain's bandwidth: the loaded stages
+       take 5.2 to 8.5 ns against the plan's 3 (doc/failures.md).
+     - adc_sine (`make sine`) at tt on this revision: 30.12 dB against 38.05 dB, bit 6 wrong on
+       21 of 64 conversions at any common delay. Open: one attempt (a filter of a quarter the
+       load, taps realigned) read 28.57 dB.
    * - L8
      - A 1-LSB ramp at ss off row 1's offset misses 7 codes.
      - high

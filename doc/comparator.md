@@ -119,7 +119,10 @@ Calibration switch (`cal_switch`; a stage's v1/v2 onto the detector bus that thr
 | M2, M4 | pfet_01v8 W=0.84 L=0.15 | carry the top of the swing (0.9 V with the gate at 0); the same size as the NMOS, so their channel charges, of opposite sign, partly cancel at mid level |
 
 Comparator filter (`comp_filter`; every bit, bit 1 included, has one, so the filter's 5 ns pole is
-the same on every bit and the strobe alignment holds):
+the same on every bit and the strobe alignment holds). The cascoded preamplifiers do not make it
+unnecessary: in a copy of adc_core without the filters the kicks at the next strobes reach
+13.15 mV at x at tt against 3.75 mV with them (core_kick). Its load slows every stage
+(doc/failures.md, sine near 1 MHz):
 
 | device | size | reason |
 |---|---|---|

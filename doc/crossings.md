@@ -38,3 +38,25 @@ resistors and fast transistors the taps are 9.2 ns apart against a 3.6 ns stage 
 strobes about 28 ns after its signal arrives; this is R1's residual skew, open in
 signoff/pending (r1_strobe_skew). The stage's gain error at ff_1v62 (-9.1%) is that of the ff
 corner (L4), worse at the low supply. The other blocks hold their rows at the crossed corners.
+
+## Strobe line against the chain
+
+chain_timing on the merged extraction of stage 1 and the schematics of the rest (`signoff sim
+signoff/fritfold.toml chain_timing`, and signoff/fritfold_crossings.toml for the crossed corners),
+a 1 mV step at x = +212 mV: the taps' spacing (s2 after s1) and the five stages' delays added.
+
+| corner | tap spacing | taps, s6 after s1 | stages 1 to 5 | residual skew, largest |
+|---|---|---|---|---|
+| tt | 5.86 ns | 29.2 ns | 33.6 ns (6.0, 8.5, 7.7, 5.2, 6.2) | 4.7 ns |
+| ss | 8.13 ns | 40.6 ns | 36.7 ns | 3.9 ns |
+| ff | 4.81 ns | 23.9 ns | 35.0 ns | 11.1 ns |
+| ff_1v62 | 4.01 ns | 19.9 ns | 36.8 ns | 16.9 ns |
+| ss_rc_low | 4.73 ns | 23.6 ns | 33.3 ns | 9.7 ns |
+| ff_rc_high | 9.12 ns | 45.7 ns | 44.6 ns | 2.7 ns |
+
+The taps move as R x C x vdd (a starved current from a V/R reference into a MIM capacitor, to
+half the supply): the resistor and capacitor corner moves them by 1.7 to
+1.9 times at one transistor corner (ss_rc_low against ss, ff against ff_rc_high), the supply in
+proportion (ff_1v62 against ff). The stages move by 1.1 to 1.3 times with the resistor and
+capacitor corner and by a few percent with the supply. Run time: about 2 minutes a corner with
+other runs beside it.

@@ -343,3 +343,25 @@ Cause: the first reads after a transient's start, and the coarse ramp's 1 mV ste
 put the comparator's first 1 later than its threshold by more than 2.1 mV.
 Fix: the fine ramp starts 4.1 mV below the coarse figure and its first three reads do not count;
 30 seeds at ff then gave a figure on every seed (sigma 3.5 mV at 0.68 V).
+
+## Sine near 1 MHz: the chain's bandwidth before the taps (open)
+What failed: a coherent 1.09 MHz full-scale sine on transistors at tt (adc_sine, `make sine`,
+merged extraction of stage 1) reads 30.12 dB SNDR against 38.05 dB for an ideal quantizer on the
+same instants; 57 of 64 codes differ, by 5 LSB at most.
+Cause: fitted bit by bit to the sine at one common delay, Gray bits 1 to 5 agree with a delay of
+13 to 16 ns behind the clock edge (bit 4 misses 3 of 64, bit 5 one), while bit 6 misses 21 of 64
+at every delay. At the sine's steepest point u6 crosses from -1 to +1 in about 10 ns, and the
+loaded stages are slower than the plan's 3 ns: chain_timing reads 5.2 to 8.5 ns a stage at tt
+(33.6 ns over five; doc/crossings.md). In a scratch copy of adc_core without the comparator
+filters the five stages take 21.9 ns: the filters' 10 kohm into 0.25 pF load every stage output.
+A behavioural chain of five first-order stages, taps at their time constant and the filter's 5 ns
+pole before each comparator (a scratch estimate, not kept) reads 29.7 dB at 6.7 ns a stage, 33.9
+at 4.7 ns and 35.6 at 3 ns.
+Tried (scratch copies, tt unless named): without the filters the kicks at the next strobes reach
+13.15 mV at x (core_kick; 3.75 mV with them) and the sine reads 29.05 dB (28.90 with the taps
+shortened to a MIM side of 3.6). A filter of 40 kohm a leg and 62 fF across (the same 5 ns pole, a
+quarter of the load) brings the five stages to 23.5 ns (25.5 at ss, 25.8 at ff) and the kicks to
+3.22 mV (1.75 at ss, 6.46 at ff); with the taps at a MIM side of 3.72 the residual skew is 0.98 ns,
+yet the sine reads 28.57 dB, bit 6 still missing 22 of 64. Not adopted.
+Fix: open (signoff/pending r1_strobe_skew): the LSB needs stages near 3 ns on the loaded chain,
+and the filter's pole in front of its comparator counts as a sixth stage.
