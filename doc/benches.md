@@ -57,7 +57,15 @@ segments at tt and kept out: chgtol = 1e-13 (accepted time points halved, segmen
 changed 6 of 128 codes by one and made one step non-monotonic; bypass = 1 ran 1.4 times faster on
 a short segment with 14% fewer time points, so it changes the solution too and was not pursued.
 xtrtol = 3, tried on adc_cal's four segments at tt, changed one of 64 codes (13 against 12) and
-saved little time; it is not used.
+saved little time; it is not used. On one 16-conversion segment of adc_cal at tt (21 reads of
+g1 to g6 at the falling edges, 195 to 210 s of one idle core at trtol 1; 12069 accepted and 5044
+rejected time points) three more were tried against it: with the engine and bridges replaced by
+fixed levels, so that no XSPICE device is left and ngspice keeps trtol at 7, the segment ran in
+88 s but 14 of its 21 reads differed (with trtol set back to 1 every read matched, in 210 s);
+bypass = 1 ran 163 s and changed 15 of 21 reads; itl4 = 40 gave the same time points to the last
+one, so the rejected steps are truncation-error rejections, not Newton failures. A segment with
+one lead-in clock edge fewer (FIRST_EDGE 2) gave the same decisions and 4% fewer points; it
+is not used.
 
 ## Other command benches
 

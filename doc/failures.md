@@ -363,5 +363,26 @@ shortened to a MIM side of 3.6). A filter of 40 kohm a leg and 62 fF across (the
 quarter of the load) brings the five stages to 23.5 ns (25.5 at ss, 25.8 at ff) and the kicks to
 3.22 mV (1.75 at ss, 6.46 at ff); with the taps at a MIM side of 3.72 the residual skew is 0.98 ns,
 yet the sine reads 28.57 dB, bit 6 still missing 22 of 64. Not adopted.
+Bit 6 is not only late but one-sided: on the second of the sine's four segments, stage 5's output
+(o5 - f5) averages +32 mV and spans -97 to +154 mV, and comparator 6 reads 1 at 17 of its 21
+strobes, while stage 4's output averages -4.7 mV. A max cell that follows the winning side fast and
+lets go slowly would give that, so the max pair was made a quarter the size (W = 12, nf = 6, and
+the replica MXR W = 24, nf = 12) in stage 5 alone and then in stages 2 to 5, in scratch copies:
+the sine read 29.6 and 28.42 dB. With the smaller pair in stages 2 to 5 the five stages took
+29.9 ns at tt (chain_timing; residual skew 0.93 ns): the max pair's gates are not the stages' main
+load. Not adopted; the one-sided stage 5 output is not explained.
 Fix: open (signoff/pending r1_strobe_skew): the LSB needs stages near 3 ns on the loaded chain,
 and the filter's pole in front of its comparator counts as a sixth stage.
+
+## Bit comparators at the low common mode (open)
+What failed: comp_offset over 30 seeds at ff reads an offset sigma of 3.5 mV for a bit comparator at
+0.68 V common mode (stage 2's outputs at ff), against 1.51 mV at 0.98 V and 1.00 mV at 1.28 V.
+Cause: the preamplifier's tail is a resistor (RAT, about 45 kohm) to vss, so its current is
+(Vcm - Vgs) / RAT: about three times smaller at 0.68 V than at 1.28 V, and the preamplifier's gain
+over the strongARM's own offset falls with it.
+Tried: RAT at L = 90 (two thirds) in a scratch copy: 2.62 mV at 0.68 V, 1.25 at 0.98 V and 0.94 at
+1.28 V (30 seeds, ff), but the sign comparator's supply rose from 17.1 to 22.2 uA against the
+block's 20 uA and its kickback to 0.71 to 1.007 mV against 1 mV. Not adopted.
+Fix: open (signoff/pending comparator_low_cm_offset): a tail current from the bias tree holds the
+current over the span, at the cost of a bias pin on the comparator and a tree in every bench that
+runs one.
