@@ -1,13 +1,3 @@
-# Fritfold: build everything from source.
-#   make            netlists and the logic's checks
-#   make decks      regenerate the headroom deck (tools/mkheadroom.py)
-#   make netlists   netlist every schematic with xschem into build/cells/*.spice
-#   make layout     draw stage 1 and its trim DAC with Magic into build/layout
-#   make pex        their extraction with parallel fingers merged, for the converter benches
-#   make main       row 2's ramp at typical (the main job)
-#   make sine       a 1.09 MHz sine record at typical beside an ideal quantizer
-#   make quarter    row 1's ramp at quarter-LSB steps at ss
-#   make test       the whole sign-off runs of both configurations and the pytest tests
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -31,6 +31,36 @@ on the schematics of the revision before stage 1 was drawn.
 Run times: stage_fold 57 to 84 s, tap_delay about 2 minutes, switch_inject 6 s, comp_offset
 50 to 78 s, core_dc 19 minutes (left out at the other two corners for its length).
 
+## On the drawn stage 1
+
+The same runs on this revision (stage 1 and trim_dac1 from their merged extraction, the rest from
+the schematics), with the mismatch rows that stage_fold and stage1_trim carry run over their 30
+seeds at each crossed corner, and comp_offset over 5 seeds. Six runs side by side on 8 cores.
+
+| block | bench | figure | ff_1v62 | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| fold stage 1 | stage_fold | max-cell error, nominal (row 4, at most 8 mV) | 5.72 mV | 4.02 mV | 2.73 mV |
+| | | max-cell error, 30 seeds | 2.30 to 9.42 mV, 2 above 8 | 0.63 to 7.94 mV | 0.30 to 7.38 mV |
+| | | hysteresis, 30 seeds (at most 2 mV) | 0.66 to 0.88 mV | 0.65 to 1.01 mV | 0.90 to 1.45 mV |
+| | | gain error against 0.75 | -2.52% | -1.09% | +0.31% |
+| | | stage delay | 6.53 ns | 5.52 ns | 7.90 ns |
+| stage 1 and its trim | stage1_trim | fold error after trim, 30 seeds (row 3, +-5 mV) | -3.27 to +2.50 mV | -1.92 to +1.62 mV | -3.32 to +1.63 mV |
+| | | fold error before trim | -11.7 to +12.1 mV | -13.1 to +14.2 mV | -13.0 to +13.9 mV |
+| | | seeds ending at a range end (range_flag) | 1 of 30 | 1 of 30 | 1 of 30 |
+| strobe line | tap_delay | tap spacing | 3.82 to 3.89 ns | 4.46 to 4.51 ns | 9.19 to 9.36 ns |
+| calibration switch | switch_inject | peak injection on the bus | 17.8 mV | 16.6 mV | 24.9 mV |
+| | | leakage into the pre-fold node | 0.47 pA | 0.001 pA | 0.34 pA |
+| comparators | comp_offset | sign comparator offset, sigma of 5 (at most 2 mV) | 0.83 mV | 0.38 mV | 1.18 mV |
+| | | detector offset, sigma of 5 (at most 2 mV) | 1.69 mV | 1.73 mV | 1.60 mV |
+| | | bit comparator at 0.68 V, sigma of 5 | 3.54 mV | 3.04 mV | 4.52 mV |
+
+Run times: stage_fold about 280 s and stage1_trim about 870 s for their 31 runs each, tap_delay
+about 620 s, switch_inject 7 s, comp_offset about 30 s for 5 seeds.
+
+Row 4's corrected max-cell error over 30 seeds reaches 9.42 mV at ff_1v62 (2 of 30 above the
+8 mV of maxcell_error_seeds, whose rows run at ss); it stands in signoff/pending
+(maxcell_error_seeds_ff_1v62). Row 3 holds at every crossed corner.
+
 ## What the crossings show
 
 The strobe line does not track the stages where resistors and transistors part. With high
