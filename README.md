@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit 1ffb9c1 on a clean clone (2026-12-23, .ci/run with an empty HOME, 44 minutes on 8 cores with both configurations side by side: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit b29a682 on a clean clone (2026-12-24, .ci/run with an empty HOME, 33 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -57,6 +57,8 @@ From the whole run of commit 1ffb9c1 on a clean clone (2026-12-23, .ci/run with 
 | logic_route | 0 | <= 0 | tt | configured | met |
 | missing_codes_20msps | 7 | <= 0 | tt | schematic | missed (stretch) |
 | model_sndr_nyquist | - | >= 33 | - | - | not built |
+| maxcell_hysteresis_seeds | 1.869 | <= 2 | ss sample 26 | configured | met |
+| maxcell_error_seeds | 5.738 | <= 8 | ss sample 15 | configured | met |
 | stage1_gain_error | 1.577 | >= -0.5 and <= 0.5 | tt | configured | missed |
 | stage2_gain_error | 2.964 | >= -0.5 and <= 0.5 | ss | configured | missed |
 | trim2_reach | 6.494 | >= 24 | tt | configured | missed |
@@ -65,16 +67,12 @@ From the whole run of commit 1ffb9c1 on a clean clone (2026-12-23, .ci/run with 
 | stage1_maxcell_error | 4.708 | <= 8 | ff | layout | met |
 <!-- results:end -->
 
-Later commits add the project rows maxcell_hysteresis_seeds and maxcell_error_seeds (row 4 over
-30 seeds at ss: hysteresis 0.90 to 1.87 mV, error 0.28 to 5.74 mV, signoff sim) and run the two
-configurations in turn. In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1
-and trim_dac1; DRC and LVS clean; both planted layout and schematic faults caught), and every
-converter bench simulates them as extracted with parallel fingers merged. Bench wall times on the
-loaded machine: adc_cal 1471 to 1488 s, adc_ramp 1523 s (limit 1800 each; calibration 433 to 526 s,
-segments about 1000 s), adc_ramp_20m 506 s; the converter's spec took 2424 s. With the two
-configurations in turn (`make signoff` on the sources of be71162) adc_cal took 1251 to 1272 s, adc_ramp 1262 s,
-the converter's spec 2137 s and the whole 37.5 minutes; the clean-clone .ci/run of 3b4e339, in turn
-and with row 4's 30 seeds, took 52 minutes (adc_cal 1450 to 1618 s, adc_ramp 1601 s). The logic adds 73 to 103 uW to row 5
+In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
+LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
+them as extracted with parallel fingers merged. Bench wall times on the loaded machine: adc_cal
+1052 to 1186 s and adc_ramp 1129 s (limit 1800 each; calibrations 209 to 372 s), adc_ramp_20m
+405 s; comp_offset 32 s a sample on average, stage1_trim 113 s; the converter's spec took
+1855 s and fritfold_stage1's 80 s. Row 5 reads 4.66 mW; the logic adds 73 to 103 uW to it
 (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
