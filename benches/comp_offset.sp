@@ -34,6 +34,13 @@ Vdd   vdd  0 {vdd}
 Vdds  vdds 0 {vdd}
 Vss   vss  0 0
 
+* the comparators' tail bias: iref as the converter benches make it, into the bias tree
+Vbg   vbg 0 1.2
+Visense vbg nrref 0
+xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
+Firef vdd iref Visense 1
+xbias iref vbn vbnc vbp vbpc vdd vss bias_tree
+
 * clock: a source with 1 ns edges into a kit buffer, as the strobe line's tap buffers drive it
 Vck  ck0 0 PULSE(0 {vdd} {tclk0} 1n 1n {tper/2 - 1n} {tper})
 Xbck ck0 vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
@@ -43,7 +50,7 @@ Vsp  xp_sign 0 PWL(0 {cm_sign + 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm
 Vsn  xn_sign 0 PWL(0 {cm_sign - 0.5*(x0_sign - step_sign*tmid/tper)} {tstop} {cm_sign - 0.5*(x0_sign + step_sign*(tstop - tmid)/tper)})
 Rsp  xp_sign sinp 50
 Rsn  xn_sign sinn 50
-Xs   sinp sinn clk q_sign qb_sign vdds vss comparator
+Xs   sinp sinn clk vbn q_sign qb_sign vdds vss comparator
 * each output drives one kit cell input, as in the core
 Xsl1 q_sign  vss vss vdd vdd sql  sky130_fd_sc_hd__inv_1
 Xsl2 qb_sign vss vss vdd vdd sqbl sky130_fd_sc_hd__inv_1
@@ -53,7 +60,7 @@ Vlp  xp_low 0 PWL(0 {cm_low + 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low
 Vln  xn_low 0 PWL(0 {cm_low - 0.5*(x0_low - step_low*tmid/tper)} {tstop} {cm_low - 0.5*(x0_low + step_low*(tstop - tmid)/tper)})
 Rlp  xp_low linp 50
 Rln  xn_low linn 50
-Xl   linp linn clk q_low qb_low vdd vss comparator
+Xl   linp linn clk vbn q_low qb_low vdd vss comparator
 Xll1 q_low  vss vss vdd vdd lql  sky130_fd_sc_hd__inv_1
 Xll2 qb_low vss vss vdd vdd lqbl sky130_fd_sc_hd__inv_1
 
@@ -61,7 +68,7 @@ Vmp  xp_mid 0 PWL(0 {cm_mid + 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid
 Vmn  xn_mid 0 PWL(0 {cm_mid - 0.5*(x0_mid - step_mid*tmid/tper)} {tstop} {cm_mid - 0.5*(x0_mid + step_mid*(tstop - tmid)/tper)})
 Rmp  xp_mid minp 50
 Rmn  xn_mid minn 50
-Xm   minp minn clk q_mid qb_mid vdd vss comparator
+Xm   minp minn clk vbn q_mid qb_mid vdd vss comparator
 Xml1 q_mid  vss vss vdd vdd mql  sky130_fd_sc_hd__inv_1
 Xml2 qb_mid vss vss vdd vdd mqbl sky130_fd_sc_hd__inv_1
 
@@ -69,7 +76,7 @@ Vhp  xp_high 0 PWL(0 {cm_high + 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm
 Vhn  xn_high 0 PWL(0 {cm_high - 0.5*(x0_high - step_high*tmid/tper)} {tstop} {cm_high - 0.5*(x0_high + step_high*(tstop - tmid)/tper)})
 Rhp  xp_high hinp 50
 Rhn  xn_high hinn 50
-Xh   hinp hinn clk q_high qb_high vdd vss comparator
+Xh   hinp hinn clk vbn q_high qb_high vdd vss comparator
 Xhl1 q_high  vss vss vdd vdd hql  sky130_fd_sc_hd__inv_1
 Xhl2 qb_high vss vss vdd vdd hqbl sky130_fd_sc_hd__inv_1
 
@@ -90,7 +97,7 @@ Rkp  kp0 kp1 50
 Rkn  kn0 kn1 50
 XRkp kp1 kinp vss sky130_fd_pr__res_high_po W=1 L=10
 XRkn kn1 kinn vss sky130_fd_pr__res_high_po W=1 L=10
-Xk   kinp kinn clk kq kqb vdd vss comparator
+Xk   kinp kinn clk vbn kq kqb vdd vss comparator
 Xkl1 kq  vss vss vdd vdd kql  sky130_fd_sc_hd__inv_1
 Xkl2 kqb vss vss vdd vdd kqbl sky130_fd_sc_hd__inv_1
 

@@ -65,9 +65,9 @@ xtrim3 hi lo lo lo lo o2 f2 vbp vbpc vdd 0 trim_dac2
 Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 Rclk clkg clkr 50
 xclkbuf clkr 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-xc2 o1 f1 clk q2 qb2 vdd 0 comparator
-xc3 o2 f2 clk q3 qb3 vdd 0 comparator
-xc4 o3 f3 clk q4 qb4 vdd 0 comparator
+xc2 o1 f1 clk vbn q2 qb2 vdd 0 comparator
+xc3 o2 f2 clk vbn q3 qb3 vdd 0 comparator
+xc4 o3 f3 clk vbn q4 qb4 vdd 0 comparator
 
 .control
 set num_threads=1

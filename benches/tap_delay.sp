@@ -34,12 +34,12 @@ Vcp cp 0 {cm + 1m}
 Vcn cn 0 {cm - 1m}
 Vdp dp 0 0.501
 Vdn dn 0 0.499
-Xc1 cp cn s1 q1 qb1 vdd vss comparator
-Xc2 cp cn s2 q2 qb2 vdd vss comparator
-Xc3 cp cn s3 q3 qb3 vdd vss comparator
-Xc4 cp cn s4 q4 qb4 vdd vss comparator
-Xc5 cp cn s5 q5 qb5 vdd vss comparator
-Xc6 cp cn s6 q6 qb6 vdd vss comparator
+Xc1 cp cn s1 vbn q1 qb1 vdd vss comparator
+Xc2 cp cn s2 vbn q2 qb2 vdd vss comparator
+Xc3 cp cn s3 vbn q3 qb3 vdd vss comparator
+Xc4 cp cn s4 vbn q4 qb4 vdd vss comparator
+Xc5 cp cn s5 vbn q5 qb5 vdd vss comparator
+Xc6 cp cn s6 vbn q6 qb6 vdd vss comparator
 Xdd dp dn sdet dq dqb vdd vss detector
 Cw1 s1 0 5f
 Cw2 s2 0 5f

@@ -7,7 +7,7 @@ E {}
 T {RA1 RA2: about 45 kohm, 5 to 8 uA drop 0.2 to 0.35 V; gain about 6} 40 -470 0 0 0.2 0.2 {}
 T {MK1 MK2: cascodes on vdd keep the strongARM kick off xa, xb} 40 -450 0 0 0.2 0.2 {}
 T {MA1 MA2: 32 um2 a side, 0.85 mV sigma for the pair} 40 -430 0 0 0.2 0.2 {}
-T {RAT: about 45 kohm tail, 9 to 16 uA, no bias line} 260 150 0 0 0.2 0.2 {}
+T {MAT: 2.5 tree units, 12.5 uA at every input common mode} 260 150 0 0 0.2 0.2 {}
 T {M1: wide clocked tail, the pair sets the current} 1160 280 0 0 0.2 0.2 {}
 T {M2 M3: 16 um2 a side, 1.2 mV sigma for the pair} 1160 300 0 0 0.2 0.2 {}
 T {M4 to M7: latch, 2 um2 for matching, L = 0.5 for speed} 820 -260 0 0 0.2 0.2 {}
@@ -35,7 +35,6 @@ N 350 0 500 0 {lab=sa}
 N 500 -30 500 0 {lab=sa}
 N 350 0 350 30 {lab=sa}
 N 350 90 350 110 {lab=vss}
-N 310 60 330 60 {lab=vss}
 N 60 -60 160 -60 {lab=inp}
 N 540 -60 640 -60 {lab=inn}
 N 1020 130 1020 160 {lab=tail}
@@ -88,6 +87,7 @@ N 1820 80 1900 80 {lab=qb}
 C {ipin.sym} 60 -60 0 0 {name=p1 lab=inp}
 C {ipin.sym} 640 -60 0 1 {name=p2 lab=inn}
 C {ipin.sym} 60 200 0 0 {name=p3 lab=clk}
+C {ipin.sym} 60 230 0 0 {name=p8 lab=vbn}
 C {opin.sym} 1900 -80 0 0 {name=p4 lab=q}
 C {opin.sym} 1900 80 0 0 {name=p5 lab=qb}
 C {iopin.sym} 60 260 0 1 {name=p6 lab=vdd}
@@ -164,12 +164,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 350 60 0 0 {name=RAT
-W=1
-L=135
-model=res_high_po
+C {sky130_fd_pr/nfet3_01v8.sym} 330 60 0 0 {name=MAT
+L=2
+W=2.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
+}
 C {lab_pin.sym} 200 -370 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 -370 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -320 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -182,7 +191,7 @@ C {lab_wire.sym} 200 -90 0 0 {name=l9 sig_type=std_logic lab=xa}
 C {lab_wire.sym} 500 -90 0 0 {name=l10 sig_type=std_logic lab=xb}
 C {lab_wire.sym} 350 0 0 0 {name=l11 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 350 110 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 310 60 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 310 60 0 0 {name=l13 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/nfet3_01v8.sym} 1100 220 0 0 {name=M1
 L=0.15
 W=4

@@ -93,8 +93,8 @@ column; open items also stand in signoff/pending.
      - A comparator's kickback reaches the next comparator through the stage as it strobes.
      - high
      - Cascoded preamplifier in each comparator.
-     - core_kick (loaded core, merged extraction of stage 1): at most 3.75 mV at x at tt,
-       0.92 mV at ss and 6.25 mV at ff (bit 5); 13.15 mV at tt without the comparator filters.
+     - core_kick (loaded core, merged extraction of stage 1): at most 3.45 mV at x at tt,
+       0.89 mV at ss and 5.71 mV at ff (bit 5); 13.15 mV at tt without the comparator filters.
        Open at ff; not in the model.
    * - Case 4
      - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
@@ -128,9 +128,11 @@ column; open items also stand in signoff/pending.
    * - L3
      - Bit comparators measured at 1.1 V only; stage outputs span 0.68 to 1.28 V.
      - medium
-     - Offset and decision time over the span at ss and ff, 30 seeds.
-     - comp_offset at 0.68, 0.98 and 1.28 V, 30 seeds at ss and ff: 3.5 mV sigma at 0.68 V and ff
-       (limit 2 mV), 1.95 mV at 0.68 V and ss, at most 1.51 mV elsewhere. Open at the low end.
+     - Offset and decision time over the span at ss and ff, 30 seeds; the preamplifier's tail
+       from the bias tree, so its current does not follow the common mode.
+     - comp_offset at 0.68, 0.98 and 1.28 V, 30 seeds at tt, ss and ff: with the preamplifier's
+       resistor tail 3.5 mV sigma at 0.68 V and ff (limit 2 mV); with its tail from the bias tree
+       (MAT) 1.25 mV there, 0.93 at ss, 0.97 at tt, at most 1.25 mV elsewhere. Closed.
    * - L4
      - Stage 1's slope 0.694 at ff (0.754 at ss): the winning max-pair device has 132 mV of
        source-drain at +400 mV.

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVEL_DECK = ROOT / "benches" / "prefold_level.sp"
 OFFSET_DECK = ROOT / "benches" / "comp_offset.sp"
 LEVEL_CELLS = ("bias_tree", "fold_stage1", "trim_dac1", "trim_dac2")
-OFFSET_CELLS = ("comparator", "detector")
+OFFSET_CELLS = ("bias_tree", "comparator", "detector")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 # ngspice's own errors, and the deck's ERROR lines before it quits
 FAILED = re.compile(r"^\s*(error|fatal)\b", re.M | re.I)

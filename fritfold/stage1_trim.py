@@ -74,8 +74,8 @@ xbias iref vbn vbnc vbp vbpc vdd 0 bias_tree
 * the chain, its comparators, trims and switches as adc_core connects them
 xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
 xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
-xc1 ci1 cn1 s1 q1 qb1 vdd 0 comparator
-xc2 ci2 cn2 s2 q2 qb2 vdd 0 comparator
+xc1 ci1 cn1 s1 vbn q1 qb1 vdd 0 comparator
+xc2 ci2 cn2 s2 vbn q2 qb2 vdd 0 comparator
 xtb10 t1_0 0 0 vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
 xtb11 t1_1 0 0 vdd vdd tb1_1 sky130_fd_sc_hd__buf_1
 xtb12 t1_2 0 0 vdd vdd tb1_2 sky130_fd_sc_hd__buf_1

@@ -176,17 +176,17 @@ xst2{k} f1{k} o1{k} o2{k} f2{k} p2a{k} p2b{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 
 xtrim1{k} {eight} lo{k} p1a{k} p1b{k} vbp{k} vbpc{k} vdd 0 trim_dac1
 xtrim2{k} {t} lo{k} o1{k} f1{k} vbp{k} vbpc{k} vdd 0 trim_dac2
 xf1{k} inp{k} inn{k} ci1{k} cn1{k} 0 comp_filter
-xc1{k} ci1{k} cn1{k} clk q1{k} qb1{k} vdd 0 comparator
+xc1{k} ci1{k} cn1{k} clk vbn{k} q1{k} qb1{k} vdd 0 comparator
 xf2{k} o1{k} f1{k} ci2{k} cn2{k} 0 comp_filter
-xc2{k} ci2{k} cn2{k} clk q2{k} qb2{k} vdd 0 comparator
+xc2{k} ci2{k} cn2{k} clk vbn{k} q2{k} qb2{k} vdd 0 comparator
 """
     if chain:
         text += f"""xst3{k} f2{k} o2{k} o3{k} f3{k} p3a{k} p3b{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
 xtrim3{k} {eight} lo{k} o2{k} f2{k} vbp{k} vbpc{k} vdd 0 trim_dac2
 xf3{k} o2{k} f2{k} ci3{k} cn3{k} 0 comp_filter
-xc3{k} ci3{k} cn3{k} clk q3{k} qb3{k} vdd 0 comparator
+xc3{k} ci3{k} cn3{k} clk vbn{k} q3{k} qb3{k} vdd 0 comparator
 xf4{k} o3{k} f3{k} ci4{k} cn4{k} 0 comp_filter
-xc4{k} ci4{k} cn4{k} clk q4{k} qb4{k} vdd 0 comparator
+xc4{k} ci4{k} cn4{k} clk vbn{k} q4{k} qb4{k} vdd 0 comparator
 """
     return text
 

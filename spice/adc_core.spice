@@ -69,12 +69,12 @@ xf3 o2 f2 ci3 cn3 vss comp_filter
 xf4 o3 f3 ci4 cn4 vss comp_filter
 xf5 o4 f4 ci5 cn5 vss comp_filter
 xf6 o5 f5 ci6 cn6 vss comp_filter
-xc1 ci1 cn1 s1 q1 qb1 vdd vss comparator
-xc2 ci2 cn2 s2 q2 qb2 vdd vss comparator
-xc3 ci3 cn3 s3 q3 qb3 vdd vss comparator
-xc4 ci4 cn4 s4 q4 qb4 vdd vss comparator
-xc5 ci5 cn5 s5 q5 qb5 vdd vss comparator
-xc6 ci6 cn6 s6 q6 qb6 vdd vss comparator
+xc1 ci1 cn1 s1 vbn q1 qb1 vdd vss comparator
+xc2 ci2 cn2 s2 vbn q2 qb2 vdd vss comparator
+xc3 ci3 cn3 s3 vbn q3 qb3 vdd vss comparator
+xc4 ci4 cn4 s4 vbn q4 qb4 vdd vss comparator
+xc5 ci5 cn5 s5 vbn q5 qb5 vdd vss comparator
+xc6 ci6 cn6 s6 vbn q6 qb6 vdd vss comparator
 xgb1 q1 vss vss vdd vdd g1 sky130_fd_sc_hd__buf_1
 xgb2 q2 vss vss vdd vdd g2 sky130_fd_sc_hd__buf_1
 xgb3 q3 vss vss vdd vdd g3 sky130_fd_sc_hd__buf_1

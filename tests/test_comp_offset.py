@@ -60,7 +60,7 @@ abk [dq dqb] [q qb] toAnalog
 .model dff d_dff(clk_delay={delay_ns}n set_delay=1n reset_delay=1n rise_delay=1p fall_delay=1p)
 .model toAnalog dac_bridge(out_low=0 out_high={VDD} t_rise=0.1n t_fall=0.1n)
 .ends
-.subckt comparator inp inn clk q qb vdd vss off=0
+.subckt comparator inp inn clk vbn q qb vdd vss off=0
 x1 inp inn clk q qb vdd vss ideal_latch off={{off}}
 .ends
 .subckt detector inp inn clk q qb vdd vss off=0

@@ -9,8 +9,8 @@ junction areas from the kit symbols) except where a run on the drawn stage 1 is 
 
 ## Ports
 
-- `comparator inp inn clk q qb vdd vss`: resistor-loaded NMOS preamplifier, then an NMOS-input
-  strongARM. clk high evaluates, clk low resets;
+- `comparator inp inn clk vbn q qb vdd vss`: resistor-loaded NMOS preamplifier with its tail from
+  the bias tree (vbn), then an NMOS-input strongARM. clk high evaluates, clk low resets;
   q = 1 when v(inp) > v(inn), held through clk's low phase by a NAND SR latch. clk, q, qb are 0/vdd.
 - `detector inp inn clk q qb vdd vss`: PMOS-input strongARM for stage 1's pre-fold common mode
   (0.56 to 0.73 V over seeds and corners); same sense and timing; NOR SR latch (its internal nodes
@@ -30,7 +30,7 @@ capacitor sits across the inputs and holds only the differential kick, and the c
 where out and fref turned part of it into a differential error that the next comparators read
 (doc/failures.md). Each comparator now has a preamplifier: pair MA1, MA2 (nfet_01v8 W=32 L=1,
 32 um2 a side), cascodes MK1, MK2 with their gates on vdd, loads RA1, RA2 (res_high_po, about
-45 kohm), tail resistor RAT (about 45 kohm, no bias line, so the port list is unchanged). Its input
+45 kohm), tail MAT (2.5 tree units from vbn, 12.5 uA; at first a resistor, see below). Its input
 devices never switch; the strongARM's kick lands on the loads, and the cascodes keep it off the
 pair's drains. Gain about 6, a pole near 5 ns, the same on every bit.
 
@@ -87,7 +87,7 @@ Comparator (`comparator`, q = 1 when v(inp) > v(inn); common mode 0.7 to 1.2 V f
 |---|---|---|
 | MA1, MA2 | nfet_01v8 W=32 L=1 nf=16 | preamplifier pair, 32 um2 a side: Vt mismatch 0.85 mV sigma for the pair (kit 3.4 mV um); at 16 um2 the comparator read 1.66 mV sigma at tt; plain nfet_01v8 matches better than lvt |
 | MK1, MK2 | nfet_01v8 W=2 L=0.15, gate on vdd | cascodes with no bias line keep the strongARM's kick on pn, pp off xa, xb and so off the pair's gate-drain overlap (comp_offset kickback at tt, 16 um2 pair: 1.1 mV at 5 ns without them, 0.09 mV with them); small, so their own overlap to vdd is small |
-| RAT | res_high_po W=1 L=135 | tail of about 45 kohm: 9 to 16 uA over the 0.75 to 1.1 V input mode and the corners with no bias line, within 20 uA; it still rejects the common mode by about RA / (2 RAT) |
+| MAT | nfet_01v8 W=2.5 L=2, gate on vbn | tail of 2.5 tree units, 12.5 uA at every input common mode: a resistor tail (res_high_po L=135, about 45 kohm) passed (Vcm - Vgs) / R, three times less at 0.68 V than at 1.28 V, and read 3.5 mV offset sigma at 0.68 V and ff; this tail reads 1.25 mV there (doc/failures.md) |
 | RA1, RA2 | res_high_po W=1 L=135 | loads of about 45 kohm: 5 to 8 uA drops 0.2 to 0.35 V, which the NMOS-input strongARM takes; gain gm RA about 6 (weak inversion), so the strongARM's offset counts a sixth; with the strongARM's input (about 0.12 pF) a 5 ns pole, the same on every bit |
 | M1 | nfet_01v8 W=4 L=0.15 | clocked tail, wide: the pair, not the switch, sets the current at 0.7 V common mode, and tail and drains settle to vss fast after the decision, so the input kick dies within 5 ns |
 | M2, M3 | nfet_01v8 W=16 L=1 nf=8 | strongARM pair behind the preamplifier (pp rises with inp): 16 um2 a side, 1.2 mV sigma for the pair, aiming at 1.5 mV in all |

@@ -50,10 +50,13 @@ seeds at each crossed corner, and comp_offset over 5 seeds. Six runs side by sid
 | strobe line | tap_delay | tap spacing | 3.82 to 3.89 ns | 4.46 to 4.51 ns | 9.19 to 9.36 ns |
 | calibration switch | switch_inject | peak injection on the bus | 17.8 mV | 16.6 mV | 24.9 mV |
 | | | leakage into the pre-fold node | 0.47 pA | 0.001 pA | 0.34 pA |
-| comparators | comp_offset | sign comparator offset, sigma of 5 (at most 2 mV) | 0.83 mV | 0.38 mV | 1.18 mV |
-| | | detector offset, sigma of 5 (at most 2 mV) | 1.69 mV | 1.73 mV | 1.60 mV |
-| | | bit comparator at 0.68 V, sigma of 5 | 3.54 mV | 3.04 mV | 4.52 mV |
+| comparators | comp_offset | sign comparator offset, sigma of 5 (at most 2 mV) | 0.83 mV | 0.61 mV | 1.03 mV |
+| | | detector offset, sigma of 5 (at most 2 mV) | 0.82 mV | 1.14 mV | 0.89 mV |
+| | | bit comparator at 0.68 V, sigma of 5 | 0.32 mV | 0.44 mV | 0.53 mV |
 
+The comparator rows are from the revision whose preamplifier tail comes from the bias tree (with
+the resistor tail the bit comparator at 0.68 V read 3.54, 3.04 and 4.52 mV); the bench's added
+bias tree changes which mismatch draw each device gets, so 5 seeds compare only roughly.
 Run times: stage_fold about 280 s and stage1_trim about 870 s for their 31 runs each, tap_delay
 about 620 s, switch_inject 7 s, comp_offset about 30 s for 5 seeds.
 

@@ -374,7 +374,7 @@ load. Not adopted; the one-sided stage 5 output is not explained.
 Fix: open (signoff/pending r1_strobe_skew): the LSB needs stages near 3 ns on the loaded chain,
 and the filter's pole in front of its comparator counts as a sixth stage.
 
-## Bit comparators at the low common mode (open)
+## Bit comparators at the low common mode
 What failed: comp_offset over 30 seeds at ff reads an offset sigma of 3.5 mV for a bit comparator at
 0.68 V common mode (stage 2's outputs at ff), against 1.51 mV at 0.98 V and 1.00 mV at 1.28 V.
 Cause: the preamplifier's tail is a resistor (RAT, about 45 kohm) to vss, so its current is
@@ -383,6 +383,9 @@ over the strongARM's own offset falls with it.
 Tried: RAT at L = 90 (two thirds) in a scratch copy: 2.62 mV at 0.68 V, 1.25 at 0.98 V and 0.94 at
 1.28 V (30 seeds, ff), but the sign comparator's supply rose from 17.1 to 22.2 uA against the
 block's 20 uA and its kickback to 0.71 to 1.007 mV against 1 mV. Not adopted.
-Fix: open (signoff/pending comparator_low_cm_offset): a tail current from the bias tree holds the
-current over the span, at the cost of a bias pin on the comparator and a tree in every bench that
-runs one.
+Fix: the tail is MAT, an nfet_01v8 W=2.5 L=2 on the tree's vbn (2.5 units, 12.5 uA), with a vbn
+pin on the comparator; comp_offset runs a bias tree from the benches' V/R reference. Over 30 seeds
+the bit comparator at 0.68 V reads 0.97 mV at tt, 0.93 at ss and 1.25 at ff (was 2.15, 1.95 and
+3.5); the sign comparator at 1.1 V 1.00, 0.87 and 1.26 mV (was 0.88, 0.92 and 1.04); its supply
+16.6 to 18.0 uA at tt and 18.2 to 19.5 uA at ff (was 14.0 and 17.1), within 20 uA; its kickback
+at most 0.73 mV at ff (was 0.64); decision times at ss 1.5 to 1.8 ns (were up to 2.5).
