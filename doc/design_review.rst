@@ -140,7 +140,9 @@ column; open items also stand in signoff/pending.
      - Room for the winning device at ff; gains printed at every corner.
      - stage_gain at tt, ss and ff: the winner keeps 280 mV of Vsd at ff, row 1 reads 1 LSB at
        tt, ss and ff (schematic); stage gains +-1.6% (stage 1) and +-3% (stage 2) after three
-       attempts, the rest in the V-I. Open against +-0.5%.
+       attempts, the rest in the V-I. Open against +-0.5%. Row 1 on the drawn stage 1 read 2 LSB
+       at ff until the bit comparators' tails came from the bias tree; the whole run of b977273
+       reads 1 LSB at tt, ss and ff.
    * - L5
      - Max-cell loop gain 0.89 at ss, 0.915 with stage 2's trim at code 15, unmeasured.
      - medium

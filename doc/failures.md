@@ -328,13 +328,16 @@ max-cell loop gain at code 15 rose from 0.743 to 0.793 (tt), since the injected 
 the followers' and the step falls as it grows. Reverted. Fix: open; the trim needs an injection
 point with a resistive impedance (stage 2's own pre-fold nodes, as trim 1 uses stage 1's).
 
-## Row 1 at ff after the lvt detector (open)
+## Row 1 at ff after the lvt detector
 What failed: adc_cal at ff read 2 LSB (whole run of 38275eb): code 2 at -393.75 mV, and the lower
 end one code high from -394 to -270 mV while the upper end reads one code low.
 Cause, inferred and not isolated: the ends of the ramp move inward as the chain's gain is low at ff
 (stage 1 -1.14%, stage 2 -2.95%, stage_gain); the trims that the faster detector finds at ff
 (7, 8, 11) leave no room for it, where the slower detector's had left 1 LSB.
-Fix: open; the stage gains (rows stage1_gain_error, stage2_gain_error) are the cause to mend.
+Fix: not at the stage gains, which are unchanged: with the bit comparators' preamplifier tail
+from the bias tree (this file, bit comparators at the low common mode) the whole run of b977273
+read 1 LSB at tt, ss and ff, calibration finding trims 7, 7, 9 at ff. The stage gain rows stay
+open.
 
 ## comp_offset's fine ramp started above a comparator's threshold
 What failed: the first cut of the two-ramp comp_offset voided the 0.68 V comparator on 2 of 30
