@@ -111,7 +111,7 @@ column; open items also stand in signoff/pending.
        Stage 1 simulated with its parallel fingers merged (doc/benches.md, same codes, a segment
        in half the time): `make signoff` 37.5 minutes, adc_cal 1251 to 1272 s, adc_ramp 1262 s.
        comp_offset's ramps shortened (same offsets): whole run of b29a682 on a clean clone 33
-       minutes, adc_cal 1052 to 1186 s, adc_ramp 1129 s. Open on one core, and 3 minutes over
+       minutes, adc_cal 1052 to 1186 s, adc_ramp 1129 s (4a78867: 35 minutes). Open on one core, and over
        the 30-minute aim (signoff/pending ci_time).
    * - L2
      - The detector was measured at 0.5 V while stage 1's pre-fold level is 0.635 to 0.644 V.

@@ -28,20 +28,20 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit b29a682 on a clean clone (2026-12-24, .ci/run with an empty HOME, 33 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit 4a78867 on a clean clone (2026-12-24, .ci/run with an empty HOME, 35 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
 | cal_cycles | 22 | <= 40 | tt | schematic | met |
 | ramp_nonmonotonic | 0 | <= 0 | tt | schematic | met |
-| ramp_code_error | 2 | <= 1 | ff | schematic | missed |
+| ramp_code_error | 1 | <= 1 | tt | schematic | met |
 | missing_codes | 0 | <= 0 | tt | schematic | met |
-| stage1_fold_error | 3.595 | >= -5 and <= 5 | ss sample 25 | configured | met |
+| stage1_fold_error | 4.706 | >= -5 and <= 5 | ss sample 10 | configured | met |
 | maxcell_error | 4.708 | <= 8 | ff | configured | met |
 | maxcell_hysteresis | 1.177 | <= 2 | ss | configured | met |
-| power | 4.66 | <= 5 | tt | schematic | met |
-| sign_comparator_offset | 1.036 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
-| detector_offset | 1.578 | sigma <= 2 | tt, sigma of 30 samples | configured | met |
+| power | 4.704 | <= 5 | tt | schematic | met |
+| sign_comparator_offset | 1.265 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
+| detector_offset | 1.506 | sigma <= 2 | ss, sigma of 30 samples | configured | met |
 | model_missing_codes | - | <= 0 | - | - | not built |
 | model_dnl | - | <= 0.8 | - | - | not built |
 | model_inl | - | <= 0.5 | - | - | not built |
@@ -60,8 +60,8 @@ From the whole run of commit b29a682 on a clean clone (2026-12-24, .ci/run with 
 | maxcell_hysteresis_seeds | 1.869 | <= 2 | ss sample 26 | configured | met |
 | maxcell_error_seeds | 5.738 | <= 8 | ss sample 15 | configured | met |
 | stage1_gain_error | 1.577 | >= -0.5 and <= 0.5 | tt | configured | missed |
-| stage2_gain_error | 2.964 | >= -0.5 and <= 0.5 | ss | configured | missed |
-| trim2_reach | 6.494 | >= 24 | tt | configured | missed |
+| stage2_gain_error | -2.965 | >= -0.5 and <= 0.5 | ff | configured | missed |
+| trim2_reach | 6.493 | >= 24 | tt | configured | missed |
 | trim2_step | 0.947 | <= 3.4 | ss | configured | met |
 | maxcell_loop_gain | 0.7455 | <= 0.8 | ss | configured | met |
 | stage1_maxcell_error | 4.708 | <= 8 | ff | layout | met |
@@ -70,10 +70,9 @@ From the whole run of commit b29a682 on a clean clone (2026-12-24, .ci/run with 
 In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
 them as extracted with parallel fingers merged. Bench wall times on the loaded machine: adc_cal
-1052 to 1186 s and adc_ramp 1129 s (limit 1800 each; calibrations 209 to 372 s), adc_ramp_20m
-405 s; comp_offset 32 s a sample on average, stage1_trim 113 s; the converter's spec took
-1855 s and fritfold_stage1's 80 s. Row 5 reads 4.66 mW; the logic adds 73 to 103 uW to it
-(logic_flow, from the flow's power report).
+1271 to 1311 s and adc_ramp 1302 s (limit 1800 each; calibrations 256 to 303 s), adc_ramp_20m
+386 s; the converter's spec took 1974 s and fritfold_stage1's 92 s. Row 5 reads 4.70 mW; the
+logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and
