@@ -54,7 +54,9 @@ seeds at each crossed corner, and comp_offset over 5 seeds. Six runs side by sid
 | | | detector offset, sigma of 5 (at most 2 mV) | 0.82 mV | 1.14 mV | 0.89 mV |
 | | | bit comparator at 0.68 V, sigma of 5 | 0.32 mV | 0.44 mV | 0.53 mV |
 
-The comparator rows are from the revision whose preamplifier tail comes from the bias tree (with
+The stage_fold, stage1_trim, tap_delay and switch_inject rows were run before the comparators'
+preamplifier tail came from the bias tree (stage1_trim carries comparators 1 and 2 as loads and
+was not re-run); the comparator rows are from the revision whose tail comes from the tree (with
 the resistor tail the bit comparator at 0.68 V read 3.54, 3.04 and 4.52 mV); the bench's added
 bias tree changes which mismatch draw each device gets, so 5 seeds compare only roughly.
 Run times: stage_fold about 280 s and stage1_trim about 870 s for their 31 runs each, tap_delay

@@ -336,8 +336,9 @@ Cause, inferred and not isolated: the ends of the ramp move inward as the chain'
 (7, 8, 11) leave no room for it, where the slower detector's had left 1 LSB.
 Fix: not at the stage gains, which are unchanged: with the bit comparators' preamplifier tail
 from the bias tree (this file, bit comparators at the low common mode) the whole run of b977273
-read 1 LSB at tt, ss and ff, calibration finding trims 7, 7, 9 at ff. The stage gain rows stay
-open.
+read 1 LSB at tt, ss and ff, calibration finding trims 7, 7, 9 at ff. The inferred cause above is
+therefore wrong or incomplete; what the tail change altered at ff (the bit comparators' offsets
+at their low common mode, or the trims found) is not isolated. The stage gain rows stay open.
 
 ## comp_offset's fine ramp started above a comparator's threshold
 What failed: the first cut of the two-ramp comp_offset voided the 0.68 V comparator on 2 of 30
