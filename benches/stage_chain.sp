@@ -4,7 +4,7 @@
 * its current copied into the iref pin by an F source at the instrument's side); stage 1
 * (fold_stage1) with trim_dac1 on its pre-fold nodes; stages 2, 3 (fold_stage) take the previous
 * stage's (fref, out) as (inp, inn), as in the core (spice/adc_core.spice, "Polarity"); trim_dac2 on
-* stage 1's (out, fref) and another on stage 2's; stage 4 (fold_stage) loads stage 3. All trims
+* stage 1's fold reference gate c and trim_dac3 on stage 2's; stage 4 (fold_stage) loads stage 3. All trims
 * at code 8 with the half step off, lines from kit tie cells. A comparator on each output pair
 * (o1 f1, o2 f2, o3 f3) as in the core, its clock a slow pulse through sky130_fd_sc_hd__buf_2 (low
 * in the DC sweep: the comparators sit in reset, a real input load). Estimated wire loads as in the
@@ -40,10 +40,10 @@ Rp inpg inp 50
 Rn inng inn 50
 
 * ---- the chain
-xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
-xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
-xst3 f2 o2 o3 f3 p3a p3b vbn vbnc vbp vbpc vdd 0 fold_stage
-xst4 f3 o3 o4 f4 p4a p4b vbn vbnc vbp vbpc vdd 0 fold_stage
+xst1 inp inn o1 f1 p1a p1b c1 vbn vbnc vbp vbpc vdd 0 fold_stage1
+xst2 f1 o1 o2 f2 p2a p2b c2 vbn vbnc vbp vbpc vdd 0 fold_stage
+xst3 f2 o2 o3 f3 p3a p3b c3 vbn vbnc vbp vbpc vdd 0 fold_stage
+xst4 f3 o3 o4 f4 p4a p4b c4 vbn vbnc vbp vbpc vdd 0 fold_stage
 cw_o2 o2 0 8f
 cw_f2 f2 0 8f
 cw_o3 o3 0 8f
@@ -58,8 +58,10 @@ cw_p3b p3b 0 5f
 * ---- trims at code 8, half step off
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 xtrim1 hi lo lo lo lo p1a p1b vbp vbpc vdd 0 trim_dac1
-xtrim2 hi lo lo lo lo o1 f1 vbp vbpc vdd 0 trim_dac2
-xtrim3 hi lo lo lo lo o2 f2 vbp vbpc vdd 0 trim_dac2
+xtrim2 hi lo lo lo lo c1 vbp vdd 0 trim_dac2
+xtrim3 hi lo lo lo lo c2 vbp vdd 0 trim_dac3
+cw_c1 c1 0 5f
+cw_c2 c2 0 5f
 
 * ---- comparators on each output pair, clocked from a slow pulse through a kit buffer
 Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)

@@ -20,7 +20,7 @@ T {RTO: out = m + I_F RT, about 0.15 V, V/R over corners} 1360 -520 0 0 0.2 0.2 
 T {MXT: one unit; MSM: 9 units, 45 uA; the pair keeps I0 = 20 uA} 1360 -500 0 0 0.2 0.2 {}
 T {MX1 + MX1B, MX2 + MX2B: 50 fingers a side, 25 feed back (k = 0.5)} 1360 -40 0 0 0.2 0.2 {}
 T {L = 0.65 lifts m 0.15 V and cuts gds: Vsd >= 0.28 V at ff; n-well on m} 1360 -20 0 0 0.2 0.2 {}
-T {MS1 MS2: I_S = 15 uA, 3 units, above k (I0 + trim) = 12.5 uA} 1360 420 0 0 0.2 0.2 {}
+T {MS1 MS2: I_S = 15 uA, 3 units, above k I0 = 10 uA} 1360 420 0 0 0.2 0.2 {}
 T {MG1 MG2: wide lvt, f1 and f2 about 0.2 V above vss} 1360 440 0 0 0.2 0.2 {}
 T {MG1 draws I_S - k I_X1 from a2, MG2 from a1} 1360 460 0 0 0.2 0.2 {}
 T {RC1 RC2: 170 kohm, load v1 and v2 by RL/16 only} 2560 20 0 0 0.2 0.2 {}
@@ -759,3 +759,6 @@ C {lab_pin.sym} 2460 -400 0 0 {name=l68 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2460 -170 0 0 {name=l69 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 -120 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2520 -240 0 0 {name=l71 sig_type=std_logic lab=mr}
+N 2600 130 2700 130 {lab=c}
+C {iopin.sym} 2700 130 0 0 {name=p13 lab=c}
+T {c: the next stage's trim enters here} 2720 100 0 0 0.2 0.2 {}

@@ -34,11 +34,15 @@ column; open items also stand in signoff/pending.
    * - R3
      - Trims 2 and 3 on the wrong node, with too little range.
      - high
-     - Trims 2 and 3 inject into the previous stage's output pair, which comparator k reads;
-       range at least +-24 mV (stage 2) and +-30 mV (stage 3), steps at most 3.4 and 4.2 mV.
-     - stage_gain (project rows trim2_reach, trim2_step) at tt, ss and ff: trim 2 moves stage 2's
-       fold -7.4 / +6.5 mV at its input (step 0.93 mV) against +-24 mV; a unit 3.5 times wider
-       reached +-13.5 mV and raised the max-cell loop gain to 0.793. Open; trim 3 not measured.
+     - Trims 2 and 3 move the previous stage's output pair, which comparator k reads: their
+       current enters that stage's fold reference gate c (about 85 kohm), so fref moves and out
+       does not; range at least +-24 mV (stage 2) and +-30 mV (stage 3), steps at most 3.4 and
+       4.2 mV. (First cut: into out/fref, whose follower impedance gave -7.4 / +6.5 mV.)
+     - stage_gain (project rows trim2_reach, trim2_step; trim 3 printed) at tt, ss and ff:
+       trim 2 steps 3.36 to 3.40 mV, 25.2 to 25.5 mV about the DAC's centre, -27.3 / +23.7 mV
+       from code 8 (row trim2_reach, from code 8, open: 7 steps of at most 3.4 mV reach 23.8);
+       trim 3 steps 4.11 mV, 30.8 mV about its centre at tt. adc_cal finds trims 7, 10, 11 at ss
+       (was 7, 15, 15).
        Trim 1 (a revised budget): unit at L = 12.3, step 2.27 mV at x against the plan's 1.6 mV,
        for a reach of about +16 / -18 mV, since the untrimmed fold error reads sigma 8.6 mV at ss
        against the planned 3 mV; the rounding residual grows to +-1.15 mV (stage1_trim at ss,
@@ -172,7 +176,8 @@ column; open items also stand in signoff/pending.
      - A 1-LSB ramp at ss off row 1's offset misses 7 codes.
      - high
      - At its causes (L2, L4, L5, cases 1 and 2).
-     - adc_ramp_quarter (`make quarter`: 256 conversions at quarter-LSB steps, ss, drawn stage 1,
-       after the L4 fix): no missing codes, largest error 2 LSB (4 conversions), near x = 0
-       (-39 to +27 mV) and at both ends, with trims 2 and 3 at code 15, the end of their range.
-       Open.
+     - adc_ramp_quarter (`make quarter`: 256 conversions at quarter-LSB steps, ss, drawn stage 1):
+       after the L4 fix, no missing codes, largest error 2 LSB (4 conversions) near x = 0 and at
+       both ends, with trims 2 and 3 at code 15; with trims 2 and 3 on c (trims 7, 10, 11, inside
+       their range), no missing codes and 2 LSB on 2 conversions, at x = -226.6 and -26.6 mV
+       (codes 15 and 31 for 13 and 29), beside stage 2's fold and stage 1's; 1157 s. Open.

@@ -72,8 +72,8 @@ Firef vdd iref Visense 1
 xbias iref vbn vbnc vbp vbpc vdd 0 bias_tree
 
 * the chain, its comparators, trims and switches as adc_core connects them
-xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd 0 fold_stage1
-xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd 0 fold_stage
+xst1 inp inn o1 f1 p1a p1b c1 vbn vbnc vbp vbpc vdd 0 fold_stage1
+xst2 f1 o1 o2 f2 p2a p2b c2 vbn vbnc vbp vbpc vdd 0 fold_stage
 xc1 ci1 cn1 s1 vbn q1 qb1 vdd 0 comparator
 xc2 ci2 cn2 s2 vbn q2 qb2 vdd 0 comparator
 xtb10 t1_0 0 0 vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
@@ -102,13 +102,14 @@ xtb21 t2_1 0 0 vdd vdd tb2_1 sky130_fd_sc_hd__buf_1
 xtb22 t2_2 0 0 vdd vdd tb2_2 sky130_fd_sc_hd__buf_1
 xtb23 t2_3 0 0 vdd vdd tb2_3 sky130_fd_sc_hd__buf_1
 xhb2 half2 0 0 vdd vdd hb2 sky130_fd_sc_hd__buf_1
-xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 o1 f1 vbp vbpc vdd 0 trim_dac2
+xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 c1 vbp vdd 0 trim_dac2
+cw_c1 c1 0 5f
 xcb2 cal2 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
 xci2 cal2 0 0 vdd vdd enb2 sky130_fd_sc_hd__inv_1
 
 * stage 3 gives switch 3 its pre-fold nodes; trim 3, the comparators from 3 on and stages 4 and
 * 5 load only stage 2 and later stages, and are left out
-xst3 f2 o2 o3 f3 p3a p3b vbn vbnc vbp vbpc vdd 0 fold_stage
+xst3 f2 o2 o3 f3 p3a p3b c3 vbn vbnc vbp vbpc vdd 0 fold_stage
 xcb3 cal3 0 0 vdd vdd en3 sky130_fd_sc_hd__buf_1
 xci3 cal3 0 0 vdd vdd enb3 sky130_fd_sc_hd__inv_1
 xsw3 p3a p3b en3 enb3 busa busb vdd 0 cal_switch

@@ -6,7 +6,7 @@ SIGNOFF_TEMP set. It writes its decks in SIGNOFF_DIR, runs ngspice, and prints `
 
 Circuit (each of the two copies): bias_tree fed with iref = V/R (a res_high_po W=1 um with a fixed
 1.0 V across it at the instrument's side, its current copied into iref); stage 1 (fold_stage1) with
-trim_dac1 on v1/v2 and trim_dac2 (stage 2's trim) on out/fref, both at mid code 8 with the half step
+trim_dac1 on v1/v2 and trim_dac2 (stage 2's trim) on its fold reference gate c, both at mid code 8 with the half step
 off, lines driven by kit tie cells; loaded by stage 2 (fold_stage) and a comparator-input stand-in
 (two nfet_01v8 W=10 L=1 gates on out and fref); the input
 through 50 ohm per leg at 1.1 V common mode, a slow triangle x = -0.3 -> +0.3 -> -0.3 V.
@@ -129,11 +129,11 @@ Vip{k} ip{k} 0 PWL({src(+1)})
 Vin{k} in{k} 0 PWL({src(-1)})
 Rp{k} ip{k} inp{k} 50
 Rn{k} in{k} inn{k} 50
-X1{k} inp{k} inn{k} out{k} fref{k} v1{k} v2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 {cell}
+X1{k} inp{k} inn{k} out{k} fref{k} v1{k} v2{k} c1{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 {cell}
 Xtie{k} 0 0 vdd vdd hi{k} lo{k} sky130_fd_sc_hd__conb_1
 Xt1{k} hi{k} lo{k} lo{k} lo{k} lo{k} v1{k} v2{k} vbp{k} vbpc{k} vdd 0 trim_dac1
-Xt2{k} hi{k} lo{k} lo{k} lo{k} lo{k} out{k} fref{k} vbp{k} vbpc{k} vdd 0 trim_dac2
-X2{k} out{k} fref{k} o2{k} f2{k} w1{k} w2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
+Xt2{k} hi{k} lo{k} lo{k} lo{k} lo{k} c1{k} vbp{k} vdd 0 trim_dac2
+X2{k} out{k} fref{k} o2{k} f2{k} w1{k} w2{k} c2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
 Xca{k} 0 out{k} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcb{k} 0 fref{k} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcc{k} 0 o2{k} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

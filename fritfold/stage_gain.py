@@ -1,5 +1,5 @@
 """Command bench stage_gain: the fold stages' gain, the max pair's room, the max-cell loop gain and
-trim 2's reach at stage 2's input."""
+the reach of trims 2 and 3 at their stages' inputs."""
 import os
 import re
 import subprocess
@@ -34,14 +34,15 @@ OPEN_END = 0.4
 FOLD_SPAN = 3e-4
 MIN_ARM_POINTS = 10
 
-CELLS = ("bias_tree", "fold_stage1", "fold_stage", "trim_dac1", "trim_dac2", "comp_filter",
+CELLS = ("bias_tree", "fold_stage1", "fold_stage", "trim_dac1", "trim_dac2", "trim_dac3", "comp_filter",
          "comparator")
-CODES = {"c": (1, 0, 0, 0), "a": (0, 0, 0, 0), "b": (1, 1, 1, 1)}
+CODES = {"c": (1, 0, 0, 0), "a": (0, 0, 0, 0), "b": (1, 1, 1, 1), "d": (1, 0, 0, 0), "e": (1, 0, 0, 0)}
+TRIM3_CODES = {"d": (0, 0, 0, 0), "e": (1, 1, 1, 1)}
 PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 COLUMNS = ("x", "out1", "ref1", "out2", "ref2", "pa1", "pb1", "m1", "fa1", "fb1",
            "pa2", "pb2", "m2", "fa2", "fb2", "pa1a", "pb1a", "pa1b", "pb1b",
-           "out2a", "ref2a", "out2b", "ref2b")
+           "out2a", "ref2a", "out2b", "ref2b", "out3", "ref3", "out3d", "ref3d", "out3e", "ref3e")
 
 
 class StageGainError(Exception):
@@ -158,9 +159,10 @@ def loop_gain(x_coarse, vdiff_coarse, x_fine, vdiff_fine):
 
 def copy_deck(k, chain):
     """One copy: its own bias tree, stage 1 with both trims, stage 2 and the comparator loads;
-    the chain copy adds stage 3 with stage 2's trim and the comparators that follow."""
+    a chain copy adds stage 3 with stage 2's trim and the comparators that follow."""
     t = " ".join(f"hi{k}" if b else f"lo{k}" for b in CODES[k])
     eight = f"hi{k} lo{k} lo{k} lo{k}"
+    t3 = " ".join(f"hi{k}" if b else f"lo{k}" for b in TRIM3_CODES.get(k, (1, 0, 0, 0)))
     text = f"""
 * copy {k}
 Vbg{k} bg{k} 0 1.0
@@ -171,18 +173,18 @@ Xb{k} iref{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 bias_tree
 Rp{k} inpg inp{k} 50
 Rn{k} inng inn{k} 50
 Xtie{k} 0 0 vdd vdd hi{k} lo{k} sky130_fd_sc_hd__conb_1
-xst1{k} inp{k} inn{k} o1{k} f1{k} p1a{k} p1b{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage1
-xst2{k} f1{k} o1{k} o2{k} f2{k} p2a{k} p2b{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
+xst1{k} inp{k} inn{k} o1{k} f1{k} p1a{k} p1b{k} c1{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage1
+xst2{k} f1{k} o1{k} o2{k} f2{k} p2a{k} p2b{k} c2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
 xtrim1{k} {eight} lo{k} p1a{k} p1b{k} vbp{k} vbpc{k} vdd 0 trim_dac1
-xtrim2{k} {t} lo{k} o1{k} f1{k} vbp{k} vbpc{k} vdd 0 trim_dac2
+xtrim2{k} {t} lo{k} c1{k} vbp{k} vdd 0 trim_dac2
 xf1{k} inp{k} inn{k} ci1{k} cn1{k} 0 comp_filter
 xc1{k} ci1{k} cn1{k} clk vbn{k} q1{k} qb1{k} vdd 0 comparator
 xf2{k} o1{k} f1{k} ci2{k} cn2{k} 0 comp_filter
 xc2{k} ci2{k} cn2{k} clk vbn{k} q2{k} qb2{k} vdd 0 comparator
 """
     if chain:
-        text += f"""xst3{k} f2{k} o2{k} o3{k} f3{k} p3a{k} p3b{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
-xtrim3{k} {eight} lo{k} o2{k} f2{k} vbp{k} vbpc{k} vdd 0 trim_dac2
+        text += f"""xst3{k} f2{k} o2{k} o3{k} f3{k} p3a{k} p3b{k} c3{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
+xtrim3{k} {t3} lo{k} c2{k} vbp{k} vdd 0 trim_dac3
 xf3{k} o2{k} f2{k} ci3{k} cn3{k} 0 comp_filter
 xc3{k} ci3{k} cn3{k} clk vbn{k} q3{k} qb3{k} vdd 0 comparator
 xf4{k} o3{k} f3{k} ci4{k} cn4{k} 0 comp_filter
@@ -220,12 +222,13 @@ def common(vdd, header, netlists, source):
         source,
         f"Bp inpg 0 V = {CM} + v(xi)/2",
         f"Bn inng 0 V = {CM} - v(xi)/2"]
-    return lines + [copy_deck("c", True), copy_deck("a", False), copy_deck("b", False)]
+    return lines + [copy_deck("c", True), copy_deck("a", False), copy_deck("b", False),
+                    copy_deck("d", True), copy_deck("e", True)]
 
 
 def sweep_deck(vdd, header, netlists):
     points, _, _ = schedule()
-    lines = ["* stage_gain: slow ramps of x through the chain, stage 1 at trim 2 codes 0, 8 and 15"]
+    lines = ["* stage_gain: slow ramps of x through the chain, trim 2 at codes 0, 8 and 15, trim 3 at 0, 8 and 15"]
     lines += common(vdd, header, netlists, f"Vx xi 0 PWL({pwl(points)})")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {T_STEP:.4g} {points[-1][0]:.6g} 0 {T_STEP:.4g}",
@@ -237,6 +240,8 @@ def sweep_deck(vdd, header, netlists):
               "let m2 = v(xst2c.m)", "let fa2 = v(xst2c.f1)", "let fb2 = v(xst2c.f2)",
               "let pa1a = v(p1aa)", "let pb1a = v(p1ba)", "let pa1b = v(p1ab)", "let pb1b = v(p1bb)",
               "let out2a = v(o2a)", "let ref2a = v(f2a)", "let out2b = v(o2b)", "let ref2b = v(f2b)",
+              "let out3 = v(o3c)", "let ref3 = v(f3c)", "let out3d = v(o3d)", "let ref3d = v(f3d)",
+              "let out3e = v(o3e)", "let ref3e = v(f3e)",
               "wrdata stage_gain_sweep.dat " + " ".join(COLUMNS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -293,22 +298,27 @@ def results(text, names):
     return {n: float(found[n]) for n in names}
 
 
-def trim2_reach(x2, d2_by_code, fold_mid):
-    """Trim 2's reach at stage 2's input, from stage 2's fold on the code-8 copy's input axis
-    with trim 2 at codes 0 and 15 (the trim shifts stage 1's output pair, so the fold moves
-    against it on that axis): the shift at each end code from code 8, the step, and the smaller
-    reach of the two ends."""
+def trim_reach(k, x2, d2_by_code, fold_mid):
+    """Trim k's reach at stage k's input, from stage k's fold on the code-8 copy's input axis
+    with trim k at codes 0 and 15 (the trim shifts the previous stage's output pair, so the fold
+    moves against it on that axis): the shift at each end code from code 8, the step, the smaller
+    reach of the two ends, and the half span, the reach about the DAC's centre (printed only)."""
     folds = {code: stage_fit(x2, d, ARM_START * V_R, STAGE2_ARM_END * V_R,
-                             f"stage 2 at trim 2 code {code}", guess=fold_mid)[2]
+                             f"stage {k} at trim {k} code {code}", guess=fold_mid)[2]
              for code, d in d2_by_code.items()}
     lo, hi = folds[0] - fold_mid, folds[15] - fold_mid
     if lo * hi >= 0:
-        raise StageGainError(f"trim 2's end codes move stage 2's fold the same way "
+        raise StageGainError(f"trim {k}'s end codes move stage {k}'s fold the same way "
                              f"({lo * 1e3:.3f}, {hi * 1e3:.3f} mV)")
-    return [("trim2_shift_code0_mv", lo * 1e3, ".3f"),
-            ("trim2_shift_code15_mv", hi * 1e3, ".3f"),
-            ("trim2_step_mv", abs(hi - lo) / 15 * 1e3, ".3f"),
-            ("trim2_reach_mv", min(abs(lo), abs(hi)) * 1e3, ".3f")]
+    return [(f"trim{k}_shift_code0_mv", lo * 1e3, ".3f"),
+            (f"trim{k}_shift_code15_mv", hi * 1e3, ".3f"),
+            (f"trim{k}_step_mv", abs(hi - lo) / 15 * 1e3, ".3f"),
+            (f"trim{k}_reach_mv", min(abs(lo), abs(hi)) * 1e3, ".3f"),
+            (f"trim{k}_half_span_mv", abs(hi - lo) / 2 * 1e3, ".3f")]
+
+
+def trim2_reach(x2, d2_by_code, fold_mid):
+    return trim_reach(2, x2, d2_by_code, fold_mid)
 
 
 def analyse(coarse, fine):
@@ -337,6 +347,16 @@ def analyse(coarse, fine):
     rows.append(("stage1_fold_x_mv", s1[2] * 1e3, ".3f"))
     rows += trim2_reach(x2, {0: (coarse["out2a"] - coarse["ref2a"])[upper],
                              15: (coarse["out2b"] - coarse["ref2b"])[upper]}, s2[2])
+
+    # stage 3 takes (ref2, out2): its input rises with x2 on the half above stage 2's fold
+    upper3 = np.zeros_like(upper)
+    upper3[upper] = x2 > s2[2] + 0.1 * V_R
+    x3 = (coarse["ref2"] - coarse["out2"])[upper3]
+    d3 = (coarse["out3"] - coarse["ref3"])[upper3]
+    s3 = stage_fit(x3, d3, ARM_START * V_R, STAGE2_ARM_END * V_R, "stage 3")
+    rows.append(("stage3_fold_mv", s3[2] * 1e3, ".3f"))
+    rows += trim_reach(3, x3, {0: (coarse["out3d"] - coarse["ref3d"])[upper3],
+                               15: (coarse["out3e"] - coarse["ref3e"])[upper3]}, s3[2])
 
     one = ("pa1", "pb1", "m1", "fa1", "fb1")
     two = ("pa2", "pb2", "m2", "fa2", "fb2")

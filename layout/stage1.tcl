@@ -583,7 +583,7 @@ row p1 [units "d [reverse $sources] d" $pmos]
 row p2 [units "d M T OFFO OFFO OFFO OFFO OFFO OFFO R d" $pmos]
 row p3 [units "c C 1221 1221 1221 1221 1221 12 c" $pmos]
 
-set bus_order {inp inn out fref v1 v2 vbn vbnc vbp vbpc vdd vss}
+set bus_order {inp inn out fref v1 v2 c vbn vbnc vbp vbpc vdd vss}
 lassign [build fold_stage1] busx ytop
 ports $busx $ytop $bus_order
 finish fold_stage1

@@ -39,11 +39,11 @@ cw_s6 s6 vss 35f
 cw_sdet sdet vss 20f
 
 * ---- the chain: stage k takes the previous pair swapped (see Polarity)
-xst1 inp inn o1 f1 p1a p1b vbn vbnc vbp vbpc vdd vss fold_stage1
-xst2 f1 o1 o2 f2 p2a p2b vbn vbnc vbp vbpc vdd vss fold_stage
-xst3 f2 o2 o3 f3 p3a p3b vbn vbnc vbp vbpc vdd vss fold_stage
-xst4 f3 o3 o4 f4 p4a p4b vbn vbnc vbp vbpc vdd vss fold_stage
-xst5 f4 o4 o5 f5 p5a p5b vbn vbnc vbp vbpc vdd vss fold_stage
+xst1 inp inn o1 f1 p1a p1b c1 vbn vbnc vbp vbpc vdd vss fold_stage1
+xst2 f1 o1 o2 f2 p2a p2b c2 vbn vbnc vbp vbpc vdd vss fold_stage
+xst3 f2 o2 o3 f3 p3a p3b c3 vbn vbnc vbp vbpc vdd vss fold_stage
+xst4 f3 o3 o4 f4 p4a p4b c4 vbn vbnc vbp vbpc vdd vss fold_stage
+xst5 f4 o4 o5 f5 p5a p5b c5 vbn vbnc vbp vbpc vdd vss fold_stage
 * stage outputs run about 60 um to the next stage and its comparator (stage 1 is drawn: its
 * extraction carries its wiring)
 cw_o2 o2 vss 8f
@@ -90,10 +90,12 @@ xgl5 qb5 vss vss vdd vdd nc_l5 sky130_fd_sc_hd__buf_1
 xgl6 qb6 vss vss vdd vdd nc_l6 sky130_fd_sc_hd__buf_1
 
 * ---- trims: stage 1 on its pre-fold; stages 2 and 3 on their own input, the previous
-* stage's output pair, which comparator 2 or 3 also sees. A higher code raises v1 against v2 of
-* the stage it trims (trim_dac1 into v1/v2 directly; the two trim_dac2 raise out - fref of the stage
-* before, which the trimmed stage takes swapped), so the detector reads [v2 > v1]: det = 1 asks
-* the engine to keep the bit (a higher code).
+* stage's output pair, which comparator 2 or 3 also sees: their current enters the fold reference
+* gate c of the stage before (about 85 kohm, RC1 and RC2 in parallel), and out - fref moves by as
+* much less the follower's loss. A higher code raises v1 against v2 of the stage it trims
+* (trim_dac1 into v1/v2 directly; trim_dac2 and trim_dac3 lower fref of the stage before, so its
+* out - fref rises, which the trimmed stage takes swapped), so the detector reads [v2 > v1]:
+* det = 1 asks the engine to keep the bit (a higher code).
 xtb10 t1_0 vss vss vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
 xtb11 t1_1 vss vss vdd vdd tb1_1 sky130_fd_sc_hd__buf_1
 xtb12 t1_2 vss vss vdd vdd tb1_2 sky130_fd_sc_hd__buf_1
@@ -110,8 +112,11 @@ xhb1 half1 vss vss vdd vdd hb1 sky130_fd_sc_hd__buf_1
 xhb2 half2 vss vss vdd vdd hb2 sky130_fd_sc_hd__buf_1
 xhb3 half3 vss vss vdd vdd hb3 sky130_fd_sc_hd__buf_1
 xtrim1 tb1_3 tb1_2 tb1_1 tb1_0 hb1 p1a p1b vbp vbpc vdd vss trim_dac1
-xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 o1 f1 vbp vbpc vdd vss trim_dac2
-xtrim3 tb3_3 tb3_2 tb3_1 tb3_0 hb3 o2 f2 vbp vbpc vdd vss trim_dac2
+xtrim2 tb2_3 tb2_2 tb2_1 tb2_0 hb2 c1 vbp vdd vss trim_dac2
+xtrim3 tb3_3 tb3_2 tb3_1 tb3_0 hb3 c2 vbp vdd vss trim_dac3
+* the trims of stages 2 and 3 run about 50 um to the fold reference of the stage before
+cw_c1 c1 vss 5f
+cw_c2 c2 vss 5f
 
 * ---- calibration: stage k's pre-fold pair onto the detector bus
 xcb1 cal1 vss vss vdd vdd en1 sky130_fd_sc_hd__buf_1

@@ -39,7 +39,7 @@ vnc vbnc vss 0.9
 vp vbp vss 1.2
 vpc vbpc vss 0.9
 .ends
-.subckt fold_stage1 inp inn out fref v1 v2 vbn vbnc vbp vbpc vdd vss
+.subckt fold_stage1 inp inn out fref v1 v2 c vbn vbnc vbp vbpc vdd vss
 v1 v1 vss 0.64
 v2 v2 vss 0.66
 vo out vss 1.0
@@ -48,8 +48,8 @@ vf fref vss 1.0
 .subckt trim_dac1 t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss
 r1 ioutp ioutn 1e12
 .ends
-.subckt trim_dac2 t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss
-r1 ioutp ioutn 1e12
+.subckt trim_dac2 t3 t2 t1 t0 half iout vbp vdd vss
+r1 iout vss 1e12
 .ends
 .subckt ideal_latch inp inn clk q qb vdd vss off=0
 bd d vss v = (v(inp) - v(inn) - off > 0) ? {VDD} : 0

@@ -113,11 +113,14 @@ def test_short_transient_fails():
 
 def test_decks_hold_the_loads_and_codes():
     text = sg.sweep_deck(1.8, "header.spice", ["cells.spice"])
-    assert text.count(" comparator\n") == 4 + 2 + 2
-    assert text.count(" fold_stage\n") == 2 + 1 + 1
-    assert "xtrim2a loa loa loa loa loa o1a f1a" in text
-    assert "xtrim2b hib hib hib hib lob o1b f1b" in text
-    assert "xtrim2c hic loc loc loc loc o1c f1c" in text
+    assert text.count(" comparator\n") == 4 + 2 + 2 + 4 + 4
+    assert text.count(" fold_stage\n") == 2 + 1 + 1 + 2 + 2
+    assert "xtrim3c hic loc loc loc loc c2c vbpc" in text
+    assert "xtrim3d lod lod lod lod lod c2d vbpd" in text
+    assert "xtrim3e hie hie hie hie loe c2e vbpe" in text
+    assert "xtrim2a loa loa loa loa loa c1a vbpa" in text
+    assert "xtrim2b hib hib hib hib lob c1b vbpb" in text
+    assert "xtrim2c hic loc loc loc loc c1c vbpc" in text
 
 
 def stage2_output(x2, fold):
@@ -132,6 +135,7 @@ def test_trim2_reach_known():
     assert got["trim2_shift_code15_mv"] == pytest.approx(-23.0, abs=1e-6)
     assert got["trim2_step_mv"] == pytest.approx(51.0 / 15, abs=1e-6)
     assert got["trim2_reach_mv"] == pytest.approx(23.0, abs=1e-6)
+    assert got["trim2_half_span_mv"] == pytest.approx(25.5, abs=1e-6)
     # the other way round: the smaller end is still the reach
     got = dict((n, v) for n, v, _ in sg.trim2_reach(
         x2, {0: stage2_output(x2, -0.020), 15: stage2_output(x2, 0.030)}, 0.0))

@@ -8,8 +8,10 @@ from pathlib import Path
 
 P, PL, N, NL = "pfet_01v8", "pfet_01v8_lvt", "nfet_01v8", "nfet_01v8_lvt"
 stage = [("xmb1",P),("xmb1c",PL),("xmb2",N),("xmt1",N),("xmt2",N),("xm1",NL),("xm2",NL),("xmp1",P),("xmp2",P),
-         ("xmc1",PL),("xmc2",PL),("xmxt",P),("xmot",P),("xms1",N),("xms2",N),("xmg1",NL),("xmg2",NL),("xmpr",P),("xmprc",PL),("xmxrt",P),("xmort",P),("xmxr",PL)]
+         ("xmc1",PL),("xmc2",PL),("xmxt",P),("xmot",P),("xms1",N),("xms2",N),("xmg1",NL),("xmg2",NL),("xmxrt",P),("xmort",P),("xmxr",PL),
+         ("xmsm",N),("xmsmr",N),("xmcs1",N)]
 trim = [("xms0",P),("xms1",P),("xms2",P),("xms3",P),("xmsh",P)]
+trim2 = [("xmr",P),("xmn2",N),("xms0",P),("xms1",P),("xms2",P),("xms3",P),("xmsh",P),("xmsa",P),("xmsb",P),("xmm2",N)]
 bias = [("xmn0",N),("xmn0c",N),("xmnc",N),("xmn2",N),("xmp0",P),("xmp0c",PL),("xmn3",N),("xmpc",P),("xmp1",P),("xmp1c",PL),("xmn1",N)]
 def m(path, dev, model, q): return f"@m.{path}.{dev}.msky130_fd_pr__{model}[{q}]"
 def margin(path, dev, model): return f"abs({m(path,dev,model,'vds')}) - abs({m(path,dev,model,'vdsat')})"
@@ -18,7 +20,7 @@ L = ["""* headroom: stage 1 operating regions at x = -500, -400, 0, +400, +500 m
 * Copies a (trim code 0) and b (code 15), half step off, and c (code 8 with the half step on: zero
 * differential trim current, Idiff = (2c - 15 - half) Iu) for the max pair at its balance point. Each copy: its own bias_tree
 * fed with iref = V/R (res_high_po W=1 um with 1.0 V across it at the instrument's side, its current
-* copied into iref), stage 1 (fold_stage1), trim_dac1 on v1/v2, trim_dac2 (stage 2's trim) on out/fref
+* copied into iref), stage 1 (fold_stage1), trim_dac1 on v1/v2, trim_dac2 (stage 2's trim) on its fold reference gate c
 * (code 8),
 * stage 2 (fold_stage) as the load; input through 50 ohm per leg at 1.1 V common mode.
 * For every device that must be saturated it prints hm_<copy>_<x>_<device> = |Vds| - |Vdsat| (mV);
@@ -43,11 +45,11 @@ Vip{k} ip{k} 0 1.1
 Vin{k} in{k} 0 1.1
 Rp{k} ip{k} inp{k} 50
 Rn{k} in{k} inn{k} 50
-X1{k} inp{k} inn{k} out{k} fref{k} v1{k} v2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage1
+X1{k} inp{k} inn{k} out{k} fref{k} v1{k} v2{k} c1{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage1
 Xtie{k} 0 0 vdd vdd hi{k} lo{k} sky130_fd_sc_hd__conb_1
 Xt1{k} {' '.join(t)} v1{k} v2{k} vbp{k} vbpc{k} vdd 0 trim_dac1
-Xt2{k} hi{k} lo{k} lo{k} lo{k} lo{k} out{k} fref{k} vbp{k} vbpc{k} vdd 0 trim_dac2
-X2{k} out{k} fref{k} o2{k} f2{k} w1{k} w2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage""")
+Xt2{k} hi{k} lo{k} lo{k} lo{k} lo{k} c1{k} vbp{k} vdd 0 trim_dac2
+X2{k} out{k} fref{k} o2{k} f2{k} w1{k} w2{k} c2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage""")
 L.append(".control\nset num_threads=1\nset worst = 100000")
 for xv, xl in ((-0.5, "m500"), (-0.4, "m400"), (0.0, "0"), (0.4, "p400"), (0.5, "p500")):
     L.append(f"* x = {xv * 1000:g} mV")
@@ -55,7 +57,7 @@ for xv, xl in ((-0.5, "m500"), (-0.4, "m400"), (0.0, "0"), (0.4, "p400"), (0.5, 
         L.append(f"alter vip{k} dc = {1.1 + xv / 2:.4f}\nalter vin{k} dc = {1.1 - xv / 2:.4f}")
     L.append("op")
     for k in ("a", "b"):
-        for path, devs in ((f"x1{k}", stage), (f"xt1{k}", trim), (f"xb{k}", bias)):
+        for path, devs in ((f"x1{k}", stage), (f"xt1{k}", trim), (f"xt2{k}", trim2), (f"xb{k}", bias)):
             for d, mo in devs:
                 L.append(f"let e = 1000 * ({margin(path, d, mo)})\necho hm_{k}_{xl}_{path[:-1]}_{d} = $&e\nif e lt $worst\n  set worst = \"$&e\"\nend")
         i1 = f"abs({m(f'x1{k}','xmx1',PL,'id')})"; i2 = f"abs({m(f'x1{k}','xmx2',PL,'id')})"

@@ -7,7 +7,7 @@ A leaf cell's source is its xschem schematic `cells/NAME.sch`, drawn with the ki
 the reason for each device's size written beside the device. `cells/NAME.sym` is its symbol, so the
 cell can be placed in another schematic. `make netlists` netlists every schematic with xschem into
 `build/cells/NAME.spice`, which signoff simulates. Cells that differ only in values are separate
-schematics (fold_stage1 and fold_stage differ in RE, trim_dac1 and trim_dac2 in the unit source).
+schematics (fold_stage1 and fold_stage differ in RE, trim_dac2 and trim_dac3 in the unit fraction).
 The SPICE levels above the leaf cells place them by port order, so a schematic's pins keep the
 order of its symbol.
 

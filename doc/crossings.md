@@ -66,6 +66,27 @@ Row 4's corrected max-cell error over 30 seeds reaches 9.42 mV at ff_1v62 (2 of 
 8 mV of maxcell_error_seeds, whose rows run at ss); it stands in signoff/pending
 (maxcell_error_seeds_ff_1v62). Row 3 holds at every crossed corner.
 
+## Trims 2 and 3 on the fold reference gate
+
+stage_gain on the revision whose trims 2 and 3 enter c (`signoff sim
+signoff/fritfold_crossings.toml stage_gain --corner CORNER`, drawn stage 1 as extracted, seed 1),
+beside the locked corners:
+
+| figure | tt | ss | ff | ff_1v62 | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| trim 2 step, mV (at most 3.4) | 3.398 | 3.387 | 3.364 | 3.226 | 2.973 | 3.645 |
+| trim 2 half span, mV (+-24) | 25.49 | 25.41 | 25.23 | 24.20 | 22.30 | 27.33 |
+| trim 3 step, mV (at most 4.2) | 4.111 | 4.167 | 3.994 | 3.829 | 3.653 | 4.320 |
+| trim 3 half span, mV (+-30) | 30.83 | 31.25 | 29.95 | 28.71 | 27.39 | 32.40 |
+
+The step is Iu times the impedance at c, RC1 and RC2 in parallel (res_high_po W=0.35), and Iu is
+a copy of iref, which the benches make from a res_high_po W=1: the narrow resistor moves further
+with the resistor corner than the wide one, so the step follows the resistor corner by about
++-9% where the transistor corner moves it by 1%. Low resistors with slow transistors
+(ss_rc_low) leave trim 2 22.3 mV and trim 3 27.4 mV about their centres, short of +-24 and
++-30 mV; high resistors (ff_rc_high) take both steps over their limits. Listed in
+signoff/pending (trim_range_rc_corner). Run time about 3 minutes a corner, three side by side.
+
 ## What the crossings show
 
 The strobe line does not track the stages where resistors and transistors part. With high
@@ -79,12 +100,15 @@ corner (L4), worse at the low supply. The other blocks hold their rows at the cr
 chain_timing on the merged extraction of stage 1 and the schematics of the rest (`signoff sim
 signoff/fritfold.toml chain_timing`, and signoff/fritfold_crossings.toml for the crossed corners),
 a 1 mV step at x = +212 mV: the taps' spacing (s2 after s1) and the five stages' delays added.
+The tt, ss and ff rows are from the revision with the comparators' tail from the bias tree and
+the trims of stages 2 and 3 on c (run times 208 to 218 s, six runs side by side); the crossed
+corners' rows are from before those two changes.
 
 | corner | tap spacing | taps, s6 after s1 | stages 1 to 5 | residual skew, largest |
 |---|---|---|---|---|
-| tt | 5.86 ns | 29.2 ns | 33.6 ns (6.0, 8.5, 7.7, 5.2, 6.2) | 4.7 ns |
-| ss | 8.13 ns | 40.6 ns | 36.7 ns | 3.9 ns |
-| ff | 4.81 ns | 23.9 ns | 35.0 ns | 11.1 ns |
+| tt | 5.86 ns | 29.2 ns | 33.3 ns (6.1, 8.4, 7.2, 5.6, 6.1) | 4.1 ns |
+| ss | 8.13 ns | 40.6 ns | 35.0 ns (6.3, 7.5, 8.5, 5.8, 6.8) | 5.6 ns |
+| ff | 4.80 ns | 23.9 ns | 35.4 ns (6.1, 10.9, 6.8, 5.3, 6.4) | 11.4 ns |
 | ff_1v62 | 4.01 ns | 19.9 ns | 36.8 ns | 16.9 ns |
 | ss_rc_low | 4.73 ns | 23.6 ns | 33.3 ns | 9.7 ns |
 | ff_rc_high | 9.12 ns | 45.7 ns | 44.6 ns | 2.7 ns |

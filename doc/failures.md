@@ -316,17 +316,29 @@ its difference moves +5 to +9 mV within 0.6 ns of the strobe, before the latch d
 detector through 50 ohm a leg and does not see it. Fix: open (a buffer between bus and detector,
 or a pair with less gate charge).
 
-## Trim 2's reach at stage 2's input (open)
+## Trim 2's reach at stage 2's input
 What failed: stage_gain, with stage 2's fold read on the code-8 chain's input axis at trim 2
 codes 0 and 15, gives -7.4 / +6.5 mV at tt (-7.6 / +6.6 at ss, -7.4 / +6.5 at ff), step 0.93 mV,
 against the +-24 mV the review asks (R3). An earlier scratch bench read 3.66 mV a step as the shift
-of stage 1's out - fref at x = +200 mV, before the max pair's L = 0.65 revision.
-Cause: trim_dac2 injects into stage 1's follower outputs, whose impedance is about n V_T / I of the
-winning max-pair device and the replica; the L = 0.65 revision lowered it.
+of stage 1's out - fref at x = +200 mV, before the max pair's L = 0.65 revision. The whole run
+found trims 2 and 3 at code 15, the end of their range, at ss.
+Cause: trim_dac2 injected into stage 1's follower outputs, whose impedance is about n V_T / I of the
+winning max-pair device and the replica plus RTO; the L = 0.65 revision lowered it.
 Attempt: the unit 3.5 times wider (W = 1.47, L = 20): step 1.92 mV, reach +13.5 / -15.3 mV, and the
 max-cell loop gain at code 15 rose from 0.743 to 0.793 (tt), since the injected current adds to
-the followers' and the step falls as it grows. Reverted. Fix: open; the trim needs an injection
-point with a resistive impedance (stage 2's own pre-fold nodes, as trim 1 uses stage 1's).
+the followers' and the step falls as it grows. Reverted.
+Fix: the trims of stages 2 and 3 enter the fold reference gate c of the stage before (RC1 and RC2
+in parallel, about 85 kohm), a port of fold_stage1 and fold_stage, so fref moves and out does not:
+comparator k and stage k still see the trim together (R3). A scratch step of 0.3 uA into stage 1's
+c moved out - fref by 80.2 mV/uA and settled within 20 ns. trim_dac2 and trim_dac3 steer their
+units into c (iout) or into an NMOS mirror that draws the same current out of c, so the net
+current is (15 - 2c + half) Iu and the half step stays half a step; a unit on a local gate vt
+carries a fifth (trim_dac2) or 0.24 (trim_dac3) of one tree-unit copy, about 20 and 25 nA. stage_gain
+at tt, ss and ff: trim 2 steps 3.40, 3.39, 3.36 mV, -27.3 / +23.7 mV from code 8 at tt, 25.2 to
+25.5 mV about the DAC's centre; trim 3 steps 4.11 mV at tt, 30.8 mV about the centre. The
+max-cell loop gain no longer moves with trim 2's code (0.697 at codes 0 and 15, tt). adc_cal finds
+trims 7, 10, 11 at ss and 7, 8, 9 at tt. The row trim2_reach, measured from code 8, stays open:
+7 steps of at most 3.4 mV reach 23.8 mV at most (signoff/pending).
 
 ## Row 1 at ff after the lvt detector
 What failed: adc_cal at ff read 2 LSB (whole run of 38275eb): code 2 at -393.75 mV, and the lower

@@ -20,13 +20,22 @@ MN0 60, MS1 63, MP1 70 at -500 mV, MORT 305 and MOT 508 mV. The tables below are
 MP1/MP2 58 to 60 mV and the bias tree's MN0 60 mV; 61.5 mV at ff (MS1/MS2 at +-500 mV). Max pair
 gm/Id 17.0 (ss) and 14.2 (ff); RL k gm 0.81 (ss) and 0.74 (ff). The rule (100 mV) is not met.
 
+**Trims 2 and 3 on c** (this revision; the deck's device list brought up to the schematic: the
+replica load MPR/MPRC, gone since the fold reference moved to the pre-fold mean, left the deck
+unable to run; MSM, MSMR, MCS1 and trim_dac2's MR, MN2, units and MM2 added; schematic, seed 1):
+smallest margin 64.0 mV at tt (MS1 at -500 mV), -3.2 mV at ss (MC2 at +500 mV with trim 1 at
+code 0, MC1 at -500 mV with code 15; 22.0 mV at the other ends; then MP1/MP2 57.7 mV and the
+tree's MN0 60.4 mV), 61.5 mV at ff (MS1/MS2 at +-500 mV). Every trim_dac2 device keeps more
+than 100 mV. Max pair gm/Id 15.95 / 17.09 / 14.30 and RL k gm 0.774 / 0.780 / 0.720 at
+tt / ss / ff (the deck's estimate; stage_gain's measured return ratio: 0.697 / 0.699 / 0.642).
+
 ## Rule and operating points
 
 - margin = |Vds| - |Vdsat| (BSIM4 Vdsat) for every device that must be saturated; the rule is
   margin >= 100 mV, each V-I leg against its own tail (split tail: M1 over MT1, M2 over MT2).
 - x = -500, -400, 0, +400, +500 mV at 1.1 V input common mode through 50 ohm per leg.
 - trim_dac1 at code 0 (c0) and code 15 (c15), half step off; trim_dac2 (stage 2's) at mid code on
-  out/fref; stage 2 loads out/fref.
+  stage 1's fold reference gate c; stage 2 loads out/fref.
 - Of the max pair only the device carrying at least 0.9 of the other's current is judged (the other
   is off: "off" in the tables). The trim DAC's switches are triode by design and are not listed.
 - iref = 1.0 V across a res_high_po W=1 L=152.8 um (50 kohm at tt), copied into the iref pin at the

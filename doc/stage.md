@@ -1,8 +1,8 @@
 # Fold stage, trim DACs and bias tree: design notes
 
 Cells: `cells/fold_stage1.sch` (stage 1) and `cells/fold_stage.sch` (stages 2 to 5), one circuit
-with RE of L = 28.3 and 7.2; `cells/trim_dac1.sch` (stage 1's trim) and `cells/trim_dac2.sch` (the
-trims of stages 2 and 3), one circuit with different unit sources; `cells/bias_tree.sch`. Each
+with RE of L = 28.3 and 7.2; `cells/trim_dac1.sch` (stage 1's trim), `cells/trim_dac2.sch` and `cells/trim_dac3.sch` (the
+trims of stages 2 and 3, one circuit with a different unit fraction); `cells/bias_tree.sch`. Each
 schematic gives the reason for a device's size beside it, and the device tables at the end of this
 note give them in full. Figures below come from the schematic netlists (no layout yet) and say which run made
 them. Benches: `fritfold/stage_fold.py` (row 4; `signoff sim signoff/fritfold.toml stage_fold
@@ -48,8 +48,8 @@ out = m + I_F RT and fref = mr + I_F RT, where m is the max pair's common source
 I_F = 15 uA (MOT, MORT: three PMOS units from vdd) and RT = res_high_po W=1 L=54 (about 22 kohm):
 a shift of about 0.15 V that is a resistor ratio times V, so it holds over corners. The pair's own
 tail MXT is one unit (5 uA), so I0 = 20 uA as before; the replica MXR is now a whole pair side at
-20 uA (same density as a winning MX). The trim current of the next stage enters out/fref and flows
-through RT into m and mr. Stage current 305 uA (design sum). LRE = 4.6 in `fold_stage` (stages 2
+20 uA (same density as a winning MX). The trim current of the next stage entered out/fref and flowed
+through RT into m and mr (it now enters c, see Trim DACs). Stage current 305 uA (design sum). LRE = 4.6 in `fold_stage` (stages 2
 to 5). A second PMOS follower was tried first and failed over corners (doc/failures.md).
 
 Figures from `benches/stage_chain.sp` (schematic netlists, seed 1), run by hand with a signoff-like
@@ -96,7 +96,9 @@ not tried); headroom not re-tabulated for the new devices (see doc/headroom.md).
 |---|---|
 | bias_tree | iref (20 uA into the pin) vbn vbnc vbp vbpc vdd vss |
 | fold_stage, fold_stage1 | inp inn out fref v1 v2 vbn vbnc vbp vbpc vdd vss |
-| trim_dac1, trim_dac2 | t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss (vbpc is not used) |
+| fold_stage, fold_stage1 (c) | c is the fold reference gate, where the next stage's trim enters |
+| trim_dac1 | t3 t2 t1 t0 half ioutp ioutn vbp vbpc vdd vss (vbpc is not used) |
+| trim_dac2, trim_dac3 | t3 t2 t1 t0 half iout vbp vdd vss |
 
 Bias lines (doc/conventions.md): vbn is the gate of nfet_01v8 W=1 L=2 at 5 uA; vbp of pfet_01v8
 W=4 L=2 at 5 uA; vbnc and vbpc are the gates of their cascodes, nfet_01v8 W=1 L=1 and
@@ -188,8 +190,9 @@ Transfer (currents flow out of ioutp and ioutn into the nodes they drive): I(iou
 I(ioutn) = (15 - c + half) Iu, Idiff = (2c - 15 - half) Iu. A step is 2 Iu, and half takes half a
 step against the direction in which the code grows, so the search rounds. With half = 0 the range
 is +-7.5 steps about the mid point between codes 7 and 8. trim_dac1 on stage 1's v1/v2: a higher code moves the fold
-toward positive x. trim_dac2 on the previous stage's out/fref: a higher code raises d at the stage
-input.
+toward positive x. trim_dac2 and trim_dac3 (below) give the same Idiff as one current into the
+previous stage's c: a higher code lowers that stage's fref and raises d at the stage input.
+The first table is trim_dac2's earlier circuit, on out/fref.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -207,11 +210,35 @@ With 4 bits and half off the range is exactly 7.5 steps, so a step <= 1.6 mV and
 can only both hold at exactly 1.6 mV: trim_dac1 was first sized for the step (the table above).
 The untrimmed fold error then read a sigma of 8.6 mV at ss, not the planned 3 mV, and trim_dac1's
 unit was shortened to L = 12.3: step 2.27 mV at x on average at ss (1.98 to 2.51 over 30 seeds,
-stage1_trim), reach about +16 / -18 mV. trim_dac2 injects into
-follower outputs whose impedance is n V_T / I (about 1/gm of the max pair and of the replica), so
-its step follows temperature (3.5 to 3.9 mV); one cell cannot meet stage 2 (<= 3.4) and stage 3
-(>= 4.0 for +-30 mV) together. The injected current also adds up to 4.7 uA to stage 1's I0 (code
-dependent), which moves stage 1's loop gain with stage 2's code.
+stage1_trim), reach about +16 / -18 mV.
+
+trim_dac2 and trim_dac3 enter the fold reference gate c of the stage before: RC1 and RC2 in
+parallel, about 85 kohm, so a fraction of a microampere moves fref by tens of millivolts while out
+stays (a scratch step of 0.3 uA into stage 1's c: out - fref -80.2 mV/uA, settled within 20 ns;
+the replica's gate is bootstrapped by its source). The units steer into iout (c) or into ip, which
+an NMOS mirror (MM1, MM2) draws out of iout again, so the net current into c is
+(15 - 2c + half) Iu = -Idiff: zero at the DAC's centre, and half still half a step. MSA and MSB
+add one unit each to ip and iout (net zero), so the mirror never starts from off. The units sit
+on a local gate vt: MR copies one tree unit (about 100 nA at W=0.42 L=20), MN1 and MN2 turn it
+into MD, five units (trim_dac2) or four with MN2 3% narrower (trim_dac3), so Iu is about 20 or
+25 nA. Supply current under 0.6 uA each.
+
+stage_gain (`signoff sim signoff/fritfold.toml stage_gain --corner C`, drawn stage 1 as
+extracted, schematic stages 2 and 3, seed 1), each fold on the code-8 copy's input axis:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| trim 2 step at stage 2's input, mV | 3.398 | 3.387 | 3.364 | <= 3.4 (trim2_step) |
+| trim 2 from code 8 to codes 0 / 15, mV | -27.28 / +23.69 | -27.17 / +23.64 | -26.99 / +23.47 | >= 24 (trim2_reach, the nearer end) |
+| trim 2 half span (about the DAC's centre), mV | 25.49 | 25.41 | 25.23 | +-24 (R3) |
+| trim 3 step at stage 3's input, mV | 4.111 | 4.167 | 3.994 | <= 4.2 (R3) |
+| trim 3 half span, mV | 30.83 | 31.25 | 29.95 | +-30 (R3) |
+| max-cell loop gain at trim 2 codes 0 / 15 | 0.697 / 0.698 | 0.698 / 0.699 | 0.642 / 0.642 | <= 0.8 |
+
+A trim reaches 7 steps from code 8 toward code 15 and 7.5 about its centre, so the row
+trim2_reach (from code 8) cannot hold beside a step of at most 3.4 mV (7 x 3.4 = 23.8);
+signoff/pending keeps it. Trim 3's window, 4.0 to 4.2 mV a step for +-30 mV, is +-2.5% wide and
+its step moves 4% over the corners: ff reads 29.95 mV about the centre (r3_trim_range).
 
 ## Bias tree
 
@@ -238,21 +265,24 @@ Fold stage (`fold_stage1`, `fold_stage`; copies are parallel units):
 | MOT | pfet_01v8 W=4 L=2, 12 copies | I_F = 60 uA into out: large, so RTO, the output impedance that a comparator's kick meets, is small (2.5 kohm) |
 | RTO | res_high_po W=1 L=6.3 | out = m + I_F RT, about 0.15 V (the longer max pair raised m by 0.15 V): a resistor times a copy of iref holds over corners, where a second Vsg would move 0.3 V from ss to ff |
 | MX1 + MX1B, MX2 + MX2B | pfet_01v8_lvt W=50 L=0.65 nf=25 each, n-well on m | L = 0.65 keeps the winner's Vsd at 0.28 V or more at ff and cuts gds (follower gain 0.95 at every corner; at L = 0.35 it was 0.87 at ff); a pair side has 50 fingers, 25 of them (MX1, MX2) feed back: k = 0.5, loop gain at most about 0.95 (ss); at k = 0.42 the cell stayed under-corrected (-10.3 mV at ff); 0.1 uA/um at the fold, moderate inversion; twice the width moved the ss and ff loop gains alike and cost speed |
-| MS1, MS2 | nfet_01v8 W=4 L=1, 3 copies each | I_S = 15 uA, more than k (I0 + the stage-2 trim's current into out, up to 25 uA) = 12.5 uA, so MG1 and MG2 never turn off |
+| MS1, MS2 | nfet_01v8 W=4 L=1, 3 copies each | I_S = 15 uA, more than k I0 = 10 uA (the next stage's trim no longer adds to I0), so MG1 and MG2 never turn off |
 | MG1, MG2 | nfet_01v8_lvt W=40 L=0.5 nf=4 | common gate on nb, wide so that its Vgs is near the lvt threshold and f1, f2 sit about 0.2 V above vss; MG1 passes I_S - k I_X1 out of a2, MG2 out of a1 |
 | RC1, RC2 | res_high_po W=0.35 L=170 | 170 kohm: each loads its pre-fold node by RL/16 only; common-centroid in layout |
 | MCS1, MCS2 | nfet_01v8 W=1 L=2, stacked | half the unit's W/L, 2.5 uA: the drop is about 2.5 uA x 85 kohm = 200 mV, a ratio of like resistors times V |
 | MXRT, MORT, MSMR, RTR | as MXT, MOT, MSM, RTO | the replica's level shift, matched to out's |
 | MXR | pfet_01v8_lvt W=100 L=0.65 nf=50, n-well on mr | one whole max-pair side at I0: a winning device's Vsg |
 
-Trim DACs (`trim_dac1`, `trim_dac2`):
+Trim DACs (`trim_dac1`; `trim_dac2` and `trim_dac3` differ where noted):
 
 | device | size | reason |
 |---|---|---|
-| MS0 to MS3 | pfet_01v8, 1, 2, 4 and 8 units; unit W=0.5 L=12.3 (trim_dac1), W=0.42 L=20 (trim_dac2) | the unit's W/L is a fixed fraction of the tree's unit; no cascode, since the pre-fold nodes reach 1.1 V at 500 mV over-range and a cascode leaves no room at ss; the long channel keeps the output conductance small. Iu is about 0.18 uA in trim_dac1 (L=17.2 and 0.13 uA before the reach was widened, doc/failures.md); L=20 is the longest the model bins take |
+| MS0 to MS3 | pfet_01v8, 1, 2, 4 and 8 units; unit W=0.5 L=12.3 (trim_dac1, on vbp), W=0.42 L=20 (trim_dac2, trim_dac3, on vt) | trim_dac1: the unit's W/L is a fixed fraction of the tree's unit, Iu about 0.18 uA (L=17.2 and 0.13 uA before the reach was widened, doc/failures.md); no cascode, since the pre-fold nodes reach 1.1 V at 500 mV over-range and a cascode leaves no room at ss; the long channel keeps the output conductance small. trim_dac2, trim_dac3: c sits near 0.45 V; L=20 is the longest the model bins take |
+| MR, MN1, MN2, MD (trim_dac2, trim_dac3) | pfet_01v8 W=0.42 L=20; nfet_01v8 W=1 L=4 (MN2 W=0.97 in trim_dac3); MD five (trim_dac2) or four (trim_dac3) units | MR copies one tree unit (about 100 nA); MD, diode-connected, sets vt so a unit carries a fifth (step 3.4 mV at stage 2's input) or 0.24 of it (4.1 mV at stage 3's) |
+| MSA, MSB (trim_dac2, trim_dac3) | one unit each | into ip and iout, net zero: the mirror carries at least one unit and never starts from off |
+| MM1, MM2 (trim_dac2, trim_dac3) | nfet_01v8 W=1 L=4 | draw ip out of iout: the net current into c is (15 - 2c + half) Iu; a few % apart, which moves the centre by a fraction of a step |
 | MSH | one unit | the half step, half a code step in Idiff |
-| MP0 to MP3, MQ0 to MQ3 | pfet_01v8 W=0.42 L=0.15 | minimum switches, each carries under 1 uA: MPk to ioutp when tk = 1, MQk to ioutn when tk = 0 |
-| MPH, MDH | pfet_01v8 W=0.42 L=0.15 | the half step to ioutn when half = 1, against the code's growth; dumped to vss when half = 0, so the source stays on and toggling half does not disturb the bias |
+| MP0 to MP3, MQ0 to MQ3 | pfet_01v8 W=0.42 L=0.15 | minimum switches, each carries under 1 uA: MPk to ioutp (ip) when tk = 1, MQk to ioutn (iout) when tk = 0 |
+| MPH, MDH | pfet_01v8 W=0.42 L=0.15 | the half step to ioutn (iout) when half = 1, against the code's growth; dumped to vss when half = 0, so the source stays on and toggling half does not disturb the bias |
 | X0 to X3, XH | sky130_fd_sc_hd__inv_1 | complements of the code lines and of half |
 
 Bias tree (`bias_tree`; iref = 20 uA into the iref pin):
