@@ -1,8 +1,6 @@
 Fritfold tap_delay: the strobe line alone, each tap loaded by its comparator's clock input
-* The clock comes from a source with 1 ns edges through a kit buffer. vbn and vbp come from a bench
-* mirror until bias_tree exists: a fixed 1.0 V across a kit res_high_po (about 50 kohm, 20 uA, so the
-* current follows the resistor's corner and temperature as iref does), copied at 1/4 into one
-* diode-connected NMOS unit and one diode-connected PMOS unit of doc/conventions.md.
+* The clock comes from a source with 1 ns edges through a kit buffer. vbn and vbp come from the
+* bias tree, fed with iref as the converter benches make it.
 * Each tap drives a real comparator (the detector on sdet) plus 5 fF of estimated wire.
 * Prints the spacing of successive rising edges s1..s6 (at the third clock cycle), s1's delay from
 * the clock source's 50% point, sdet against s1, and the high phase of s6 at 10 and at 20 MS/s.
@@ -16,14 +14,12 @@ Fritfold tap_delay: the strobe line alone, each tap loaded by its comparator's c
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* bench reference: V/R through a kit res_high_po, copied into the two unit diodes
-Vref rtop 0 1.0
-XRref rtop rm vss sky130_fd_pr__res_high_po W=1 L=150
-Vmeas rm 0 0
-Fn vdd vbn Vmeas 0.25
-XMdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Fp vbp 0 Vmeas 0.25
-XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* iref: the instrument's 1.2 V over a kit res_high_po, its current copied into the IP
+Vbg vbg 0 1.2
+Visense vbg nrref 0
+xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
+Firef vdd iref Visense 1
+xbias iref vbn vbnc vbp vbpc vdd vss bias_tree
 
 Vck ck0 0 PULSE(0 {vdd} {tclk0} 1n 1n {tper/2 - 1n} {tper})
 Xbck ck0 vss vss vdd vdd clk sky130_fd_sc_hd__buf_2

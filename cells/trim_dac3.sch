@@ -224,7 +224,7 @@ C {lab_pin.sym} 1360 150 0 0 {name=l21 sig_type=std_logic lab=half}
 C {lab_pin.sym} 1420 200 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {MR: one unit from vbp, about 100 nA} -220 -560 0 0 0.2 0.2 {}
 T {MN1 MN2: into MD} -220 -540 0 0 0.2 0.2 {}
-T {MD: four units, MN2 3% narrower: a unit carries 0.24 of MR's, step 4.1 mV at stage 3's input} -220 -520 0 0 0.2 0.2 {}
+T {MD: four units, MN2 2.5% narrower: a unit carries 0.24 of MR's, step 4.0 to 4.2 mV at stage 3's input} -220 -520 0 0 0.2 0.2 {}
 T {MSA MSB: one unit each into ip and iout, net zero: the mirror never starts from off} 1460 -320 0 0 0.2 0.2 {}
 T {MM1 MM2: W=1 L=4, a few % apart; ip leaves iout, so iout = (15 - 2c + half) Iu} 1760 500 0 0 0.2 0.2 {}
 T {into stage 2's c: a higher code lowers fref, d = out - fref rises} 1760 520 0 0 0.2 0.2 {}
@@ -287,7 +287,7 @@ spiceprefix=X
 C {lab_pin.sym} -80 -320 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 60 -350 0 0 {name=MN2
 L=4
-W=0.97
+W=0.975
 body=vss
 nf=1
 mult=1

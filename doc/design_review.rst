@@ -41,8 +41,9 @@ column; open items also stand in signoff/pending.
      - stage_gain (project rows trim2_reach, trim2_step; trim 3 printed) at tt, ss and ff:
        trim 2 steps 3.36 to 3.40 mV, 25.2 to 25.5 mV about the DAC's centre, -27.3 / +23.7 mV
        from code 8 (row trim2_reach, from code 8, open: 7 steps of at most 3.4 mV reach 23.8);
-       trim 3 steps 4.11 mV, 30.8 mV about its centre at tt. adc_cal finds trims 7, 10, 11 at ss
-       (was 7, 15, 15).
+       trim 3 steps 4.01 to 4.19 mV, 30.1 to 31.4 mV about its centre. adc_cal finds trims 7, 10,
+       11 at ss (was 7, 15, 15). At the crossed corners the steps follow the narrow RC's resistor
+       corner (signoff/pending trim_range_rc_corner).
        Trim 1 (a revised budget): unit at L = 12.3, step 2.27 mV at x against the plan's 1.6 mV,
        for a reach of about +16 / -18 mV, since the untrimmed fold error reads sigma 8.6 mV at ss
        against the planned 3 mV; the rounding residual grows to +-1.15 mV (stage1_trim at ss,
@@ -154,7 +155,10 @@ column; open items also stand in signoff/pending.
      - stage_gain, project row maxcell_loop_gain, drawn stage 1: 0.743 at tt, 0.747 at ss, 0.681
        at ff (whole run of 652a3bd). Row 4 over 30 seeds at ss (project rows
        maxcell_hysteresis_seeds and maxcell_error_seeds, drawn stage 1 merged): hysteresis 0.90
-       to 1.87 mV, corrected error 0.28 to 5.74 mV (signoff sim at ss). Closed.
+       to 1.87 mV, corrected error 0.28 to 5.74 mV (signoff sim at ss). With trims 2 and 3 on c
+       the trim current no longer joins the max pair's tail, and the loop gain reads 0.698, 0.699
+       and 0.642 at tt, ss and ff, the same at both end codes; row 4 at ff 5.84 mV (was 4.71), over
+       30 seeds at ss up to 6.95 mV and hysteresis up to 1.91 mV (whole run of 7953c10). Closed.
    * - L6
      - The trim bench searched with `alter` and fresh operating points.
      - medium
@@ -169,8 +173,8 @@ column; open items also stand in signoff/pending.
        needed. The filter stays: without it the kicks at the next strobes reach 13.15 mV at x
        (core_kick, tt). Bit by bit the sine is lost to the chain's bandwidth: the loaded stages
        take 5.2 to 8.5 ns against the plan's 3 (doc/failures.md).
-     - adc_sine (`make sine`) at tt on this revision: 30.12 dB against 38.05 dB, bit 6 wrong on
-       21 of 64 conversions at any common delay. Open: one attempt (a filter of a quarter the
+     - adc_sine (`make sine`) at tt: 30.12 dB against 38.05 dB, bit 6 wrong on 21 of 64
+       conversions at any common delay; 29.81 dB with trims 2 and 3 on c (498 s). Open: one attempt (a filter of a quarter the
        load, taps realigned) read 28.57 dB.
    * - L8
      - A 1-LSB ramp at ss off row 1's offset misses 7 codes.

@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit 4a78867 on a clean clone (2026-12-24, .ci/run with an empty HOME, 35 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit 7953c10 on a clean clone (2026-12-24, .ci/run with an empty HOME, 40 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -36,10 +36,10 @@ From the whole run of commit 4a78867 on a clean clone (2026-12-24, .ci/run with 
 | ramp_nonmonotonic | 0 | <= 0 | tt | schematic | met |
 | ramp_code_error | 1 | <= 1 | tt | schematic | met |
 | missing_codes | 0 | <= 0 | tt | schematic | met |
-| stage1_fold_error | 4.706 | >= -5 and <= 5 | ss sample 10 | configured | met |
-| maxcell_error | 4.708 | <= 8 | ff | configured | met |
-| maxcell_hysteresis | 1.177 | <= 2 | ss | configured | met |
-| power | 4.704 | <= 5 | tt | schematic | met |
+| stage1_fold_error | 4.486 | >= -5 and <= 5 | ss sample 10 | configured | met |
+| maxcell_error | 5.844 | <= 8 | ff | configured | met |
+| maxcell_hysteresis | 1.231 | <= 2 | ss | configured | met |
+| power | 4.7 | <= 5 | tt | schematic | met |
 | sign_comparator_offset | 1.265 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
 | detector_offset | 1.506 | sigma <= 2 | ss, sigma of 30 samples | configured | met |
 | model_missing_codes | - | <= 0 | - | - | not built |
@@ -55,24 +55,25 @@ From the whole run of commit 4a78867 on a clean clone (2026-12-24, .ci/run with 
 | logic_setup_fast | 18.96 | >= 0 | tt | configured | met |
 | logic_hold_fast | 0.1289 | >= 0 | tt | configured | met |
 | logic_route | 0 | <= 0 | tt | configured | met |
-| missing_codes_20msps | 7 | <= 0 | tt | schematic | missed (stretch) |
+| missing_codes_20msps | 5 | <= 0 | tt | schematic | missed (stretch) |
 | model_sndr_nyquist | - | >= 33 | - | - | not built |
-| maxcell_hysteresis_seeds | 1.869 | <= 2 | ss sample 26 | configured | met |
-| maxcell_error_seeds | 5.738 | <= 8 | ss sample 15 | configured | met |
-| stage1_gain_error | 1.577 | >= -0.5 and <= 0.5 | tt | configured | missed |
-| stage2_gain_error | -2.965 | >= -0.5 and <= 0.5 | ff | configured | missed |
-| trim2_reach | 6.493 | >= 24 | tt | configured | missed |
-| trim2_step | 0.947 | <= 3.4 | ss | configured | met |
-| maxcell_loop_gain | 0.7455 | <= 0.8 | ss | configured | met |
-| stage1_maxcell_error | 4.708 | <= 8 | ff | layout | met |
+| maxcell_hysteresis_seeds | 1.905 | <= 2 | ss sample 26 | configured | met |
+| maxcell_error_seeds | 6.95 | <= 8 | ss sample 15 | configured | met |
+| stage1_gain_error | 1.545 | >= -0.5 and <= 0.5 | tt | configured | missed |
+| stage2_gain_error | -2.982 | >= -0.5 and <= 0.5 | ff | configured | missed |
+| trim2_reach | 23.47 | >= 24 | ff | configured | missed |
+| trim2_step | 3.398 | <= 3.4 | tt | configured | met |
+| maxcell_loop_gain | 0.6989 | <= 0.8 | ss | configured | met |
+| stage1_maxcell_error | 5.844 | <= 8 | ff | layout | met |
 <!-- results:end -->
 
 In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
 them as extracted with parallel fingers merged. Bench wall times on the loaded machine: adc_cal
-1271 to 1311 s and adc_ramp 1302 s (limit 1800 each; calibrations 256 to 303 s), adc_ramp_20m
-386 s; the converter's spec took 1974 s and fritfold_stage1's 92 s. Row 5 reads 4.70 mW; the
-logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
+1336 to 1367 s and adc_ramp 1353 s (limit 1800 each; calibrations 296 to 346 s), adc_ramp_20m
+552 s; the converter's spec took 2237 s and fritfold_stage1's 130 s, 40 minutes in all
+(signoff/pending ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow,
+from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and
@@ -99,7 +100,8 @@ even when the sign-off fails, and fails if either did.
 The project's design benches, which no row uses and `signoff run` therefore leaves out, run one
 at a time: `signoff sim signoff/fritfold.toml BENCH --corner tt` for BENCH in `chain_timing`
 (stage and strobe-tap delays), `stage_chain` (stages 1 to 3 against 2|u| - 1), `headroom`
-(saturation margins, ss and ff), `tap_delay`, `switch_inject`, `core_dc`, `core_kick`. Longer
+(saturation margins; with `--schematic`, since it reads stage 1's devices by their schematic
+names), `tap_delay`, `switch_inject`, `core_dc`, `core_kick`. Longer
 records are make targets: `make sine` (a 1.09 MHz sine beside an ideal quantizer, tt) and
 `make quarter` (row 1's ramp at quarter-LSB steps, ss). The crossed corners are in
 `signoff/fritfold_crossings.toml` (doc/crossings.md).

@@ -260,4 +260,6 @@ source's 10 kohm and some 30 fF on a; a pre-fold node with more capacitance deca
 within 50 ns (1 pF would be 10 ns). The turn-on transient (the bus's charge shared onto v1/v2 when a
 switch closes) is not measured.
 - Strobe tracking against the stage delay: the stage does not exist yet; the line's spacing moves
-  from 3.0 ns at tt to 4.4 ns at ss and 2.3 ns at ff with the bench mirror.
+  from 3.0 ns at tt to 4.4 ns at ss and 2.3 ns at ff with the bench mirror. (tap_delay now biases
+  the line from bias_tree: at tt, on the present line, spacing 5.69 to 5.80 ns, s6 28.6 ns after
+  s1, s1 0.34 ns after the clock, s6 high 53.4 ns at 10 MS/s and 28.5 ns at 20 MS/s; 151 s.)

@@ -64,7 +64,10 @@ about 620 s, switch_inject 7 s, comp_offset about 30 s for 5 seeds.
 
 Row 4's corrected max-cell error over 30 seeds reaches 9.42 mV at ff_1v62 (2 of 30 above the
 8 mV of maxcell_error_seeds, whose rows run at ss); it stands in signoff/pending
-(maxcell_error_seeds_ff_1v62). Row 3 holds at every crossed corner.
+(maxcell_error_seeds_ff_1v62). Row 3 holds at every crossed corner. With trims 2 and 3 on c,
+stage 2's trim current no longer joins the max pair's tail, and stage_fold at ff_1v62 over 30
+seeds reads 3.44 to 10.46 mV, 6 of 30 above 8 mV, nominal 6.83 mV (hysteresis 0.74 to 1.03 mV;
+137 s for the 31 runs with adc_sine beside it).
 
 ## Trims 2 and 3 on the fold reference gate
 
@@ -86,6 +89,9 @@ with the resistor corner than the wide one, so the step follows the resistor cor
 (ss_rc_low) leave trim 2 22.3 mV and trim 3 27.4 mV about their centres, short of +-24 and
 +-30 mV; high resistors (ff_rc_high) take both steps over their limits. Listed in
 signoff/pending (trim_range_rc_corner). Run time about 3 minutes a corner, three side by side.
+The trim 3 figures here are from trim_dac3 with MN2 at W=0.97; at W=0.975, its present width,
+tt, ss and ff read steps of 4.129, 4.188 and 4.009 mV and half spans of 30.97, 31.41 and 30.07
+mV (the crossed corners were not re-run).
 
 ## What the crossings show
 

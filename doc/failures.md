@@ -335,10 +335,33 @@ units into c (iout) or into an NMOS mirror that draws the same current out of c,
 current is (15 - 2c + half) Iu and the half step stays half a step; a unit on a local gate vt
 carries a fifth (trim_dac2) or 0.24 (trim_dac3) of one tree-unit copy, about 20 and 25 nA. stage_gain
 at tt, ss and ff: trim 2 steps 3.40, 3.39, 3.36 mV, -27.3 / +23.7 mV from code 8 at tt, 25.2 to
-25.5 mV about the DAC's centre; trim 3 steps 4.11 mV at tt, 30.8 mV about the centre. The
+25.5 mV about the DAC's centre; trim 3 steps 4.01 to 4.19 mV, 30.1 to 31.4 mV about the centre. The
 max-cell loop gain no longer moves with trim 2's code (0.697 at codes 0 and 15, tt). adc_cal finds
 trims 7, 10, 11 at ss and 7, 8, 9 at tt. The row trim2_reach, measured from code 8, stays open:
 7 steps of at most 3.4 mV reach 23.8 mV at most (signoff/pending).
+
+## Row 4 over seeds at ff_1v62 after the trims moved to c
+What failed: stage_fold over 30 seeds at the crossed corner ff_1v62 reads 3.44 to 10.46 mV, 6 of
+30 above 8 mV, nominal 6.83 mV (2 of 30 and 5.72 mV before); at ff the nominal error rose from
+4.71 to 5.84 mV.
+Cause: shown by a bench-only run: the trim current that entered stage 1's out (0.75 uA at mid
+code) and fref (0.66 uA) joined the max pair's and the replica's tails, and the cell is
+under-corrected at every corner (signed -2.2, -2.2, -5.8 mV at tt, ss, ff). With those two
+currents added back as fixed sources (stage_fold copy in a scratch worktree), ff read 4.87 mV
+nominal and 1.42 to 8.69 mV over 30 seeds (1 above 8), ss 0.96 mV and 0.27 to 5.71 mV, but the
+hysteresis over 30 seeds at ss rose to 2.21 mV on seed 26, over row 4's 2 mV (1.91 mV without).
+Fix: none kept; a larger tail trades the error at ff against the hysteresis at ss. Open
+(signoff/pending maxcell_error_seeds_ff_1v62).
+
+## Trims that depended on the input before calibration
+What failed: at tt the trims found differed by one code between decks that differ only in the
+input before calibration starts (adc_ramp 8, 10, 12; adc_sine 7, 11, 13; schematic, before the
+trims of stages 2 and 3 moved to c).
+Cause: not isolated (a decision close to the detector's null, or a stage not settled from the
+start within the engine's two settling edges).
+Since: with trims 2 and 3 on c (steps of 3.4 and 4.1 mV at their stages' inputs, was 0.93 mV),
+adc_cal, adc_ramp and adc_sine at tt all find 7, 8, 9 (`signoff sim`, drawn stage 1). The
+mechanism was not shown by a run; the decks now agree.
 
 ## Row 1 at ff after the lvt detector
 What failed: adc_cal at ff read 2 LSB (whole run of 38275eb): code 2 at -393.75 mV, and the lower

@@ -220,8 +220,8 @@ an NMOS mirror (MM1, MM2) draws out of iout again, so the net current into c is
 (15 - 2c + half) Iu = -Idiff: zero at the DAC's centre, and half still half a step. MSA and MSB
 add one unit each to ip and iout (net zero), so the mirror never starts from off. The units sit
 on a local gate vt: MR copies one tree unit (about 100 nA at W=0.42 L=20), MN1 and MN2 turn it
-into MD, five units (trim_dac2) or four with MN2 3% narrower (trim_dac3), so Iu is about 20 or
-25 nA. Supply current under 0.6 uA each.
+into MD, five units (trim_dac2) or four with MN2 2.5% narrower (trim_dac3), so Iu is about 20
+or 25 nA. Supply current under 0.6 uA each.
 
 stage_gain (`signoff sim signoff/fritfold.toml stage_gain --corner C`, drawn stage 1 as
 extracted, schematic stages 2 and 3, seed 1), each fold on the code-8 copy's input axis:
@@ -231,14 +231,18 @@ extracted, schematic stages 2 and 3, seed 1), each fold on the code-8 copy's inp
 | trim 2 step at stage 2's input, mV | 3.398 | 3.387 | 3.364 | <= 3.4 (trim2_step) |
 | trim 2 from code 8 to codes 0 / 15, mV | -27.28 / +23.69 | -27.17 / +23.64 | -26.99 / +23.47 | >= 24 (trim2_reach, the nearer end) |
 | trim 2 half span (about the DAC's centre), mV | 25.49 | 25.41 | 25.23 | +-24 (R3) |
-| trim 3 step at stage 3's input, mV | 4.111 | 4.167 | 3.994 | <= 4.2 (R3) |
-| trim 3 half span, mV | 30.83 | 31.25 | 29.95 | +-30 (R3) |
+| trim 3 step at stage 3's input, mV | 4.129 | 4.188 | 4.009 | <= 4.2 (R3) |
+| trim 3 half span, mV | 30.97 | 31.41 | 30.07 | +-30 (R3) |
 | max-cell loop gain at trim 2 codes 0 / 15 | 0.697 / 0.698 | 0.698 / 0.699 | 0.642 / 0.642 | <= 0.8 |
 
 A trim reaches 7 steps from code 8 toward code 15 and 7.5 about its centre, so the row
 trim2_reach (from code 8) cannot hold beside a step of at most 3.4 mV (7 x 3.4 = 23.8);
-signoff/pending keeps it. Trim 3's window, 4.0 to 4.2 mV a step for +-30 mV, is +-2.5% wide and
-its step moves 4% over the corners: ff reads 29.95 mV about the centre (r3_trim_range).
+signoff/pending keeps it. Before, the current injected into out joined the max pair's tail (up
+to 0.75 uA at mid code into I0 = 20 uA) and raised the loop gain; without it row 4 reads 5.84 mV
+at ff (4.71 before) and over 30 seeds at ss up to 6.95 mV (5.74), hysteresis up to 1.91 mV (whole
+run of 7953c10). Trim 3's window, 4.0 to 4.2 mV a step for +-30 mV, is +-2.5% wide and
+its step moves 4% over the corners: with MN2 at W=0.97 ff read 29.95 mV about the centre, at
+W=0.975 (the table) every corner holds, ss 0.3% under its step limit.
 
 ## Bias tree
 
@@ -277,7 +281,7 @@ Trim DACs (`trim_dac1`; `trim_dac2` and `trim_dac3` differ where noted):
 | device | size | reason |
 |---|---|---|
 | MS0 to MS3 | pfet_01v8, 1, 2, 4 and 8 units; unit W=0.5 L=12.3 (trim_dac1, on vbp), W=0.42 L=20 (trim_dac2, trim_dac3, on vt) | trim_dac1: the unit's W/L is a fixed fraction of the tree's unit, Iu about 0.18 uA (L=17.2 and 0.13 uA before the reach was widened, doc/failures.md); no cascode, since the pre-fold nodes reach 1.1 V at 500 mV over-range and a cascode leaves no room at ss; the long channel keeps the output conductance small. trim_dac2, trim_dac3: c sits near 0.45 V; L=20 is the longest the model bins take |
-| MR, MN1, MN2, MD (trim_dac2, trim_dac3) | pfet_01v8 W=0.42 L=20; nfet_01v8 W=1 L=4 (MN2 W=0.97 in trim_dac3); MD five (trim_dac2) or four (trim_dac3) units | MR copies one tree unit (about 100 nA); MD, diode-connected, sets vt so a unit carries a fifth (step 3.4 mV at stage 2's input) or 0.24 of it (4.1 mV at stage 3's) |
+| MR, MN1, MN2, MD (trim_dac2, trim_dac3) | pfet_01v8 W=0.42 L=20; nfet_01v8 W=1 L=4 (MN2 W=0.975 in trim_dac3); MD five (trim_dac2) or four (trim_dac3) units | MR copies one tree unit (about 100 nA); MD, diode-connected, sets vt so a unit carries a fifth (step 3.4 mV at stage 2's input) or 0.24 of it (4.1 mV at stage 3's) |
 | MSA, MSB (trim_dac2, trim_dac3) | one unit each | into ip and iout, net zero: the mirror carries at least one unit and never starts from off |
 | MM1, MM2 (trim_dac2, trim_dac3) | nfet_01v8 W=1 L=4 | draw ip out of iout: the net current into c is (15 - 2c + half) Iu; a few % apart, which moves the centre by a fraction of a step |
 | MSH | one unit | the half step, half a code step in Idiff |
