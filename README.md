@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit 7953c10 on a clean clone (2026-12-24, .ci/run with an empty HOME, 40 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit c24cc59 on a clean clone (2026-12-24, .ci/run with an empty HOME, 40 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -70,8 +70,8 @@ From the whole run of commit 7953c10 on a clean clone (2026-12-24, .ci/run with 
 In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
 them as extracted with parallel fingers merged. Bench wall times on the loaded machine: adc_cal
-1336 to 1367 s and adc_ramp 1353 s (limit 1800 each; calibrations 296 to 346 s), adc_ramp_20m
-552 s; the converter's spec took 2237 s and fritfold_stage1's 130 s, 40 minutes in all
+1419 to 1452 s and adc_ramp 1448 s (limit 1800 each; calibrations 324 to 383 s), adc_ramp_20m
+426 s; the converter's spec took 2196 s and fritfold_stage1's 134 s, 40 minutes in all
 (signoff/pending ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow,
 from the flow's power report).
 

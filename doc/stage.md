@@ -221,7 +221,7 @@ an NMOS mirror (MM1, MM2) draws out of iout again, so the net current into c is
 add one unit each to ip and iout (net zero), so the mirror never starts from off. The units sit
 on a local gate vt: MR copies one tree unit (about 100 nA at W=0.42 L=20), MN1 and MN2 turn it
 into MD, five units (trim_dac2) or four with MN2 2.5% narrower (trim_dac3), so Iu is about 20
-or 25 nA. Supply current under 0.6 uA each.
+or 25 nA. Supply current about 0.55 and 0.65 uA (design sums: MR, MN2 and 17 units).
 
 stage_gain (`signoff sim signoff/fritfold.toml stage_gain --corner C`, drawn stage 1 as
 extracted, schematic stages 2 and 3, seed 1), each fold on the code-8 copy's input axis:
