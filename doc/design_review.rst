@@ -184,4 +184,7 @@ column; open items also stand in signoff/pending.
        after the L4 fix, no missing codes, largest error 2 LSB (4 conversions) near x = 0 and at
        both ends, with trims 2 and 3 at code 15; with trims 2 and 3 on c (trims 7, 10, 11, inside
        their range), no missing codes and 2 LSB on 2 conversions, at x = -226.6 and -26.6 mV
-       (codes 15 and 31 for 13 and 29), beside stage 2's fold and stage 1's; 1157 s. Open.
+       (codes 15 and 31 for 13 and 29), beside stage 2's fold and stage 1's; 1157 s. Two short
+       segments with the stage outputs saved put it in the stages' static transfer (stage 5's
+       input +0.45 against -0.06; doc/failures.md), not the comparators or timing. Open with
+       case 1 and L4.

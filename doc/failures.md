@@ -340,6 +340,22 @@ max-cell loop gain no longer moves with trim 2's code (0.697 at codes 0 and 15, 
 trims 7, 10, 11 at ss and 7, 8, 9 at tt. The row trim2_reach, measured from code 8, stays open:
 7 steps of at most 3.4 mV reach 23.8 mV at most (signoff/pending).
 
+## Two conversions 2 LSB off on the quarter-LSB ramp at ss
+What failed: adc_ramp_quarter at ss (trims 7, 10, 11) reads no missing codes but codes 15 and 31
+for 13 and 29 at x = -226.6 and -26.6 mV: bits 5 and 6 read 0 where the ideal chain gives 1.
+Cause, shown on two 1.15 us copies of the bench's segment decks (the same trims, ramp starting
+three conversions before each point, stage and comparator nodes saved; 105 s each): the chain's
+static transfer. Three conversions at one x read the same stage outputs to 0.4 mV, and each
+comparator decides the sign of what it sees (comparator 6 at -5.1 mV, comparator 5 at -71.8 mV
+at -26.6 mV). Stage 5's input reads u5 = +0.45 at -26.6 mV and +0.44 at -226.6 mV, against
+-0.06 for the ideal chain at both. Stage by stage (u from each stage's out - fref over V_R):
+at -26.6 mV stage 1's output is 0.036 large beside its fold (-0.903 against -0.867), which
+stages 2 to 4 multiply by 8; at -226.6 mV stage 2 adds 0.054; at both, stages 3 and 4 add 0.06
+to 0.09 each where their inputs sit at |u| of 0.7 to 0.8, as a gain error of +2.9% (stage_gain
+at ss, stages 2 to 5) and the stages' output level offsets would.
+Fix: none yet; it is the stage gain rows' cause (stage1_gain_error, stage2_gain_error, review
+case 1), open after three attempts.
+
 ## Row 4 over seeds at ff_1v62 after the trims moved to c
 What failed: stage_fold over 30 seeds at the crossed corner ff_1v62 reads 3.44 to 10.46 mV, 6 of
 30 above 8 mV, nominal 6.83 mV (2 of 30 and 5.72 mV before); at ff the nominal error rose from
