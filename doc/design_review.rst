@@ -66,7 +66,8 @@ column; open items also stand in signoff/pending.
      - Folded stage: PMOS splitting devices over loads to vss, PMOS max pair.
      - headroom bench at ss and ff on the present stage (doc/headroom.md, schematic, seed 1):
        smallest margin 0.45 mV at ss (MC1/MC2 at +-500 mV over-range), 61.5 mV at ff, against
-       100 mV. Open.
+       100 mV; with trims 2 and 3 on c and the deck's device list brought up to the schematic,
+       -4.8 mV at ss (MC2 at +500 mV, both trims at code 0), 64.0 mV at tt, 61.5 mV at ff. Open.
    * - R7
      - The detector reads the pre-fold level, where an NMOS-input strongARM fails.
      - high
@@ -100,7 +101,8 @@ column; open items also stand in signoff/pending.
      - Cascoded preamplifier in each comparator.
      - core_kick (loaded core, merged extraction of stage 1): at most 3.45 mV at x at tt,
        0.89 mV at ss and 5.71 mV at ff (bit 5); 13.15 mV at tt without the comparator filters.
-       Open at ff; not in the model.
+       With trims 2 and 3 on c: 3.08, 1.01 and 5.34 mV (324 to 327 s a corner). Open at ff;
+       not in the model.
    * - Case 4
      - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
      - medium

@@ -146,3 +146,14 @@ def test_trim2_one_sided_fails():
     x2 = np.arange(-0.15, 0.15 + 1e-9, 5e-4)
     with pytest.raises(sg.StageGainError, match="same way"):
         sg.trim2_reach(x2, {0: stage2_output(x2, 0.01), 15: stage2_output(x2, 0.02)}, 0.0)
+
+
+def test_trim3_reach_known():
+    x3 = np.arange(-0.15, 0.15 + 1e-9, 5e-4)
+    got = dict((n, v) for n, v, _ in sg.trim_reach(
+        3, x3, {0: stage2_output(x3, -0.031), 15: stage2_output(x3, 0.032)}, 0.001))
+    assert got["trim3_shift_code0_mv"] == pytest.approx(-32.0, abs=1e-6)
+    assert got["trim3_shift_code15_mv"] == pytest.approx(31.0, abs=1e-6)
+    assert got["trim3_step_mv"] == pytest.approx(63.0 / 15, abs=1e-6)
+    assert got["trim3_reach_mv"] == pytest.approx(31.0, abs=1e-6)
+    assert got["trim3_half_span_mv"] == pytest.approx(31.5, abs=1e-6)

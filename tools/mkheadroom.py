@@ -21,7 +21,7 @@ L = ["""* headroom: stage 1 operating regions at x = -500, -400, 0, +400, +500 m
 * differential trim current, Idiff = (2c - 15 - half) Iu) for the max pair at its balance point. Each copy: its own bias_tree
 * fed with iref = V/R (res_high_po W=1 um with 1.0 V across it at the instrument's side, its current
 * copied into iref), stage 1 (fold_stage1), trim_dac1 on v1/v2, trim_dac2 (stage 2's trim) on its fold reference gate c
-* (code 8),
+* at the same code,
 * stage 2 (fold_stage) as the load; input through 50 ohm per leg at 1.1 V common mode.
 * For every device that must be saturated it prints hm_<copy>_<x>_<device> = |Vds| - |Vdsat| (mV);
 * of the max pair, the device carrying at least 0.9 of the other's current (at the fold, both).
@@ -48,7 +48,7 @@ Rn{k} in{k} inn{k} 50
 X1{k} inp{k} inn{k} out{k} fref{k} v1{k} v2{k} c1{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage1
 Xtie{k} 0 0 vdd vdd hi{k} lo{k} sky130_fd_sc_hd__conb_1
 Xt1{k} {' '.join(t)} v1{k} v2{k} vbp{k} vbpc{k} vdd 0 trim_dac1
-Xt2{k} hi{k} lo{k} lo{k} lo{k} lo{k} c1{k} vbp{k} vdd 0 trim_dac2
+Xt2{k} {' '.join(t)} c1{k} vbp{k} vdd 0 trim_dac2
 X2{k} out{k} fref{k} o2{k} f2{k} w1{k} w2{k} c2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage""")
 L.append(".control\nset num_threads=1\nset worst = 100000")
 for xv, xl in ((-0.5, "m500"), (-0.4, "m400"), (0.0, "0"), (0.4, "p400"), (0.5, "p500")):

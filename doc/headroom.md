@@ -22,11 +22,11 @@ gm/Id 17.0 (ss) and 14.2 (ff); RL k gm 0.81 (ss) and 0.74 (ff). The rule (100 mV
 
 **Trims 2 and 3 on c** (this revision; the deck's device list brought up to the schematic: the
 replica load MPR/MPRC, gone since the fold reference moved to the pre-fold mean, left the deck
-unable to run; MSM, MSMR, MCS1 and trim_dac2's MR, MN2, units and MM2 added; schematic, seed 1):
-smallest margin 64.0 mV at tt (MS1 at -500 mV), -3.2 mV at ss (MC2 at +500 mV with trim 1 at
-code 0, MC1 at -500 mV with code 15; 22.0 mV at the other ends; then MP1/MP2 57.7 mV and the
-tree's MN0 60.4 mV), 61.5 mV at ff (MS1/MS2 at +-500 mV). Every trim_dac2 device keeps more
-than 100 mV. Max pair gm/Id 15.95 / 17.09 / 14.30 and RL k gm 0.774 / 0.780 / 0.720 at
+unable to run; MSM, MSMR, MCS1 and trim_dac2's MR, MN2, units and MM2 added, trim_dac2 at the copy's code like
+trim_dac1; schematic, seed 1): smallest margin 64.0 mV at tt (MS1 at -500 mV), -4.8 mV at ss (MC2
+at +500 mV with both trims at code 0, -1.9 mV for MC1 at -500 mV with code 15; 20.5 mV at the
+other ends; then MP1/MP2 and the tree's MN0 near 60 mV), 61.5 mV at ff (MS1/MS2 at +-500 mV).
+Every trim_dac2 device keeps at least 275 mV (MM2 the least). Max pair gm/Id 15.95 / 17.09 / 14.30 and RL k gm 0.774 / 0.780 / 0.720 at
 tt / ss / ff (the deck's estimate; stage_gain's measured return ratio: 0.697 / 0.699 / 0.642).
 
 ## Rule and operating points

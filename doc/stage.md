@@ -242,7 +242,9 @@ to 0.75 uA at mid code into I0 = 20 uA) and raised the loop gain; without it row
 at ff (4.71 before) and over 30 seeds at ss up to 6.95 mV (5.74), hysteresis up to 1.91 mV (whole
 run of 7953c10). Trim 3's window, 4.0 to 4.2 mV a step for +-30 mV, is +-2.5% wide and
 its step moves 4% over the corners: with MN2 at W=0.97 ff read 29.95 mV about the centre, at
-W=0.975 (the table) every corner holds, ss 0.3% under its step limit.
+W=0.975 (the table) every corner holds, ss 0.3% under its step limit. The trims' steps over
+mismatch seeds are not measured: stage_gain over 30 seeds at ss stopped on 29 of them, its fine
+sweep (-4 to +6 mV about the nominal fold, trim 1 at code 8) missing stage 1's untrimmed fold.
 
 ## Bias tree
 
