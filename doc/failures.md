@@ -340,6 +340,15 @@ max-cell loop gain no longer moves with trim 2's code (0.697 at codes 0 and 15, 
 trims 7, 10, 11 at ss and 7, 8, 9 at tt. The row trim2_reach, measured from code 8, stays open:
 7 steps of at most 3.4 mV reach 23.8 mV at most (signoff/pending).
 
+## The headroom deck could not run
+What failed: `signoff sim ... headroom` stopped on "no such device" for MPR and MPRC, the replica
+load's devices, removed from fold_stage1 when the fold reference moved to the pre-fold mean; the
+device list in tools/mkheadroom.py had not followed, and trim_dac2 sat at code 8 in every copy.
+Cause: the generator names devices by hand; no test reads the list against the schematic.
+Fix: the list brought up to the schematic (MSM, MSMR, MCS1 added; trim_dac2's MR, MN2, units and
+MM2 judged), trim_dac2 at its copy's code like trim_dac1; the deck runs at tt, ss and ff
+(doc/headroom.md); tests/test_headroom_devices.py reads each list against its schematic.
+
 ## Two conversions 2 LSB off on the quarter-LSB ramp at ss
 What failed: adc_ramp_quarter at ss (trims 7, 10, 11) reads no missing codes but codes 15 and 31
 for 13 and 29 at x = -226.6 and -26.6 mV: bits 5 and 6 read 0 where the ideal chain gives 1.
