@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit c24cc59 on a clean clone (2026-12-24, .ci/run with an empty HOME, 40 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 162 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit 1aad2d5 on a clean clone (2026-12-24, .ci/run with an empty HOME, 33 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 165 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -70,9 +70,10 @@ From the whole run of commit c24cc59 on a clean clone (2026-12-24, .ci/run with 
 In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
 them as extracted with parallel fingers merged. Bench wall times on the loaded machine: adc_cal
-1419 to 1452 s and adc_ramp 1448 s (limit 1800 each; calibrations 324 to 383 s), adc_ramp_20m
-426 s; the converter's spec took 2196 s and fritfold_stage1's 134 s, 40 minutes in all
-(signoff/pending ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow,
+1172 to 1189 s and adc_ramp 1184 s (limit 1800 each; calibrations 288 to 348 s), adc_ramp_20m
+379 s, adc_power 680 s (limit 1800), stage_gain 98 to 104 s a corner (limit 600), logic_flow 85 s
+(limit 900); the converter's spec took 1857 s and fritfold_stage1's 87 s, 33 minutes in all (the
+two runs before took 40 minutes on the same machine; signoff/pending ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow,
 from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
