@@ -13,27 +13,28 @@ decks:
 
 netlists: $(NETLISTS)
 
-# One xschem run at a time (ten started in one second can cut a netlist); HOME may be empty in CI.
+# one xschem run at a time, because ten started in one second can cut a netlist; HOME may be
+# empty in CI
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; rm -f $@; exit 1; }
 
-# the engine's Icarus image that the converter benches co-simulate (d_cosim, ivlng)
+# engine image for the converter benches
 logic: build/logic/fritfold_cosim.vvp
 
 build/logic/fritfold_cosim.vvp: rtl/fritfold_logic.sv rtl/fritfold_cosim.sv fritfold/logic_build.py
 	$(PYTHON) -m fritfold.logic_build
 
-# Magic's Tcl errors leave its exit status at 0: the GDS files are the check.
+# Magic's Tcl errors leave its exit status at 0, so the GDS files are the check
 layout: layout/stage1.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage1.tcl > build/layout.log 2>&1
 	@for c in fold_stage1 trim_dac1; do test -s build/layout/$$c.gds || { echo "Magic wrote no $$c.gds (build/layout.log)"; exit 1; }; done
 
-# signoff's extraction of the drawn cells (the netlist its checks simulate), then one instance a
-# group of parallel fingers: the converter benches run about twice as fast
+# signoff's extraction of the drawn cells, then one instance a group of parallel fingers, which
+# runs the converter benches about twice as fast
 pex: netlists layout
 	signoff extract signoff/fritfold_stage1.toml fold_stage1 trim_dac1
 	@mkdir -p build/pex
@@ -43,16 +44,16 @@ main: netlists logic layout pex
 	signoff sim signoff/fritfold.toml adc_ramp --corner tt --out build/main
 	@echo "codes (input, code, ideal): build/main/spec/adc_ramp/tt/ramp_codes.txt"
 
-# the transistor sine record near 1 MHz beside an ideal quantizer on the same instants
+# sine record against an ideal quantizer
 sine: netlists logic layout pex
 	signoff sim signoff/fritfold.toml adc_sine --corner tt --out build/sine
 
-# row 1's ramp at quarter-LSB steps at ss, where the static chain error sat between its samples
+# row 1's ramp at quarter-LSB steps, at ss
 quarter: netlists logic layout pex
 	signoff sim signoff/fritfold.toml adc_ramp_quarter --corner ss --out build/quarter
 
-# stage 1's configuration first: side by side with the converter's it slowed the converter's
-# calibrations that start together (.ci/run of 1ffb9c1: 44 minutes; 37.5 minutes in turn)
+# stage 1's configuration runs first: side by side with the converter's it slowed the
+# calibrations that start together (44 minutes in CI, against 37.5 minutes in turn)
 signoff: netlists logic layout pex
 	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
 	  signoff run signoff/fritfold.toml || status=1; exit $$status

@@ -1,6 +1,4 @@
-* the calibration run of the ramp decks: it stops where cal_done rises and writes cal.dat, the
-* clock, reset and the trim, half-step and switch lines the engine drives at the core's pins;
-* fritfold/ramp_segments.py (the decks' post) loads the codes found into the ramp's segments
+* calibration run of the ramp decks; fritfold/ramp_segments.py reads cal.dat by these vector names
 .save v(clk) v(rstn) v(cal_done) v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t2_0) v(t2_1) v(t2_2) v(t2_3)
 + v(t3_0) v(t3_1) v(t3_2) v(t3_3) v(half1) v(half2) v(half3) v(cal1) v(cal2) v(cal3)
 .control

@@ -1,8 +1,4 @@
-* adc_power: total supply power while converting a full-scale input at 10 MS/s after calibration.
-* The engine calibrates (co-simulated), then a 0.98 MHz sine of 390 mV amplitude (just inside
-* full scale) is converted for 20 cycles; the mean of vdd * i(Vdd) over those 20 cycles is the
-* figure. The reference current's copy is fed from vdd too, so it is counted. The logic's power
-* is not in the netlist: its flow reports it apart.
+* adc_power: supply power while converting a full-scale sine at 10 MS/s after calibration
 .param tper=100n xfirst=0 xstep=0 xamp=0.39 fin=0.98e6 nstart=30 rst_cycles=3.2 tshift=0
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/benches/adc_fixture.inc
@@ -11,7 +7,8 @@
 .control
 set num_threads=1
 run
-* the window: from the ramp's first strobe (edge nstart after release) for 20 cycles
+* power window: 20 cycles from the first strobe
+* tper and nstart (30) repeat the .param line: change them together
 let tper = 100e-9
 let t_a = tper/2 + (2 + 30)*tper
 let t_b = t_a + 20*tper

@@ -1,9 +1,8 @@
-* adc_ramp_20m: calibration with the engine co-simulated, then a 128-conversion ramp at 0.5 LSB steps from 0.25 LSB above -400 mV at 20 MS/s
-* this deck runs the calibration; its post, fritfold/ramp_segments.py, converts the ramp in
-* segments with the codes found loaded and prints the figures
+* adc_ramp_20m: calibration, then a 128-conversion ramp of 0.5 LSB steps at 20 MS/s
 .param tper=50n xfirst={-0.4 + 0.25*12.5m} xstep={0.5*12.5m} xamp=0 fin=1 nstart=30 rst_cycles=3.2 tshift=0
 .include $ROOT/spice/adc_core.spice
 .include $ROOT/benches/adc_fixture.inc
+* the transient stops where cal_done rises; the post converts the ramp in segments
 .tran 1n 2.25u
 .include $ROOT/benches/adc_cal_run.inc
 .end

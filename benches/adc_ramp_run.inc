@@ -1,6 +1,4 @@
-* The ramp decks' run: a transient of the whole converter and its engine, and the waveform file
-* ramp.dat that fritfold/ramp_report.py reads (columns named as it expects). The deck sets
-* .tran; nothing but the observed nodes is saved.
+* run of a ramp segment; fritfold/ramp_report.py reads ramp.dat by these vector names
 .save v(clk) v(rstn) v(xi) v(cal_done) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .control
 set num_threads=1

@@ -1,11 +1,4 @@
-* chain_timing: stage delays down the loaded chain and the strobe taps' delays (R1).
-* The whole core at trim code 8, no calibration; the input steps by 1 mV, from +212 to +213 mV,
-* with a 1 ns edge through 50 ohm a leg: every fold of every stage lies on a multiple of 25 mV at
-* x, so each stage stays on one arm (12 mV of room for untrimmed fold errors) and every output
-* moves one way. The stage delays come from a second transient with the clock held low, so no
-* comparator kick falls inside the measurement; the taps come from the first, clocked one. Stage k's delay is from the 50% point of its input's move to that of its
-* output's (d = out - fref); a tap's delay is from s1's rising 50% point to s_k's. The residual
-* skew of bit k is tap(k) - (delays of stages 1..k-1); its largest magnitude is printed.
+* chain_timing: stage delays down the loaded chain and the strobe taps' delays
 .include $ROOT/spice/adc_core.spice
 Vdd vdd 0 {vdd}
 Vbg vbg 0 1.2
@@ -14,6 +7,7 @@ xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
 Firef vdd iref Visense 1
 Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 Rclk clkg clk 50
+* a 1 mV step at +212 mV keeps every stage on one arm: the folds lie on multiples of 25 mV at x
 Vx xi 0 PWL(0 0.212 105n 0.212 106n 0.213)
 Bp inpg 0 V = 1.1 + v(xi)/2
 Bn inng 0 V = 1.1 - v(xi)/2
@@ -33,7 +27,7 @@ xadc inp inn iref clk g1 g2 g3 g4 g5 g6 det
 set num_threads=1
 run
 let vh = v(vdd)[0]/2
-* taps: the rising edge of s_k that follows clk's edge at 150 ns
+* taps after clk's rising edge at 150 ns
 meas tran ts1 WHEN v(xadc.s1)=$&vh RISE=1 FROM=140n
 meas tran ts2 WHEN v(xadc.s2)=$&vh RISE=1 FROM=140n
 meas tran ts3 WHEN v(xadc.s3)=$&vh RISE=1 FROM=140n
@@ -55,8 +49,8 @@ echo "tap_ns_5 = $&tap_ns_5"
 set tap5 = "$&tap_ns_5"
 echo "tap_ns_6 = $&tap_ns_6"
 set tap6 = "$&tap_ns_6"
-* the stage delays: the same step with the comparators' clock held low (the taps' figures are
-* kept in shell variables: the new run makes a new current plot)
+* stage delays: the same step with the clock held low to keep every kick out of the measurement
+* (the taps are kept in shell variables because the new run makes a new current plot)
 alter @Vclk[pulse] = [ 0 0 50n 0.5n 0.5n 49.5n 100n ]
 run
 let vh = v(vdd)[0]/2

@@ -101,9 +101,8 @@ Xk   kinp kinn clk vbn kq kqb vdd vss comparator
 Xkl1 kq  vss vss vdd vdd kql  sky130_fd_sc_hd__inv_1
 Xkl2 kqb vss vss vdd vdd kqbl sky130_fd_sc_hd__inv_1
 
-* The decision rests on sub-millivolt differences against 1.8 V swings: the default reltol (1e-3)
-* let the integration error pick the winner (a zero-mismatch detector read -8.6 mV); 1e-4 and 1e-5
-* gave the same figures to the ramp step on a mismatch sample.
+* reltol 1e-4 because the decision rests on sub-millivolt differences against 1.8 V swings: at the
+* default 1e-3 a zero-mismatch detector read -8.6 mV, and 1e-5 gave the same figures as 1e-4
 .option reltol=1e-4
 
 .control
@@ -168,8 +167,8 @@ while pass < 2
     echo "sign_kickback_mv = $&sign_kickback_mv"
   end
 
-* Each decision is read at its cycle's falling clock edge (as the engine reads it), cycle by
-* cycle: q may glitch high while the latch resolves, so its first rising edge is not the first 1.
+* read each decision at its cycle's falling edge, as the engine does: q may glitch high while the
+* latch resolves, so its first rising edge is not the first 1
   foreach c sign low mid high det
     if void_$c eq 0
       let k = kfirst
@@ -266,10 +265,9 @@ if void_high eq 0
   echo "high_offset_mv = $off_high"
 end
 
-* Decision times: each comparator clocked as in the converter, two strobes at offset - 5 and - 3 mV
-* first (the comparator is never idle in the converter: the first decision after start-up has its
-* tail node still creeping up from the operating point and another offset, doc/comparator.md),
-* then strobe 2 at offset - 1 mV and strobe 3 at offset + 1 mV, timed.
+* decision times: strobes at offset - 5, - 3, - 1 and + 1 mV, the last one timed
+* the first two keep the comparator busy as in the converter: a first decision after start-up has
+* its tail node still creeping up from the operating point, with another offset
 alterparam ncyc = 5
 reset
 tran 0.05n 550n 0 0.2n
@@ -311,8 +309,8 @@ if $bad gt 0
   echo "ERROR: comp_offset decision times void"
   quit 1
 end
-* A comparator still at 0 when the engine would read it, half a period after the strobe at 1 mV
-* above its offset, is late: its flag is printed, and no time.
+* a comparator still at 0 when the engine would read it, half a period after the strobe at 1 mV
+* above its offset, is late: its flag is printed, and no time
 if void_sign eq 0
   echo "sign_late_1mv = $late_sign"
   if $late_sign eq 0

@@ -1,18 +1,4 @@
-* core_dc: the whole analog core (spice/adc_core.spice) at DC, x swept over the full scale with
-* the trims held at given codes and the comparators in reset; the static transfer of the chain.
-*
-* Circuit: adc_core as in the converter benches, iref = V/R from a kit res_high_po (1.2 V over
-* W=1 L=182, 20 uA at tt) copied into the iref pin; clk held low through 50 ohm (every comparator
-* in reset, a real input load); trim, half-step and calibration lines from kit tie cells
-* (sky130_fd_sc_hd__conb_1) through the core's own input cells: trims at code 8, half steps and
-* calibration switches off. Input: each leg through 50 ohm at 1.1 V common mode, x swept from
-* -440 to +440 mV in 1 mV steps.
-*
-* It writes core_dc.dat (x and u2 .. u6, u(k+1) = (v(cn) - v(ci)) / V_R at comparator k+1's
-* filtered input (it decides g(k+1) = [u(k+1) < 0]), V_R = 150 mV), which `python3 -m fritfold.core_dc` (post) reads: the static
-* code of every x from the signs the comparators would see, the code bins, missing codes and the
-* largest |DNL|. No dynamic effect (kicks, settling, strobe timing) is in it: a static chain
-* with these figures is the floor the ramp bench can reach.
+* core_dc: static transfer of the whole core at DC, trims at code 8, comparators in reset
 Vdd vdd 0 {vdd}
 Vinst vinst 0 {vdd}
 Vbg vbg 0 1.2
@@ -20,11 +6,11 @@ Visense vbg nrref 0
 xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
 Firef vinst iref Visense 1
 
-* ---- clock low (comparators in reset) through 50 ohm
+* clock held low
 Vclk clkg 0 0
 Rclk clkg clk 50
 
-* ---- input
+* input
 Vx xi 0 0
 Bp inpg 0 V = 1.1 + v(xi)/2
 Bn inng 0 V = 1.1 - v(xi)/2
@@ -33,7 +19,7 @@ Rn inng inn 50
 cpad_p inp 0 0.5p
 cpad_n inn 0 0.5p
 
-* ---- control lines from tie cells: trims at code 8 (t*_3 high), half steps and switches off
+* control lines: trims at code 8, half steps and switches off
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 
 .include $ROOT/spice/adc_core.spice

@@ -1,20 +1,4 @@
-* core_kick: the error that the comparators' kicks leave at the next comparators' inputs at their
-* strobes, on the whole loaded core (the second review's case 3).
-*
-* Circuit: adc_core as in core_dc (iref = V/R from a kit res_high_po, trims at code 8 from kit tie
-* cells through the core's own input cells, half steps and switches off); clk at 10 MS/s through
-* 50 ohm with 0.5 ns edges, so the strobe line fires comparators 1 to 6 down the chain each cycle.
-* Input: each leg through 50 ohm at 1.1 V common mode, x held at each of eight levels for three
-* cycles (-396.9, -190.6, -96.9, -3.1, +3.1, +103.1, +209.4, +390.6 mV: the ends, beside the
-* folds of stages 1 to 3), moved at the clock's falling edge with 1 ns edges.
-*
-* It writes core_kick.dat (time, clk, the strobes s1 .. s6 and u2 .. u6 at the comparators' filtered
-* inputs, u(k+1) = (v(cn) - v(ci)) / V_R), which `python3 -m fritfold.core_kick` (post) reads: for
-* every cycle and comparator k >= 2, u_k at its strobe less u_k 1 ns before the cycle's clock edge
-* (before any comparator of that cycle has decided), referred to x by the chain's gain
-* 2^(k-1) / 400 mV, over the second and third cycles of each level (the first one after a move
-* still has the chain settling from it). The input is held, so what moves u_k inside the cycle is
-* the kicks of comparators 1 to k-1 carried down the chain.
+* core_kick: error that the comparators' kicks leave at the next comparators' strobes, whole core
 .param tper=100n
 Vdd vdd 0 {vdd}
 Vinst vinst 0 {vdd}
@@ -23,11 +7,11 @@ Visense vbg nrref 0
 xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
 Firef vinst iref Visense 1
 
-* ---- clock: rising edges at tper/2 + k tper, 0.5 ns edges, through 50 ohm
+* clock
 Vclk clkg 0 PULSE(0 {vdd} {tper/2} 0.5n 0.5n {tper/2 - 0.5n} {tper})
 Rclk clkg clk 50
 
-* ---- input: eight levels, three cycles each, moved at the falling edges (k tper) with 1 ns edges
+* input: the ends and levels beside the folds of stages 1 to 3, three cycles each
 Vx xi 0 PWL(0 -0.396875 300n -0.396875 301n -0.190625 600n -0.190625 601n -0.096875
 + 900n -0.096875 901n -0.003125 1200n -0.003125 1201n 0.003125 1500n 0.003125 1501n 0.103125
 + 1800n 0.103125 1801n 0.209375 2100n 0.209375 2101n 0.390625)
@@ -38,7 +22,7 @@ Rn inng inn 50
 cpad_p inp 0 0.5p
 cpad_n inn 0 0.5p
 
-* ---- control lines from tie cells: trims at code 8 (t*_3 high), half steps and switches off
+* control lines: trims at code 8, half steps and switches off
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 
 .include $ROOT/spice/adc_core.spice

@@ -1,17 +1,8 @@
 Fritfold logic co-simulated in ngspice (d_cosim, Icarus): calibration timing through kit cells
-* Shows that the compiled engine (build/logic/fritfold_cosim.vvp, `python3 -m fritfold.logic_build`)
-* runs inside a transient: clk and rst_n are analog pulses with 1 ns edges through 50 ohm into
-* kit buffers, adc_bridge senses them into the wrapper's input vector din[8:0], and a few of the
-* output vector's bits come out through dac_bridge into kit buffers (sky130_fd_sc_hd__buf_2) that
-* drive 20 fF each, the gate load of a switch or trim unit. g and det come from plain sources:
-*   g1..g6 all 1 (Gray 111111 = code 42), det 0 and 1 on alternate falling edges.
-* Expected: cal_done rises at the 22nd falling edge after rst_n rises; each search reads 0, 1, 0, 1
-* MSB first, so trim1 = 0101 = 5; valid at the 24th falling edge, with code 42 (bits 5 and 0: 1, 0).
-* $ROOT is the project's root and $PDK_ROOT the kit's: `python3 -m fritfold.logic_build --demo`
-* writes a copy with both replaced and runs that.
 
-* ---- kit models at tt (signoff supplies its own header at each corner, drops these includes
-*      and restates these parameters after the deck)
+* kit models at tt
+* plain ngspice does not replace $ROOT and $PDK_ROOT: `python3 -m fritfold.logic_build --demo` runs
+* a copy with both filled in, and signoff drops these includes for its own header at each corner
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
@@ -26,24 +17,24 @@ Fritfold logic co-simulated in ngspice (d_cosim, Icarus): calibration timing thr
 
 Vdd vdd 0 {vdd}
 
-* ---- clock 10 MHz: rises at 100 ns + k 100 ns, falls 50 ns later; 1 ns edges, 50 ohm source
+* clock, 10 MHz
 Vclk clk_s 0 PULSE(0 {vdd} 100n 1n 1n 49n 100n)
 Rclk clk_s clk_i 50
 Xbclk clk_i 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-* ---- rst_n: low, rises at 330 ns (between the falling edges at 250 and 350 ns)
+* rst_n rises between the falling edges at 250 and 350 ns
 Vrst rst_s 0 PWL(0 0 330n 0 331n {vdd})
 Rrst rst_s rst_i 50
 Xbrst rst_i 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-* ---- det: high from 101 ns + k 200 ns for 100 ns: 1 on the falling edges at 150, 350, ... ns,
-*      0 on those at 250, 450, ... ns
+* det is 1 on the falling edges at 150, 350, ... ns and 0 on those at 250, 450, ... ns
 Vdet det_s 0 PULSE(0 {vdd} 101n 1n 1n 99n 200n)
 Rdet det_s det 50
-* ---- g1..g6: all 1
+* g1 to g6 all 1 (code 42)
 Vg g_s 0 {vdd}
 Rg g_s g 50
 
-* ---- into the wrapper's input vector din[8:0] = {g[6:1], det, rst_n, clk}. d_cosim with Icarus
-*      maps an instance's vector onto a Verilog port MSB first: the first node is din[8].
+* input vector din[8:0] = {g[6:1], det, rst_n, clk}
+* d_cosim with Icarus maps an instance's vector onto a Verilog port MSB first, so the first node
+* is din[8]
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Ain [g g g g g g det rst_n clk] [d8 d7 d6 d5 d4 d3 d2 d1 d0] a2d
 
@@ -52,8 +43,8 @@ Alogic [d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + [q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6
 +  q5 q4 q3 q2 q1 q0] logic
 
-* ---- out of the output vector (q(i) = dout[i]): code[0] q0, code[5] q5, valid q6, trim1 q10..q7, half[1] q19,
-*      cal_sel[1] q22, ref_sel q26 q25, cal_done q27, range_flag[1] q28
+* outputs taken (q(i) = dout[i]): code[0] q0, code[5] q5, valid q6, trim1 q10..q7, half[1] q19,
+* cal_sel[1] q22, ref_sel q26 q25, cal_done q27, range_flag[1] q28
 .model d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 Aout [q0 q5 q6 q7 q8 q9 q10 q19 q22 q25 q26 q27 q28]
 + [code0_a code5_a valid_a t10_a t11_a t12_a t13_a half1_a cs1_a rs0_a rs1_a done_a rf1_a] d2a
@@ -70,7 +61,7 @@ Xb9 rs0_a 0 0 vdd vdd ref_sel0 sky130_fd_sc_hd__buf_2
 Xb10 rs1_a 0 0 vdd vdd ref_sel1 sky130_fd_sc_hd__buf_2
 Xb11 done_a 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_2
 Xb12 rf1_a 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
-* 20 fF on each line: the gate of a switch or trim unit
+* 20 fF on each line, the gate of a switch or trim unit
 C0 code0 0 20f
 C1 code5 0 20f
 C2 valid 0 20f
@@ -89,8 +80,8 @@ C12 range1 0 20f
 .save v(vdd) v(clk) v(rst_n) v(det) v(cal_done) v(valid) v(trim1_0) v(trim1_1) v(trim1_2) v(trim1_3)
 + v(half1) v(cal_sel1) v(ref_sel0) v(ref_sel1) v(code0) v(code5) v(range1)
 
-* Measures are in .control: a .meas with par() makes ngspice set the circuit up twice, and the
-* second set-up finds the Icarus simulation already started (no ports: the logic never runs).
+* measure in .control: a .meas with par() makes ngspice set the circuit up twice, and the second
+* set-up finds the Icarus simulation already started, so the logic never runs
 .control
 set num_threads=1
 run

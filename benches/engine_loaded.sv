@@ -1,5 +1,3 @@
-// The engine as a ramp segment sees it: the product's decode path, with the trim codes that
-// one calibration run found loaded in place of a new search. Bench only.
 `timescale 1ns / 1ps
 
 module engine_loaded #(

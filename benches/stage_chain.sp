@@ -1,29 +1,6 @@
 * stage_chain: stages 1, 2, 3 chained, each loaded by its next stage and a comparator (DC sweep of x)
-*
-* Circuit: bias_tree fed with iref = V/R (1.2 V across a kit res_high_po W=1 L=182, 20 uA at tt,
-* its current copied into the iref pin by an F source at the instrument's side); stage 1
-* (fold_stage1) with trim_dac1 on its pre-fold nodes; stages 2, 3 (fold_stage) take the previous
-* stage's (fref, out) as (inp, inn), as in the core (spice/adc_core.spice, "Polarity"); trim_dac2 on
-* stage 1's fold reference gate c and trim_dac3 on stage 2's; stage 4 (fold_stage) loads stage 3. All trims
-* at code 8 with the half step off, lines from kit tie cells. A comparator on each output pair
-* (o1 f1, o2 f2, o3 f3) as in the core, its clock a slow pulse through sky130_fd_sc_hd__buf_2 (low
-* in the DC sweep: the comparators sit in reset, a real input load). Estimated wire loads as in the
-* core. Input: each leg through 50 ohm at 1.1 V common mode, x swept from -450 to +450 mV.
-*
-* Normalised signals (V_R = 150 mV): u1 = x / 400 mV, u(k+1) = (f_k - o_k) / V_R, the input of
-* stage k+1. Ideal: u(k+1) = 2|u(k)| - 1.
-* Figures:
-*   stageK_gain_left, stageK_gain_right (K = 1, 2, 3): -du(K+1)/du(K) on the arm u(K) < 0 and
-*     +du(K+1)/du(K) on the arm u(K) > 0, each from two points, u(K) = -+0.7 and -+0.3, on the
-*     first segment of x where u(K) crosses them (ideal 2 and 2).
-*   stageK_cm_min_v, stageK_cm_max_v: output common mode (o_K + f_K) / 2, least and most over
-*     |x| <= 400 mV; stageK_cm_fold_v at stage 1's fold (x = 0) and stageK_cm_fs_v at x = +400 mV.
-*   chain_err_mv_max: largest |u4 - u4_ideal(x)| over |x| <= 400 mV, with u4_ideal from the ideal
-*     chain of x, in mV at x (u4 moves 8 per 400 mV, so 1 unit of u4 is 50 mV at x).
-*   stage3_err_mv_max: largest |u4 - (2|u3| - 1)| over |x| <= 400 mV, in mV at stage 3's output.
-*   idd_ua: supply current at x = 0 (bias tree, stages 1 to 4, trims, comparators in reset).
 
-* ---- supply and the instrument's reference current
+* supply and reference current
 Vdd vdd 0 {vdd}
 Vinst vinst 0 {vdd}
 Vbg vbg 0 1.2
@@ -32,14 +9,14 @@ xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1
 Firef vinst iref Visense 1
 xbias iref vbn vbnc vbp vbpc vdd 0 bias_tree
 
-* ---- input: x from the instrument, 1.1 V common mode, 50 ohm a leg
+* input
 Vx xi 0 0
 Bp inpg 0 V = 1.1 + v(xi)/2
 Bn inng 0 V = 1.1 - v(xi)/2
 Rp inpg inp 50
 Rn inng inn 50
 
-* ---- the chain
+* chain, as the core connects it
 xst1 inp inn o1 f1 p1a p1b c1 vbn vbnc vbp vbpc vdd 0 fold_stage1
 xst2 f1 o1 o2 f2 p2a p2b c2 vbn vbnc vbp vbpc vdd 0 fold_stage
 xst3 f2 o2 o3 f3 p3a p3b c3 vbn vbnc vbp vbpc vdd 0 fold_stage
@@ -55,7 +32,7 @@ cw_p2b p2b 0 5f
 cw_p3a p3a 0 5f
 cw_p3b p3b 0 5f
 
-* ---- trims at code 8, half step off
+* trims at code 8, half step off
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 xtrim1 hi lo lo lo lo p1a p1b vbp vbpc vdd 0 trim_dac1
 xtrim2 hi lo lo lo lo c1 vbp vdd 0 trim_dac2
@@ -63,7 +40,7 @@ xtrim3 hi lo lo lo lo c2 vbp vdd 0 trim_dac3
 cw_c1 c1 0 5f
 cw_c2 c2 0 5f
 
-* ---- comparators on each output pair, clocked from a slow pulse through a kit buffer
+* comparators on each output pair, in reset through the dc sweep
 Vclk clkg 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 Rclk clkg clkr 50
 xclkbuf clkr 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2

@@ -1,28 +1,7 @@
 Fritfold switch_inject: calibration switch injection and off leakage on the pre-fold nodes
-* One cal_switch (xsw1) between a pre-fold-like source and the detector bus, as in the core:
-* each of a, b is a 0.5 V bench level (the pre-fold pair's crossing at a fold point) behind a
-* res_high_po of about 10 kohm (W=1 L=30) with 20 fF estimated wire load (the route from the stage).
-* The bus carries a detector's inputs and 25 fF of wire on each line, and a second cal_switch (xsw2)
-* from another stage's pre-fold at the far ends of its swing, 0.9 V and 0.1 V, same source
-* impedance. en/enb come from sky130_fd_sc_hd__buf_1 and __inv_1, as in the core, driven by pulses
-* with 1 ns edges. The detector's clock is held low (reset): it loads the bus with its input pair.
-* Phase 1 (0 to 300 ns): xsw1 on, the bus settles to a, b.
-* Phase 2 (300 to 700 ns): xsw1 opens at 300 ns. switch_inject_mv is the largest |v(a) - settled|
-*   and |v(b) - settled| from 50 ns after en falls to 400 ns after, the settled value being the
-*   one 400 ns after; switch_inject_peak_mv is the same from the edge on (it decays with the
-*   source's 10 kohm and the node's capacitance).
-* Phase 3 (700 to 1300 ns): xsw2 drives the bus to 0.9 / 0.1 V, so xsw1 stands off with 0.4 V
-*   across each gate. The shift of v(a) against the same source with no switch on it is the
-*   current into the switch's a pin times the source resistance: switch_leak_mv is the larger of
-*   |i(Vpa)| and |i(Vpb)| at 1300 ns (0 V probes at the switch pins) times R, R being the
-*   res_high_po's own value read from a test leg (0.5 V across one, its current measured). A direct
-*   difference of v(a) against a switch-free leg (aref, printed as switch_leak_direct_mv) sits at
-*   the solver's voltage resolution (vntol = 10 nV), far below the figure, so the current is used.
-* switch_inject_mv is likewise at the voltage resolution when the node has settled within 50 ns
-*   (its time constant is 10 kohm times some 30 fF); switch_resolution_mv prints that floor.
-* Limit on v1/v2 (specification's budget for the switch): 0.2 mV for both figures.
 
 .param lev=0.5 lev2h=0.9 lev2l=0.1
+* xsw1 on until ton1, its injection read until t2on, then xsw2 stands it off until tend
 .param ton1=300n t2on=700n tend=1300n
 .csparam lev_v={lev}
 
@@ -71,8 +50,8 @@ Cwba busa vss 25f
 Cwbb busb vss 25f
 Xdet busb busa vss dq dqb vdd vss detector
 
-* microvolt differences on 0.5 V nodes; picoampere leakage (the default gmin of 1e-12 S across each
-* junction alone draws about 1 pA, more than the switch leaks at tt)
+* tight tolerances for microvolt differences on 0.5 V nodes, and gmin 1e-15 because the default
+* 1e-12 S across each junction alone draws about 1 pA, more than the switch leaks at tt
 .option reltol=1e-5 vntol=1e-8 abstol=1e-16 gmin=1e-15
 
 .control

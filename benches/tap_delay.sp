@@ -1,9 +1,4 @@
 Fritfold tap_delay: the strobe line alone, each tap loaded by its comparator's clock input
-* The clock comes from a source with 1 ns edges through a kit buffer. vbn and vbp come from the
-* bias tree, fed with iref as the converter benches make it.
-* Each tap drives a real comparator (the detector on sdet) plus 5 fF of estimated wire.
-* Prints the spacing of successive rising edges s1..s6 (at the third clock cycle), s1's delay from
-* the clock source's 50% point, sdet against s1, and the high phase of s6 at 10 and at 20 MS/s.
 
 .param tper=100n
 .param tclk0=20n
@@ -14,7 +9,7 @@ Fritfold tap_delay: the strobe line alone, each tap loaded by its comparator's c
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* iref: the instrument's 1.2 V over a kit res_high_po, its current copied into the IP
+* iref as the converter benches make it
 Vbg vbg 0 1.2
 Visense vbg nrref 0
 xrref nrref 0 0 sky130_fd_pr__res_high_po W=1 L=182 mult=1 m=1

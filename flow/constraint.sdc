@@ -1,30 +1,26 @@
-# Fritfold logic: 10 MS/s, one 100 ns clock. The comparators strobe on clk's rising edge; every
-# register of the engine is clocked on the falling edge, so both edges are used:
-#   g, det   launched by the rising edge (strobe + strobe-delay tap + decision), read on the falling
-#   outputs  launched by the falling edge, must settle before the next rising edge (the strobe)
 current_design fritfold_logic
 
 set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
-# Jitter and skew margin for setup; hold gets the flow's own HOLD_SLACK_MARGIN on top of 50 ps.
+# jitter and skew margin for setup; hold gets the flow's HOLD_SLACK_MARGIN on top of 50 ps
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# Decisions: the last tap strobes about 5 stage delays (16 ns) after clk rises and a comparator
-# decides within 10 ns at ss; 30 ns leaves margin and 20 ns to the falling edge. They hold until
-# the next rising edge, so the earliest change is 0 ns after the next rising edge.
+# decisions launch on clk's rising edge and the registers read them on the falling edge: the last
+# tap strobes about 5 stage delays (16 ns) after clk rises and a comparator decides within 10 ns
+# at ss, so 30 ns leaves margin, and they hold until the next rising edge
 set_input_delay -max 30.0 -clock clk [get_ports {g[*] det}]
 set_input_delay -min 0.0 -clock clk [get_ports {g[*] det}]
 
-# rst_n asserts asynchronously and is released through the two-flop synchroniser.
+# rst_n asserts asynchronously and is released through the two-flop synchroniser
 set_false_path -from [get_ports rst_n]
 
-# Outputs drive kit buffers at the analog core: ready 10 ns before the next strobe.
+# outputs launch on the falling edge and must be ready 10 ns before the next strobe
 set_output_delay -max 10.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
 
-# 5% on-chip variation on every delay.
+# 5% on-chip variation
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -1,6 +1,3 @@
-# Worst slacks of the routed logic at the flow's two Liberty corners, with the SDC's 5% derate and
-# the flow's extracted parasitics. Run by fritfold/logic_flow.py: openroad -exit -no_init slack.tcl
-# Environment: SLOW_LIB, FAST_LIB, RESULTS (the flow's results folder), SDC.
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
@@ -8,7 +5,7 @@ read_db $::env(RESULTS)/6_final.odb
 read_sdc $::env(SDC)
 read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
-# worst_slack_scene gives seconds; every path group (data and asynchronous) counts.
+# worst_slack_scene gives seconds, and every path group (data and asynchronous) counts
 foreach corner {slow fast} {
   set scene [sta::find_scene $corner]
   puts "setup_slack_${corner}_ns = [format %.4f [expr {[sta::worst_slack_scene $scene max] * 1e9}]]"

@@ -1,10 +1,4 @@
-"""Netlists for command benches.
-
-signoff gives a command bench the netlist of its own cell only ($SIGNOFF_NETLIST: the
-schematic now, the extraction once the cell is drawn). The other leaf cells a bench needs come
-from their schematic netlists in build/cells (made by `make netlists`), and the kit's standard
-cells from the kit. A cell that is in neither fails the bench.
-"""
+"""Netlists for command benches."""
 import os
 import re
 from pathlib import Path

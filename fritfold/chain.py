@@ -1,16 +1,4 @@
-"""Static equations of the folding chain, for budget checks (not the real-number model).
-
-Normalised input u1 = x / 400 mV; stage k maps its input u_k to
-    u(k+1) = a_k * |u_k - f_k| - 1 + e_k
-with a_k = 2 (1 + gain error), f_k the stage's fold error and e_k an offset at its output, both
-in normalised units (1 = V_R at a stage input, 400 mV at x). Comparator k decides the sign of
-u_k + c_k (c_k its offset in the same units). Gray bit 1 is [u1 > 0], bit k >= 2 is [u_k < 0].
-
-Trims: stage 1's trim moves f_1; trims 2 and 3 add to stage 2's and 3's input, which the
-comparators 2 and 3 see too. `calibrate` sets them as the calibration does: each trim zeroes
-its stage's fold at the level that the instrument plays (0, +200, +100 mV), on the pre-fold
-nodes (so comparator offsets are not seen).
-"""
+"""Static equations of the folding chain, for budget checks (not the real-number model)."""
 import numpy as np
 
 FS = 0.4          # V, full scale at x
@@ -18,6 +6,10 @@ LSB = FS / 32     # 12.5 mV
 
 
 class Chain:
+    """Stage k maps u_k to u(k+1) = a_k |u_k - f_k| - 1 + e_k, in units of V_R at a stage input
+    (400 mV at x), and comparator k decides the sign of u_k + c_k. gains, folds, outs and comps
+    give a_k, f_k, e_k and c_k."""
+
     def __init__(self, gains=(2, 2, 2, 2, 2), folds=(0, 0, 0, 0, 0), outs=(0, 0, 0, 0, 0),
                  comps=(0, 0, 0, 0, 0, 0)):
         self.a = np.array(gains, float)
@@ -51,7 +43,8 @@ class Chain:
         return sum(b[i] << (5 - i) for i in range(6))
 
     def calibrate(self):
-        """Trims 2 and 3 zero the pre-fold of stages 2 and 3 at +200 and +100 mV."""
+        """Trims 2 and 3 zero the pre-fold of stages 2 and 3 at +200 and +100 mV, as the
+        calibration does on the pre-fold nodes, where comparator offsets are not seen."""
         for k, level in ((2, 0.2), (3, 0.1)):
             self.trim[k] = 0.0
             u = self.residues(np.array([level]))[k - 1, 0]   # stage k's input with trim 0

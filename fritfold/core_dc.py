@@ -1,20 +1,4 @@
-"""Static codes of the converter core from its DC transfer (benches/core_dc.sp).
-
-Reads core_dc.dat in $SIGNOFF_DIR (ngspice wrdata, wr_singlescale, wr_vecnames): columns x (V,
-the input at the instrument) and u2 .. u6 (the normalised inputs of comparators 2 .. 6, as they
-see them). Comparator 1 decides g1 = [x > 0], comparator k >= 2 decides g(k) = [u(k) < 0]; the
-Gray word decodes to the binary code as the engine does. From the code of every swept x over
-|x| <= 400 mV it prints:
-
-    static_missing_codes    codes 0..63 that no swept x gives
-    static_dnl_max_lsb      largest |DNL| of codes 1..62 (bin width from the transitions / 12.5 mV - 1);
-                            with a missing code it is the width of the missing code's bin, -1
-    static_end_low_mv       x of the lowest transition (ideal -387.5 mV)
-    static_end_high_mv      x of the highest transition (ideal +387.5 mV)
-    static_nonmonotonic     steps where the code falls as x rises
-
-and the transitions as a table (core_dc_bins.txt). The sweep's step limits the figures' resolution.
-"""
+"""Static codes of the converter core from its DC transfer (benches/core_dc.sp)."""
 import os
 import sys
 from pathlib import Path

@@ -1,24 +1,4 @@
-"""Kick error at each comparator's strobe on the loaded core (benches/core_kick.sp).
-
-Reads core_kick.dat in $SIGNOFF_DIR (ngspice wrdata, wr_singlescale, wr_vecnames): columns time
-(s), clk (V), x (the held input, V), s1 .. s6 (the strobe taps, V) and u2 .. u6 (comparator k's
-input normalised to V_R, as the comparator sees it). A cycle is measured only when x 1 ns before
-its clock edge equals x 1 ns before the previous edge (within 1 uV): the input has then been held
-for a whole cycle, and what the chain still does after an input move (its settling, a matter of
-bandwidth) is left out. For every such cycle (rising edge at t_c) and comparator k = 2 .. 6:
-
-    e_k = u_k(strobe k) - u_k(t_c - 1 ns)
-
-where strobe k is the first rise of s_k through vdd / 2 after t_c and before the next falling
-edge: what comparators 1 .. k-1 did to comparator k's input by the time it decides. Referred to
-x through the chain's gain (|du_k / dx| = 2^(k-1) / 400 mV): e_k * 400 mV / 2^(k-1).
-
-Prints, over all cycles after the first:
-    kick_err_x_mv_max      largest |e_k| referred to x, over k = 2..6 (mV)
-    kick_err_x_mv_k{k}     largest |e_k| referred to x for comparator k (mV)
-    kick_err_u_max         largest |e_k| in units of V_R at the comparator's input
-    kick_cycles            cycles measured
-"""
+"""Kick error at each comparator's strobe on the loaded core (benches/core_kick.sp)."""
 import os
 import sys
 from pathlib import Path
@@ -29,8 +9,8 @@ from fritfold.wrdata import read_columns
 
 FULL_SCALE_V = 0.4
 COLUMNS = ("time", "clk", "x", "s1", "s2", "s3", "s4", "s5", "s6", "u2", "u3", "u4", "u5", "u6")
-PRE_EDGE_S = 1e-9
-HELD_V = 1e-6
+PRE_EDGE_S = 1e-9    # u is read this long before the clock edge, before any decision
+HELD_V = 1e-6        # a cycle counts only when x was held this close since the previous edge
 
 
 class CoreKickError(Exception):
@@ -94,6 +74,7 @@ def analyse(w):
     worst_x = 0.0
     for k in range(2, 7):
         e = np.abs(np.array(per_k[k]))
+        # referred to x through the chain's gain, 2^(k-1) / 400 mV
         ex = e.max() * FULL_SCALE_V * 1e3 / 2 ** (k - 1)
         figs[f"kick_err_x_mv_k{k}"] = float(ex)
         worst_u = max(worst_u, float(e.max()))

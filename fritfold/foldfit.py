@@ -1,28 +1,4 @@
-"""Fold-point fit of a slow sweep across one fold of an absolute-value stage.
-
-API (small on purpose; the stage benches share it):
-
-    fit = fold_fit(x, d, window=0.05, x0=0.0, reach=None)
-
-x, d: equal-length 1-D arrays, the input and the output of a slow sweep, in volts. The sweep is
-either monotonic in x, or one up-down (or down-up) triangle: two strictly monotonic legs with one
-turning point. Points with |x - x0| <= window are left out of the line fits (the rounded fold);
-points with |x - x0| > reach are left out too (reach=None keeps them all). A straight line is
-fitted to each arm (x < x0 and x > x0) over both legs by least squares.
-
-The result (FoldFit, volts):
-    x_fold      where the two lines cross: the fold point at the input
-    d_line      the lines' value there: the ideal fold
-    fold_error  measured d at x_fold (interpolated, mean of the legs) minus d_line, sign kept
-    hysteresis  largest |d_up - d_down| at equal x over the range both legs cover (linear
-                interpolation of the down leg onto the up leg's x); None for a one-way sweep
-    slope_left, slope_right, n_left, n_right   the arms' slopes and point counts
-
-Raises ValueError on missing, garbled (non-finite, mismatched, not 1-D) or too short input, on
-a sweep that is neither monotonic nor one triangle, on an arm with fewer than MIN_ARM points,
-and on arms that do not form a fold inside the swept range (slopes of one sign, parallel lines, or a
-crossing outside the range).
-"""
+"""Fold-point fit of a slow sweep across one fold of an absolute-value stage."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -32,6 +8,8 @@ MIN_ARM = 4
 
 @dataclass(frozen=True)
 class FoldFit:
+    """Volts. fold_error is the measured d at x_fold (mean of the legs) less d_line, sign kept, and
+    hysteresis the largest |d_up - d_down| at equal x, None for a one-way sweep."""
     x_fold: float
     d_line: float
     fold_error: float
@@ -65,6 +43,8 @@ def _interp(xq, xl, yl):
 
 
 def fold_fit(x, d, window=0.05, x0=0.0, reach=None):
+    """Fit a line to each arm (x < x0, x > x0) over both legs of a monotonic or one-triangle sweep,
+    leaving out |x - x0| <= window and |x - x0| > reach; x_fold is where the lines cross."""
     if x is None or d is None:
         raise ValueError("missing sweep")
     try:

@@ -1,16 +1,4 @@
-"""Build the Icarus image of the logic that ngspice's d_cosim loads, and optionally run the demo deck.
-
-    python3 -m fritfold.logic_build           compile rtl/fritfold_cosim.sv + rtl/fritfold_logic.sv
-                                              into build/logic/fritfold_cosim.vvp
-    python3 -m fritfold.logic_build --demo    the same, then run benches/cosim_demo.sp in
-                                              build/logic/demo/ and check its figures
-
-A deck loads the image with
-    .model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fritfold_cosim.vvp"]
-where signoff replaces $ROOT by the project's root; plain ngspice does not, so --demo writes a copy
-with the root filled in. Exits non-zero when a tool is missing, a compile or simulation fails, or
-a figure of the demo is not what the engine's timing requires.
-"""
+"""Build the Icarus image of the logic that ngspice's d_cosim loads, and optionally run the demo deck."""
 import argparse
 import os
 import re
@@ -25,8 +13,8 @@ TOP = "fritfold_cosim"
 OUT = ROOT / "build" / "logic"
 IMAGE = OUT / "fritfold_cosim.vvp"
 DEMO = ROOT / "benches" / "cosim_demo.sp"
-# What the demo deck must print: cal_done at the 22nd falling edge after rst_n rises, the first
-# valid code two edges later, trim1 from det = 0, 1, 0, 1 (MSB first), and code 42 from g = 111111.
+# the demo's figures: cal_done at the 22nd falling edge after rst_n rises, the first valid code
+# two edges later, trim1 from det = 0, 1, 0, 1 (MSB first), and code 42 from g = 111111
 DEMO_EXPECTED = {"cal_done_cycle": 22, "valid_cycle": 24, "trim1_code": 5, "code_bit5": 1,
                  "code_bit0": 0, "range_flag1": 0}
 
@@ -74,7 +62,7 @@ def run_demo(out=OUT):
         raise BuildError("PDK_ROOT does not name a folder holding sky130A")
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), DEMO.read_text())
     deck.write_text(re.sub(r"\$PDK_ROOT\b|\$\{PDK_ROOT\}", pdk, text))
-    # The kit's models need ngspice's HSPICE compatibility; signoff sets the same.
+    # the kit's models need ngspice's HSPICE compatibility, as signoff sets it
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=folder, capture_output=True,

@@ -1,17 +1,4 @@
-"""The logic through the kit's stock OpenROAD flow on sky130hd (command bench; no corner bears on it).
-
-    python3 -m fritfold.logic_flow
-
-Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in build/flow/ (NUM_CORES=2,
-TMPDIR=/tmp) from a clean folder, then times the routed design with flow/slack.tcl at the slow
-(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with the SDC's 5% derate, and
-prints
-    setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
-    route_violations      the detailed router's last count, or the DRC report's if larger
-    netlist_bench_errors  failed checks of rtl/tb/tb_cal.sv and rtl/tb/tb_reset.sv run on the
-                          routed netlist (6_final.v, kit cells' functional Verilog models) in Icarus
-Exits non-zero when a tool or a result is missing, the flow fails, or a figure is not printed.
-"""
+"""The logic through the kit's stock OpenROAD flow on sky130hd (command bench, no corners)."""
 import os
 import re
 import shutil
@@ -28,8 +15,8 @@ DESIGN = "fritfold_logic"
 LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 SLOW, FAST = "ss_100C_1v60", "ff_n40C_1v95"   # as in flow/config.mk
 TB = ROOT / "rtl" / "tb"
-# Detector offsets and steps (mV) of the netlist's calibration cases: rounding, both signs, the
-# three decision-timing modes, and every stage beyond range.
+# netlist calibration cases, offsets and steps in mV: rounding, both signs, the three
+# decision-timing modes, and every stage beyond range
 NETLIST_CASES = [
     {"off1": 2.3, "off2": -7.1, "off3": 0.2, "step1": 1.5, "step2": 3.0, "step3": 4.0, "mode": "window"},
     {"off1": 0.7, "off2": -0.8, "off3": 0.74, "step1": 1.5, "step2": 3.4, "step3": 4.2, "mode": "late"},

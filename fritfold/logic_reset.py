@@ -1,13 +1,4 @@
-"""Reset test of the logic in Icarus (command bench; no corner bears on it).
-
-    python3 -m fritfold.logic_reset
-
-Compiles rtl/tb/tb_reset.sv with rtl/fritfold_logic.sv, runs it, and prints
-    unknown_outputs = N     checks that found an unknown (x or z) output bit after reset first fell
-    reset_errors = N        other failed checks: reset values, calibration timing after each reset
-Works in $SIGNOFF_DIR when signoff runs it, otherwise in build/logic/reset/. Exits non-zero when
-a tool is missing, the compile or the simulation fails, or the bench prints no count.
-"""
+"""Reset test of the logic in Icarus (command bench, no corners)."""
 import os
 import re
 import shutil

@@ -1,26 +1,4 @@
-"""Ramp measurements of the whole converter: calibration cycles, codes, errors.
-
-Run as the `post` script of the ramp decks (adc_cal, adc_ramp, adc_ramp_20m): it reads the
-waveform file `ramp.dat` that the deck wrote in $SIGNOFF_DIR (ngspice `wrdata` with
-`wr_singlescale` and `wr_vecnames`) and prints `name = number` lines.
-
-The file's columns, by name:
-    time       seconds
-    clk        the converter's clock at the bench (V)
-    rstn       the reset line at the bench (V)
-    x          the instrument's differential input, x = v(inp) - v(inn) before the 50 ohm (V)
-    cal_done   the engine's cal_done, bridged to 0 / 1 V
-    valid      the engine's valid, bridged to 0 / 1 V
-    c0 .. c5   the engine's output code bits, bridged to 0 / 1 V
-
-The converter strobes comparator 1 on clk's rising edge k (the others follow down the strobe
-line), the engine reads the decisions on the next falling edge and puts out the binary code one
-cycle later: the code that belongs to the strobe at rising edge k is stable at rising edge
-k + LATENCY. The ramp's conversions are the `count` strobes that start `start_cycle` rising
-edges after reset release; their inputs must step by the ramp's step, or the report fails.
-
-Ideal code: code(x) = floor((x + 400 mV) / 12.5 mV), clipped to 0..63.
-"""
+"""Ramp measurements of the whole converter: calibration cycles, codes, errors."""
 import argparse
 import math
 import os
@@ -49,7 +27,7 @@ class RampError(Exception):
 
 
 def ideal_code(x):
-    """Ideal output code of input x (V), as the transfer in the architecture states."""
+    """Ideal output code of input x (V): floor((x + 400 mV) / 12.5 mV), clipped to 0..63."""
     c = np.floor((np.asarray(x, dtype=float) + FULL_SCALE_V) / LSB_V)
     return np.clip(c, 0, NCODES - 1).astype(int)
 
@@ -88,7 +66,8 @@ def sample(w, name, times):
 
 
 def analyse(w, ramp, start_cycle, latency=LATENCY):
-    """-> dict of figures from the waveform columns w (see the module's doc)."""
+    """-> dict of figures from the waveform columns w. The ramp's conversions are the strobes
+    that start start_cycle rising edges after reset release, each read `latency` edges later."""
     if ramp not in RAMPS:
         raise RampError(f"unknown ramp {ramp}")
     count, step_lsb, first_lsb = RAMPS[ramp]

@@ -1,12 +1,4 @@
-"""Ramp figures of the whole converter: one calibration, then the ramp in segments.
-
-The deck (adc_cal, adc_ramp, adc_ramp_20m) calibrates with the engine co-simulated and writes
-cal.dat. This post reads the trim codes the engine left at the core's pins and converts the
-ramp in JOBS segments, each a transient of the same core and instrument with
-those codes loaded (benches/engine_loaded.sv: the product's decode path, no new search), run
-side by side. Each segment takes the deck's header and cells (run.sp, cells.spice), so it
-simulates the same models, corner and netlists as the calibration.
-"""
+"""Ramp figures of the whole converter: one calibration, then the ramp in segments."""
 import argparse
 import os
 import re

@@ -36,11 +36,11 @@ WINDOW_V = 0.015
 IREF_L_UM = 182
 GAIN_SPAN_V = 3e-3
 
-# The search transient before the switch closes (the engine's reset state: code 8, half step and
-# switch off, x = 0) and the before sweep at x = 0 are one state of one circuit: their pre-fold
-# differences agree when the two decks carry one mismatch draw. The transient's lines leave the
-# bridges' unknown level at time 0, and its trim DAC settles over about 200 ns; the strobes move
-# the pre-fold pair by a few tenths of a millivolt.
+# the search transient before the switch closes (code 8, half step and switch off, x = 0) and the
+# before sweep at x = 0 are one state of one circuit, so their pre-fold differences agree when the
+# two decks carry one mismatch draw; the margin covers the trim DAC, which settles over about
+# 200 ns from the bridges' unknown level at time 0, and the strobes, which move the pre-fold pair
+# by a few tenths of a millivolt
 DRAW_MATCH_V = 1e-3
 
 SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_3", "hb1", "en1",
@@ -177,7 +177,7 @@ Abr_ctl [dt1_0 dt1_1 dt1_2 dt1_3 dt2_0 dt2_1 dt2_2 dt2_3 dt3_0 dt3_1 dt3_2 dt3_3
 .model dac1 dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n input_load=1f)
 Abr_obs [drs0 drs1 dfl1] [rs0 rs1 fl1] dac1
 
-* default reltol: 1e-4 gave the same codes and figures on 30 seeds at ss (doc/benches.md)
+* default reltol: 1e-4 gave the same codes and figures on 30 seeds at ss
 
 .control
 set num_threads=1

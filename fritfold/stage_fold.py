@@ -1,28 +1,4 @@
-"""Command bench: stage 1's max cell, corrected and uncorrected, on a slow up-down sweep.
-
-Run by signoff (bench stage_fold, cell fold_stage1) once per corner and sample, from the project's
-root, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD and
-SIGNOFF_TEMP set. It writes its decks in SIGNOFF_DIR, runs ngspice, and prints `name = number`.
-
-Circuit (each of the two copies): bias_tree fed with iref = V/R (a res_high_po W=1 um with a fixed
-1.0 V across it at the instrument's side, its current copied into iref); stage 1 (fold_stage1) with
-trim_dac1 on v1/v2 and trim_dac2 (stage 2's trim) on its fold reference gate c, both at mid code 8 with the half step
-off, lines driven by kit tie cells; loaded by stage 2 (fold_stage) and a comparator-input stand-in
-(two nfet_01v8 W=10 L=1 gates on out and fref); the input
-through 50 ohm per leg at 1.1 V common mode, a slow triangle x = -0.3 -> +0.3 -> -0.3 V.
-The uncorrected copy is the same stage with its two feedback paths removed (the max-pair drains
-on f1, f2 moved to vss) in a bench-only netlist written here from SIGNOFF_NETLIST, schematic or
-extracted, with the subcircuit renamed; nothing in the product switches the correction off.
-
-A second deck steps x from 0 to +0.2 V and back (0.5 ns edges) and measures stage 1's delay: input
-50% to output d 50%, the larger of the two edges.
-
-Figures (mV at the stage output, d = out - fref): maxcell_error_mv (|fold error| of the corrected
-cell: d at the fold minus the arms' lines' intersection, from fritfold.foldfit), hysteresis_mv,
-the same two for the uncorrected cell, the signed errors, the fold point at x, both arms' slopes
-(fitted near the fold), stage_delay_ns, and from full-arm fits (6 to 32 LSB from the fold) the
-stage gain |dd/dx| (ideal 0.75), its error in %, and the largest residual in % of 2 V_R.
-"""
+"""Command bench: stage 1's max cell, corrected and uncorrected, on a slow up-down sweep."""
 import os
 import re
 import subprocess
@@ -119,7 +95,7 @@ def includes(sdir, netlist):
 def dut(k, cell, vdd, src):
     """One stage-1 copy with its bias, trims, loads and 50-ohm input; src gives the x(t) PWL."""
     return f"""
-* --- copy {k}: {cell}
+* copy {k}: {cell}
 Vbg{k} bg{k} 0 1.0
 Vsen{k} bg{k} rb{k} 0
 Xrref{k} rb{k} 0 0 sky130_fd_pr__res_high_po W=1 L={RREF_L}

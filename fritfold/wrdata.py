@@ -1,5 +1,4 @@
-"""Read an ngspice `wrdata` file (wr_singlescale, wr_vecnames): one header line of vector names,
-then one row of numbers a point. Shared by the measurements that read waveforms."""
+"""Reader of ngspice wrdata files written with wr_singlescale and wr_vecnames."""
 from pathlib import Path
 
 import numpy as np

@@ -1,47 +1,26 @@
-// Fritfold calibration engine and Gray decode.
-//
-// Every register is clocked on clk's FALLING edge: the comparators strobe on the rising edge and
-// hold their decision through the low phase, so the engine reads g[6:1] and det half a period after
-// the strobe, and every trim, switch and reference request it changes has a whole period to
-// settle before the next strobe (architecture, "Speed and timing").
-//
-// Timeline in falling edges F1, F2, ... after rst_n rises (architecture, "Calibration and timing"):
-//   F1, F2     reset synchroniser (rst_n asserts asynchronously, releases on F2)
-//   F3         stage 1: ref_sel = 1 (0 mV), cal_sel[1], trim1 = 8 (MSB on trial), half[1]
-//   F4, F5     settling of the new level and switch
-//   F6..F9     det read for trim bits 3, 2, 1, 0 (bit kept when det = 1, next bit set on that edge)
-//   F9         stage 2 starts on the edge of stage 1's last read: ref_sel = 2 (+200 mV), ...
-//   F15        stage 3 starts: ref_sel = 3 (+100 mV), ...
-//   F21        stage 3's last read; the input is released: ref_sel = 0, cal_sel = 0, half = 0
-//   F22        cal_done rises (22 cycles; the specification allows 40)
-//   F23, ...   g[6:1] registered every falling edge; code and valid one falling edge later
-//
-// The search returns the largest trim code whose detector decision is still 1 ("grow"). With the
-// half-step unit on, it rounds only if the half step moves the detector's input half a trim step
-// against growth; then, with the half step off, the residual is within +-1/2 step.
 `timescale 1ns / 1ps
 
 module fritfold_logic #(
-    // Inverts the sense of a comparator bit (analog polarity of stage k's output pair).
+    // comparator bit inversions
     parameter logic [6:1] POL = 6'b000000
 ) (
     input  logic       clk,
-    input  logic       rst_n,       // asynchronous low; released synchronously after 2 falling edges
-    input  logic [6:1] g,           // comparator decisions, read on the falling edge
-    input  logic       det,         // calibration detector (1: the trim code must grow), falling edge
-    output logic [5:0] code,        // binary output code, one cycle after g is registered
-    output logic       valid,       // code holds a conversion (after calibration)
-    output logic [3:0] trim1,       // offset-binary trim codes of stages 1..3
+    input  logic       rst_n,       // asynchronous, active low
+    input  logic [6:1] g,           // comparator decisions
+    input  logic       det,         // 1: trim code must grow
+    output logic [5:0] code,        // binary output code
+    output logic       valid,       // code holds a conversion
+    output logic [3:0] trim1,       // offset binary
     output logic [3:0] trim2,
     output logic [3:0] trim3,
-    output logic [3:1] half,        // half-step unit of the stage being searched
-    output logic [3:1] cal_sel,     // one-hot: stage k's pre-fold onto the detector
-    output logic [1:0] ref_sel,     // 0 normal input, 1: 0 mV, 2: +200 mV, 3: +100 mV
+    output logic [3:1] half,        // half-step units
+    output logic [3:1] cal_sel,     // one-hot detector routing
+    output logic [1:0] ref_sel,     // 0 input, 1: 0 mV, 2: +200 mV, 3: +100 mV
     output logic       cal_done,
-    output logic [3:1] range_flag   // sticky: stage k's search ended at code 0 or 15
+    output logic [3:1] range_flag   // sticky
 );
 
-  // Reference level asked of the instrument for stage k: the fold points 0, +200, +100 mV.
+  // instrument levels for stages 1 to 3
   localparam logic [1:0] LEVEL1 = 2'd1, LEVEL2 = 2'd2, LEVEL3 = 2'd3;
   localparam logic [3:0] MID = 4'd8;  // offset-binary mid code, MSB on trial
   localparam int WAIT_EDGES = 2;      // settling edges after a stage's level and switch change
@@ -54,24 +33,26 @@ module fritfold_logic #(
     S_DONE      // converting
   } state_t;
 
-  // ---------------------------------------------------------------- reset synchroniser
+  // reset synchroniser
   logic [1:0] sync;
-  logic run;  // low while in reset; rises on the second falling edge after rst_n rises
+  logic run;  // rises on the second falling edge after rst_n
 
+  // every register is clocked on clk's falling edge, half a period after the comparators' strobe,
+  // because they hold their decisions only through the low phase
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) sync <= 2'b00;
     else        sync <= {sync[0], 1'b1};
 
   assign run = sync[1];
 
-  // ---------------------------------------------------------------- calibration engine
+  // calibration engine
   state_t     state;
   logic [1:0] stage;   // 0..2: stage being calibrated (stage k = stage + 1)
   logic [1:0] bitn;    // trim bit under test (3 = MSB)
   logic [0:0] wcnt;    // settling edges counted (one bit: WAIT_EDGES is at most 2)
   logic [3:0] trim [3];
 
-  // The code after this edge's decision on bit `bitn`, with the next lower bit put on trial.
+  // the code after this edge's decision on bit `bitn`, with the next lower bit put on trial
   function automatic logic [3:0] decide(input logic [3:0] t, input logic [1:0] b, input logic d);
     logic [3:0] r;
     r = t;
@@ -130,7 +111,7 @@ module fritfold_logic #(
       endcase
     end
 
-  // Set up stage s (0-based): its level, its switch, mid code with the half step on.
+  // set up stage s (0-based): its level, its switch, mid code with the half step on
   task automatic start_stage(input logic [1:0] s);
     stage      <= s;
     bitn       <= 2'd3;
@@ -146,11 +127,11 @@ module fritfold_logic #(
   assign trim2 = trim[1];
   assign trim3 = trim[2];
 
-  // ---------------------------------------------------------------- conversion and Gray decode
+  // conversion and Gray decode
   logic [6:1] g_q;   // decisions registered on the falling edge
   logic       g_v;   // g_q holds a conversion made after calibration
 
-  // Reflected Gray to binary: b5 = g1, b(i) = b(i+1) ^ g(6-i), with each bit's polarity applied.
+  // reflected Gray to binary: b5 = g1, b(i) = b(i+1) ^ g(6-i)
   function automatic logic [5:0] gray2bin(input logic [6:1] gr);
     logic [5:0] b;
     b[5] = gr[1];

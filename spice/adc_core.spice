@@ -1,35 +1,12 @@
-* adc_core: the Fritfold converter core, hand-written SPICE above the xschem leaf cells.
-*
-* Five fold stages and six comparators, the calibration detector with its three switches, the
-* three trim DACs, the bias tree and the strobe line. Every digital line between the logic and
-* the analog blocks passes through a kit standard cell (sky130_fd_sc_hd), and every comparator
-* decision leaves through one. Ideal capacitors are estimated wire loads only (marked cw_*):
-* about 0.1 fF/um of metal 1-2 over an assumed floorplan (stages about 60 um apart, the detector
-* bus about 200 um long); stage 1 and its trim DAC are drawn and simulated as extracted.
-*
-* Ports:
-*   inp inn       analog input (1.1 V common mode, +-200 mV a leg), from the pads
-*   iref          20 uA reference current into the IP (constant V/R from the instrument)
-*   clk           conversion clock (0 / vdd); comparator k strobes (k-1) stage delays after it
-*   g1 .. g6      comparator decisions (Gray bits, 0 / vdd), held through clk's low phase
-*   det           calibration detector decision
-*   t1_0..t1_3, t2_0..t2_3, t3_0..t3_3   trim codes of stages 1..3 (offset binary)
-*   half1..half3  half-step units of stages 1..3
-*   cal1..cal3    route stage k's pre-fold nodes to the detector
-*   vdd vss
-*
-* Polarity: a fold stage gives out - fref = -V_R (2|u| - 1) = -V_R u(k+1) (a min-select pair,
-* doc/stage.md), so stage k+1 takes (inp, inn) = (fref_k, out_k) and sees +u(k+1); comparator
-* k+1 takes (inp, inn) = (out_k, fref_k), so g(k+1) = [u(k+1) < 0] as the Gray code wants, and
-* g1 = [x > 0].
 .subckt adc_core inp inn iref clk g1 g2 g3 g4 g5 g6 det
 + t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3
 + half1 half2 half3 cal1 cal2 cal3 vdd vss
 
-* ---- bias and strobe line
+* bias and strobe line
 xbias iref vbn vbnc vbp vbpc vdd vss bias_tree
 xclkbuf clk vss vss vdd vdd clkb sky130_fd_sc_hd__buf_2
 xdelay clkb vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss strobe_delay
+* cw_* are estimated wire loads, about 0.1 fF/um of metal 1-2 over an assumed floorplan
 cw_s1 s1 vss 10f
 cw_s2 s2 vss 15f
 cw_s3 s3 vss 20f
@@ -38,14 +15,16 @@ cw_s5 s5 vss 30f
 cw_s6 s6 vss 35f
 cw_sdet sdet vss 20f
 
-* ---- the chain: stage k takes the previous pair swapped (see Polarity)
+* fold chain
+* a stage gives out - fref = -V_R u(k+1), so stage k+1 takes the pair swapped, (fref_k, out_k),
+* to see +u(k+1)
 xst1 inp inn o1 f1 p1a p1b c1 vbn vbnc vbp vbpc vdd vss fold_stage1
 xst2 f1 o1 o2 f2 p2a p2b c2 vbn vbnc vbp vbpc vdd vss fold_stage
 xst3 f2 o2 o3 f3 p3a p3b c3 vbn vbnc vbp vbpc vdd vss fold_stage
 xst4 f3 o3 o4 f4 p4a p4b c4 vbn vbnc vbp vbpc vdd vss fold_stage
 xst5 f4 o4 o5 f5 p5a p5b c5 vbn vbnc vbp vbpc vdd vss fold_stage
-* stage outputs run about 60 um to the next stage and its comparator (stage 1 is drawn: its
-* extraction carries its wiring)
+* outputs run about 60 um to the next stage and its comparator; stage 1's wiring is in its
+* extraction
 cw_o2 o2 vss 8f
 cw_f2 f2 vss 8f
 cw_o3 o3 vss 8f
@@ -54,15 +33,16 @@ cw_o4 o4 vss 8f
 cw_f4 f4 vss 8f
 cw_o5 o5 vss 8f
 cw_f5 f5 vss 8f
-* pre-fold nodes of stages 2 and 3 also run about 40 um to their calibration switch
+* pre-fold nodes of stages 2 and 3 run about 40 um to their calibration switch
 cw_p2a p2a vss 5f
 cw_p2b p2b vss 5f
 cw_p3a p3a vss 5f
 cw_p3b p3b vss 5f
 
-* ---- comparators: bit 1 on the input, bit k on stage k-1's output, each through the same RC
-* (comp_filter), which keeps a comparator's kick off the chain until the comparators down the
-* line have decided, and delays every bit alike
+* comparators
+* every input passes the same RC (comp_filter) to keep a comparator's kick off the chain until
+* the comparators down the line have decided, and comparator k+1 takes (out_k, fref_k) unswapped
+* so that g(k+1) = [u(k+1) < 0], as the Gray code wants
 xf1 inp inn ci1 cn1 vss comp_filter
 xf2 o1 f1 ci2 cn2 vss comp_filter
 xf3 o2 f2 ci3 cn3 vss comp_filter
@@ -81,7 +61,7 @@ xgb3 q3 vss vss vdd vdd g3 sky130_fd_sc_hd__buf_1
 xgb4 q4 vss vss vdd vdd g4 sky130_fd_sc_hd__buf_1
 xgb5 q5 vss vss vdd vdd g5 sky130_fd_sc_hd__buf_1
 xgb6 q6 vss vss vdd vdd g6 sky130_fd_sc_hd__buf_1
-* the latches' complementary outputs carry a matching cell load so both sides see the same
+* matching cell loads on the complementary outputs keep each latch symmetric
 xgl1 qb1 vss vss vdd vdd nc_l1 sky130_fd_sc_hd__buf_1
 xgl2 qb2 vss vss vdd vdd nc_l2 sky130_fd_sc_hd__buf_1
 xgl3 qb3 vss vss vdd vdd nc_l3 sky130_fd_sc_hd__buf_1
@@ -89,13 +69,9 @@ xgl4 qb4 vss vss vdd vdd nc_l4 sky130_fd_sc_hd__buf_1
 xgl5 qb5 vss vss vdd vdd nc_l5 sky130_fd_sc_hd__buf_1
 xgl6 qb6 vss vss vdd vdd nc_l6 sky130_fd_sc_hd__buf_1
 
-* ---- trims: stage 1 on its pre-fold; stages 2 and 3 on their own input, the previous
-* stage's output pair, which comparator 2 or 3 also sees: their current enters the fold reference
-* gate c of the stage before (about 85 kohm, RC1 and RC2 in parallel), and out - fref moves by as
-* much less the follower's loss. A higher code raises v1 against v2 of the stage it trims
-* (trim_dac1 into v1/v2 directly; trim_dac2 and trim_dac3 lower fref of the stage before, so its
-* out - fref rises, which the trimmed stage takes swapped), so the detector reads [v2 > v1]:
-* det = 1 asks the engine to keep the bit (a higher code).
+* trims
+* trims 2 and 3 enter the fold reference gate c of the stage before, so they also move the
+* inputs of comparators 2 and 3
 xtb10 t1_0 vss vss vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
 xtb11 t1_1 vss vss vdd vdd tb1_1 sky130_fd_sc_hd__buf_1
 xtb12 t1_2 vss vss vdd vdd tb1_2 sky130_fd_sc_hd__buf_1
@@ -118,7 +94,7 @@ xtrim3 tb3_3 tb3_2 tb3_1 tb3_0 hb3 c2 vbp vdd vss trim_dac3
 cw_c1 c1 vss 5f
 cw_c2 c2 vss 5f
 
-* ---- calibration: stage k's pre-fold pair onto the detector bus
+* calibration switches and detector
 xcb1 cal1 vss vss vdd vdd en1 sky130_fd_sc_hd__buf_1
 xci1 cal1 vss vss vdd vdd enb1 sky130_fd_sc_hd__inv_1
 xcb2 cal2 vss vss vdd vdd en2 sky130_fd_sc_hd__buf_1
@@ -131,7 +107,8 @@ xsw3 p3a p3b en3 enb3 busa busb vdd vss cal_switch
 * the bus runs past the three stages, about 200 um
 cw_busa busa vss 25f
 cw_busb busb vss 25f
-* detector (inp, inn) = (v2 side, v1 side): q = [v2 > v1]
+* the detector takes (v2 side, v1 side), so det = [v2 > v1]: a higher trim code raises v1
+* against v2 of the stage it trims, and det = 1 keeps the bit
 xdet busb busa sdet qd qbd vdd vss detector
 xdb qd vss vss vdd vdd det sky130_fd_sc_hd__buf_1
 xdl qbd vss vss vdd vdd nc_dl sky130_fd_sc_hd__buf_1

@@ -1,8 +1,3 @@
-"""Budget cases of the plan on the static chain equations (fritfold.chain).
-
-Each case states an error the plan allows and the DNL it costs, computed here; a case that
-shows a miss of row 6 (|DNL| <= 0.8 LSB, no missing codes) is recorded in doc/design_review.rst.
-"""
 import numpy as np
 import pytest
 

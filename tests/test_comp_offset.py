@@ -1,6 +1,3 @@
-"""comp_offset on ideal comparators of known offset and delay: each comparator stub samples
-sign(v(inp) - v(inn) - off) on clk's rising edge and shows it DELAY_NS later, and stage 1's stub
-holds its pre-fold pair at 0.64 V and 0.66 V."""
 import re
 import shutil
 import subprocess
@@ -17,6 +14,8 @@ OFFSETS_MV = {"Xs": 1.55, "Xl": -3.05, "Xm": 0.45, "Xh": 4.05, "Xd": -2.55, "Xk"
 EXPECTED_MV = {"sign": 1.5, "low": -3.1, "mid": 0.5, "high": 4.1, "detector": -2.5}
 
 
+# each comparator stub samples sign(v(inp) - v(inn) - off) on clk's rising edge and shows it
+# delay_ns later; stage 1's stub holds its pre-fold pair at 0.64 V and 0.66 V
 def stubs(delay_ns):
     return f"""
 .param vdd={VDD}

@@ -1,4 +1,3 @@
-"""Tests of the core's static-code measurement (fritfold.core_dc) on transfers of known answer."""
 from pathlib import Path
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Tests of the kick measurement (fritfold.core_kick) on synthetic waveforms of known answer."""
 from pathlib import Path
 
 import numpy as np

@@ -1,8 +1,3 @@
-"""The planted-fault patches still apply to the sources they were written against.
-
-signoff plants them in a copy of the project; a patch that no longer applies would leave its
-fault untried. Each must also open with the words that mark it as a deliberate test bug.
-"""
 import shutil
 import subprocess
 from pathlib import Path
@@ -17,6 +12,8 @@ def test_there_are_fault_patches():
     assert len(PATCHES) >= 2
 
 
+# signoff plants each fault in a copy of the project, and a patch that no longer applies would
+# leave its fault untried
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.name)
 def test_patch_applies_to_a_copy(patch, tmp_path):
     assert patch.read_text().lower().startswith("deliberate test bug")

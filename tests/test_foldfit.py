@@ -1,4 +1,3 @@
-"""Tests of fritfold.foldfit on signals with known answers."""
 import numpy as np
 import pytest
 

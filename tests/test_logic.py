@@ -1,11 +1,3 @@
-"""Tests of the calibration engine and Gray decode (rtl/fritfold_logic.sv) in Icarus, and of the
-co-simulation image and demo deck (fritfold/logic_build.py, benches/cosim_demo.sp).
-
-The benches rtl/tb/tb_cal.sv and rtl/tb/tb_reset.sv check themselves and print "name = value"
-lines ending with "errors = N"; these tests run them with known detector offsets and compare the
-trim codes with the rounding the search must give: clip(floor(8 - off/step + 1/2), 0, 15).
-A missing tool, a failed compile or a bench that prints no verdict fails the test.
-"""
 import math
 import re
 import shutil

@@ -1,4 +1,3 @@
-"""Tests of the ramp measurement (fritfold.ramp_report) on synthetic waveforms of known answer."""
 from pathlib import Path
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Tests of the segmented ramp (fritfold.ramp_segments) on synthetic waveforms of known answer."""
 import numpy as np
 import pytest
 

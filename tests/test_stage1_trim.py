@@ -1,4 +1,3 @@
-"""Tests of stage1_trim's reads of the search transient and of the sweeps, on known answers."""
 from pathlib import Path
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""The uncorrected copy of stage 1, from a schematic and from an extracted netlist."""
 from pathlib import Path
 
 import pytest

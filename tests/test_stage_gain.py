@@ -1,4 +1,3 @@
-"""Tests of the stage_gain measurements on transfers of known answer."""
 from pathlib import Path
 
 import numpy as np

@@ -1,22 +1,3 @@
-// Self-checking Icarus bench of fritfold_logic: calibration against a behavioural detector, then an
-// ideal full-scale ramp through the Gray decode. Run by tests/test_logic.py.
-//
-// Behavioural analog (one line each, as the architecture writes it):
-//   detector, stage k selected:  v = off_k + step_k * (trim_k - 8) - step_k / 2 * half[k];
-//                                det = [v < 0]   (1: the code must grow)
-//   ramp input, code c:          x = -400 mV + 12.5 mV * (c + 1/2)
-//   chain:                       u1 = x / 400 mV, u(k+1) = 2 |u(k)| - 1
-//                                g1 = [u1 > 0], gk = [uk < 0] (k >= 2), each XOR POL[k]
-// The half-step unit moves v half a step against growth, so the search rounds:
-// the expected code is clip(floor(8 - off/step + 1/2), 0, 15).
-//
-// Plusargs: +off1= +off2= +off3= (mV), +step1= +step2= +step3= (mV),
-//           +mode=window|late|steady   when the comparators' outputs are valid:
-//     window  from the rising edge + 5 ns to the falling edge + 5 ns, unknown (x) outside
-//     late    the new decision appears 0.5 ns before the falling edge (the old one holds until then)
-//     steady  1 ns after the rising edge, held until the next decision
-// Prints "name = value" lines and ends with "errors = N".
-// With +define+GATE_LEVEL it runs the flow's routed netlist (kit cells' functional models).
 `timescale 1ns / 1ps
 
 module tb_cal;
@@ -49,7 +30,7 @@ module tb_cal;
     $display("FAIL at %0.1f ns: %s", $realtime, what);
   endtask
 
-  // ------------------------------------------------------------------ behavioural analog
+  // behavioural detector and chain
   function automatic logic det_of(input logic [3:0] t1, t2, t3, input logic [3:1] h, cs);
     real v;
     v = 0.0;
@@ -77,7 +58,7 @@ module tb_cal;
     return c < 0 ? 0 : c > 15 ? 15 : c;
   endfunction
 
-  // ------------------------------------------------------------------ clock, reset, stimulus
+  // clock and comparators
   always begin                  // rises at 100 k ns, falls at 100 k + 50 ns
     clk = 1'b1;
     #(T / 2) clk = 1'b0;
@@ -89,7 +70,7 @@ module tb_cal;
   int ramp_start = -1;          // rising edge of the first ramp step
   int presented[$];             // ramp codes in the order presented
 
-  // Comparator strobe on every rising edge: decide from what the engine drives now.
+  // strobe on every rising edge: decide from what the engine drives now
   always @(posedge clk) begin
     logic dn;
     logic [6:1] gn;
@@ -119,7 +100,7 @@ module tb_cal;
     end
   end
 
-  // ------------------------------------------------------------------ checks
+  // checks
   int fcount_rel = 0;           // falling edges after rst_n rose
   int cal_done_edge = -1;
   int valid_edge = -1;
@@ -128,7 +109,7 @@ module tb_cal;
   assign outs = {range_flag, cal_done, ref_sel, cal_sel, half, trim3, trim2, trim1, valid, code};
   logic reset_seen = 1'b0;
 
-  // Outputs change only on the falling edge (or on the asynchronous reset), and are never unknown.
+  // outputs change only on the falling edge or the asynchronous reset, and are never unknown
   always @(outs) begin
     real ph;
     ph = $realtime - T * $floor($realtime / T);
@@ -182,8 +163,8 @@ module tb_cal;
     if (range_flag[1] != (trim1 == 0 || trim1 == 15)) fail("range_flag1 wrong");
     if (range_flag[2] != (trim2 == 0 || trim2 == 15)) fail("range_flag2 wrong");
     if (range_flag[3] != (trim3 == 0 || trim3 == 15)) fail("range_flag3 wrong");
-    // A decision registered at falling edge n is the code at edge n + 1: the ramp's first step,
-    // strobed on the rising edge after cal_done (edge 22), is registered at 23 and shown at 24.
+    // a decision registered at falling edge n is the code at edge n + 1: the ramp's first step,
+    // strobed on the rising edge after cal_done (edge 22), is registered at 23 and shown at 24
     if (valid_edge != 24) fail($sformatf("first valid code at falling edge %0d, not 24", valid_edge));
     if (got.size() < 64) fail($sformatf("only %0d valid codes", got.size()));
     else begin

@@ -1,14 +1,3 @@
-// Reset test of fritfold_logic in Icarus: no output may be unknown (x or z) from 1 ns after
-// rst_n first falls, whatever g and det do. Run by tests/test_logic.py and fritfold/logic_reset.py.
-//
-//   1. rst_n goes from unknown to 0 at 1 ns, before any falling clock edge: the asynchronous
-//      reset alone must define every output (checked at 2 ns, against the reset values).
-//   2. Released between edges; calibration and conversion run with pseudo-random g and det
-//      (fixed seed), which are unknown for 5 ns after each strobe.
-//   3. rst_n falls in mid-conversion, off any edge: the reset values must appear within 1 ns;
-//      released again, calibration must end at the 22nd falling edge again.
-// Every output is checked at each change and 1 ns after each clock edge.
-// Prints "unknown_outputs = N" (checks that found an unknown output bit) and "errors = N".
 `timescale 1ns / 1ps
 
 module tb_reset;
@@ -28,7 +17,7 @@ module tb_reset;
 
   logic [30:0] outs;
   assign outs = {range_flag, cal_done, ref_sel, cal_sel, half, trim3, trim2, trim1, valid, code};
-  // Reset values: trims at mid code 8, everything else 0.
+  // reset values: trims at mid code 8, everything else 0
   localparam logic [30:0] RESET_OUTS = {3'b000, 1'b0, 2'b00, 3'b000, 3'b000, 4'd8, 4'd8, 4'd8, 1'b0, 6'd0};
 
   int unknown = 0, errors = 0, seed = SEED, falls = 0, cal_done_edge = -1;
@@ -40,7 +29,7 @@ module tb_reset;
     #(T / 2);
   end
 
-  // Comparators: unknown for 5 ns after each strobe, then a pseudo-random decision.
+  // comparators: unknown for 5 ns after each strobe, then a pseudo-random decision
   always @(posedge clk) begin
     g <= 'x;
     det <= 1'bx;
@@ -65,6 +54,7 @@ module tb_reset;
   end
 
   initial begin
+    // reset before any clock edge
     rst_n = 1'bx;
     #1 rst_n = 1'b0;
     #1 armed = 1'b1;
@@ -82,6 +72,8 @@ module tb_reset;
     end
     $display("cal_done_cycle_first = %0d", cal_done_edge);
     if (cal_done_edge != 22) errors++;
+
+    // reset in mid-conversion, off any edge
     rst_n = 1'b0;
     #1 if (outs !== RESET_OUTS) begin
       errors++;

@@ -5,12 +5,47 @@ the calibration engine co-simulated in Icarus through d_cosim (benches/adc_fixtu
 instrument drives the input through 50 ohm a leg, makes iref as 1.2 V over a kit res_high_po, and
 plays the three calibration levels when the engine's ref_sel asks.
 
+## Core ports
+
+| port | function |
+|---|---|
+| inp, inn | analog input from the pads, 1.1 V common mode, +-200 mV a leg |
+| iref | 20 uA reference current, constant V/R from the instrument |
+| clk | conversion clock (0 / vdd), comparator k strobing k - 1 stage delays after its rising edge |
+| g1 to g6 | comparator decisions (Gray bits, 0 / vdd), held through the low phase of clk |
+| det | calibration detector decision |
+| t1_0 to t1_3, t2_0 to t2_3, t3_0 to t3_3 | trim codes of stages 1 to 3, offset binary |
+| half1 to half3 | half-step units of stages 1 to 3 |
+| cal1 to cal3 | route the pre-fold nodes of stage k to the detector |
+| vdd, vss | supply |
+
+The ideal capacitors of the core (cw_*) are estimated wire loads of about 0.1 fF/um of metal 1
+and 2 over an assumed floorplan, with the stages about 60 um apart and a detector bus about
+200 um long. Stage 1 and its trim DAC are drawn and simulated as extracted.
+
+## Fixture
+
+benches/adc_fixture.inc holds the instrument, the core and the co-simulated engine. A deck that
+includes it sets these parameters first:
+
+| parameter | meaning |
+|---|---|
+| tper | conversion period (s) |
+| xfirst | first input of the ramp (V), x = v(inp) - v(inn) at the instrument |
+| xstep | step of the ramp (V), 0 for a sine |
+| xamp, fin, tshift | amplitude (V), frequency (Hz) and time shift (s) of a sine added to the ramp |
+| nstart | rising clock edges after reset release to the first strobe of the ramp |
+| rst_cycles | reset release in clock periods (3.2 in a deck, 0.2 in a segment) |
+
+Rising clock edges come at tper/2 + k tper. Ramp value n holds from the falling edge before
+strobe n, with 1 ns edges, and before the ramp the input rests at xfirst.
+
 ## Calibration once, then segments
 
-A ramp deck (adc_cal, adc_ramp, adc_ramp_20m, adc_sine) runs the calibration only: reset is
-released 3.2 periods after the start, the engine searches the trims of stages 1 to 3, and the
-transient stops where cal_done rises (`stop when`, benches/adc_cal_run.inc). The deck writes
-cal.dat with the trim, half-step and switch lines at the core's pins.
+A ramp deck (adc_cal, adc_ramp, adc_ramp_20m, adc_ramp_quarter, adc_sine) runs the calibration
+only: reset is released 3.2 periods after the start, the engine searches the trims of stages 1
+to 3, and the transient stops where cal_done rises (`stop when`, benches/adc_cal_run.inc). The
+deck writes cal.dat with the trim, half-step and switch lines at the core's pins.
 
 The deck's post, fritfold/ramp_segments.py, reads the trim codes at the end of cal.dat and
 converts the record in segments run side by side, four or eight (`--jobs`). A segment is the same core
@@ -19,7 +54,9 @@ parameters signoff restates after the deck), with the engine image benches/engin
 image is the product's engine with cal_done held high and the trim lines driven with the codes
 found, so the decode path, the kit cells on every digital line and the trim DACs are those of the
 product. The segment releases reset at 0.2 periods, takes its first conversion on the fourth
-rising edge, and reads each code two rising edges after its strobe.
+rising edge, and reads each code two rising edges after its strobe. Each segment writes ramp.dat
+(clock, reset, input, cal_done, valid and the code bits c0 to c5, the engine's lines bridged to
+0 / 1 V), which fritfold/ramp_report.py reads by vector name.
 
 | bench | record | segments | conversions a segment |
 |---|---|---|---|
@@ -32,6 +69,11 @@ rising edge, and reads each code two rising edges after its strobe.
 Each post prints its wall times: calibration_wall_s (the deck), segments_wall_s,
 segments_serial_s (the segments' times added, as on one core) and wall_s. The codes go to
 ramp_codes.txt in the run folder (input in mV, code, ideal code); `make main` names the file.
+
+adc_power calibrates and then converts a 0.98 MHz sine of 390 mV amplitude. Its figure power_mw
+is the mean of vdd times i(Vdd) over the 20 cycles from the first strobe. The copy of the reference
+current is fed from vdd and is counted. The power of the logic is not in the netlist and is
+reported by its flow.
 
 ## Extracted stage 1
 
@@ -67,7 +109,106 @@ one, so the rejected steps are truncation-error rejections, not Newton failures.
 one lead-in clock edge fewer (FIRST_EDGE 2) gave the same decisions and 4% fewer points; it
 is not used.
 
+## Core and block decks
+
+core_dc holds the trims of the core at code 8 from kit tie cells through the core's input cells,
+with the half steps and switches off, and holds clk low through 50 ohm so that every comparator
+sits in reset as a real input load. x is swept from -440 to +440 mV in 1 mV steps. The deck writes
+core_dc.dat (x and u2 to u6, where u(k+1) = (v(cn) - v(ci)) / V_R at the filtered input of
+comparator k+1 and V_R = 150 mV), and fritfold/core_dc.py decodes the code of every x from the
+signs that the comparators would see. Because no kick, settling or strobe timing is included,
+these figures are the floor that the ramp benches can reach. The transitions go to core_dc_bins.txt.
+
+| figure | meaning |
+|---|---|
+| static_missing_codes | codes 0 to 63 that no swept x gives within full scale |
+| static_dnl_max_lsb | largest DNL magnitude of codes 1 to 62 from the transitions (a missing code counts as -1) |
+| static_end_low_mv, static_end_high_mv | x of the lowest and the highest transition (ideal -387.5 and +387.5 mV) |
+| static_nonmonotonic | steps where the code falls as x rises |
+
+core_kick runs the core as core_dc does, but with clk at 10 MS/s through 50 ohm with 0.5 ns edges.
+x is held at eight levels for three cycles each (-396.9, -190.6, -96.9, -3.1, +3.1, +103.1, +209.4
+and +390.6 mV, the ends and the levels beside the folds of stages 1 to 3) and moves at falling
+edges with 1 ns edges. The deck writes core_kick.dat (time, clk, the taps s1 to s6 and u2 to u6).
+For every cycle and comparator k from 2 to 6, fritfold/core_kick.py takes e_k as u_k at strobe k
+less u_k 1 ns before the clock edge of the cycle. Because the input is held, e_k is the kick of
+comparators 1 to k - 1 carried down the chain. A cycle counts only when x 1 ns before its edge
+equals x 1 ns before the previous edge (within 1 uV), which leaves out the settling after a move.
+
+| figure | meaning |
+|---|---|
+| kick_err_x_mv_max | largest e_k referred to x through the gain of the chain, 2^(k-1) / 400 mV (mV) |
+| kick_err_x_mv_k2 to kick_err_x_mv_k6 | the same for each comparator |
+| kick_err_u_max | largest e_k in units of V_R |
+| kick_cycles | cycles measured |
+
+chain_timing steps x by 1 mV, from +212 to +213 mV, with a 1 ns edge, at trim code 8 and without
+calibration. Because every fold lies on a multiple of 25 mV at x, each stage stays on one arm
+(12 mV of room for untrimmed fold errors) and every output moves one way. The taps come from a clocked
+transient and the stage delays from a second one with the clock held low, so that no comparator
+kick falls inside the measurement. The delay of stage k runs from the 50% point of the move of its
+input to that of its output (d = out - fref), and a tap delay from the rising 50% point of s1 to
+that of s_k. The residual skew of bit k is tap k less the delays of stages 1 to k - 1, and
+skew_max_ns is its largest magnitude.
+
+stage_chain chains stages 1 to 3 as the core does, with stage 4 as the load of stage 3, the trims
+at code 8 with the half step off, and a comparator in reset on each output pair. x is swept from
+-450 to +450 mV. With u1 = x / 400 mV and u(k+1) = (f_k - o_k) / V_R, the ideal chain gives
+u(k+1) = 2 abs(u(k)) - 1.
+
+| figure | meaning |
+|---|---|
+| stageK_gain_left, stageK_gain_right | -du(K+1)/du(K) on the arm u(K) < 0 and +du(K+1)/du(K) on the arm u(K) > 0, from the points u(K) = -+0.7 and -+0.3 on the first segment of x that crosses them (ideal 2) |
+| stageK_cm_min_v, stageK_cm_max_v | least and most output common mode (o_K + f_K) / 2 with x within +-400 mV |
+| stageK_cm_fold_v, stageK_cm_fs_v | output common mode at x = 0 and at x = +400 mV |
+| chain_err_mv_max | largest magnitude of u4 less the ideal chain's u4 with x within +-400 mV, in mV at x (one unit of u4 is 50 mV at x) |
+| stage3_err_mv_max | largest magnitude of u4 - (2 abs(u3) - 1) with x within +-400 mV, in mV at the output of stage 3 |
+| idd_ua | supply current at x = 0 |
+
+tap_delay drives the strobe line alone from a clock source with 1 ns edges through a kit buffer,
+biased from the bias tree with iref as the converter benches make it. Each tap drives a real
+comparator (the detector on sdet) and 5 fF of estimated wire. The deck prints the spacing of
+successive rising edges of s1 to s6 at the third clock cycle, the delay of s1 from the 50% point
+of the clock source, sdet against s1, and the high phase of s6 at 10 and at 20 MS/s.
+
+switch_inject places one cal_switch (xsw1) between a source like a pre-fold pair and the detector
+bus. Each of a and b is a 0.5 V level (the crossing of the pre-fold pair at a fold point) behind a
+res_high_po of about 10 kohm (W = 1, L = 30) with 20 fF of estimated wire. The bus carries the
+inputs of a detector held in reset, 25 fF of wire a line, and a second cal_switch (xsw2) from the
+pre-fold of another stage at the ends of its swing (0.9 and 0.1 V). The run has three phases:
+
+1. From 0 to 300 ns xsw1 is on and the bus settles to a and b.
+2. xsw1 opens at 300 ns. switch_inject_mv is the largest deviation of v(a) and v(b) from their
+   values 400 ns after the edge, read from 50 ns after it, and switch_inject_peak_mv is the same
+   read from the edge on.
+3. From 700 to 1300 ns xsw2 drives the bus to 0.9 and 0.1 V, so xsw1 stands off with 0.4 V across
+   each gate. switch_leak_mv is the larger current into the switch pins at 1300 ns times the
+   source resistance, which is read from a test leg with 0.5 V across one resistor.
+
+A direct difference of v(a) against a leg without a switch (switch_leak_direct_mv) sits at the
+voltage resolution of the solver (vntol = 10 nV), far below the figure, and this is why the
+current is used. switch_inject_mv is also at that resolution when the node has settled within
+50 ns (10 kohm times some 30 fF), and switch_resolution_mv prints that floor.
+
+headroom is generated by tools/mkheadroom.py (`make decks`). It holds three copies of stage 1,
+each with its own bias tree, trim_dac1 on v1 and v2, trim_dac2 at the same code on the fold
+reference gate c, and stage 2 as the load. Copy a is at trim code 0 and copy b at code 15, both
+with the half step off. Copy c is at code 8 with the half step on, which gives zero differential
+trim current, for the max pair at its balance point. The deck must run on the schematic netlist
+because it names the schematic's devices.
+
+| figure | meaning |
+|---|---|
+| hm_COPY_X_DEVICE | abs(Vds) - abs(Vdsat) in mV of each device that must be saturated, and of the max-pair device that carries at least 0.9 of the other's current (both at the fold) |
+| headroom_min_margin_mv | smallest margin over copies a and b at the five points, sign kept |
+| maxpair_gm_id | gm/Id of the v1 device (MX1 + MX1B) in copy c at x = 0 |
+| maxpair_loop_gain | RL k gm there, with RL = v(v1) / I(load) from the currents into the load of v1 (MC1 and the trim) and k the share of gm in the feedback part |
+
 ## Other command benches
+
+signoff gives a command bench the netlist of its own cell only (the schematic, or the extraction
+once the cell is drawn). The other leaf cells come from their schematic netlists in build/cells
+(`make netlists`) and the standard cells from the kit. A cell found in neither fails the bench.
 
 comp_offset finds stage 1's pre-fold level at x = 0 from an operating point of the drawn stage
 (benches/prefold_level.sp), then runs the comparators and the detector alone in one transient
@@ -93,6 +234,14 @@ accepted time points, 158 against 78 s for the same 1.25 us), and the 30 seeds a
 codes, range flags and fold errors before and after trim in both settings (signoff sim, ss,
 30 samples, drawn stage 1 as signoff extracts it, trim_dac1 at L = 17.2, both runs side by side on
 one machine); the comparison was not repeated on the merged extraction or the L = 12.3 trim DAC.
+
+stage_fold simulates two copies of stage 1, each with its own bias tree, trim_dac1 and trim_dac2
+at code 8 with the half step off, and stage 2 and gate stand-ins for the comparator inputs
+(nfet_01v8, W = 10, L = 1) as loads, on a slow triangle of x from -400 to +400 mV and back. The
+uncorrected copy is a bench-only netlist written from SIGNOFF_NETLIST, schematic or extracted, in
+which the max pair's feedback drains on f1 and f2 are moved to vss. Nothing in the product switches
+the correction off. A second deck steps x from 0 to +200 mV and back with 0.5 ns edges, and
+stage_delay_ns is the larger of the two delays from the 50% point of the input to that of d.
 
 stage_fold measures the stage delay from a step 100 ns after the start. The step at 2 us, with
 the deck's 0.02 ns step ceiling over the whole transient, took five sixths of the bench's time

@@ -100,6 +100,30 @@ plain sources, 13 outputs through dac_bridge into buf_2 cells with 20 fF loads, 
 cal_done_cycle = 22   valid_cycle = 24   trim1_code = 5   code_bit5 = 1   code_bit0 = 0   range_flag1 = 0
 ```
 
+## Icarus benches
+
+`rtl/tb/tb_cal.sv` calibrates the engine against a behavioural detector (the search equation
+above) and then runs an ideal full-scale ramp (x = -400 mV + 12.5 mV (c + 1/2) for code c) through
+the chain equations and the Gray decode. It prints "name = value" lines and ends with
+"errors = N". Its plusargs are:
+
+| plusarg | meaning |
+|---|---|
+| +off1, +off2, +off3 | detector offsets of stages 1 to 3 (mV, default 0) |
+| +step1, +step2, +step3 | trim steps of stages 1 to 3 (mV, default 1) |
+| +mode | decision timing, window (default), late or steady |
+
+In window mode the decisions are valid from the rising edge + 5 ns to the falling edge + 5 ns and
+unknown outside. In late mode a new decision appears 0.5 ns before the falling edge, and in steady
+mode 1 ns after the rising edge, held until the next. Compiled with GATE_LEVEL defined, the bench
+runs the routed netlist, with POL at its default.
+
+`rtl/tb/tb_reset.sv` takes rst_n from unknown to 0 at 1 ns, before any clock edge, and checks the
+reset values at 2 ns. After release, g and det are pseudo-random from a fixed seed and unknown for
+5 ns after each strobe. A second reset falls in mid-conversion, off any edge, and the reset values
+must appear within 1 ns. Every output is checked at each change and 1 ns after each clock edge.
+The bench prints unknown_outputs (checks that found an unknown output bit) and errors.
+
 ## Checks and what was run
 
 `python3 -m pytest -q tests/test_logic.py`: 26 tests, all passing on this machine (Icarus 13.0,
