@@ -1,10 +1,11 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all decks netlists logic layout pex main sine quarter test signoff pytest clean
+.PHONY: all decks netlists logic layout pex main sine quarter test signoff pytest plots datasheet clean
 
 all: netlists logic
 
@@ -57,6 +58,16 @@ quarter: netlists logic layout pex
 signoff: netlists logic layout pex
 	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
 	  signoff run signoff/fritfold.toml || status=1; exit $$status
+
+# from the whole run in build/signoff, named by RUN (commit, date, machine); plots first, as the
+# datasheet lists them
+plots: layout
+	@test -n "$(RUN)" || { echo 'make plots RUN="commit, date, machine"'; exit 1; }
+	$(PYTHON) tools/plots.py "$(RUN)"
+	$(PYTHON_EXE) layout/png.py
+
+datasheet: plots
+	$(PYTHON) tools/datasheet.py "$(RUN)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -30,7 +30,7 @@ column; open items also stand in signoff/pending.
      - high
      - iref is constant V/R; folds, trim units and gains are ratios.
      - Every bench builds iref from a kit res_high_po; row 1 at ss and ff in the whole run.
-       Closed by construction; row 6 needs the model.
+       Closed by construction; row 6 on the model is open for other causes (case 1).
    * - R3
      - Trims 2 and 3 on the wrong node, with too little range.
      - high
@@ -87,27 +87,37 @@ column; open items also stand in signoff/pending.
      - tests/test_logic.py beyond-range case. Closed in the logic.
    * - Case 1
      - A shared 2% low stage gain narrows the bins beside 0 and +-200 mV to DNL -0.53 LSB.
-     - medium
+     - high
      - Stage gains held within +-0.5% of 2 at every corner (see L4).
-     - tests/test_chain_cases.py; stage_gain at tt, ss and ff. Open: the model is not built.
+     - tests/test_chain_cases.py; stage_gain at tt, ss and ff; the model (`model`, all corners
+       and 30 seeds at ss, with tools/model_whatif.py; doc/model.md, budget rules): about 0.3 LSB
+       of DNL a percent, the optimum moving with the corner, so +-0.5% holds as the tolerance.
+       Open: the measured gains give DNL 1.03 LSB at ss and two missing codes at ff nominal, and
+       with the stages' output levels over seeds row 6's DNL reads 0.56 to 2.81 LSB at ss.
    * - Case 2
      - Stage 1's fold error moves the thresholds below zero by twice its value.
      - medium
      - Budget rule in doc/model.md; row 6 over 30 seeds.
-     - tests/test_chain_cases.py. Open: the model is not built.
+     - The model over 30 seeds at ss: codes 31 and 32 within 0.43 LSB of each other where trim 1
+       reaches the fold; on seed 10 (fold +20.8 mV, beyond the trim's reach) +0.06 against +0.63.
+       Open with row 6 (case 1, L8).
    * - Case 3
      - A comparator's kickback reaches the next comparator through the stage as it strobes.
      - high
      - Cascoded preamplifier in each comparator.
      - core_kick (loaded core, merged extraction of stage 1): at most 3.45 mV at x at tt,
        0.89 mV at ss and 5.71 mV at ff (bit 5); 13.15 mV at tt without the comparator filters.
-       With trims 2 and 3 on c: 3.08, 1.01 and 5.34 mV (324 to 327 s a corner). Open at ff;
-       not in the model.
+       With trims 2 and 3 on c: 3.08, 1.01 and 5.34 mV (324 to 327 s a corner). The model carries
+       each comparator's kick from its step run (up to 8.1 mV at comparator 6's input at tt);
+       zeroed, row 7 reads 30.79 dB against 30.40. Open at ff.
    * - Case 4
      - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
      - medium
      - A pole after each fold at the measured bandwidth, compared with the transistor sine.
-     - Open: the model is not built; the transistor record exists (adc_sine).
+     - adc_sine (`make sine`, tt, 64 conversions at 1.09 MHz): the model on the same instants
+       with that run's parameters reads 29.15 dB, the transistors 29.81 dB, an ideal quantizer
+       38.05 dB; with the stages at 3 ns and the taps following them the model reads 35.36 dB.
+       Closed.
    * - L1
      - adc_cal, adc_ramp and adc_ramp_20m ran out of 30 minutes on a busy machine.
      - high

@@ -80,7 +80,10 @@ Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells 
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and
 extracted (capacitance only, parallel fingers merged by `make pex`, doc/benches.md); "configured"
 is a command bench on its cell's netlist (the drawn stage 1 as extracted and merged, the other
-leaf cells from their schematics); "layout" is stage 1 alone as signoff extracts it. The real-number model is not built. Every unmet row, cell and fault is listed in
+leaf cells from their schematics); "layout" is stage 1 alone as signoff extracts it. Rows 6
+and 7 and the agreement rows are judged on the real-number model (rtl/model, doc/model.md),
+whose parameters the `model` and `model_agree` benches measure on those netlists at the same
+corner and seed. Every unmet row, cell and fault is listed in
 [signoff/pending](signoff/pending) with its best figure and reason.
 
 ## Two commands
@@ -104,8 +107,14 @@ at a time: `signoff sim signoff/fritfold.toml BENCH --corner tt` for BENCH in `c
 (saturation margins; with `--schematic`, since it reads stage 1's devices by their schematic
 names), `tap_delay`, `switch_inject`, `core_dc`, `core_kick`. Longer
 records are make targets: `make sine` (a 1.09 MHz sine beside an ideal quantizer, tt) and
-`make quarter` (row 1's ramp at quarter-LSB steps, ss). The crossed corners are in
-`signoff/fritfold_crossings.toml` (doc/crossings.md).
+`make quarter` (row 1's ramp at quarter-LSB steps, ss); `make sine` also runs the model on the
+sine's instants. `python3 tools/model_whatif.py` runs the model of a `model` run with parameters
+changed (doc/model.md). The crossed corners are in `signoff/fritfold_crossings.toml`
+(doc/crossings.md).
+
+The datasheet (doc/datasheet.md) and its plots are written from a whole run in build/signoff:
+`make datasheet RUN="commit, date, machine"` (plots by tools/plots.py and layout/png.py, then
+tools/datasheet.py; the schematic's picture needs xvfb-run).
 
 ## The sign-off tool
 
@@ -122,8 +131,8 @@ locked in `signoff/fritfold.limits.toml`. Only its last line `SIGNOFF PASS` is s
 | `cells/*.sym` | the leaf cells' xschem symbols |
 | `layout/` | stage 1 and its trim DAC drawn by a Magic Tcl script (`make layout`), the layout picture's script |
 | `spice/adc_core.spice` | the converter core above the leaf cells |
-| `tools/` | the headroom-deck generator (`make decks`), the README's results table |
-| `rtl/` | calibration engine and Gray decode (SystemVerilog), co-simulation wrapper |
+| `tools/` | the headroom-deck generator (`make decks`), the README's results table, the datasheet and its plots, the model's what-if runs |
+| `rtl/` | calibration engine and Gray decode (SystemVerilog), co-simulation wrapper; `rtl/model/` the real-number model and its benches |
 | `benches/` | ngspice decks of the benches |
 | `fritfold/` | command benches and measurements (Python) |
 | `tests/` | pytest tests; `tests/cases/` inputs the project wrote, `tests/fixtures/` files from the tools, `tests/faults/` planted faults |

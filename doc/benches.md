@@ -65,10 +65,14 @@ rising edge, and reads each code two rising edges after its strobe. Each segment
 | adc_ramp_20m | as adc_ramp, 50 ns period | 8 | 16 |
 | adc_ramp_quarter | 256-step ramp, 0.25 LSB, from 0.125 LSB above -400 mV (`make quarter`, ss) | 4 | 64 |
 | adc_sine | 64 conversions of a 390 mV, 1.09375 MHz sine (7 periods) | 4 | 16 |
+| model_agree | as adc_ramp | 8 | 16 |
 
 Each post prints its wall times: calibration_wall_s (the deck), segments_wall_s,
 segments_serial_s (the segments' times added, as on one core) and wall_s. The codes go to
 ramp_codes.txt in the run folder (input in mV, code, ideal code); `make main` names the file.
+model_agree and adc_sine then measure the model's parameters on the run's header and netlists
+and run the model on the same inputs (doc/model.md); adc_sine prints both SNDRs and each Gray
+bit's errors against an ideal quantizer, model and transistors.
 
 adc_power calibrates and then converts a 0.98 MHz sine of 390 mV amplitude. Its figure power_mw
 is the mean of vdd times i(Vdd) over the 20 cycles from the first strobe. The copy of the reference

@@ -453,3 +453,52 @@ the bit comparator at 0.68 V reads 0.97 mV at tt, 0.93 at ss and 1.25 at ff (was
 3.5); the sign comparator at 1.1 V 1.00, 0.87 and 1.26 mV (was 0.88, 0.92 and 1.04); its supply
 16.6 to 18.0 uA at tt and 18.2 to 19.5 uA at ff (was 14.0 and 17.1), within 20 uA; its kickback
 at most 0.73 mV at ff (was 0.64); decision times at ss 1.5 to 1.8 ns (were up to 2.5).
+
+## The core's DC sweeps for the model
+What failed: a .dc sweep of x on the whole core, for the stages' static transfer, took minutes a
+corner.
+Cause: as in the stage gain bench (above), every sweep point of a deck with the comparators
+started dynamic gmin stepping.
+Fix: a slow transient ramp, -450 to +450 mV at 20 mV/us with clk low and the trims on PWL pins
+(fritfold/model_params.py); the whole static deck takes about 40 s a corner.
+
+## Trim 1's ramps on mismatch seeds
+What failed: the `model` bench stopped on 13 of 30 seeds at ss with "a pre-fold difference never
+crosses zero on the ramp".
+Cause: trim 1's three ramps swept x over +-25 mV about 0, and at code 0 stage 1's fold moves about
+-18 mV from its untrimmed place, whose sigma is 8.6 mV at ss; on seed 4 the pre-fold difference
+stayed between +4 and +159 mV.
+Fix: the ramps sweep +-60 mV.
+
+## The model's parameter reader in Icarus
+What failed: a `case` on the parameter name (a string) in the model's reader does not work in
+Icarus 13: vvp prints "%cmp/u operand width mismatch" and takes the first item for every name
+(a two-item case in a scratch file set the first item's value for both names).
+Fix: an if / else chain of string compares (rtl/model/fritfold_model.sv), and an unknown name is
+fatal; fritfold/model_file.py refuses a parameter set with an entry missing before the model
+runs.
+
+## Row 6's INL on the model (open)
+What failed: the model after calibration reads INL 0.62 LSB at tt against 0.5 (DNL 0.64, met), a
+sawtooth of period 16 codes: INL falls to -0.55 LSB at codes 14, 15, 30, 31 and 46, 47, and codes
+15, 16, 31, 32, 47 and 48, beside the folds of stages 1 and 2, are 0.45 to 0.64 LSB wide.
+Cause: the stages' gain. Their arms read 2.014 to 2.045 against 2 (param_stageK_arm_gain_*), so
+each 16-code segment between the folds is covered in less than 200 mV of x and the codes beside
+the folds take up the rest. The model with every arm's slope divided by 1.02, nothing else
+changed, reads DNL 0.34 and INL 0.57 LSB; what is left is at codes 17 to 19 and 45 to 47, where
+the left and right arms of stages 2 to 5 differ (2.044 against 2.014). The max cell's rounding
+does not enter: zeroed in the model, the ramp gives the same codes, because no threshold lies
+within 48 mV of pre-fold difference from a fold.
+Fix: open with the stage gain rows (stage1_gain_error, stage2_gain_error); the transistor ramp of
+row 2 shows the same wide codes.
+
+## Row 7 on the model (open)
+What failed: the model's 0.986 MHz sine reads 30.40 dB at tt against 33 (37.45 dB for an ideal
+quantizer on the same instants); the transistor record of adc_sine reads 29.81 dB.
+Cause: the stages' speed, and the taps timed to it. The model's stages take 5.6 to 7.3 ns and the
+comparator filters 6.6 to 7.1 ns. With tau 3 ns a stage, filters of 0.5 ns and the taps every 3 ns
+the model reads 35.36 dB, and 35.18 dB at 1 ns, where the static errors above limit it; with tau
+3 ns and today's taps 27.45 dB, since comparator 6 then reads the input some 15 ns after comparator
+1; kicks zeroed 30.79 dB.
+Fix: open (signoff/pending r1_strobe_skew): faster loaded stages without the comparator filters,
+with taps that follow them.

@@ -173,3 +173,102 @@ Not done here: the self-checking bench around the real-number model (logic_bench
 calibration with the engine against the transistor-level core, belong to other benches. The flow's
 LVS (`make lvs`) is not run (it fails as installed). The netlist bench uses zero-delay functional
 cell models; timing is judged by the slacks above, not by a timed gate-level simulation.
+
+## Bench around the model
+
+`python3 -m fritfold.logic_bench` (command bench, no corners) runs the engine inside the
+real-number model (`rtl/model/fritfold_model.sv`) in Icarus and checks calibration, the range flags,
+reset and conversion against answers worked out from the model's equations. It works in
+$SIGNOFF_DIR, or in a temporary folder when that is not set, runs two simulations at a time and
+takes about 25 s of one core. `--logic PATH` runs another engine source in place of
+`rtl/fritfold_logic.sv`, and `--groups` runs a subset of the groups below. The bench prints the
+failed cases of each group, two figures, and finally `failures`, their sum. When Icarus is missing
+or fails, or a simulation's output is missing or garbled, it exits non-zero and prints no
+`failures` line.
+
+Calibration, range and ramp cases run in the records bench `rtl/model/model_tb.sv` (through
+`fritfold/model_run.py`), one calibration a run. Reset cases run in `rtl/model/logic_bench.sv`.
+Every case starts from the model's ideal parameter set with a detector offset of 0.3 mV.
+
+### Expected codes
+
+A larger code lowers the detector's input by one trim step in all three stages. Trim 1 moves
+stage 1's fold up by 2.0 mV a code, and trims 2 and 3 add -3.4 and -4.2 mV a code to the input of
+stages 2 and 3, which the detector reads less the stage's fold. In the search's convention
+(section "Search and the half step") the steps are therefore +2.0, +3.4 and +4.2 mV, and the
+offset of stage k is
+
+    off = fold_k + det_offset / prefold_gain_k - d_k
+
+where d_k is the stage's input at its instrument level, computed from the model's static
+equations with the trims that the stages before it found. The expected code is
+clip(floor(8 - off/step + 1/2), 0, 15), so a positive fold error lowers the code. Taking the
+earlier stages' trims as found keeps an error in stage 1 from being counted again in stages 2
+and 3.
+
+Once trimmed, a fold error of stage 2 or 3 moves comparator 2's or 3's threshold by the same
+amount, because the model adds trims 2 and 3 to the input that the comparator also reads. Where
+a group converts, those stages' errors are therefore set as the output offset of the stage
+before, which the trims remove at every input.
+
+### Groups
+
+| group | cases | errors | pass |
+|---|---|---|---|
+| cal_code | 21: 7 runs of 3 stages | folds of stages 1 to 3 at the centres of codes 0, 2, 5, 8, 11, 13 and 15 | found code within 1 of the expected |
+| cal_rounding | 12: 4 runs of 3 stages | stage 1's fold, output offsets of stages 1 and 2, a quarter step above or below the centres of codes 3, 6, 9, 10 and 12 | found code equal to the expected |
+| range_flag | 6 runs | one stage's fold three steps past the reach of code 0 or 15, the others at codes 6 and 10 | that stage's flag alone set, its trim at 0 or 15, calibration count at most 40 |
+| reset | 5 | errors that give trims 5, 11 and 0 and set range_flag[3], comparator offsets as for the ramp, the input held at the centre of code 41 | see below |
+| ramp | 1024 points | stage 1's fold +8.6 mV, output offsets of stages 1 and 2 of -5.0 and +4.0 mV, comparator offsets of 0.8, -0.6, 0.5, -0.7, 0.6 and -0.5 mV | code within 1 of floor((x + 0.4 V) / 12.5 mV), clipped to 0..63 |
+
+A quarter step above a code's centre a truncating search returns the code below, and a quarter
+step below it a half step of the wrong sign does the same, so cal_rounding fails on either. The
+records bench counts the rising clock edges from the release of rst_n to cal_done, as row 1's
+bench does (22 for a calibration that ends at F22), and range_flag applies its limit of 40 to
+that count.
+
+The ramp holds 16 points a code, from half a point above -400 mV to half a point below +400 mV,
+converted after calibration in two runs of 512. Each point is a case, with x taken at comparator
+1's strobe.
+
+### Reset cases
+
+The reset bench resets the model before any clock edge, releases rst_n 320 ns later, calibrates
+and converts a held input. It then resets it four times, calibrates again and converts after
+each.
+
+| case | rst_n low |
+|---|---|
+| conversion_short | 30 ns inside the high phase, while converting |
+| conversion_long | 250 ns from 20 ns after a falling edge, while converting |
+| calibration_short | 30 ns inside the low phase after F14, in stage 2's search |
+| calibration_long | 120 ns across F5, in stage 1's settling |
+
+A case passes when every output (code, valid, cal_done, ref_sel, trim1 to trim3, range_flag)
+equals its reset value 1 ns into the reset and at the release, no output bit is unknown on any
+change or 1 ns after any clock edge, cal_done rises within 40 falling edges of the release, and
+the trims, flags and code then equal those of the first calibration. The first calibration is
+also a case, whose trims must lie within 1 of the expected codes, whose flags must follow them,
+and whose code must lie within 1 of 41.
+
+### Figures
+
+Run on this machine with the product's engine:
+
+| figure | meaning | value |
+|---|---|---|
+| cal_code_failures | failed cal_code cases | 0 |
+| cal_rounding_failures | failed cal_rounding cases | 0 |
+| range_flag_failures | failed range_flag cases | 0 |
+| reset_failures | failed reset cases | 0 |
+| cal_done_edge | latest falling edge after the release at which cal_done rose, over the reset cases | 22 |
+| ramp_failures | ramp points more than 1 code from the ideal | 0 |
+| ramp_error_max_lsb | largest difference from the ideal code on the ramp | 1 |
+| failures | sum of the failed cases | 0 |
+
+`python3 -m pytest -q tests/test_logic_bench.py` (18 tests, about 45 s) checks the expected codes
+against hand-worked values, shows that a doubled or reversed trim step fails the check, and runs
+the bench on the product and on six broken engines, each of which fails its group: the half
+step never on, the range flag never set, det inverted, trim 3 reset to 0, code left out of the
+reset, and a binary decode in place of the Gray decode. A missing or garbled simulation output, a missing Icarus and an engine
+source that does not compile each make the bench exit non-zero.
