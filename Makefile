@@ -59,15 +59,15 @@ signoff: netlists logic layout pex
 	@status=0; signoff run signoff/fritfold_stage1.toml || status=1; \
 	  signoff run signoff/fritfold.toml || status=1; exit $$status
 
-# from the whole run in build/signoff, named by RUN (commit, date, machine); plots first, as the
-# datasheet lists them
+# from the whole run in build/signoff, named by RUN (commit, date, machine), and `make sine` in
+# build/sine, named by SINE_RUN; plots first, as the datasheet lists them
 plots: layout
 	@test -n "$(RUN)" || { echo 'make plots RUN="commit, date, machine"'; exit 1; }
 	$(PYTHON) tools/plots.py "$(RUN)"
 	$(PYTHON_EXE) layout/png.py
 
 datasheet: plots
-	$(PYTHON) tools/datasheet.py "$(RUN)"
+	$(PYTHON) tools/datasheet.py "$(RUN)" --sine-run "$(or $(SINE_RUN),$(RUN))"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -27,8 +27,9 @@ def table_rows(text):
 
 def write(tmp_path, runs, extra=()):
     out = tmp_path / "datasheet.md"
+    sine = [] if "--sine" in extra else ["--sine", str(CASE / "sine"), "--sine-run", "sine run 1234abc"]
     code = datasheet.main(["run 1234abc, 2026-12-24, test machine", *CONFIGS, "--runs", str(runs),
-                           "--out", str(out), *extra])
+                           "--out", str(out), *sine, *extra])
     return code, out
 
 
@@ -148,7 +149,8 @@ def test_model_figure_missing_fails(tmp_path, capsys):
 
 def test_sim_folder_on_the_project_configuration(tmp_path):
     out = tmp_path / "datasheet.md"
-    code = datasheet.main(["signoff sim stage_gain at tt", "--sim", f"fritfold={CASE / 'sim_stage_gain'}",
+    code = datasheet.main(["signoff sim stage_gain at tt", "--sine", str(CASE / "sine"),
+                           "--sim", f"fritfold={CASE / 'sim_stage_gain'}",
                            "--out", str(out)])
     assert code == 0
     rows = table_rows(out.read_text())
@@ -169,3 +171,49 @@ def test_sim_of_an_unknown_configuration_fails(tmp_path, capsys):
                                                ({"min": -5, "max": 5}, -5.5, -0.5)])
 def test_margin_sign(row, value, want):
     assert datasheet.margin(row, value) == pytest.approx(want)
+
+
+def test_model_sample_without_sines_is_read_but_a_corner_without_them_fails(tmp_path, capsys):
+    runs = copy_run(tmp_path)
+    model = runs / "converter/spec/model"
+    ramp_only = "".join(line + "\n" for line in (model / "ss/command.log").read_text().splitlines()
+                        if not line.startswith("sndr_"))
+    (model / "ss_sample_1").mkdir()
+    (model / "ss_sample_1/command.log").write_text(ramp_only)
+    assert write(tmp_path, runs)[0] == 0
+    (model / "ss/command.log").write_text(ramp_only)
+    assert write(tmp_path, runs)[0] == 1
+    assert "at ss printed no sndr_1mhz_db" in capsys.readouterr().err
+
+
+def test_figures_of_a_deck_bench_come_from_its_post(tmp_path, capsys):
+    runs = copy_run(tmp_path)
+    model = runs / "converter/spec/model/ss"
+    (model / "command.log").rename(model / "post.log")
+    (model / "run.log").write_text("ngspice's own log\n")
+    code, out = write(tmp_path, runs)
+    assert code == 0
+    assert table_rows(out.read_text())["model.dnl_max_lsb"][3] == "0.44"
+
+
+def test_sine_section_gives_both_records_and_their_gap(tmp_path):
+    code, out = write(tmp_path, copy_run(tmp_path))
+    assert code == 0
+    text = out.read_text()
+    rows = table_rows(text)
+    assert rows["transistors"][1:] == ["29.50", "2", "5", "7", "16", "30", "33"]
+    assert "| model | 28.25 | 0 | 4 | 6 | 9 | 16 | 25 |" in text
+    assert "From sine run 1234abc" in text
+    assert "The model reads 1.25 dB below the transistors" in text
+    assert "differ on 31 of 64" in text
+
+
+def test_sine_run_missing_or_short_fails(tmp_path, capsys):
+    runs = copy_run(tmp_path)
+    assert write(tmp_path, runs, ["--sine", str(tmp_path / "nosine")])[0] == 1
+    assert "run `make sine`" in capsys.readouterr().err
+    shutil.copytree(CASE / "sine", tmp_path / "sine")
+    log = tmp_path / "sine/spec/adc_sine/tt/post.log"
+    log.write_text(log.read_text().replace("model_bit6_errors = 25\n", ""))
+    assert write(tmp_path, runs, ["--sine", str(tmp_path / "sine")])[0] == 1
+    assert "printed no model_bit6_errors" in capsys.readouterr().err

@@ -272,9 +272,11 @@ class Run:
             raise DatasheetError(f"{folder} holds no run of bench {bench}")
         out = {}
         for point in points:
-            log = next((point / name for name in ("command.log", "run.log") if (point / name).is_file()), None)
+            # a deck bench's figures are printed by its post
+            log = next((point / name for name in ("command.log", "post.log", "run.log")
+                        if (point / name).is_file()), None)
             if log is None:
-                raise DatasheetError(f"{point} holds neither command.log nor run.log")
+                raise DatasheetError(f"{point} holds no command.log, post.log or run.log")
             out[point.name] = read_printed(log)
         return out
 
@@ -321,10 +323,12 @@ def model_table(run):
                 table[(bench, name)] = None
             continue
         for point, figures in printed.items():
-            missing = [name for name in MODEL_FIGURES[bench] if name not in figures]
+            corner, _, sample = point.partition("_sample_")
+            # a mismatch sample runs the ramp alone: rows 6 and 7 ask SNDR at the nominal corners
+            need = [n for n in MODEL_FIGURES[bench] if not (sample and n.startswith("sndr_"))]
+            missing = [name for name in need if name not in figures]
             if missing:
                 raise DatasheetError(f"bench {bench} at {point} printed no {', '.join(missing)}")
-            corner, _, sample = point.partition("_sample_")
             column = f"{corner}, samples" if sample else corner
             if column not in columns:
                 columns.append(column)
@@ -527,7 +531,7 @@ def figures_section(description, runs):
               "A row marked pending is on the project's pending list with its reason and best figure.", ""]
     drawn = " and ".join(sorted(converter.config["drawn"])) or "none"
     lines += ["| source | netlist |", "|---|---|",
-              "| model | the real-number SystemVerilog model of the converter, run in Icarus |",
+              "| model | the real-number SystemVerilog model of the converter, run in Icarus on parameters that its bench measures on the schematic and extracted layout at the same corner and seed |",
               f"| schematic and extracted layout | a deck on the whole core: the xschem leaf cells netlisted with their junction areas, and the drawn cells ({drawn}) as extracted |",
               "| extracted layout | a command bench on the drawn stage 1 as extracted, with the other leaf cells of the bench from their schematics |",
               "| schematic | a command bench on a leaf cell that is not drawn |",
@@ -549,9 +553,47 @@ def figures_section(description, runs):
     return lines
 
 
-def write(description, runs, out, doc_folder):
+SINE_FIGURES = ["sndr_ideal_db", "transistor_sndr_db", "model_sndr_db", "differing_conversions"]
+
+
+def sine_section(folder, description):
+    """adc_sine's record near 1 MHz at tt on transistors, the model on the same instants and an
+    ideal quantizer, from the post log of a `make sine` run."""
+    log = Path(folder) / "spec/adc_sine/tt/post.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing: run `make sine` (adc_sine at tt) first")
+    found = read_printed(log)
+    bits = [f"{who}_bit{b}_errors" for who in ("transistor", "model") for b in range(1, 7)]
+    missing = [name for name in SINE_FIGURES + bits if name not in found]
+    if missing:
+        raise DatasheetError(f"{log} printed no {', '.join(missing)}")
+    v = {name: number(found[name], f"adc_sine, {name}") for name in SINE_FIGURES + bits}
+    gap = v["transistor_sndr_db"] - v["model_sndr_db"]
+    side = "below" if gap > 0 else "above"
+    lines = ["### Sine near 1 MHz: model and transistors", "",
+             f"From {description}: 64 conversions of a 390 mV sine of 1.09375 MHz at tt, the transistors "
+             "(schematic and extracted layout) against the model on the same instants, with the "
+             "parameters that the same post measured, and an ideal quantizer there.", "",
+             "| record | SNDR (dB) | " + " | ".join(f"bit {b} wrong" for b in range(1, 7)) + " |",
+             "|---|---|" + "---|" * 6,
+             "| ideal quantizer | " + f"{v['sndr_ideal_db']:.2f} | " + " | ".join("0" for _ in range(6)) + " |"]
+    for who in ("transistor", "model"):
+        lines.append(f"| {'transistors' if who == 'transistor' else 'model'} | {v[who + '_sndr_db']:.2f} | "
+                     + " | ".join(f"{v[f'{who}_bit{b}_errors']:.0f}" for b in range(1, 7)) + " |")
+    lines += ["", f"The model reads {abs(gap):.2f} dB {side} the transistors, and the codes differ on "
+              f"{v['differing_conversions']:.0f} of 64 conversions. Both lose "
+              f"{v['sndr_ideal_db'] - v['transistor_sndr_db']:.1f} dB or more to the ideal quantizer, most of it "
+              "in the later Gray bits, as the stages' bandwidth rounds each fold (doc/model.md, speed). "
+              "The model carries each stage as one pole and each kick from one input level, and decides "
+              "without noise; the bit errors show where the two part.", ""]
+    return lines
+
+
+def write(description, runs, out, doc_folder, sine=None):
     lines = [DESIGN, PINS, CONDITIONS, CALIBRATION]
     lines += figures_section(description, runs)
+    if sine is not None:
+        lines += sine_section(*sine)
     converter = runs[0]
     lines += [blocks(converter), power_text(converter) + " " + logic_power_text(converter), ""]
     pictures = [name for name in PLOTS if (doc_folder / name).is_file()]
@@ -574,6 +616,9 @@ def main(argv=None):
                         "may be given more than once")
     parser.add_argument("--config", action="append", metavar="TOML",
                         help="configurations, the converter's first (default: the project's two)")
+    parser.add_argument("--sine", default=str(ROOT / "build/sine"),
+                        help="the `make sine` run folder; 'none' leaves the section out")
+    parser.add_argument("--sine-run", default="`make sine`", help="the sine run: commit, date, machine")
     parser.add_argument("--out", default=OUT)
     args = parser.parse_args(argv)
     try:
@@ -597,7 +642,8 @@ def main(argv=None):
             else:
                 runs.append(Run(config, [Path(args.runs) / config["name"]], whole=True))
         out = Path(args.out)
-        write(args.description, runs, out, ROOT / "doc")
+        write(args.description, runs, out, ROOT / "doc",
+              None if args.sine == "none" else (args.sine, args.sine_run))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit 1aad2d5 on a clean clone (2026-12-24, .ci/run with an empty HOME, 33 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 165 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit 37a36b7 on a clean clone (2026-12-24, .ci/run with an empty HOME, 61 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 241 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -42,13 +42,13 @@ From the whole run of commit 1aad2d5 on a clean clone (2026-12-24, .ci/run with 
 | power | 4.7 | <= 5 | tt | schematic | met |
 | sign_comparator_offset | 1.265 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
 | detector_offset | 1.506 | sigma <= 2 | ss, sigma of 30 samples | configured | met |
-| model_missing_codes | - | <= 0 | - | - | not built |
-| model_dnl | - | <= 0.8 | - | - | not built |
-| model_inl | - | <= 0.5 | - | - | not built |
-| model_sndr | - | >= 33 | - | - | not built |
-| model_agreement_conversions | - | <= 6 | - | - | not built |
-| model_agreement_codes | - | <= 1 | - | - | not built |
-| logic_bench | - | <= 0 | - | - | not built |
+| model_missing_codes | 0 | <= 0 | ss sample 1 | configured | met |
+| model_dnl | 2.808 | <= 0.8 | ss sample 8 | configured | missed |
+| model_inl | 0.6175 | <= 0.5 | tt | configured | missed |
+| model_sndr | 28.16 | >= 33 | ss | configured | missed |
+| model_agreement_conversions | 5 | <= 6 | tt | schematic | met |
+| model_agreement_codes | 1 | <= 1 | tt | schematic | met |
+| logic_bench | 0 | <= 0 | tt | configured | met |
 | logic_reset | 0 | <= 0 | tt | configured | met |
 | logic_setup_slow | 17.49 | >= 0 | tt | configured | met |
 | logic_hold_slow | 0.5393 | >= 0 | tt | configured | met |
@@ -56,7 +56,7 @@ From the whole run of commit 1aad2d5 on a clean clone (2026-12-24, .ci/run with 
 | logic_hold_fast | 0.1289 | >= 0 | tt | configured | met |
 | logic_route | 0 | <= 0 | tt | configured | met |
 | missing_codes_20msps | 5 | <= 0 | tt | schematic | missed (stretch) |
-| model_sndr_nyquist | - | >= 33 | - | - | not built |
+| model_sndr_nyquist | 15.61 | >= 33 | ss | configured | missed (stretch) |
 | maxcell_hysteresis_seeds | 1.905 | <= 2 | ss sample 26 | configured | met |
 | maxcell_error_seeds | 6.95 | <= 8 | ss sample 15 | configured | met |
 | stage1_gain_error | 1.545 | >= -0.5 and <= 0.5 | tt | configured | missed |
@@ -64,17 +64,20 @@ From the whole run of commit 1aad2d5 on a clean clone (2026-12-24, .ci/run with 
 | trim2_reach | 23.47 | >= 24 | ff | configured | missed |
 | trim2_step | 3.398 | <= 3.4 | tt | configured | met |
 | maxcell_loop_gain | 0.6989 | <= 0.8 | ss | configured | met |
+| model_dnl_tt | 0.6399 | <= 0.8 | tt | configured | met |
 | stage1_maxcell_error | 5.844 | <= 8 | ff | layout | met |
 <!-- results:end -->
 
 In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
-them as extracted with parallel fingers merged. Bench wall times on the loaded machine: adc_cal
-1172 to 1189 s and adc_ramp 1184 s (limit 1800 each; calibrations 288 to 348 s), adc_ramp_20m
-379 s, adc_power 680 s (limit 1800), stage_gain 98 to 104 s a corner (limit 600), logic_flow 85 s
-(limit 900); the converter's spec took 1857 s and fritfold_stage1's 87 s, 33 minutes in all (the
-two runs before took 40 minutes on the same machine; signoff/pending ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow,
-from the flow's power report).
+them as extracted with parallel fingers merged; the comparator fault is caught by the model's DNL
+at typical (project row model_dnl_tt) and the logic fault by its test. Bench wall times on the
+loaded machine: adc_cal 1360 to 1412 s and adc_ramp 1362 s (limit 1800 each), adc_ramp_20m 931 s,
+adc_power 759 s (limit 1800), model 91 to 152 s a run over 3 corners and 30 seeds (limit 900),
+model_agree 1121 s (limit 1800), stage_gain 145 to 196 s a corner (limit 600), logic_flow 107 s
+(limit 900), logic_bench 15 s; the converter's spec took 3358 s and fritfold_stage1's 98 s, 61
+minutes in all (33 minutes before the model benches; signoff/pending ci_time). Row 5 reads
+4.70 mW; the logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and

@@ -180,7 +180,7 @@ cell models; timing is judged by the slacks above, not by a timed gate-level sim
 real-number model (`rtl/model/fritfold_model.sv`) in Icarus and checks calibration, the range flags,
 reset and conversion against answers worked out from the model's equations. It works in
 $SIGNOFF_DIR, or in a temporary folder when that is not set, runs two simulations at a time and
-takes about 25 s of one core. `--logic PATH` runs another engine source in place of
+takes about 30 s of processor time. `--logic PATH` runs another engine source in place of
 `rtl/fritfold_logic.sv`, and `--groups` runs a subset of the groups below. The bench prints the
 failed cases of each group, two figures, and finally `failures`, their sum. When Icarus is missing
 or fails, or a simulation's output is missing or garbled, it exits non-zero and prints no
@@ -253,7 +253,7 @@ and whose code must lie within 1 of 41.
 
 ### Figures
 
-Run on this machine with the product's engine:
+From the whole run of 37a36b7 on a clean clone (logic_bench, 15 s), with the product's engine:
 
 | figure | meaning | value |
 |---|---|---|

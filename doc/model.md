@@ -84,6 +84,9 @@ set), `zero=offset|kick|det_offset|rounding|fold:K+K`, `tau=NS`, `filter=NS`, `t
 
 ## Budget rules
 
+The figures below come from the `model` runs of 37a36b7 and tools/model_whatif.py on their
+parameters.
+
 Stage gain (review case 1). On the model of the ss corner, with every arm set to one gain and
 nothing else changed, the largest DNL reads 0.44, 0.25, 0.38, 0.52, 0.81, 0.83 and 0.99 LSB at
 -2, -1, -0.5, 0, +0.5, +1 and +2% from 2; at ff 1.00 (2 missing codes), 0.63, 0.38, 0.16, 0.17,
@@ -93,8 +96,8 @@ hold within about +-0.5% of it at every corner: the specification's tolerance. T
 measured (arm gains 2.03 to 2.07 at ss, 1.94 to 1.98 at ff) give 1.03 LSB at ss and 1.00 LSB with
 codes 31 and 32 missing at ff.
 
-Mismatch. Over the 30 seeds at ss (run of `signoff sim signoff/fritfold.toml model`, the model
-bench's parameters of each seed) the largest DNL reads 0.56 to 2.81 LSB, 28 seeds over 0.8; with
+Mismatch. Over the 30 seeds at ss (`signoff sim signoff/fritfold.toml model` on the sources of
+37a36b7, whose whole run gives the same figures; tools/model_whatif.py on each seed's parameters) the largest DNL reads 0.56 to 2.81 LSB, 28 seeds over 0.8; with
 every arm's gain set to 2, 0.33 to 1.82 (16 over); with straight arms as well, 0.32 to 1.47 (11
 over); and with every stage's output level at the fold also set to the nominal corner's, 0.19 to
 1.09 (4 over). The output levels (a0, about -146 mV) vary with sigma 7.0 to 8.6 mV a stage; those
