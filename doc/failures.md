@@ -502,3 +502,10 @@ the model reads 35.36 dB, and 35.18 dB at 1 ns, where the static errors above li
 1; kicks zeroed 30.79 dB.
 Fix: open (signoff/pending r1_strobe_skew): faster loaded stages without the comparator filters,
 with taps that follow them.
+
+## The model bench at ff_rc_high
+What failed: `signoff sim signoff/fritfold_crossings.toml model --corner ff_rc_high` stopped with "a
+strobe edge is missing".
+Cause: the step deck ended 45 ns after its clock edge, and at fast transistors with high resistors
+and capacitors the taps lie 9.1 ns apart: s6 fires 45.8 ns after the edge, 4 ns before clk falls.
+Fix: the deck runs 70 ns past the edge; tt reads the same figures.
