@@ -509,3 +509,9 @@ strobe edge is missing".
 Cause: the step deck ended 45 ns after its clock edge, and at fast transistors with high resistors
 and capacitors the taps lie 9.1 ns apart: s6 fires 45.8 ns after the edge, 4 ns before clk falls.
 Fix: the deck runs 70 ns past the edge; tt reads the same figures.
+
+## The model's calibration count
+What failed: the model's records bench printed 23 calibration cycles where row 1's transistor
+bench counts 22 for the same engine.
+Cause: it added one to the rising edges it had counted from the release of rst_n to cal_done.
+Fix: the count as row 1's bench makes it (22); tests/test_model_run.py holds it.
