@@ -7,6 +7,9 @@ Vdd vdd 0 {vdd}
 * trtol stays at the 1 that ngspice sets where XSPICE devices are present: at 7 a ramp segment
 * ran 2.5 times faster but its codes came out up to 31 LSB wrong
 
+* the sparse KLU solver: a ramp segment in 84% of the time, the same codes
+.options klu
+
 * iref: 1.2 V over a kit res_high_po (60 kohm at tt, so 20 uA), copied into the iref pin
 Vbg vbg 0 1.2
 Visense vbg nrref 0

@@ -113,6 +113,13 @@ one, so the rejected steps are truncation-error rejections, not Newton failures.
 one lead-in clock edge fewer (FIRST_EDGE 2) gave the same decisions and 4% fewer points; it
 is not used.
 
+The converter benches (benches/adc_fixture.inc, and so every ramp segment) set `.options klu`: the
+same segment of adc_ramp at tt ran in 179 s against 214 s of one idle core with its 16 codes
+unchanged (matrix factor and solve 28 s against 50 s; device evaluation, 130 s, is the rest), and
+adc_cal at tt gave the same 64 codes. abstol = 1e-10 with vntol = 10 uV, tried beside it, saved
+nothing. KLU stays out of the other decks: stage_gain's operating point at ss failed to converge
+with it (gmin and source stepping both).
+
 ## Core and block decks
 
 core_dc holds the trims of the core at code 8 from kit tie cells through the core's input cells,

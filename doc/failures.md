@@ -492,6 +492,33 @@ within 48 mV of pre-fold difference from a fold.
 Fix: open with the stage gain rows (stage1_gain_error, stage2_gain_error); the transistor ramp of
 row 2 shows the same wide codes.
 
+## Row 6 on the stages: three attempts (open)
+What failed: rows model_dnl and model_inl after three changes to fold_stage (stages 2 to 5), each
+run through the `model` bench at tt, ss and ff (netlist edited in a copy of the project, not kept).
+The design before them reads INL 0.62 and DNL 0.64 at tt, DNL 1.03 at ss, 2 missing codes at ff.
+1. RE 7.2 to 7.41 um, stages 2 to 5 centred at tt (arms 2.011 and 1.981 for stage 2): tt INL
+   0.44, DNL 0.44 (both met); ss DNL 0.82, INL 0.91, and over 30 seeds at ss DNL 0.35 to 2.33
+   (23 over 0.8, no code missing; 0.56 to 2.81 and 28 before); ff 6 missing codes, INL 1.56
+   (arms 1.92 to 1.94).
+2. The arms made equal as well: M1 and M2 with their bodies on their sources (an isolated p-well)
+   and the tails at L = 4 um, RE 8.72 um to centre them again: tt INL 0.39, DNL 0.38; ss DNL 1.04,
+   INL 1.41; ff 6 missing codes, arms 1.89 and 1.94.
+3. The spread over corners, on the stage alone at a fixed input common mode (a deck of stage 2 and
+   its trim DAC, not kept): gain 1.966 at tt and ss and 1.863 at ff; with ff's models at 27 C it
+   reads 1.964, and tt's at 85 C 1.881. Twice M1 and M2's width raised the gain 3.7% but left
+   ff's drop at -5.3%; 1.5 times the tail current (MT 30 units, MP 45) brought ff to -3.8% and ss
+   to -2.9% (its 1.62 V headroom). None is within +-0.5% at every corner.
+Cause: the stages' gain moves with temperature, -0.074% a kelvin: M1's gm falls from 1.64 to 1.44
+mS from 27 to 85 C, so 2/gm rises by about 160 ohm against RE + 2/gm of about 3.9 kohm (the V-I's
+gain -3.7%, the output followers' -1.6%). Centring it at tt moves ff further below 2, and a stage
+gain below 2 leaves codes missing at the segment ends. The arms differ because stages 2 to 5 are
+driven single-ended (fref fixed, out moving): the input common mode moves from 0.93 to 1.08 V and
+the gain rises 0.39% a 100 mV with it (0.14% with M1 and M2's bodies on their sources, 0.16% with
+the tails at L = 4 um); at a fixed common mode the arms agree within 0.05%.
+Fix: open; the stages stay as they were (RE 7.2 um), since attempts 1 and 2 buy row 6 at tt and ss
+with missing codes at ff. What it needs: a V-I whose transconductance is RE's alone (2/gm taken
+out of the gain by a local loop around M1 and M2), made with the faster stage.
+
 ## Row 7 on the model (open)
 What failed: the model's 0.986 MHz sine reads 30.40 dB at tt against 33 (37.45 dB for an ideal
 quantizer on the same instants); the transistor record of adc_sine reads 29.81 dB.
@@ -502,6 +529,20 @@ the model reads 35.36 dB, and 35.18 dB at 1 ns, where the static errors above li
 1; kicks zeroed 30.79 dB.
 Fix: open (signoff/pending r1_strobe_skew): faster loaded stages without the comparator filters,
 with taps that follow them.
+
+## Row 7 on the filters: three attempts (open)
+What failed: row model_sndr at tt after three changes to comp_filter, each run through the `model`
+bench at tt (netlist edited in a copy of the project, not kept). As drawn (9.9 kohm a leg, 0.25
+pF): 30.40 dB, stages 5.6 to 7.3 ns, filters 6.6 to 7.1 ns, kicks at x up to 8.1 mV (comparator 6).
+1. Capacitor halved (MIM 7.9 um square): 31.07 dB; stages 4.3 to 5.9 ns, filters 4.0 to 4.4 ns,
+   kicks up to 13.6 mV.
+2. Resistors halved as well (L = 15 um): 31.57 dB; filters 2.1 to 2.3 ns, kicks up to 14.3 mV.
+3. No filter to speak of (L = 2 um, MIM 2 um square): 30.23 dB, INL 0.77 LSB; stages 3.3 to 4.5
+   ns, filters 0.2 ns, kicks up to 23.7 mV (comparators 4 to 6: 10.1, -16.7, 23.7 mV).
+Cause: the filter is the kick's only cure in this comparator: what the stages gain in speed as it
+shrinks the kicks take back, and the loaded stages stay above 3 ns even without it.
+Fix: open; the filters stay as drawn. The kick cured inside the comparator, then the filter out
+and the stages within 3 ns with taps that follow them (signoff/pending r1_strobe_skew).
 
 ## The model bench at ff_rc_high
 What failed: `signoff sim signoff/fritfold_crossings.toml model --corner ff_rc_high` stopped with "a
