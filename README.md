@@ -71,12 +71,12 @@ From the whole run of commit 37a36b7 on a clean clone (2026-12-24, .ci/run with 
 In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
 them as extracted with parallel fingers merged; the comparator fault is caught by the model's DNL
-at typical (project row model_dnl_tt) and the logic fault by its test. Bench wall times on the
-loaded machine: adc_cal 1360 to 1412 s and adc_ramp 1362 s (limit 1800 each), adc_ramp_20m 931 s,
-adc_power 759 s (limit 1800), model 91 to 152 s a run over 3 corners and 30 seeds (limit 900),
-model_agree 1121 s (limit 1800), stage_gain 145 to 196 s a corner (limit 600), logic_flow 107 s
-(limit 900), logic_bench 15 s; the converter's spec took 3358 s and fritfold_stage1's 98 s, 61
-minutes in all (33 minutes before the model benches; signoff/pending ci_time). Row 5 reads
+at typical (project row model_dnl_tt) and the logic fault by its test. Bench wall times from the
+clean-clone run of 69f1b23 (8 cores, shared for part of the run): adc_cal 1146 to 1176 s and
+adc_ramp 1189 s (limit 1800 each), adc_ramp_20m 560 s, adc_power about 800 s (limit 1800), model 74
+to 222 s a run over 3 corners and 30 seeds (limit 900), model_agree 603 s (limit 1800), stage_gain
+about 350 s a corner (limit 600), logic_flow 67 s (limit 900), logic_bench 7 s; the converter's spec
+took 2720 s and fritfold_stage1's 79 s, 49 minutes in all (signoff/pending ci_time). Row 5 reads
 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
