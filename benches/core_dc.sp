@@ -31,11 +31,11 @@ xadc inp inn iref clk g1 g2 g3 g4 g5 g6 det
 set num_threads=1
 dc Vx -0.44 0.44 0.001
 let x = v(xi)
-let u2 = (v(xadc.cn2) - v(xadc.ci2)) / 0.15
-let u3 = (v(xadc.cn3) - v(xadc.ci3)) / 0.15
-let u4 = (v(xadc.cn4) - v(xadc.ci4)) / 0.15
-let u5 = (v(xadc.cn5) - v(xadc.ci5)) / 0.15
-let u6 = (v(xadc.cn6) - v(xadc.ci6)) / 0.15
+let u2 = (v(xadc.f1) - v(xadc.o1)) / 0.15
+let u3 = (v(xadc.f2) - v(xadc.o2)) / 0.15
+let u4 = (v(xadc.f3) - v(xadc.o3)) / 0.15
+let u5 = (v(xadc.f4) - v(xadc.o4)) / 0.15
+let u6 = (v(xadc.f5) - v(xadc.o5)) / 0.15
 set wr_singlescale
 set wr_vecnames
 wrdata core_dc.dat x u2 u3 u4 u5 u6

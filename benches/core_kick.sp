@@ -31,8 +31,14 @@ xadc inp inn iref clk g1 g2 g3 g4 g5 g6 det
 + lo lo lo lo lo lo vdd 0 adc_core
 
 .save v(clk) v(xi) v(xadc.s1) v(xadc.s2) v(xadc.s3) v(xadc.s4) v(xadc.s5) v(xadc.s6)
-+ v(xadc.ci2) v(xadc.cn2) v(xadc.ci3) v(xadc.cn3) v(xadc.ci4) v(xadc.cn4) v(xadc.ci5) v(xadc.cn5)
-+ v(xadc.ci6) v(xadc.cn6)
++ v(xadc.o1) v(xadc.f1) v(xadc.o2) v(xadc.f2) v(xadc.o3) v(xadc.f3) v(xadc.o4) v(xadc.f4)
++ v(xadc.o5) v(xadc.f5)
++ v(xadc.xc1.pp) v(xadc.xc1.pn) v(xadc.xc1.xa) v(xadc.xc1.xb)
++ v(xadc.xc2.pp) v(xadc.xc2.pn) v(xadc.xc2.xa) v(xadc.xc2.xb)
++ v(xadc.xc3.pp) v(xadc.xc3.pn) v(xadc.xc3.xa) v(xadc.xc3.xb)
++ v(xadc.xc4.pp) v(xadc.xc4.pn) v(xadc.xc4.xa) v(xadc.xc4.xb)
++ v(xadc.xc5.pp) v(xadc.xc5.pn) v(xadc.xc5.xa) v(xadc.xc5.xb)
++ v(xadc.xc6.pp) v(xadc.xc6.pn) v(xadc.xc6.xa) v(xadc.xc6.xb)
 .tran 0.1n 2400n
 .control
 set num_threads=1
@@ -45,14 +51,27 @@ let s3 = v(xadc.s3)
 let s4 = v(xadc.s4)
 let s5 = v(xadc.s5)
 let s6 = v(xadc.s6)
-let u2 = (v(xadc.cn2) - v(xadc.ci2)) / 0.15
-let u3 = (v(xadc.cn3) - v(xadc.ci3)) / 0.15
-let u4 = (v(xadc.cn4) - v(xadc.ci4)) / 0.15
-let u5 = (v(xadc.cn5) - v(xadc.ci5)) / 0.15
-let u6 = (v(xadc.cn6) - v(xadc.ci6)) / 0.15
-linearize clk x s1 s2 s3 s4 s5 s6 u2 u3 u4 u5 u6
+let u2 = (v(xadc.f1) - v(xadc.o1)) / 0.15
+let u3 = (v(xadc.f2) - v(xadc.o2)) / 0.15
+let u4 = (v(xadc.f3) - v(xadc.o3)) / 0.15
+let u5 = (v(xadc.f4) - v(xadc.o4)) / 0.15
+let u6 = (v(xadc.f5) - v(xadc.o5)) / 0.15
+* the preamplifiers' cascodes MK1 and MK2: drain-source voltage through each strobe
+let mka1 = v(xadc.xc1.pn) - v(xadc.xc1.xa)
+let mkb1 = v(xadc.xc1.pp) - v(xadc.xc1.xb)
+let mka2 = v(xadc.xc2.pn) - v(xadc.xc2.xa)
+let mkb2 = v(xadc.xc2.pp) - v(xadc.xc2.xb)
+let mka3 = v(xadc.xc3.pn) - v(xadc.xc3.xa)
+let mkb3 = v(xadc.xc3.pp) - v(xadc.xc3.xb)
+let mka4 = v(xadc.xc4.pn) - v(xadc.xc4.xa)
+let mkb4 = v(xadc.xc4.pp) - v(xadc.xc4.xb)
+let mka5 = v(xadc.xc5.pn) - v(xadc.xc5.xa)
+let mkb5 = v(xadc.xc5.pp) - v(xadc.xc5.xb)
+let mka6 = v(xadc.xc6.pn) - v(xadc.xc6.xa)
+let mkb6 = v(xadc.xc6.pp) - v(xadc.xc6.xb)
+linearize clk x s1 s2 s3 s4 s5 s6 u2 u3 u4 u5 u6 mka1 mkb1 mka2 mkb2 mka3 mkb3 mka4 mkb4 mka5 mkb5 mka6 mkb6
 set wr_singlescale
 set wr_vecnames
-wrdata core_kick.dat clk x s1 s2 s3 s4 s5 s6 u2 u3 u4 u5 u6
+wrdata core_kick.dat clk x s1 s2 s3 s4 s5 s6 u2 u3 u4 u5 u6 mka1 mkb1 mka2 mkb2 mka3 mkb3 mka4 mkb4 mka5 mkb5 mka6 mkb6
 .endc
 .end

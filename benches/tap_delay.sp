@@ -18,7 +18,7 @@ xbias iref vbn vbnc vbp vbpc vdd vss bias_tree
 
 Vck ck0 0 PULSE(0 {vdd} {tclk0} 1n 1n {tper/2 - 1n} {tper})
 Xbck ck0 vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-Xdut clk vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss strobe_delay
+Xdut clk vbn vbp vbpc s1 s2 s3 s4 s5 s6 sdet vdd vss strobe_delay
 
 * loads: the comparators' clock inputs, inputs parked at a mid common mode, plus wire
 Vcp cp 0 {cm + 1m}

@@ -9,7 +9,7 @@ T {MK1 MK2: cascodes on vdd keep the strongARM kick off xa, xb} 40 -450 0 0 0.2 
 T {MA1 MA2: 32 um2 a side, 0.85 mV sigma for the pair} 40 -430 0 0 0.2 0.2 {}
 T {MAT: 2.5 tree units, 12.5 uA at every input common mode} 260 150 0 0 0.2 0.2 {}
 T {M1: wide clocked tail, the pair sets the current} 1160 280 0 0 0.2 0.2 {}
-T {M2 M3: 16 um2 a side, 1.2 mV sigma for the pair} 1160 300 0 0 0.2 0.2 {}
+T {M2 M3: 2 um2 a side, a small gate load for the strobe to pull on pp, pn} 1160 300 0 0 0.2 0.2 {}
 T {M4 to M7: latch, 2 um2 for matching, L = 0.5 for speed} 820 -260 0 0 0.2 0.2 {}
 T {M8 to M11: minimum reset switches} 820 -240 0 0 0.2 0.2 {}
 T {X3 X4: op and on each see one buffer input,} 1500 -200 0 0 0.2 0.2 {}
@@ -208,10 +208,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 100 0 0 {name=M2
-L=1
-W=16
+L=0.5
+W=4
 body=vss
-nf=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -223,10 +223,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 1240 100 0 1 {name=M3
-L=1
-W=16
+L=0.5
+W=4
 body=vss
-nf=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

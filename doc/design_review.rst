@@ -1,8 +1,8 @@
 Design review
 =============
 
-Faults found in the plan (R1 to R9), in the budgets (cases 1 to 4) and in the first landed
-design (L1 to L8). Severity: *high* breaks a locked row, *medium* breaks a row at some corner or
+Faults found in the plan (R1 to R9), in the budgets (cases 1 to 4), in the first landed
+design (L1 to L8) and in the second (L9 to L13). Severity: *high* breaks a locked row, *medium* breaks a row at some corner or
 seed, *low* costs margin or time. The state of each row is that of the run named in the last
 column; open items also stand in signoff/pending.
 
@@ -109,7 +109,8 @@ column; open items also stand in signoff/pending.
        0.89 mV at ss and 5.71 mV at ff (bit 5); 13.15 mV at tt without the comparator filters.
        With trims 2 and 3 on c: 3.08, 1.01 and 5.34 mV (324 to 327 s a corner). The model carries
        each comparator's kick from its step run (up to 8.1 mV at comparator 6's input at tt);
-       zeroed, row 7 reads 30.79 dB against 30.40. Open at ff.
+       zeroed, row 7 reads 30.79 dB against 30.40. With the kick cured inside the comparator
+       and comp_filter gone (L10): 0.39, 0.46 and 0.76 mV at tt, ss and ff. Closed.
    * - Case 4
      - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
      - medium
@@ -182,9 +183,9 @@ column; open items also stand in signoff/pending.
      - A full-scale 1.09 MHz sine reads 29.4 dB against 38.05 dB for an ideal quantizer.
      - high
      - Strobe taps that track the stage delay over corners; comp_filter removed if no longer
-       needed. The filter stays: without it the kicks at the next strobes reach 13.15 mV at x
-       (core_kick, tt). Bit by bit the sine is lost to the chain's bandwidth: the loaded stages
-       take 5.2 to 8.5 ns against the plan's 3 (doc/failures.md).
+       needed. Bit by bit the sine is lost to the chain's bandwidth: the loaded stages take 5.2
+       to 8.5 ns against the plan's 3 (doc/failures.md); comp_filter is gone since (L10), and
+       the stages' speed is L9 and L11.
      - adc_sine (`make sine`) at tt: 30.12 dB against 38.05 dB, bit 6 wrong on 21 of 64
        conversions at any common delay; 29.81 dB with trims 2 and 3 on c (498 s). Open: one attempt (a filter of a quarter the
        load, taps realigned) read 28.57 dB.
@@ -200,3 +201,53 @@ column; open items also stand in signoff/pending.
        segments with the stage outputs saved put it in the stages' static transfer (stage 5's
        input +0.45 against -0.06; doc/failures.md), not the comparators or timing. Open with
        case 1 and L4.
+   * - L9
+     - The 1 MHz sine's loss is bandwidth turned into offset by the folds, not strobe skew: a
+       pole rounds each corner of a folded output by about 0.69 x slope x tau, and the next fold
+       rectifies it into a DC shift that doubles at every later stage.
+     - high
+     - The loaded stage's time constant as the budget, 3 ns at every corner and distance from
+       the fold; taps second (L12).
+     - stage_tau (project row stage_tau, stage 1 as extracted, comp_filter gone): 2.95 to
+       25.82 ns at tt, up to 26.89 at ss and 25.72 at ff, stage 1 near its fold the slowest;
+       about 290 s a corner. Open: no lever tried yet (signoff/pending).
+   * - L10
+     - comp_filter adds a pole of about 5.8 ns before each comparator and loads every stage
+       output; it was there because the strongARM's kick leaked through the preamplifier.
+     - high
+     - The path shown and cured inside the comparator, then comp_filter removed. core_kick saves
+       pp, pn and the cascodes' drain-source voltage through the strobe edge: with M2, M3 at
+       W=16 L=1 the strobe pulled pp 0.66 V down at tt and MK left saturation (doc/failures.md).
+       M2, M3 now W=4 L=0.5 behind the preamplifier's gain; the strobe line on a bias of its own
+       (its gate charge had moved every stage's bias).
+     - core_kick (project row core_kick_x, loaded core, stage 1 as extracted, no comp_filter):
+       0.39, 0.46 and 0.76 mV at x at tt, ss and ff (W=2 L=0.5: 0.28, 0.45, 0.31; W=4 L=1:
+       0.57, 0.51, 1.26), 522 to 901 s a corner on the loaded machine. comp_offset over 30
+       seeds: sign comparator 1.17, 1.05 and 1.64 mV sigma, detector 1.49, 1.51 and 1.44 mV
+       (W=2 L=0.5 read 1.93 mV at ff; doc/comparator.md). Closed.
+   * - L11
+     - A stage's delay depends on its distance from its fold: near it the max cell's positive
+       feedback slows the pre-fold pole by up to 1 / (1 - L); chain_timing's one step mixed the
+       two.
+     - medium
+     - Each stage's step response at 0.5, 1, 2 and at least 5 LSB from its own fold, both
+       sides, at tt, ss and ff.
+     - stage_tau at tt: stage 1 7.49 to 25.82 ns (0.5 LSB the slowest), stage 2 3.99 to 9.19,
+       stage 3 2.95 to 10.77, stage 4 3.58 to 6.14, stage 5 3.08 to 5.49. Stage 1 at 5 LSB:
+       pre-fold 3.6 ns, m 3.2 ns more (289 fF of wiring in the extraction), out 0.6 ns, fref's
+       tail 3.6 ns. Open with L9; the model does not yet take tau as a function of distance.
+   * - L12
+     - The strobe taps follow R x C_MIM x vdd; the stages do not (spacing 5.86 / 8.13 / 4.80 ns
+       at tt / ss / ff).
+     - high
+     - A tap that is a replica of the stage's dominant node, fired at a V/R level.
+     - tap_delay at tt with the line's own bias: 5.70 to 5.80 ns. Open: not yet built
+       (signoff/pending r1_strobe_skew).
+   * - L13
+     - The model's stage pole would be fitted to one step and one sine, not measured.
+     - medium
+     - The model's time constants from L11's steps at each corner through the `model` bench;
+       the agreement limit with the transistor sine fixed before the comparison; transistor
+       sines at ss and ff.
+     - `model`: one pole a stage from one 1 mV step at +137 mV, the comparator's pole now its
+       preamplifier's (pp - pn). Open.

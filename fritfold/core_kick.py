@@ -8,9 +8,11 @@ import numpy as np
 from fritfold.wrdata import read_columns
 
 FULL_SCALE_V = 0.4
-COLUMNS = ("time", "clk", "x", "s1", "s2", "s3", "s4", "s5", "s6", "u2", "u3", "u4", "u5", "u6")
+COLUMNS = ("time", "clk", "x", "s1", "s2", "s3", "s4", "s5", "s6", "u2", "u3", "u4", "u5", "u6",
+           *[f"mk{side}{k}" for k in range(1, 7) for side in "ab"])
 PRE_EDGE_S = 1e-9    # u is read this long before the clock edge, before any decision
 HELD_V = 1e-6        # a cycle counts only when x was held this close since the previous edge
+MK_WINDOW_S = (-0.5e-9, 5e-9)   # the cascodes' drain-source voltage is read over this span of a strobe
 
 
 class CoreKickError(Exception):
@@ -45,6 +47,7 @@ def analyse(w):
     fall = falls(t, w["clk"], half)
     per_k = {k: [] for k in range(2, 7)}
     used = 0
+    mk_min = np.inf
     x = np.asarray(w["x"], float)
     for j in range(1, len(edges)):
         tc, tp = edges[j], edges[j - 1]
@@ -57,11 +60,16 @@ def analyse(w):
             continue                        # the record ends inside this cycle's high phase
         t_end = nxt[0]
         row = {}
-        for k in range(2, 7):
+        for k in range(1, 7):
             s = rises(t, w[f"s{k}"], half)
             s = s[(s > tc) & (s < t_end)]
             if not len(s):
                 raise CoreKickError(f"no strobe {k} in the cycle at {tc * 1e9:.1f} ns")
+            span = (t >= s[0] + MK_WINDOW_S[0]) & (t <= s[0] + MK_WINDOW_S[1])
+            for side in "ab":
+                mk_min = min(mk_min, float(np.min(np.asarray(w[f"mk{side}{k}"], float)[span])))
+            if k == 1:
+                continue
             u = np.asarray(w[f"u{k}"], float)
             row[k] = np.interp(s[0], t, u) - np.interp(tc - PRE_EDGE_S, t, u)
         for k, e in row.items():
@@ -82,6 +90,7 @@ def analyse(w):
     figs["kick_err_x_mv_max"] = worst_x
     figs["kick_err_u_max"] = worst_u
     figs["kick_cycles"] = used
+    figs["mk_vds_min_v"] = mk_min
     return figs
 
 

@@ -11,7 +11,7 @@ COMPARATORS = 6
 TRIMS = 3
 KNOTS_MV = (-48, -36, -24, -16, -12, -8, -4, 0, 4, 8, 12, 16, 24, 36, 48)
 PER_STAGE = ("fold", "prefold_gain", "tau_ns", "t_min", "t_max")
-PER_COMPARATOR = ("offset", "kick", "tap_ns", "tau_filter_ns")
+PER_COMPARATOR = ("offset", "kick", "tap_ns", "tau_preamp_ns")
 PER_TRIM = ("trim_low", "trim_high", "trim_half")
 SINGLE = ("det_offset", "det_tap_ns")
 
@@ -20,7 +20,7 @@ class ModelFileError(Exception):
     pass
 
 
-def ideal(tau_ns=3.0, filter_ns=0.5, taps_ns=None, steps=(2e-3, -3.4e-3, -4.2e-3)):
+def ideal(tau_ns=3.0, preamp_ns=0.5, taps_ns=None, steps=(2e-3, -3.4e-3, -4.2e-3)):
     """An ideal chain: u(k+1) = 2|u(k)| - 1 at V_R, no offsets, rounding or kicks; strobe taps
     at the stage sums; trim k moves its stage by steps[k-1] a code with the half step half a
     step against growth."""
@@ -44,7 +44,7 @@ def ideal(tau_ns=3.0, filter_ns=0.5, taps_ns=None, steps=(2e-3, -3.4e-3, -4.2e-3
         p[("offset", k, 0)] = 0.0
         p[("kick", k, 0)] = 0.0
         p[("tap_ns", k, 0)] = taps_ns[k - 1]
-        p[("tau_filter_ns", k, 0)] = filter_ns
+        p[("tau_preamp_ns", k, 0)] = preamp_ns
     p[("det_offset", 0, 0)] = 0.0
     p[("det_tap_ns", 0, 0)] = 1.0
     for k, step in enumerate(steps, 1):
@@ -71,7 +71,7 @@ def check(p):
     bad = [key for key in need if not math.isfinite(p[key])]
     if bad:
         raise ModelFileError(f"non-finite model parameters: {bad[:5]}")
-    slow = [key for key in need if key[0] in ("tau_ns", "tau_filter_ns") and p[key] <= 0]
+    slow = [key for key in need if key[0] in ("tau_ns", "tau_preamp_ns") and p[key] <= 0]
     if slow:
         raise ModelFileError(f"time constants must be positive: {slow}")
 

@@ -1,5 +1,5 @@
 """The model's parameters from transistor runs at one corner and seed: the loaded core's slow
-ramps (static transfer of every stage, trim steps), one small step of the core (stage and filter
+ramps (static transfer of every stage, trim steps), one small step of the core (stage and preamplifier
 time constants, strobe taps, kicks) and the comparators' offsets at their common modes."""
 import re
 import subprocess
@@ -13,7 +13,7 @@ from fritfold.wrdata import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("bias_tree", "fold_stage1", "fold_stage", "trim_dac1", "trim_dac2", "trim_dac3",
-         "comparator", "comp_filter", "detector", "cal_switch", "strobe_delay")
+         "comparator", "detector", "cal_switch", "strobe_delay")
 
 RAMP_FROM, RAMP_TO, RAMP_RATE = -0.45, 0.45, 20e3     # V, V, V/s
 SETTLE = 1e-6
@@ -140,18 +140,20 @@ def static_deck(vdd, includes):
     return "\n".join(text) + "\n", segments
 
 
-STEP_COLUMNS = ("clk", "d1", "d2", "d3", "d4", "d5", "d6",
-                *[f"z{k}" for k in range(1, 7)], *[f"s{k}" for k in range(1, 7)], "sdet")
+STEP_COLUMNS = ("clk", "d1", "d2", "d3", "d4", "d5", "d6", *[f"z{k}" for k in range(1, 7)],
+                *[f"y{k}" for k in range(1, 7)], *[f"s{k}" for k in range(1, 7)], "sdet")
 
 
 def step_deck(vdd, includes):
     x = [(0, STEP_FROM), (T_STEP, STEP_FROM), (T_STEP + 1e-9, STEP_TO)]
     saves = ["v(clk)", "v(inp)", "v(inn)"] + [f"v(xadc.{n}{k})" for k in range(1, 6) for n in ("o", "f")]
-    saves += [f"v(xadc.{n}{k})" for k in range(1, 7) for n in ("ci", "cn")]
+    saves += [f"v(xadc.xc{k}.{n})" for k in range(1, 7) for n in ("pp", "pn")]
     saves += [f"v(xadc.s{k})" for k in range(1, 7)] + ["v(xadc.sdet)"]
     lets = ["let clk = v(clk)", "let d1 = v(inp) - v(inn)"]
     lets += [f"let d{k + 1} = v(xadc.f{k}) - v(xadc.o{k})" for k in range(1, 6)]
-    lets += [f"let z{k} = v(xadc.ci{k}) - v(xadc.cn{k})" for k in range(1, 7)]
+    lets += ["let z1 = v(inp) - v(inn)"]
+    lets += [f"let z{k + 1} = v(xadc.o{k}) - v(xadc.f{k})" for k in range(1, 6)]
+    lets += [f"let y{k} = v(xadc.xc{k}.pp) - v(xadc.xc{k}.pn)" for k in range(1, 7)]
     lets += [f"let s{k} = v(xadc.s{k})" for k in range(1, 7)] + ["let sdet = v(xadc.sdet)"]
     text = ["* model step: a 1 mV step of the loaded core with the clock low, then one strobe",
             *[f".include {p}" for p in includes], supply(vdd),
@@ -342,9 +344,9 @@ def elmore(t, v, start, end):
 def dynamic_params(w):
     t = w["time"]
     delay = {name: elmore(t, w[name], T_STEP, T_CLOCK - 5e-9)
-             for name in ("d1", "d2", "d3", "d4", "d5", "d6", "z1", "z2", "z3", "z4", "z5", "z6")}
+             for name in (*[f"d{k}" for k in range(1, 7)], *[f"y{k}" for k in range(1, 7)])}
     tau = {k: (delay[f"d{k + 1}"] - delay[f"d{k}"]) * 1e9 for k in range(1, 6)}
-    tau_filter = {k: (delay[f"z{k}"] - delay[f"d{k}"]) * 1e9 for k in range(1, 7)}
+    tau_preamp = {k: (delay[f"y{k}"] - delay[f"d{k}"]) * 1e9 for k in range(1, 7)}
     vdd = float(np.max(w["clk"]))
     t_clk = edge(t, w["clk"], vdd / 2, T_CLOCK - 1e-9)
     taps, kicks = {}, {}
@@ -353,7 +355,7 @@ def dynamic_params(w):
         taps[k] = (ts - t_clk) * 1e9
         kicks[k] = float(np.interp(ts, t, w[f"z{k}"]) - np.interp(T_CLOCK - 1e-9, t, w[f"z{k}"]))
     det_tap = (edge(t, w["sdet"], vdd / 2, T_CLOCK - 1e-9) - t_clk) * 1e9
-    return tau, tau_filter, taps, kicks, det_tap
+    return tau, tau_preamp, taps, kicks, det_tap
 
 
 def edge(t, v, level, after):
@@ -419,7 +421,7 @@ def measure(work, vdd, includes):
     stages, trims, cms = static_params(w, segments)
 
     walls["step"] = ngspice(work, "model_step.sp", step_deck(vdd, includes))
-    tau, tau_filter, taps, kicks, det_tap = dynamic_params(
+    tau, tau_preamp, taps, kicks, det_tap = dynamic_params(
         read_columns(work / "model_step.dat", ("time",) + STEP_COLUMNS, ParamError))
 
     start = time.monotonic()
@@ -442,7 +444,7 @@ def measure(work, vdd, includes):
         p[("offset", k, 0)] = offsets[f"c{k}"]
         p[("kick", k, 0)] = kicks[k]
         p[("tap_ns", k, 0)] = taps[k]
-        p[("tau_filter_ns", k, 0)] = tau_filter[k]
+        p[("tau_preamp_ns", k, 0)] = tau_preamp[k]
     p[("det_offset", 0, 0)] = offsets["det"]
     p[("det_tap_ns", 0, 0)] = det_tap
     for k, t in trims.items():
@@ -467,7 +469,7 @@ def measure(work, vdd, includes):
         figures[f"comparator{k}_offset_mv"] = 1e3 * offsets[f"c{k}"]
         figures[f"comparator{k}_kick_mv"] = 1e3 * kicks[k]
         figures[f"comparator{k}_tap_ns"] = taps[k]
-        figures[f"comparator{k}_filter_tau_ns"] = tau_filter[k]
+        figures[f"comparator{k}_preamp_tau_ns"] = tau_preamp[k]
     figures["detector_offset_mv"] = 1e3 * offsets["det"]
     for k, t in trims.items():
         figures[f"trim{k}_step_low_mv"] = 1e3 * t["low"]

@@ -13,7 +13,7 @@ from fritfold.benchnet import NetlistError, includes
 from fritfold.core_kick import falls, rises
 from fritfold.wrdata import read_columns
 
-CELLS = ("bias_tree", "fold_stage1", "fold_stage", "comparator", "comp_filter", "trim_dac1",
+CELLS = ("bias_tree", "fold_stage1", "fold_stage", "comparator", "trim_dac1",
          "trim_dac2", "cal_switch", "detector", "strobe_delay")
 
 PERIOD_S = 100e-9
@@ -48,7 +48,7 @@ SEARCH_COLUMNS = ("time", "clk", "sdet", "det", "tb1_0", "tb1_1", "tb1_2", "tb1_
 SWEEP_COLUMNS = ("time", "x", "d", "pf")
 DEBUG_NODES = ("xdet.tail", "xdet.dp", "xdet.dn", "xdet.op", "xdet.on", "qd", "qbd",
                "xst1.m", "xst1.f1", "xst1.f2", "xst1.c", "xst1.mr", "p1a", "p1b", "o1", "f1",
-               "inp", "inn", "ci2", "cn2", "s1", "s2")
+               "inp", "inn", "s1", "s2")
 
 
 class BenchError(Exception):
@@ -74,8 +74,8 @@ xbias iref vbn vbnc vbp vbpc vdd 0 bias_tree
 * the chain, its comparators, trims and switches as adc_core connects them
 xst1 inp inn o1 f1 p1a p1b c1 vbn vbnc vbp vbpc vdd 0 fold_stage1
 xst2 f1 o1 o2 f2 p2a p2b c2 vbn vbnc vbp vbpc vdd 0 fold_stage
-xc1 ci1 cn1 s1 vbn q1 qb1 vdd 0 comparator
-xc2 ci2 cn2 s2 vbn q2 qb2 vdd 0 comparator
+xc1 inp inn s1 vbn q1 qb1 vdd 0 comparator
+xc2 o1 f1 s2 vbn q2 qb2 vdd 0 comparator
 xtb10 t1_0 0 0 vdd vdd tb1_0 sky130_fd_sc_hd__buf_1
 xtb11 t1_1 0 0 vdd vdd tb1_1 sky130_fd_sc_hd__buf_1
 xtb12 t1_2 0 0 vdd vdd tb1_2 sky130_fd_sc_hd__buf_1
@@ -90,9 +90,7 @@ xclkbuf clk 0 0 vdd vdd clkb sky130_fd_sc_hd__buf_2
 xdet busb busa sdet qd qbd vdd 0 detector
 xdb qd 0 0 vdd vdd det sky130_fd_sc_hd__buf_1
 xdl qbd 0 0 vdd vdd nc_dl sky130_fd_sc_hd__buf_1
-xdelay clkb vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd 0 strobe_delay
-xf1 inp inn ci1 cn1 0 comp_filter
-xf2 o1 f1 ci2 cn2 0 comp_filter
+xdelay clkb vbn vbp vbpc s1 s2 s3 s4 s5 s6 sdet vdd 0 strobe_delay
 xgb1 q1 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_1
 xgb2 q2 0 0 vdd vdd g2 sky130_fd_sc_hd__buf_1
 xgl1 qb1 0 0 vdd vdd nc_l1 sky130_fd_sc_hd__buf_1

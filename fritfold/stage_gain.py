@@ -34,7 +34,7 @@ OPEN_END = 0.4
 FOLD_SPAN = 3e-4
 MIN_ARM_POINTS = 10
 
-CELLS = ("bias_tree", "fold_stage1", "fold_stage", "trim_dac1", "trim_dac2", "trim_dac3", "comp_filter",
+CELLS = ("bias_tree", "fold_stage1", "fold_stage", "trim_dac1", "trim_dac2", "trim_dac3",
          "comparator")
 CODES = {"c": (1, 0, 0, 0), "a": (0, 0, 0, 0), "b": (1, 1, 1, 1), "d": (1, 0, 0, 0), "e": (1, 0, 0, 0)}
 TRIM3_CODES = {"d": (0, 0, 0, 0), "e": (1, 1, 1, 1)}
@@ -177,18 +177,14 @@ xst1{k} inp{k} inn{k} o1{k} f1{k} p1a{k} p1b{k} c1{k} vbn{k} vbnc{k} vbp{k} vbpc
 xst2{k} f1{k} o1{k} o2{k} f2{k} p2a{k} p2b{k} c2{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
 xtrim1{k} {eight} lo{k} p1a{k} p1b{k} vbp{k} vbpc{k} vdd 0 trim_dac1
 xtrim2{k} {t} lo{k} c1{k} vbp{k} vdd 0 trim_dac2
-xf1{k} inp{k} inn{k} ci1{k} cn1{k} 0 comp_filter
-xc1{k} ci1{k} cn1{k} clk vbn{k} q1{k} qb1{k} vdd 0 comparator
-xf2{k} o1{k} f1{k} ci2{k} cn2{k} 0 comp_filter
-xc2{k} ci2{k} cn2{k} clk vbn{k} q2{k} qb2{k} vdd 0 comparator
+xc1{k} inp{k} inn{k} clk vbn{k} q1{k} qb1{k} vdd 0 comparator
+xc2{k} o1{k} f1{k} clk vbn{k} q2{k} qb2{k} vdd 0 comparator
 """
     if chain:
         text += f"""xst3{k} f2{k} o2{k} o3{k} f3{k} p3a{k} p3b{k} c3{k} vbn{k} vbnc{k} vbp{k} vbpc{k} vdd 0 fold_stage
 xtrim3{k} {t3} lo{k} c2{k} vbp{k} vdd 0 trim_dac3
-xf3{k} o2{k} f2{k} ci3{k} cn3{k} 0 comp_filter
-xc3{k} ci3{k} cn3{k} clk vbn{k} q3{k} qb3{k} vdd 0 comparator
-xf4{k} o3{k} f3{k} ci4{k} cn4{k} 0 comp_filter
-xc4{k} ci4{k} cn4{k} clk vbn{k} q4{k} qb4{k} vdd 0 comparator
+xc3{k} o2{k} f2{k} clk vbn{k} q3{k} qb3{k} vdd 0 comparator
+xc4{k} o3{k} f3{k} clk vbn{k} q4{k} qb4{k} vdd 0 comparator
 """
     return text
 

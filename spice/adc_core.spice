@@ -5,7 +5,7 @@
 * bias and strobe line
 xbias iref vbn vbnc vbp vbpc vdd vss bias_tree
 xclkbuf clk vss vss vdd vdd clkb sky130_fd_sc_hd__buf_2
-xdelay clkb vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss strobe_delay
+xdelay clkb vbn vbp vbpc s1 s2 s3 s4 s5 s6 sdet vdd vss strobe_delay
 * cw_* are estimated wire loads, about 0.1 fF/um of metal 1-2 over an assumed floorplan
 cw_s1 s1 vss 10f
 cw_s2 s2 vss 15f
@@ -40,21 +40,14 @@ cw_p3a p3a vss 5f
 cw_p3b p3b vss 5f
 
 * comparators
-* every input passes the same RC (comp_filter) to keep a comparator's kick off the chain until
-* the comparators down the line have decided, and comparator k+1 takes (out_k, fref_k) unswapped
-* so that g(k+1) = [u(k+1) < 0], as the Gray code wants
-xf1 inp inn ci1 cn1 vss comp_filter
-xf2 o1 f1 ci2 cn2 vss comp_filter
-xf3 o2 f2 ci3 cn3 vss comp_filter
-xf4 o3 f3 ci4 cn4 vss comp_filter
-xf5 o4 f4 ci5 cn5 vss comp_filter
-xf6 o5 f5 ci6 cn6 vss comp_filter
-xc1 ci1 cn1 s1 vbn q1 qb1 vdd vss comparator
-xc2 ci2 cn2 s2 vbn q2 qb2 vdd vss comparator
-xc3 ci3 cn3 s3 vbn q3 qb3 vdd vss comparator
-xc4 ci4 cn4 s4 vbn q4 qb4 vdd vss comparator
-xc5 ci5 cn5 s5 vbn q5 qb5 vdd vss comparator
-xc6 ci6 cn6 s6 vbn q6 qb6 vdd vss comparator
+* comparator k+1 takes (out_k, fref_k) unswapped, so that g(k+1) = [u(k+1) < 0] as the Gray code
+* wants
+xc1 inp inn s1 vbn q1 qb1 vdd vss comparator
+xc2 o1 f1 s2 vbn q2 qb2 vdd vss comparator
+xc3 o2 f2 s3 vbn q3 qb3 vdd vss comparator
+xc4 o3 f3 s4 vbn q4 qb4 vdd vss comparator
+xc5 o4 f4 s5 vbn q5 qb5 vdd vss comparator
+xc6 o5 f5 s6 vbn q6 qb6 vdd vss comparator
 xgb1 q1 vss vss vdd vdd g1 sky130_fd_sc_hd__buf_1
 xgb2 q2 vss vss vdd vdd g2 sky130_fd_sc_hd__buf_1
 xgb3 q3 vss vss vdd vdd g3 sky130_fd_sc_hd__buf_1

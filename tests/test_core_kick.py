@@ -10,9 +10,11 @@ T = 100e-9
 DT = 0.1e-9
 
 
-def synth(kicks, ncyc=4, vdd=1.8, spacing=6e-9, drop_strobe=None):
+def synth(kicks, ncyc=4, vdd=1.8, spacing=6e-9, drop_strobe=None, dips=None):
     """Clock and strobes of the core; kicks = {(cycle, k): du} steps u_k by du at strobe k - 1
-    of that cycle and back at the falling edge. Cycle 0 is the first, which is not measured."""
+    of that cycle and back at the falling edge. Cycle 0 is the first, which is not measured.
+    dips = {(cycle, k, side, delay): v}: comparator k's cascode on that side at v for 0.5 ns from
+    delay after its strobe, 0.5 V elsewhere."""
     t = np.arange(0, (ncyc + 1) * T, DT)
     ph = (t - T / 2) % T
     clk = np.where((t >= T / 2) & (ph < T / 2), vdd, 0.0)
@@ -30,6 +32,15 @@ def synth(kicks, ncyc=4, vdd=1.8, spacing=6e-9, drop_strobe=None):
             t0 = T / 2 + c * T
             u[(t >= t0 + (k - 2) * spacing + 1e-9) & (t < t0 + T / 2)] += du
         w[f"u{k}"] = u
+    for k in range(1, 7):
+        for side in "ab":
+            mk = np.full_like(t, 0.5)
+            for (c, kk, sd, delay), v in (dips or {}).items():
+                if (kk, sd) != (k, side):
+                    continue
+                t0 = T / 2 + c * T + (k - 1) * spacing + 0.5e-9 + delay
+                mk[(t >= t0) & (t < t0 + 0.5e-9)] = v
+            w[f"mk{side}{k}"] = mk
     return w
 
 
@@ -79,6 +90,24 @@ def test_cycle_after_an_input_move_is_left_out():
     f = ck.analyse(w)
     assert f["kick_cycles"] == 2
     assert f["kick_err_x_mv_k3"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_cascode_dip_inside_the_window():
+    f = ck.analyse(synth({}))
+    assert f["mk_vds_min_v"] == pytest.approx(0.5, abs=1e-9)
+    f = ck.analyse(synth({}, dips={(1, 1, "a", 1e-9): 0.08}))
+    assert f["mk_vds_min_v"] == pytest.approx(0.08, abs=1e-9)
+    # the smaller of two dips, in both orders and on either side
+    a = ck.analyse(synth({}, dips={(1, 3, "a", 1e-9): 0.2, (2, 5, "b", 2e-9): 0.05}))
+    b = ck.analyse(synth({}, dips={(1, 3, "b", 1e-9): 0.05, (2, 5, "a", 2e-9): 0.2}))
+    assert a["mk_vds_min_v"] == pytest.approx(0.05, abs=1e-9)
+    assert b["mk_vds_min_v"] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_cascode_dip_outside_the_window_is_left_out():
+    # 20 ns after the strobe, after the window's 5 ns
+    f = ck.analyse(synth({}, dips={(1, 2, "a", 20e-9): 0.01}))
+    assert f["mk_vds_min_v"] == pytest.approx(0.5, abs=1e-9)
 
 
 def test_missing_strobe_fails():

@@ -37,8 +37,8 @@ def edit(p, gains, change, value):
     """One change, in place: straight (every arm a line of its measured gain through its value at
     the fold), gain (every arm's slope at 2 (1 + value/100)), levels (every stage's
     output level at its fold from the parameter set value), zero (offset, kick, det_offset,
-    rounding, or fold:K for stage K's fold), tau, filter (ns, every stage or filter) and taps
-    (ns between taps, comparator 1's kept)."""
+    rounding, or fold:K for stage K's fold), tau, preamp (ns, every stage or comparator
+    preamplifier) and taps (ns between taps, comparator 1's kept)."""
     if change == "straight":
         for (k, side), g in gains.items():
             unit = model_file.V_R / model_file.FULL_SCALE if k == 1 else 1.0
@@ -66,8 +66,8 @@ def edit(p, gains, change, value):
             if key not in p:
                 raise WhatIfError(f"no parameter {key}")
             p[key] = 0.0
-    elif change in ("tau", "filter"):
-        name = "tau_ns" if change == "tau" else "tau_filter_ns"
+    elif change in ("tau", "preamp"):
+        name = "tau_ns" if change == "tau" else "tau_preamp_ns"
         for key in [key for key in p if key[0] == name]:
             p[key] = float(value)
     elif change == "taps":
@@ -107,7 +107,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("runs", nargs="+", help="folders of `model` runs (model_params.txt, command.log)")
     ap.add_argument("--variant", action="append", default=[],
-                    help="comma-separated changes, e.g. gain=0,zero=kick or tau=3,filter=0.5,taps=3")
+                    help="comma-separated changes, e.g. gain=0,zero=kick or tau=3,preamp=0.5,taps=3")
     ap.add_argument("--sines", action="store_true", help="the sines of row 7 as well as the ramp")
     ap.add_argument("--work", default="build/whatif")
     ap.add_argument("--jobs", type=int, default=4)

@@ -27,11 +27,11 @@ module fritfold_model #(
   real t_max [1:5];
   real rounding [1:5][0:NKNOT-1];
 
-  // comparator k decides [v + kick_k > offset_k] at clk + tap_k, v = inp - inn after its filter
+  // comparator k decides [v + kick_k > offset_k] at clk + tap_k, v = inp - inn after its preamplifier's pole
   real offset [1:6];
   real kick [1:6];
   real tap [1:6];
-  real tau_filter [1:6];
+  real tau_preamp [1:6];
   real det_offset;
   real det_tap;
 
@@ -48,8 +48,8 @@ module fritfold_model #(
   real d [1:6];
   real y [1:5];
   real target [1:5];
-  real filtered [1:6];
-  real filtered_before [1:6];
+  real preamp_out [1:6];
+  real preamp_before [1:6];
   real x_strobe;
   real x_before;
   real t_rise;
@@ -81,7 +81,7 @@ module fritfold_model #(
       else if (name == "offset") offset[k] = value;
       else if (name == "kick") kick[k] = value;
       else if (name == "tap_ns") tap[k] = value;
-      else if (name == "tau_filter_ns") tau_filter[k] = value;
+      else if (name == "tau_preamp_ns") tau_preamp[k] = value;
       else if (name == "det_offset") det_offset = value;
       else if (name == "det_tap_ns") det_tap = value;
       else if (name == "trim_low") trim_low[k] = value;
@@ -95,7 +95,7 @@ module fritfold_model #(
   real knot_mv [0:NKNOT-1];
   real decay [1:5];
   real hold_gain [1:5];
-  real filter_gain [1:6];
+  real preamp_step [1:6];
   real shift [1:3];
   real end_value [1:5][0:1];
   real end_slope [1:5][0:1];
@@ -126,7 +126,7 @@ module fritfold_model #(
       decay[k] = $exp(-DT / tau[k]);
       hold_gain[k] = tau[k] / DT * (1.0 - decay[k]);
     end
-    for (k = 1; k <= 6; k++) filter_gain[k] = 1.0 - $exp(-DT / tau_filter[k]);
+    for (k = 1; k <= 6; k++) preamp_step[k] = 1.0 - $exp(-DT / tau_preamp[k]);
   endtask
 
   // stage k: arms are cubics in t inside the swept range and straight beyond it (a cubic's own
@@ -161,9 +161,9 @@ module fritfold_model #(
       d[k+1] = y[k] + (k <= 2 ? shift[k+1] : 0.0);
     end
     for (k = 1; k <= 6; k++) begin
-      filtered_before[k] = filtered[k];
+      preamp_before[k] = preamp_out[k];
       next = k == 1 ? d[1] : -d[k];
-      filtered[k] = first ? next : filtered[k] + (next - filtered[k]) * filter_gain[k];
+      preamp_out[k] = first ? next : preamp_out[k] + (next - preamp_out[k]) * preamp_step[k];
     end
   endtask
 
@@ -173,7 +173,7 @@ module fritfold_model #(
     for (k = 1; k <= 6; k++) begin
       ts = t_rise + tap[k];
       if (pending[k] && $realtime >= ts) begin
-        g[k] = at_strobe(filtered_before[k], filtered[k], ts) + kick[k] > offset[k];
+        g[k] = at_strobe(preamp_before[k], preamp_out[k], ts) + kick[k] > offset[k];
         pending[k] = 1'b0;
         if (k == 1) x_strobe = at_strobe(x_before, x, ts);
       end

@@ -152,6 +152,27 @@ equals x 1 ns before the previous edge (within 1 uV), which leaves out the settl
 | kick_err_x_mv_k2 to kick_err_x_mv_k6 | the same for each comparator |
 | kick_err_u_max | largest e_k in units of V_R |
 | kick_cycles | cycles measured |
+| mk_vds_min_v | least drain-source voltage of any preamplifier cascode (MK1, MK2 of comparators 1 to 6) from 0.5 ns before to 5 ns after its strobe |
+
+The project row core_kick_x holds kick_err_x_mv_max to the plan's 1 mV at tt, ss and ff.
+
+stage_tau runs the core with clk held low (the comparators' preamplifiers load the stages, their
+latches rest) and steps x by a quarter LSB, with 0.5 ns edges, at 0.5, 1, 2 and 5 LSB to either side
+of a fold of each stage: stage 1 at 0, stage 2 at +200 mV, stage 3 at +100 mV, stage 4 at +50 mV
+(3 LSB at most, since a fold of an earlier stage lies 4 LSB away) and stage 5 at +25 mV (1.5 LSB at
+most). Each step has a 200 ns slot, 100 ns to settle and 100 ns after the step, in order of x. With
+d1 = x and d(k+1) = f_k - o_k, a node's centroid delay is the area between its settled value and its
+response over the step's size, and stage k's time constant is that of d(k+1) less that of d(k). A
+node that has not settled in the slot's last 20 ns (5% of its step) or an input off the schedule
+fails the run.
+
+| figure | meaning |
+|---|---|
+| stageK_tau_ns_DS | stage K's time constant at D LSB (0p5 for 0.5) on side S (L below the fold, R above), in ns |
+| stageK_at_lsb_DS | where stage K's input sat in that slot, in LSB of x from its fold as the chain gives it (stages 2 to 5) |
+| stageK_tau_ns_max, stage_tau_ns_max | the largest of a stage, and of all |
+
+The project row stage_tau holds stage_tau_ns_max to the plan's 3 ns at tt, ss and ff.
 
 chain_timing steps x by 1 mV, from +212 to +213 mV, with a 1 ns edge, at trim code 8 and without
 calibration. Because every fold lies on a multiple of 25 mV at x, each stage stays on one arm

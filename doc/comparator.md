@@ -1,7 +1,7 @@
 # Comparator, detector, calibration switch and strobe line: design notes
 
-Sources: the schematics `cells/comparator.sch`, `cells/detector.sch`, `cells/cal_switch.sch`,
-`cells/comp_filter.sch` and `cells/strobe_delay.sch`, each with its symbol; the reason for each
+Sources: the schematics `cells/comparator.sch`, `cells/detector.sch`, `cells/cal_switch.sch` and
+`cells/strobe_delay.sch`, each with its symbol; the reason for each
 device's size is written beside it, and in full in the device tables below. Benches
 comp_offset (fritfold/comp_offset.py: benches/prefold_level.sp, then benches/comp_offset.sp) and
 `benches/tap_delay.sp` (strobe line alone). Figures are from the schematic (xschem netlist,
@@ -16,9 +16,7 @@ junction areas from the kit symbols) except where a run on the drawn stage 1 is 
   (0.56 to 0.73 V over seeds and corners); same sense and timing; NOR SR latch (its internal nodes
   reset to vss).
 - `cal_switch a b en enb outp outn vdd vss`: transmission gates a to outp, b to outn, on at en = 1.
-- `comp_filter inp inn outp outn vss`: an RC between a stage's output pair (or the converter input)
-  and the comparator that decides its bit.
-- `strobe_delay clk vbn vbp s1 s2 s3 s4 s5 s6 sdet vdd vss`: s_k rises (k - 1) segment delays after
+- `strobe_delay clk vbn vbp vbpc s1 s2 s3 s4 s5 s6 sdet vdd vss`: s_k rises (k - 1) segment delays after
   s1; sdet beside s1. The side of the timing capacitors (4.15 um) sets the segment delay.
 
 ## Preamplifier against kickback (revision)
@@ -40,29 +38,51 @@ In the converter the clock never stops; the comp_offset bench times the decision
 clocked strobes. A tail reset switch to vdd removed the effect but moved that seed's offset from
 -2.9 to -4.5 mV, and was dropped.
 
-Figures, `signoff sim signoff/fritfold.toml comp_offset --corner C` (schematic, 30 seeds each):
+Figures, `signoff sim signoff/fritfold.toml comp_offset --corner C --samples 30` (schematic, 30
+seeds each, M2, M3 at W=4 L=0.5; about 5 minutes a corner, 8 at a time):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| sign comparator offset sigma, mV | 1.36 | 1.05 | 1.63 | <= 2 |
-| detector offset sigma, mV (before the lvt pair, 0.5 V) | 0.81 | 0.75 | 0.79 | <= 2 |
-| detector offset sigma, mV (lvt pair, stage 1's pre-fold level) | 1.49 | 1.50 | 1.51 | <= 2 |
-| sign comparator supply, uA (10 MHz) | 14.0 | 11.8 | 17.1 | <= 20 |
-| kickback 5 ns after the strobe, mV (3.3 kohm source) | 0.23 | 0.15 | 0.60 | <= 1 |
-| decision time at 1 mV overdrive, ns | 0.89 | 1.67 | 0.63 | <= 10 at ss |
+| sign comparator offset sigma, mV (1.1 V) | 1.17 | 1.05 | 1.64 | <= 2 |
+| bit comparator offset sigma at 0.68 / 0.98 / 1.28 V, mV | 1.66 / 1.16 / 1.07 | 1.57 / 1.06 / 1.06 | 1.94 / 1.55 / 1.21 | |
+| detector offset sigma, mV (lvt pair, stage 1's pre-fold level) | 1.49 | 1.51 | 1.44 | <= 2 |
+| sign comparator supply, uA (10 MHz) | 15.6 | 14.6 | 16.7 | <= 20 |
+| kickback 5 ns after the strobe, mV (3.3 kohm source) | 0.03 | 0.04 | 0.03 | <= 1 |
+| decision time at 1 mV overdrive, ns (sign; bit at 0.68 V) | 0.67; 0.74 | 1.61; 1.96 | 0.44; 0.53 | <= 10 at ss |
 
-(Largest of the 30 seeds for supply, kickback and decision time.) With a 16 um2 pair the sign
-comparator read 1.86 mV sigma at tt with 30 kohm loads and 1.66 mV with 45 kohm; the 32 um2 pair
-took it to 1.36 mV.
+(Largest of the 30 seeds for supply, kickback and decision time.) With M2, M3 at W=16 L=1 nf=8
+the same bench read 1.00 mV sign sigma at tt and 0.97 mV at 0.68 V; at W=2 L=0.5, 1.45 and 2.22 mV
+at tt and 1.93 and 2.63 mV at ff; at W=4 L=1, 1.06 and 1.32 mV at tt. With a 16 um2 pair the
+sign comparator read 1.86 mV sigma at tt with 30 kohm loads and 1.66 mV with 45 kohm; the 32 um2
+pair took it to 1.36 mV (M2, M3 at 16 um2).
+
+### The kick at the strobe, in the core
+
+core_kick (`signoff sim signoff/fritfold.toml core_kick --corner C`, the loaded core with stage 1
+as extracted, no comp_filter, the strobe line on its own bias) saves pp, pn, xa and xb of every
+comparator. The strobe's tail swing reaches pp and pn through M2, M3's gate capacitance; while pp
+or pn stays above xa or xb, MK1 and MK2 hold the pair's drains and the kick stays off the inputs.
+Least drain-source voltage of MK1, MK2 from 0.5 ns before to 5 ns after a strobe, and the kick at
+x (project row core_kick_x, at most 1 mV):
+
+| M2, M3 | kick at x, tt / ss / ff, mV | MK least Vds, tt / ss / ff, V |
+|---|---|---|
+| W=16 L=1 nf=8 (scratch comparator, 3.3 kohm sources, seed 1) | 0.79 (differential) at tt, 2.1 at ff | -0.01 / - / -0.14 |
+| W=4 L=1 | 0.57 / 0.51 / 1.26 | -0.20 / -0.02 / -0.29 |
+| W=4 L=0.5 (drawn) | 0.39 / 0.46 / 0.76 | -0.10 / 0.07 / -0.28 |
+| W=2 L=0.5 | 0.28 / 0.45 / 0.31 | 0.08 / 0.18 / -0.08 |
+
+The least Vds is comparator 1's at full scale (400 mV of overdrive); comparators 2 to 6 keep
+-0.07 V or more at ff (W=4 L=0.5), and 0.4 to 0.6 V between strobes.
 
 ## Choices
 
 - Each strongARM output drives a kit buffer before its latch gate. A latch gate's input load depends
   on the latch state; driven straight, it made the previous decision win (strong hysteresis, see
   doc/failures.md). The buffers see an input that is at the reset level every cycle.
-- Sign comparator pair: nfet_01v8 W=16 L=1 (16 um2 a side). The kit's Vt mismatch coefficient is
-  3.4 mV um for nfet_01v8 against 5.5 mV um for nfet_01v8_lvt, so the plain device is used; at 0.7 V
-  common mode and ss it still decides (not yet measured over seeds there).
+- Offset: the preamplifier pair MA1, MA2 (32 um2 a side) sets it, and the strongARM behind it
+  counts a sixth. The kit's Vt mismatch coefficient is 3.4 mV um for nfet_01v8 against 5.5 mV um
+  for nfet_01v8_lvt, so the plain device is used.
 - Latches W=4 L=0.5: regeneration slows as 1/L^2; L = 1 left both outputs near mid level for 2 ns.
 - Tail switch W=4 L=0.15: the tail and drains must reach vss soon after the decision so that the
   input kick has died 5 ns after the strobe.
@@ -90,7 +110,7 @@ Comparator (`comparator`, q = 1 when v(inp) > v(inn); common mode 0.7 to 1.2 V f
 | MAT | nfet_01v8 W=2.5 L=2, gate on vbn | tail of 2.5 tree units, 12.5 uA at every input common mode: a resistor tail (res_high_po L=135, about 45 kohm) passed (Vcm - Vgs) / R, three times less at 0.68 V than at 1.28 V, and read 3.5 mV offset sigma at 0.68 V and ff; this tail reads 1.25 mV there (doc/failures.md) |
 | RA1, RA2 | res_high_po W=1 L=135 | loads of about 45 kohm: 5 to 8 uA drops 0.2 to 0.35 V, which the NMOS-input strongARM takes; gain gm RA about 6 (weak inversion), so the strongARM's offset counts a sixth; with the strongARM's input (about 0.12 pF) a 5 ns pole, the same on every bit |
 | M1 | nfet_01v8 W=4 L=0.15 | clocked tail, wide: the pair, not the switch, sets the current at 0.7 V common mode, and tail and drains settle to vss fast after the decision, so the input kick dies within 5 ns |
-| M2, M3 | nfet_01v8 W=16 L=1 nf=8 | strongARM pair behind the preamplifier (pp rises with inp): 16 um2 a side, 1.2 mV sigma for the pair, aiming at 1.5 mV in all |
+| M2, M3 | nfet_01v8 W=4 L=0.5 | strongARM pair behind the preamplifier (pp rises with inp): 2 um2 a side, an eighth of the 16 um2 that pulled pp and pn down 0.66 V at the strobe and let the kick through MK1, MK2 (doc/failures.md); 3.4 mV sigma for the pair, 0.6 mV at the input through the preamplifier's gain of 5.7; 1 um2 (W=2) kicked less (0.31 mV at x at ff against 0.76) but read 1.93 mV sign-comparator sigma at ff, 4 um2 (W=4 L=1) 1.26 mV of kick at ff |
 | M4, M5 | nfet_01v8 W=4 L=0.5 | latch NMOS, 2 um2: 3.4 mV sigma for the pair, divided by the pair's integration gain; regeneration slows as 1/L^2 (L = 1 left op, on near mid level for 2 ns) |
 | M6, M7 | pfet_01v8 W=4 L=0.5 | latch PMOS, 2 um2 for matching |
 | M8 to M11 | pfet_01v8 W=0.42 L=0.15 | reset switches on op, on, dp, dn: minimum, they only precharge within the low phase; the drain resets clear the pair so no decision is remembered |
@@ -118,27 +138,18 @@ Calibration switch (`cal_switch`; a stage's v1/v2 onto the detector bus that thr
 | M1, M3 | nfet_01v8 W=0.84 L=0.15 | minimum length for the least channel charge; about 2 kohm at 0.5 V, small against the 10 to 20 kohm pre-fold loads; they carry the low part of the swing |
 | M2, M4 | pfet_01v8 W=0.84 L=0.15 | carry the top of the swing (0.9 V with the gate at 0); the same size as the NMOS, so their channel charges, of opposite sign, partly cancel at mid level |
 
-Comparator filter (`comp_filter`; every bit, bit 1 included, has one, so the filter's 5 ns pole is
-the same on every bit and the strobe alignment holds). The cascoded preamplifiers do not make it
-unnecessary: in a copy of adc_core without the filters the kicks at the next strobes reach
-13.15 mV at x at tt against 3.75 mV with them (core_kick). Its load slows every stage
-(doc/failures.md, sine near 1 MHz):
-
-| device | size | reason |
-|---|---|---|
-| RFP, RFN | res_high_po W=1 L=30 | 10 kohm: with CF a 5 ns differential pole, short against the 50 ns the signal has before a strobe |
-| CF | cap_mim_m3_1 W=11.2 L=11.2 | 0.25 pF across the comparator's inputs takes the kick charge (some 10 fC differential) as a 40 mV step, by when the comparator has decided, and passes it on to the stage over about 5 ns |
-
 Strobe line (`strobe_delay`; the five segments are drawn once as instance arrays):
 
 | device | size | reason |
 |---|---|---|
 | X0, XT1, XTD | sky130_fd_sc_hd__buf_2 | the line sees one kit-cell edge whatever drives clk; tap buffers with x2 drive for one comparator clk (about 10 fF) plus wire, sub-100 ps edges; the detector strobes at s1's time |
-| MPSka, MPSkb | pfet_01v8 W=8 L=2 | PMOS starve: 2 tree units as one device, since one current is meant; sets the rise current |
-| MNSka, MNSkb | nfet_01v8 W=2 L=2 | NMOS starve, 2 tree units; sets the fall current |
+| MPSka, MPSkb | pfet_01v8 W=8 L=2 | PMOS starve on vbps: 2 tree units as one device, since one current is meant; sets the rise current |
+| MNSka, MNSkb | nfet_01v8 W=2 L=2 | NMOS starve on vbns, 2 tree units; sets the fall current |
+| MLP, MLPC, MLN | pfet_01v8 W=4 L=2, pfet_01v8_lvt W=4 L=1, nfet_01v8 W=1 L=2 | vbns, a copy of the tree's vbn for the line alone (as MP1, MP1C, MN1 of the tree, one unit): the starved gates' charge, switched at every edge, stays off the stages' bias |
+| MLF, MLQ, MLQC | nfet_01v8 W=1 L=2, pfet_01v8 W=4 L=2, pfet_01v8_lvt W=4 L=1, two units each | vbps, a copy of vbp for the line alone (as MN2, MP0, MP0C of the tree) |
 | MPka, MPkb | pfet_01v8 W=0.84 L=0.15 | switch, small, it only steers the starved current; twice the NMOS width for equal drive |
 | MNka, MNkb | nfet_01v8 W=0.42 L=0.15 | switch, minimum |
-| Cka, Ckb | cap_mim_m3_1 W=4.15 L=4.15 | sets the segment delay to the mean stage delay, about 5.9 ns at tt, measured by chain_timing on the chain loaded by the comparators' filters (side 2.3 gave 1.6 ns, 2.95 gave 2.8 ns, 4.4 gave 6.6 ns) |
+| Cka, Ckb | cap_mim_m3_1 W=4.15 L=4.15 | sets the segment delay to the mean stage delay, about 5.9 ns at tt, measured by chain_timing on the chain when comparator filters still loaded it (side 2.3 gave 1.6 ns, 2.95 gave 2.8 ns, 4.4 gave 6.6 ns); tap_delay reads 5.70 to 5.80 ns with the line's own bias |
 | XBk | sky130_fd_sc_hd__buf_1 | restores the edge after the starved ramps, drives the next segment and one tap buffer |
 | XT2 to XT6 | sky130_fd_sc_hd__buf_2 | a buffer for each tap, so tap loads do not load the line |
 

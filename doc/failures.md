@@ -556,3 +556,31 @@ What failed: the model's records bench printed 23 calibration cycles where row 1
 bench counts 22 for the same engine.
 Cause: it added one to the rising edges it had counted from the release of rst_n to cal_done.
 Fix: the count as row 1's bench makes it (22); tests/test_model_run.py holds it.
+
+## The comparator's strobe through its cascodes
+What failed: the kick reached the comparator's inputs through the cascoded preamplifier, so
+comp_filter stayed on every stage output (in a copy of adc_core without it, 13.15 mV at x at tt).
+Cause: one comparator from 3.3 kohm sources, 2 mV apart (scratch bench, schematic, seed 1): at the
+strobe the strongARM's tail falls about 1 V and M2, M3 (W=16 L=1) pull pp and pn down with it,
+0.66 V at tt and 0.81 to 0.88 V at ff; MK1 and MK2 leave saturation (drain-source -0.01 V at tt,
+-0.14 V at ff) and the step reaches xa, xb and the pair's gate-drain overlap: 0.79 mV
+differential and 7 mV common mode at the inputs at tt, 2.1 and 23 mV at ff.
+Fix: M2, M3 at W=4 L=0.5, an eighth of the gate, behind the preamplifier's gain of 5.7. At
+W=2 L=0.5 pp fell only 0.23 V at tt (0.31 to 0.34 V at ff), MK kept 0.32 V (0.20 V at ff), and
+the inputs saw 0.03 mV differential and 0.9 mV common mode at tt, but the sign comparator's offset
+sigma rose to 1.93 mV at ff (limit 2) over 30 seeds; W=4 L=1 kicked 1.26 mV at x at ff in the
+core. W=4 L=0.5 reads 1.64 mV sigma at ff and a kick of at most 0.76 mV at x (doc/comparator.md).
+comp_filter is gone from adc_core.
+
+## The strobe line on the stages' bias
+What failed: with comp_filter out of adc_core and M2, M3 at W=2 L=0.5, core_kick read 9.85 mV at
+x at tt (3.08 mV with the filters).
+Cause: not the comparators. The stage outputs swung 0.05 (stage 1) to 0.45 (stage 5) in u at
+about 20 MHz with every comparator's clock held low, the same to four digits, and stood still with
+the clock stopped or with the strobe line on a bias tree of its own (scratch copies of the
+core_kick deck). The line's ten starved devices hung on the tree's vbn and vbp, and their gate
+charge, switched at every edge, moved the bias of every stage; behind the filters it had read as
+a kick.
+Fix: the strobe line makes its own vbns and vbps from one and two tree units (MLP, MLPC, MLN;
+MLF, MLQ, MLQC). core_kick then read 0.28, 0.45 and 0.31 mV at x at tt, ss and ff (M2, M3 at
+W=2 L=0.5); tap_delay's spacing is unchanged (5.70 to 5.80 ns at tt).

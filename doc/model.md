@@ -1,7 +1,7 @@
 # Real-number model
 
 The model (rtl/model/fritfold_model.sv) is the converter in SystemVerilog with real values: five
-fold stages, six comparators with their input filters and strobe taps, the calibration detector,
+fold stages, six comparators with their preamplifiers' poles and strobe taps, the calibration detector,
 and the product's own engine (rtl/fritfold_logic.sv) in place of a model of it. It runs in Icarus
 under rtl/model/model_tb.sv, which plays the instrument (the calibration levels on ref_sel, then
 ramps and sines through 1 ns edges) and writes every conversion. Rows 6 and 7, their stretch row
@@ -25,8 +25,8 @@ Trim 1 moves f_1 by s_1(code) = (code - 8) times its step below or above code 8,
 step while the half unit is on. Trims 2 and 3 add s_2 and s_3 to d(2) and d(3), the inputs that
 comparators 2 and 3 also see.
 
-Comparator k filters its input (x for k = 1, -d(k) for the others, the core's polarity) through
-its filter's time constant and decides, at clk's rising edge plus its tap delay, whether that
+Comparator k takes its input (x for k = 1, -d(k) for the others, the core's polarity) through
+its preamplifier's pole and decides, at clk's rising edge plus its tap delay, whether that
 value plus its kick exceeds its offset. The detector decides P_k (d(k) - f_k) > its offset for
 the stage that cal_sel selects, at its own tap. Noise is not added: the comparators decide
 without it.
@@ -41,8 +41,8 @@ schematics), and writes them to model_params.txt in its run folder.
 |---|---|
 | arms, fold points, pre-fold gains, rounding | the whole core at DC through a slow ramp of x from -450 to +450 mV at 20 mV/us, clock low, trims at code 8; d(k) and the pre-fold differences of all five stages saved. f_k is the mean of the pre-fold zero crossings on d(k); the arms are fitted beyond ±48 mV of pre-fold difference, over ±200 mV of input for stages 2 to 5 |
 | trim steps and half steps | the same run after the ramp: trim 1 at codes 0 and 15 and at code 8 with the half step, each across stage 1's fold (fold shift on x); trims 2 and 3 at the same settings with x held at +200 and +100 mV (shift of d(2) and d(3)) |
-| stage and filter time constants | a 1 mV step of x from +137 mV, clock low: each node's centroid (Elmore) delay, and tau_k the difference between a stage's output and input. At +137 mV every stage sits at least a quarter of V_R from its fold |
-| strobe taps, kicks | one clock edge 120 ns after that step: each tap's delay from clk, and each comparator's filtered input at its strobe against its value before the edge |
+| stage and preamplifier time constants | a 1 mV step of x from +137 mV, clock low: each node's centroid (Elmore) delay, tau_k the difference between a stage's output and input, and a comparator's the difference between its preamplifier's output (pp - pn) and its input. At +137 mV every stage sits at least a quarter of V_R from its fold |
+| strobe taps, kicks | one clock edge 120 ns after that step: each tap's delay from clk, and each comparator's input at its strobe against its value before the edge |
 | comparator and detector offsets | the comparator cell at the common mode that each stage output has on the ramp (1.1 V for comparator 1) and the detector at stage 1's pre-fold common mode, each with its own bias tree copy, 2 mV then 0.2 mV ramps read at the falling edges |
 
 The kicks come from one input level only, and the detector reads stages 2 and 3 at stage 1's
@@ -80,7 +80,7 @@ parameters changed, and prints DNL, INL, missing codes, trims and range flags (w
 also row 7's SNDRs). A change is one of: `straight=1` (every arm a line of its measured gain
 through its value at the fold), `gain=E` (every arm's slope 2 (1 + E/100), curvature kept),
 `levels=FILE` (every stage's output level at the fold, a0 of both arms, from another parameter
-set), `zero=offset|kick|det_offset|rounding|fold:K+K`, `tau=NS`, `filter=NS`, `taps=NS`.
+set), `zero=offset|kick|det_offset|rounding|fold:K+K`, `tau=NS`, `preamp=NS`, `taps=NS`.
 
 ## Budget rules
 
@@ -114,8 +114,11 @@ seed, and within 0.43 LSB of each other on all but seed 10, whose untrimmed fold
 beyond trim 1's reach (code 0, range flag set): code 31 +0.06 and code 32 +0.63 there. The bin
 below zero is set by the stage errors above except where trim 1 runs out.
 
-Speed (row 7). At tt the model reads 30.40 dB at 0.986 MHz against 37.45 dB for an ideal
-quantizer on the same instants. With every stage at 3 ns, the filters at 0.5 ns and the taps 3 ns
-apart it reads 35.36 dB, at 1 ns 35.18 dB (the static errors then limit it); with 3 ns stages and
-the present taps 27.45 dB, comparator 6 reading the input some 15 ns after comparator 1; with the
-kicks zeroed 30.79 dB.
+Speed (row 7). At tt the model reads 30.81 dB at 0.986 MHz against 37.45 dB for an ideal
+quantizer on the same instants (`signoff sim signoff/fritfold.toml model --corner tt --samples 0`,
+without comp_filter, 139 s); its stages take 3.3 to 4.7 ns and the comparators' preamplifiers 0.9
+to 2.3 ns. With every stage at 3 ns and the taps 3 ns apart it reads 35.2 dB; with 3 ns stages and
+the present taps (5.7 to 5.8 ns apart) 28.8 dB, comparator 6 reading the input some 14 ns after
+comparator 1; with the kicks zeroed 30.8 dB. With the comparator filters (runs of 37a36b7) it read
+30.40 dB, 35.36 dB with 3 ns stages, 0.5 ns filters and 3 ns taps, and 30.79 dB with the kicks
+zeroed.

@@ -339,7 +339,8 @@ The first converter ramps (adc_ramp at tt, run by `signoff sim ... adc_ramp --co
   375 uA (design sum). The stage delay fell from 4.4 to about 3 ns with a comparator as load.
 - **Comparator filters** (comp_filter, in the core): 10 kohm a leg and 0.25 pF across,
   in front of every comparator. With them the stage delay on the loaded chain is 3.2 to 7.4 ns
-  (chain_timing, tt; stage 1 is the fastest), and the strobe spacing was set to 5.9 ns.
+  (chain_timing, tt; stage 1 is the fastest), and the strobe spacing was set to 5.9 ns. They
+  are gone since: the kick is cured inside the comparator (doc/comparator.md).
 
 stage_fold at tt after these changes: corrected fold error -5.24 mV (was -1.77), hysteresis
 0.29 mV, uncorrected -31.7 mV, stage 1 gain error -1.6%, nonlinearity 1.29% of 2 V_R. The ramp at
