@@ -16,7 +16,8 @@ T {XT: a buffer for each tap, so taps do not load the line} 860 -100 0 0 0.2 0.2
 T {vbns, vbps: the tree's vbn and vbp copied for the line alone,} -600 360 0 0 0.2 0.2 {}
 T {so the starved gates' kicks stay off the stages' bias} -600 380 0 0 0.2 0.2 {}
 T {MLP MLPC MLN: as MP1 MP1C MN1 of the tree, one unit} -600 720 0 0 0.2 0.2 {}
-T {MLF MLQ MLQC: as MN2 MP0 MP0C of the tree, two units} -600 740 0 0 0.2 0.2 {}
+T {MLF MLQ: as MN2 MP0 of the tree, two units; MLQ a plain diode:} -600 740 0 0 0.2 0.2 {}
+T {with MP0C's cascode it held ngspice to steps of tens of ps} -600 760 0 0 0.2 0.2 {}
 N -640 0 -540 0 {lab=clk}
 N -460 0 -380 0 {lab=n0}
 N -380 -120 -380 0 {lab=n0}
@@ -69,7 +70,7 @@ N -480 610 -480 630 {lab=vbns}
 N -520 660 -540 660 {lab=vbns}
 N -540 660 -540 610 {lab=vbns}
 N -540 610 -480 610 {lab=vbns}
-N -230 490 -230 530 {lab=lp2}
+N -230 490 -230 590 {lab=vbps}
 N -230 590 -230 610 {lab=vbps}
 N -230 610 -230 630 {lab=vbps}
 N -270 460 -290 460 {lab=vbps}
@@ -306,21 +307,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -250 560 0 0 {name=MLQC
-L=1
-W=4
-body=vdd
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
 C {sky130_fd_pr/nfet3_01v8.sym} -250 660 0 0 {name=MLF
 L=2
 W=1
@@ -342,7 +328,6 @@ C {lab_pin.sym} -520 560 0 0 {name=l24 sig_type=std_logic lab=vbpc}
 C {lab_wire.sym} -480 610 0 1 {name=l25 sig_type=std_logic lab=vbns}
 C {lab_pin.sym} -480 690 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -230 430 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -270 560 0 0 {name=l28 sig_type=std_logic lab=vbpc}
 C {lab_wire.sym} -230 610 0 1 {name=l29 sig_type=std_logic lab=vbps}
 C {lab_pin.sym} -270 660 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -230 690 0 1 {name=l31 sig_type=std_logic lab=vss}

@@ -110,7 +110,7 @@ column; open items also stand in signoff/pending.
        With trims 2 and 3 on c: 3.08, 1.01 and 5.34 mV (324 to 327 s a corner). The model carries
        each comparator's kick from its step run (up to 8.1 mV at comparator 6's input at tt);
        zeroed, row 7 reads 30.79 dB against 30.40. With the kick cured inside the comparator
-       and comp_filter gone (L10): 0.39, 0.46 and 0.76 mV at tt, ss and ff. Closed.
+       and comp_filter gone (L10): 0.41, 0.46 and 0.68 mV at tt, ss and ff. Closed.
    * - Case 4
      - A model stage with delay but no bandwidth passes SNDR rows with stages too slow.
      - medium
@@ -221,8 +221,8 @@ column; open items also stand in signoff/pending.
        M2, M3 now W=4 L=0.5 behind the preamplifier's gain; the strobe line on a bias of its own
        (its gate charge had moved every stage's bias).
      - core_kick (project row core_kick_x, loaded core, stage 1 as extracted, no comp_filter):
-       0.39, 0.46 and 0.76 mV at x at tt, ss and ff (W=2 L=0.5: 0.28, 0.45, 0.31; W=4 L=1:
-       0.57, 0.51, 1.26), 522 to 901 s a corner on the loaded machine. comp_offset over 30
+       0.41, 0.46 and 0.68 mV at x at tt, ss and ff (W=2 L=0.5: 0.28, 0.45, 0.31; W=4 L=1:
+       0.57, 0.51, 1.26), 259 to 279 s a corner. comp_offset over 30
        seeds: sign comparator 1.17, 1.05 and 1.64 mV sigma, detector 1.49, 1.51 and 1.44 mV
        (W=2 L=0.5 read 1.93 mV at ff; doc/comparator.md). Closed.
    * - L11
@@ -249,5 +249,5 @@ column; open items also stand in signoff/pending.
      - The model's time constants from L11's steps at each corner through the `model` bench;
        the agreement limit with the transistor sine fixed before the comparison; transistor
        sines at ss and ff.
-     - `model`: one pole a stage from one 1 mV step at +137 mV, the comparator's pole now its
-       preamplifier's (pp - pn). Open.
+     - `model`: one pole a stage fitted to one 1 mV step at +137 mV (5.8, 3.9, 3.7, 3.8, 3.0 ns
+       at tt), the comparator's pole now its preamplifier's (pp - pn, 0.5 to 1.1 ns). Open.

@@ -7,6 +7,8 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
+from scipy.signal import lfilter
 
 from fritfold import model_file
 from fritfold.wrdata import read_columns
@@ -330,23 +332,49 @@ def static_params(w, segments):
     return stages, trims, cms
 
 
-def elmore(t, v, start, end):
-    """Centroid delay of a step response: the area between the settled value and the waveform,
-    over the step's size, from the step's start."""
+FIT_DT = 0.02e-9
+FIT_TAU = (0.01e-9, 50e-9)
+
+
+def settled_step(t, v, start, end, grid):
+    """A node's step response on the grid, 0 before the step and 1 where it has settled."""
     before = float(np.interp(start - 1e-9, t, v))
     after = float(np.interp(end, t, v))
     if abs(after - before) < 1e-5:
         raise ParamError("a node did not move with the step")
-    sel = (t >= start) & (t <= end)
-    return float(np.trapezoid((after - v[sel]) / (after - before), t[sel]))
+    return (np.interp(grid, t, v) - before) / (after - before)
+
+
+def one_pole(u, tau):
+    k = np.exp(-FIT_DT / tau)
+    return lfilter([1 - k], [1, -k], u)
+
+
+def pole_fit(t, v_in, v_out, start, end):
+    """Time constant of the one pole that best takes the input's step response to the output's
+    (least squares): the slow tails that both nodes share cancel, as they do not in a difference
+    of centroid delays."""
+    grid = np.arange(start - 1e-9, end, FIT_DT)
+    u = settled_step(t, v_in, start, end, grid)
+    y = settled_step(t, v_out, start, end, grid)
+
+    def err(log_tau):
+        return float(np.sum((one_pole(u, np.exp(log_tau)) - y) ** 2))
+
+    lo, hi = np.log(FIT_TAU[0]), np.log(FIT_TAU[1])
+    coarse = np.linspace(lo, hi, 61)
+    best = int(np.argmin([err(x) for x in coarse]))
+    step = coarse[1] - coarse[0]
+    res = minimize_scalar(err, bounds=(max(lo, coarse[best] - step), min(hi, coarse[best] + step)),
+                          method="bounded", options={"xatol": 1e-4})
+    return float(np.exp(res.x))
 
 
 def dynamic_params(w):
     t = w["time"]
-    delay = {name: elmore(t, w[name], T_STEP, T_CLOCK - 5e-9)
-             for name in (*[f"d{k}" for k in range(1, 7)], *[f"y{k}" for k in range(1, 7)])}
-    tau = {k: (delay[f"d{k + 1}"] - delay[f"d{k}"]) * 1e9 for k in range(1, 6)}
-    tau_preamp = {k: (delay[f"y{k}"] - delay[f"d{k}"]) * 1e9 for k in range(1, 7)}
+    span = (T_STEP, T_CLOCK - 5e-9)
+    tau = {k: pole_fit(t, w[f"d{k}"], w[f"d{k + 1}"], *span) * 1e9 for k in range(1, 6)}
+    tau_preamp = {k: pole_fit(t, w[f"d{k}"], w[f"y{k}"], *span) * 1e9 for k in range(1, 7)}
     vdd = float(np.max(w["clk"]))
     t_clk = edge(t, w["clk"], vdd / 2, T_CLOCK - 1e-9)
     taps, kicks = {}, {}

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from fritfold import model_file
-from fritfold.model_params import (ParamError, elmore, first_one, fold_point, line_levels,
+from fritfold.model_params import (ParamError, pole_fit, first_one, fold_point, line_levels,
                                    stage_params, static_schedule)
 
 
@@ -64,25 +64,47 @@ def test_an_inverted_stage_fails():
         stage_params(d, -v_stage(d), p)
 
 
-def test_elmore_of_a_first_order_step():
-    t = np.linspace(0, 200e-9, 20001)
-    v = np.where(t < 10e-9, 0.0, 1 - np.exp(-(t - 10e-9) / 6e-9))
-    assert elmore(t, v, 10e-9, 150e-9) == pytest.approx(6e-9, rel=1e-3)
-    assert elmore(t, -v, 10e-9, 150e-9) == pytest.approx(6e-9, rel=1e-3)
+def first_order(t, tau, t0=10e-9, edge=1e-9):
+    """A 1 ns ramp from t0 and its response through one pole of tau."""
+    ramp = np.clip((t - t0) / edge, 0.0, 1.0)
+    s = np.clip(t - t0, 0.0, None)
+    late = np.clip(t - t0 - edge, 0.0, None)
+    out = (s - tau * (1 - np.exp(-s / tau)) - (late - tau * (1 - np.exp(-late / tau)))) / edge
+    return ramp, out
 
 
-def test_elmore_of_two_poles_adds():
-    t = np.linspace(0, 300e-9, 30001)
-    a, b = 3e-9, 7e-9
-    s = t - 10e-9
-    v = np.where(s < 0, 0.0, 1 - (a * np.exp(-s / a) - b * np.exp(-s / b)) / (a - b))
-    assert elmore(t, v, 10e-9, 290e-9) == pytest.approx(10e-9, rel=2e-3)
+def test_pole_fit_of_a_known_pole():
+    t = np.linspace(0, 200e-9, 40001)
+    for tau in (1e-9, 3e-9, 6e-9):
+        u, y = first_order(t, tau)
+        assert pole_fit(t, u, y, 10e-9, 125e-9) == pytest.approx(tau, rel=0.02)
 
 
-def test_elmore_of_a_node_that_does_not_move_fails():
+def test_pole_fit_ignores_gain_and_sign():
+    t = np.linspace(0, 200e-9, 40001)
+    u, y = first_order(t, 3e-9)
+    assert pole_fit(t, 0.001 * u, -0.002 * y, 10e-9, 125e-9) == pytest.approx(3e-9, rel=0.02)
+
+
+def test_pole_fit_cancels_a_shared_slow_tail():
+    t = np.linspace(0, 300e-9, 60001)
+    _, slow = first_order(t, 20e-9)
+    u = 0.8 * first_order(t, 0.2e-9)[1] + 0.2 * slow
+    y = 0.8 * first_order(t, 2.2e-9)[1] + 0.2 * first_order(t, 22e-9)[1]
+    assert pole_fit(t, u, y, 10e-9, 250e-9) == pytest.approx(2e-9, rel=0.15)
+
+
+def test_pole_fit_of_swapped_nodes_is_the_least_pole():
+    t = np.linspace(0, 200e-9, 40001)
+    u, y = first_order(t, 3e-9)
+    assert pole_fit(t, y, u, 10e-9, 125e-9) < 0.1e-9
+
+
+def test_pole_fit_of_a_node_that_does_not_move_fails():
     t = np.linspace(0, 200e-9, 2001)
+    u, _ = first_order(t, 3e-9)
     with pytest.raises(ParamError):
-        elmore(t, np.zeros_like(t), 10e-9, 150e-9)
+        pole_fit(t, u, np.zeros_like(t), 10e-9, 125e-9)
 
 
 def comparator_waves(thresholds, start, step, cycles, t_mid=50.5e-9, tper=100e-9):

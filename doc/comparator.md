@@ -59,7 +59,7 @@ pair took it to 1.36 mV (M2, M3 at 16 um2).
 ### The kick at the strobe, in the core
 
 core_kick (`signoff sim signoff/fritfold.toml core_kick --corner C`, the loaded core with stage 1
-as extracted, no comp_filter, the strobe line on its own bias) saves pp, pn, xa and xb of every
+as extracted, no comp_filter, the strobe line on its own bias; 259 to 279 s a corner) saves pp, pn, xa and xb of every
 comparator. The strobe's tail swing reaches pp and pn through M2, M3's gate capacitance; while pp
 or pn stays above xa or xb, MK1 and MK2 hold the pair's drains and the kick stays off the inputs.
 Least drain-source voltage of MK1, MK2 from 0.5 ns before to 5 ns after a strobe, and the kick at
@@ -69,7 +69,8 @@ x (project row core_kick_x, at most 1 mV):
 |---|---|---|
 | W=16 L=1 nf=8 (scratch comparator, 3.3 kohm sources, seed 1) | 0.79 (differential) at tt, 2.1 at ff | -0.01 / - / -0.14 |
 | W=4 L=1 | 0.57 / 0.51 / 1.26 | -0.20 / -0.02 / -0.29 |
-| W=4 L=0.5 (drawn) | 0.39 / 0.46 / 0.76 | -0.10 / 0.07 / -0.28 |
+| W=4 L=0.5 (drawn) | 0.41 / 0.46 / 0.68 | -0.10 / 0.07 / -0.28 |
+| W=4 L=0.5, vbps from a cascoded diode | 0.39 / 0.46 / 0.76 | -0.10 / 0.07 / -0.28 |
 | W=2 L=0.5 | 0.28 / 0.45 / 0.31 | 0.08 / 0.18 / -0.08 |
 
 The least Vds is comparator 1's at full scale (400 mV of overdrive); comparators 2 to 6 keep
@@ -110,7 +111,7 @@ Comparator (`comparator`, q = 1 when v(inp) > v(inn); common mode 0.7 to 1.2 V f
 | MAT | nfet_01v8 W=2.5 L=2, gate on vbn | tail of 2.5 tree units, 12.5 uA at every input common mode: a resistor tail (res_high_po L=135, about 45 kohm) passed (Vcm - Vgs) / R, three times less at 0.68 V than at 1.28 V, and read 3.5 mV offset sigma at 0.68 V and ff; this tail reads 1.25 mV there (doc/failures.md) |
 | RA1, RA2 | res_high_po W=1 L=135 | loads of about 45 kohm: 5 to 8 uA drops 0.2 to 0.35 V, which the NMOS-input strongARM takes; gain gm RA about 6 (weak inversion), so the strongARM's offset counts a sixth; with the strongARM's input (about 0.12 pF) a 5 ns pole, the same on every bit |
 | M1 | nfet_01v8 W=4 L=0.15 | clocked tail, wide: the pair, not the switch, sets the current at 0.7 V common mode, and tail and drains settle to vss fast after the decision, so the input kick dies within 5 ns |
-| M2, M3 | nfet_01v8 W=4 L=0.5 | strongARM pair behind the preamplifier (pp rises with inp): 2 um2 a side, an eighth of the 16 um2 that pulled pp and pn down 0.66 V at the strobe and let the kick through MK1, MK2 (doc/failures.md); 3.4 mV sigma for the pair, 0.6 mV at the input through the preamplifier's gain of 5.7; 1 um2 (W=2) kicked less (0.31 mV at x at ff against 0.76) but read 1.93 mV sign-comparator sigma at ff, 4 um2 (W=4 L=1) 1.26 mV of kick at ff |
+| M2, M3 | nfet_01v8 W=4 L=0.5 | strongARM pair behind the preamplifier (pp rises with inp): 2 um2 a side, an eighth of the 16 um2 that pulled pp and pn down 0.66 V at the strobe and let the kick through MK1, MK2 (doc/failures.md); 3.4 mV sigma for the pair, 0.6 mV at the input through the preamplifier's gain of 5.7; 1 um2 (W=2) kicked less (0.31 mV at x at ff against 0.68) but read 1.93 mV sign-comparator sigma at ff, 4 um2 (W=4 L=1) 1.26 mV of kick at ff |
 | M4, M5 | nfet_01v8 W=4 L=0.5 | latch NMOS, 2 um2: 3.4 mV sigma for the pair, divided by the pair's integration gain; regeneration slows as 1/L^2 (L = 1 left op, on near mid level for 2 ns) |
 | M6, M7 | pfet_01v8 W=4 L=0.5 | latch PMOS, 2 um2 for matching |
 | M8 to M11 | pfet_01v8 W=0.42 L=0.15 | reset switches on op, on, dp, dn: minimum, they only precharge within the low phase; the drain resets clear the pair so no decision is remembered |
@@ -146,10 +147,10 @@ Strobe line (`strobe_delay`; the five segments are drawn once as instance arrays
 | MPSka, MPSkb | pfet_01v8 W=8 L=2 | PMOS starve on vbps: 2 tree units as one device, since one current is meant; sets the rise current |
 | MNSka, MNSkb | nfet_01v8 W=2 L=2 | NMOS starve on vbns, 2 tree units; sets the fall current |
 | MLP, MLPC, MLN | pfet_01v8 W=4 L=2, pfet_01v8_lvt W=4 L=1, nfet_01v8 W=1 L=2 | vbns, a copy of the tree's vbn for the line alone (as MP1, MP1C, MN1 of the tree, one unit): the starved gates' charge, switched at every edge, stays off the stages' bias |
-| MLF, MLQ, MLQC | nfet_01v8 W=1 L=2, pfet_01v8 W=4 L=2, pfet_01v8_lvt W=4 L=1, two units each | vbps, a copy of vbp for the line alone (as MN2, MP0, MP0C of the tree) |
+| MLF, MLQ | nfet_01v8 W=1 L=2, pfet_01v8 W=4 L=2, two units each | vbps, a copy of vbp for the line alone (as MN2 and MP0 of the tree); MLQ is a plain diode: with a cascode like the tree's MP0C the converter's decks ran at steps of tens of picoseconds and their operating point failed (doc/failures.md) |
 | MPka, MPkb | pfet_01v8 W=0.84 L=0.15 | switch, small, it only steers the starved current; twice the NMOS width for equal drive |
 | MNka, MNkb | nfet_01v8 W=0.42 L=0.15 | switch, minimum |
-| Cka, Ckb | cap_mim_m3_1 W=4.15 L=4.15 | sets the segment delay to the mean stage delay, about 5.9 ns at tt, measured by chain_timing on the chain when comparator filters still loaded it (side 2.3 gave 1.6 ns, 2.95 gave 2.8 ns, 4.4 gave 6.6 ns); tap_delay reads 5.70 to 5.80 ns with the line's own bias |
+| Cka, Ckb | cap_mim_m3_1 W=4.15 L=4.15 | sets the segment delay to the mean stage delay, about 5.9 ns at tt, measured by chain_timing on the chain when comparator filters still loaded it (side 2.3 gave 1.6 ns, 2.95 gave 2.8 ns, 4.4 gave 6.6 ns); tap_delay reads 5.74 to 5.85 ns at tt with the line's own bias (MLQ a plain diode) |
 | XBk | sky130_fd_sc_hd__buf_1 | restores the edge after the starved ramps, drives the next segment and one tap buffer |
 | XT2 to XT6 | sky130_fd_sc_hd__buf_2 | a buffer for each tap, so tap loads do not load the line |
 

@@ -569,7 +569,7 @@ Fix: M2, M3 at W=4 L=0.5, an eighth of the gate, behind the preamplifier's gain 
 W=2 L=0.5 pp fell only 0.23 V at tt (0.31 to 0.34 V at ff), MK kept 0.32 V (0.20 V at ff), and
 the inputs saw 0.03 mV differential and 0.9 mV common mode at tt, but the sign comparator's offset
 sigma rose to 1.93 mV at ff (limit 2) over 30 seeds; W=4 L=1 kicked 1.26 mV at x at ff in the
-core. W=4 L=0.5 reads 1.64 mV sigma at ff and a kick of at most 0.76 mV at x (doc/comparator.md).
+core. W=4 L=0.5 reads 1.64 mV sigma at ff and a kick of at most 0.68 mV at x (doc/comparator.md).
 comp_filter is gone from adc_core.
 
 ## The strobe line on the stages' bias
@@ -584,3 +584,28 @@ a kick.
 Fix: the strobe line makes its own vbns and vbps from one and two tree units (MLP, MLPC, MLN;
 MLF, MLQ, MLQC). core_kick then read 0.28, 0.45 and 0.31 mV at x at tt, ss and ff (M2, M3 at
 W=2 L=0.5); tap_delay's spacing is unchanged (5.70 to 5.80 ns at tt).
+
+## The strobe line's cascoded diode
+What failed: the whole sign-off run after the strobe line took its own bias: adc_cal and adc_power
+did not finish within 30 minutes at any corner, and adc_ramp, adc_ramp_20m and model_agree stopped
+at their first operating point (gmin and source stepping failed, then too many analog and
+event-driven alternations, iref at 2452 V).
+Cause: vbps came from a diode MLQ with a cascode MLQC on vbpc, as the tree's MP0 and MP0C. In the
+line, where vbps carries only the ten starved gates, ngspice held every step to tens of
+picoseconds (a microsecond of the calibration deck took over 15 minutes against 77 s before; with
+an ideal 2 pF on vbns and vbps as well), and with signoff's spiceinit (ngbehavior hsa) the
+operating point at -396.9 mV failed. The line with the tree's bias, or with MLQ a plain diode,
+ran a microsecond in 73 to 101 s and found its operating point at once (scratch copies of the
+sign-off decks).
+Fix: MLQ a plain diode (MLQC removed); vbns keeps its cascoded source MLP, MLPC. tap_delay at
+tt: spacing 5.74 to 5.85 ns; core_kick 0.41, 0.46 and 0.68 mV at x at tt, ss and ff.
+
+## The model's time constants from centroid delays
+What failed: the `model` bench at ss stopped on 10 of 30 seeds: "time constants must be positive"
+(stage 5, and the preamplifiers of comparators 3 and 4).
+Cause: a stage's time constant was the difference of the centroid delays of its output and its
+input. fref's slow tail rides on both, scaled differently, and with the comparator filters gone the
+preamplifier's own pole (about 1 ns) is smaller than that error: on seed 6 stage 5 read -0.54 ns.
+Fix: the one pole that best takes the input's step response to the output's, by least squares
+(fritfold/model_params.py, pole_fit); the shared tail cancels. At tt stage 1 reads 5.8 ns, against
+3.8 ns from the centroids.

@@ -41,7 +41,7 @@ schematics), and writes them to model_params.txt in its run folder.
 |---|---|
 | arms, fold points, pre-fold gains, rounding | the whole core at DC through a slow ramp of x from -450 to +450 mV at 20 mV/us, clock low, trims at code 8; d(k) and the pre-fold differences of all five stages saved. f_k is the mean of the pre-fold zero crossings on d(k); the arms are fitted beyond ±48 mV of pre-fold difference, over ±200 mV of input for stages 2 to 5 |
 | trim steps and half steps | the same run after the ramp: trim 1 at codes 0 and 15 and at code 8 with the half step, each across stage 1's fold (fold shift on x); trims 2 and 3 at the same settings with x held at +200 and +100 mV (shift of d(2) and d(3)) |
-| stage and preamplifier time constants | a 1 mV step of x from +137 mV, clock low: each node's centroid (Elmore) delay, tau_k the difference between a stage's output and input, and a comparator's the difference between its preamplifier's output (pp - pn) and its input. At +137 mV every stage sits at least a quarter of V_R from its fold |
+| stage and preamplifier time constants | a 1 mV step of x from +137 mV, clock low: tau_k is the time constant of the one pole that best takes the step response of a stage's input d(k) to that of its output d(k+1) (least squares over 115 ns, each response scaled to its settled step), and a comparator's the same from its input to its preamplifier's output (pp - pn). Slow tails that input and output share (fref's) cancel in the fit; a difference of centroid delays did not cancel them and went negative on 10 of 30 seeds at ss once the comparator filters were gone. At +137 mV every stage sits at least a quarter of V_R from its fold |
 | strobe taps, kicks | one clock edge 120 ns after that step: each tap's delay from clk, and each comparator's input at its strobe against its value before the edge |
 | comparator and detector offsets | the comparator cell at the common mode that each stage output has on the ramp (1.1 V for comparator 1) and the detector at stage 1's pre-fold common mode, each with its own bias tree copy, 2 mV then 0.2 mV ramps read at the falling edges |
 
@@ -114,11 +114,11 @@ seed, and within 0.43 LSB of each other on all but seed 10, whose untrimmed fold
 beyond trim 1's reach (code 0, range flag set): code 31 +0.06 and code 32 +0.63 there. The bin
 below zero is set by the stage errors above except where trim 1 runs out.
 
-Speed (row 7). At tt the model reads 30.81 dB at 0.986 MHz against 37.45 dB for an ideal
+Speed (row 7). At tt the model reads 30.75 dB at 0.986 MHz against 37.45 dB for an ideal
 quantizer on the same instants (`signoff sim signoff/fritfold.toml model --corner tt --samples 0`,
-without comp_filter, 139 s); its stages take 3.3 to 4.7 ns and the comparators' preamplifiers 0.9
-to 2.3 ns. With every stage at 3 ns and the taps 3 ns apart it reads 35.2 dB; with 3 ns stages and
-the present taps (5.7 to 5.8 ns apart) 28.8 dB, comparator 6 reading the input some 14 ns after
-comparator 1; with the kicks zeroed 30.8 dB. With the comparator filters (runs of 37a36b7) it read
-30.40 dB, 35.36 dB with 3 ns stages, 0.5 ns filters and 3 ns taps, and 30.79 dB with the kicks
-zeroed.
+without comp_filter, 155 s); its stages take 5.8, 3.9, 3.7, 3.8 and 3.0 ns and the comparators'
+preamplifiers 0.5 to 1.1 ns. With every stage at 3 ns and the taps 3 ns apart it reads 35.2 dB;
+with 3 ns stages and the present taps (5.7 to 5.8 ns apart) 29.1 dB, comparator 6 reading the
+input some 14 ns after comparator 1; with the kicks zeroed 30.9 dB. With the comparator filters
+(runs of 37a36b7) it read 30.40 dB, 35.36 dB with 3 ns stages, 0.5 ns filters and 3 ns taps, and
+30.79 dB with the kicks zeroed.
