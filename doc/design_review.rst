@@ -210,7 +210,9 @@ column; open items also stand in signoff/pending.
        the fold; taps second (L12).
      - stage_tau (project row stage_tau, stage 1 as extracted, comp_filter gone): 2.95 to
        25.82 ns at tt, up to 26.89 at ss and 25.72 at ff, stage 1 near its fold the slowest;
-       about 290 s a corner. Open: no lever tried yet (signoff/pending).
+       534 to 607 s a corner in CI. adc_sine (`make sine`) at tt without comp_filter: 31.92 dB
+       against 38.05 (29.81 with the filters), the model 28.80 dB on the same instants. Open:
+       attempt 1 recorded in doc/failures.md (signoff/pending).
    * - L10
      - comp_filter adds a pole of about 5.8 ns before each comparator and loads every stage
        output; it was there because the strongARM's kick leaked through the preamplifier.
@@ -222,7 +224,7 @@ column; open items also stand in signoff/pending.
        (its gate charge had moved every stage's bias).
      - core_kick (project row core_kick_x, loaded core, stage 1 as extracted, no comp_filter):
        0.41, 0.46 and 0.68 mV at x at tt, ss and ff (W=2 L=0.5: 0.28, 0.45, 0.31; W=4 L=1:
-       0.57, 0.51, 1.26), 259 to 279 s a corner. comp_offset over 30
+       0.57, 0.51, 1.26), 259 to 314 s a corner. comp_offset over 30
        seeds: sign comparator 1.17, 1.05 and 1.64 mV sigma, detector 1.49, 1.51 and 1.44 mV
        (W=2 L=0.5 read 1.93 mV at ff; doc/comparator.md). Closed.
    * - L11

@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit 37a36b7 on a clean clone (2026-12-24, .ci/run with an empty HOME, 61 minutes on 8 cores with the two configurations in turn: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 241 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit 3e5b33a on a clean clone (2026-12-25, .ci/run with an empty HOME, 61 minutes on 8 cores: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 258 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -36,17 +36,17 @@ From the whole run of commit 37a36b7 on a clean clone (2026-12-24, .ci/run with 
 | ramp_nonmonotonic | 0 | <= 0 | tt | schematic | met |
 | ramp_code_error | 1 | <= 1 | tt | schematic | met |
 | missing_codes | 0 | <= 0 | tt | schematic | met |
-| stage1_fold_error | 4.486 | >= -5 and <= 5 | ss sample 10 | configured | met |
+| stage1_fold_error | 4.477 | >= -5 and <= 5 | ss sample 10 | configured | met |
 | maxcell_error | 5.844 | <= 8 | ff | configured | met |
 | maxcell_hysteresis | 1.231 | <= 2 | ss | configured | met |
 | power | 4.7 | <= 5 | tt | schematic | met |
-| sign_comparator_offset | 1.265 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
+| sign_comparator_offset | 1.635 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
 | detector_offset | 1.506 | sigma <= 2 | ss, sigma of 30 samples | configured | met |
 | model_missing_codes | 0 | <= 0 | ss sample 1 | configured | met |
-| model_dnl | 2.808 | <= 0.8 | ss sample 8 | configured | missed |
-| model_inl | 0.6175 | <= 0.5 | tt | configured | missed |
-| model_sndr | 28.16 | >= 33 | ss | configured | missed |
-| model_agreement_conversions | 5 | <= 6 | tt | schematic | met |
+| model_dnl | 2.344 | <= 0.8 | ss sample 6 | configured | missed |
+| model_inl | 0.6748 | <= 0.5 | tt | configured | missed |
+| model_sndr | 25.41 | >= 33 | ss | configured | missed |
+| model_agreement_conversions | 3 | <= 6 | tt | schematic | met |
 | model_agreement_codes | 1 | <= 1 | tt | schematic | met |
 | logic_bench | 0 | <= 0 | tt | configured | met |
 | logic_reset | 0 | <= 0 | tt | configured | met |
@@ -55,29 +55,31 @@ From the whole run of commit 37a36b7 on a clean clone (2026-12-24, .ci/run with 
 | logic_setup_fast | 18.96 | >= 0 | tt | configured | met |
 | logic_hold_fast | 0.1289 | >= 0 | tt | configured | met |
 | logic_route | 0 | <= 0 | tt | configured | met |
-| missing_codes_20msps | 5 | <= 0 | tt | schematic | missed (stretch) |
-| model_sndr_nyquist | 15.61 | >= 33 | ss | configured | missed (stretch) |
+| missing_codes_20msps | 6 | <= 0 | tt | schematic | missed (stretch) |
+| model_sndr_nyquist | 15.95 | >= 33 | ss | configured | missed (stretch) |
 | maxcell_hysteresis_seeds | 1.905 | <= 2 | ss sample 26 | configured | met |
 | maxcell_error_seeds | 6.95 | <= 8 | ss sample 15 | configured | met |
 | stage1_gain_error | 1.545 | >= -0.5 and <= 0.5 | tt | configured | missed |
-| stage2_gain_error | -2.982 | >= -0.5 and <= 0.5 | ff | configured | missed |
-| trim2_reach | 23.47 | >= 24 | ff | configured | missed |
+| stage2_gain_error | -2.981 | >= -0.5 and <= 0.5 | ff | configured | missed |
+| trim2_reach | 23.49 | >= 24 | ff | configured | missed |
 | trim2_step | 3.398 | <= 3.4 | tt | configured | met |
 | maxcell_loop_gain | 0.6989 | <= 0.8 | ss | configured | met |
-| model_dnl_tt | 0.6399 | <= 0.8 | tt | configured | met |
+| model_dnl_tt | 0.7064 | <= 0.8 | tt | configured | met |
+| core_kick_x | 0.6791 | <= 1 | ff | schematic | met |
+| stage_tau | 26.89 | <= 3 | ss | schematic | missed |
 | stage1_maxcell_error | 5.844 | <= 8 | ff | layout | met |
 <!-- results:end -->
 
 In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and trim_dac1; DRC and
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
 them as extracted with parallel fingers merged; the comparator fault is caught by the model's DNL
-at typical (project row model_dnl_tt) and the logic fault by its test. Bench wall times from the
-clean-clone run of 69f1b23 (8 cores, shared for part of the run): adc_cal 1146 to 1176 s and
-adc_ramp 1189 s (limit 1800 each), adc_ramp_20m 560 s, adc_power about 800 s (limit 1800), model 74
-to 222 s a run over 3 corners and 30 seeds (limit 900), model_agree 603 s (limit 1800), stage_gain
-about 350 s a corner (limit 600), logic_flow 67 s (limit 900), logic_bench 7 s; the converter's spec
-took 2720 s and fritfold_stage1's 79 s, 49 minutes in all (signoff/pending ci_time). Row 5 reads
-4.70 mW; the logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
+at typical (project row model_dnl_tt) and the logic fault by its test. Bench wall times from that
+run (8 cores, loaded): adc_cal 1028 to 1147 s and adc_ramp 1140 s (limit 1800 each), adc_ramp_20m
+1017 s, adc_power about 550 s (limit 1800), model 114 to 188 s a run over 3 corners and 30 seeds
+(limit 900), model_agree 1088 s (limit 1800), stage_gain 396 to 438 s a corner (limit 600),
+core_kick about 950 s a corner (limit 1800), stage_tau 534 to 607 s a corner (limit 1200),
+logic_flow 103 s (limit 900), logic_bench 13 s; the converter's spec took 3320 s, 61 minutes in
+all (signoff/pending ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and

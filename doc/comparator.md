@@ -30,7 +30,8 @@ where out and fref turned part of it into a differential error that the next com
 32 um2 a side), cascodes MK1, MK2 with their gates on vdd, loads RA1, RA2 (res_high_po, about
 45 kohm), tail MAT (2.5 tree units from vbn, 12.5 uA; at first a resistor, see below). Its input
 devices never switch; the strongARM's kick lands on the loads, and the cascodes keep it off the
-pair's drains. Gain about 6, a pole near 5 ns, the same on every bit.
+pair's drains. Gain about 6, the same on every bit; its pole was near 5 ns into the first
+strongARM pair (16 um2 a side) and is about 1 ns into M2, M3 at 2 um2 (`model`: 0.5 to 1.1 ns at tt).
 
 A first decision after a pause has another offset: with the clock stopped, the strongARM's tail
 creeps up through the pair for longer than a reset phase (about 1 mV at one seed of 30 at tt).
@@ -59,8 +60,8 @@ pair took it to 1.36 mV (M2, M3 at 16 um2).
 ### The kick at the strobe, in the core
 
 core_kick (`signoff sim signoff/fritfold.toml core_kick --corner C`, the loaded core with stage 1
-as extracted, no comp_filter, the strobe line on its own bias; 259 to 279 s a corner) saves pp, pn, xa and xb of every
-comparator. The strobe's tail swing reaches pp and pn through M2, M3's gate capacitance; while pp
+as extracted, no comp_filter, the strobe line on its own bias; 259 to 314 s a corner) saves pp, pn,
+xa and xb of every comparator. The strobe's tail swing reaches pp and pn through M2, M3's gate capacitance; while pp
 or pn stays above xa or xb, MK1 and MK2 hold the pair's drains and the kick stays off the inputs.
 Least drain-source voltage of MK1, MK2 from 0.5 ns before to 5 ns after a strobe, and the kick at
 x (project row core_kick_x, at most 1 mV):
@@ -70,10 +71,11 @@ x (project row core_kick_x, at most 1 mV):
 | W=16 L=1 nf=8 (scratch comparator, 3.3 kohm sources, seed 1) | 0.79 (differential) at tt, 2.1 at ff | -0.01 / - / -0.14 |
 | W=4 L=1 | 0.57 / 0.51 / 1.26 | -0.20 / -0.02 / -0.29 |
 | W=4 L=0.5 (drawn) | 0.41 / 0.46 / 0.68 | -0.10 / 0.07 / -0.28 |
-| W=4 L=0.5, vbps from a cascoded diode | 0.39 / 0.46 / 0.76 | -0.10 / 0.07 / -0.28 |
+| W=4 L=0.5, vbps from the cascoded diode | 0.39 / 0.46 / 0.76 | -0.10 / 0.07 / -0.28 |
 | W=2 L=0.5 | 0.28 / 0.45 / 0.31 | 0.08 / 0.18 / -0.08 |
 
-The least Vds is comparator 1's at full scale (400 mV of overdrive); comparators 2 to 6 keep
+The rows at W=4 L=1 and W=2 L=0.5 had vbps from the cascoded diode as well (doc/failures.md, the
+strobe line's cascoded diode). The least Vds is comparator 1's at full scale (400 mV of overdrive); comparators 2 to 6 keep
 -0.07 V or more at ff (W=4 L=0.5), and 0.4 to 0.6 V between strobes.
 
 ## Choices
@@ -109,7 +111,7 @@ Comparator (`comparator`, q = 1 when v(inp) > v(inn); common mode 0.7 to 1.2 V f
 | MA1, MA2 | nfet_01v8 W=32 L=1 nf=16 | preamplifier pair, 32 um2 a side: Vt mismatch 0.85 mV sigma for the pair (kit 3.4 mV um); at 16 um2 the comparator read 1.66 mV sigma at tt; plain nfet_01v8 matches better than lvt |
 | MK1, MK2 | nfet_01v8 W=2 L=0.15, gate on vdd | cascodes with no bias line keep the strongARM's kick on pn, pp off xa, xb and so off the pair's gate-drain overlap (comp_offset kickback at tt, 16 um2 pair: 1.1 mV at 5 ns without them, 0.09 mV with them); small, so their own overlap to vdd is small |
 | MAT | nfet_01v8 W=2.5 L=2, gate on vbn | tail of 2.5 tree units, 12.5 uA at every input common mode: a resistor tail (res_high_po L=135, about 45 kohm) passed (Vcm - Vgs) / R, three times less at 0.68 V than at 1.28 V, and read 3.5 mV offset sigma at 0.68 V and ff; this tail reads 1.25 mV there (doc/failures.md) |
-| RA1, RA2 | res_high_po W=1 L=135 | loads of about 45 kohm: 5 to 8 uA drops 0.2 to 0.35 V, which the NMOS-input strongARM takes; gain gm RA about 6 (weak inversion), so the strongARM's offset counts a sixth; with the strongARM's input (about 0.12 pF) a 5 ns pole, the same on every bit |
+| RA1, RA2 | res_high_po W=1 L=135 | loads of about 45 kohm: 5 to 8 uA drops 0.2 to 0.35 V, which the NMOS-input strongARM takes; gain gm RA about 6 (weak inversion), so the strongARM's offset counts a sixth; into M2, M3's gates a pole of about 1 ns, the same on every bit |
 | M1 | nfet_01v8 W=4 L=0.15 | clocked tail, wide: the pair, not the switch, sets the current at 0.7 V common mode, and tail and drains settle to vss fast after the decision, so the input kick dies within 5 ns |
 | M2, M3 | nfet_01v8 W=4 L=0.5 | strongARM pair behind the preamplifier (pp rises with inp): 2 um2 a side, an eighth of the 16 um2 that pulled pp and pn down 0.66 V at the strobe and let the kick through MK1, MK2 (doc/failures.md); 3.4 mV sigma for the pair, 0.6 mV at the input through the preamplifier's gain of 5.7; 1 um2 (W=2) kicked less (0.31 mV at x at ff against 0.68) but read 1.93 mV sign-comparator sigma at ff, 4 um2 (W=4 L=1) 1.26 mV of kick at ff |
 | M4, M5 | nfet_01v8 W=4 L=0.5 | latch NMOS, 2 um2: 3.4 mV sigma for the pair, divided by the pair's integration gain; regeneration slows as 1/L^2 (L = 1 left op, on near mid level for 2 ns) |

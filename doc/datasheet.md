@@ -80,7 +80,7 @@ at F22. The trim codes hold until the next reset.
 
 ## Figures
 
-The figures are from the whole run of commit 37a36b7 on a clean clone (2026-12-24, .ci/run, 8 cores). The run of fritfold ended SIGNOFF OPEN. The run of fritfold_stage1 ended SIGNOFF PASS. Each row is shown at every corner of its configuration. A dash marks a corner at which the row is not stated, and a row with samples shows its worst sample or its statistic over the samples. A stretch row gates nothing. A row marked pending is on the project's pending list with its reason and best figure.
+The figures are from clean-clone run of 3e5b33a, 2026-12-25, chip (8 cores). The run of fritfold ended SIGNOFF OPEN. The run of fritfold_stage1 ended SIGNOFF PASS. Each row is shown at every corner of its configuration. A dash marks a corner at which the row is not stated, and a row with samples shows its worst sample or its statistic over the samples. A stretch row gates nothing. A row marked pending is on the project's pending list with its reason and best figure.
 
 | source | netlist |
 |---|---|
@@ -101,17 +101,17 @@ In fritfold the drawn cells are simulated with their parallel fingers merged, an
 | ramp_nonmonotonic | 64-conversion full-scale ramp at 1 LSB steps, offset half an LSB, after calibration: steps where the code falls | 0 | 0 | 0 | <= 0 |  | met | schematic and extracted layout |
 | ramp_code_error | the same ramp: largest distance from the ideal code | 1 | 1 | 1 | <= 1 | LSB | met | schematic and extracted layout |
 | missing_codes | 128-conversion ramp at half-LSB steps after calibration, 10 MS/s: codes of 0 to 63 never read | 0 | - | - | <= 0 |  | met | schematic and extracted layout |
-| stage1_fold_error | stage 1 fold point after the trim search, input-referred; the bench also prints the error before trim | - | 4.486 (worst of 30) | - | >= -5 and <= 5 | mV | met | extracted layout |
+| stage1_fold_error | stage 1 fold point after the trim search, input-referred; the bench also prints the error before trim | - | 4.477 (worst of 30) | - | >= -5 and <= 5 | mV | met | extracted layout |
 | maxcell_error | corrected max cell: deviation from an ideal absolute value at zero input, at the stage output; the bench also prints the uncorrected cell | 2.17 | 2.196 | 5.844 | <= 8 | mV | met | extracted layout |
 | maxcell_hysteresis | largest output difference between the up and down sweeps at equal input | 1.139 | 1.231 | 0.8922 | <= 2 | mV | met | extracted layout |
 | power | total supply power from transistors while converting a full-scale input | 4.7 | - | - | <= 5 | mW | met | schematic and extracted layout |
-| sign_comparator_offset | input offset sigma of the sign comparator (bit 1) at 1.1 V common mode | 0.9965 (sigma of 30) | 0.8686 (sigma of 30) | 1.265 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
-| detector_offset | input offset sigma of the calibration detector at the pre-fold common mode | 1.482 (sigma of 30) | 1.506 (sigma of 30) | 1.471 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
+| sign_comparator_offset | input offset sigma of the sign comparator (bit 1) at 1.1 V common mode | 1.173 (sigma of 30) | 1.047 (sigma of 30) | 1.635 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
+| detector_offset | input offset sigma of the calibration detector at the pre-fold common mode | 1.485 (sigma of 30) | 1.506 (sigma of 30) | 1.443 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
 | model_missing_codes | model after calibration: codes never read over a full-scale ramp | - | 0 (worst of 30) | - | <= 0 |  | met | model |
-| model_dnl | model after calibration: largest \|DNL\| | - | 2.808 (worst of 30) | - | <= 0.8 | LSB | missed, pending | model |
-| model_inl | model after calibration: largest \|INL\| | 0.6175 | - | - | <= 0.5 | LSB | missed, pending | model |
-| model_sndr | model, full-scale 1 MHz sine at 10 MS/s, coherent FFT | 30.4 | 28.16 | 29.38 | >= 33 | dB | missed, pending | model |
-| model_agreement_conversions | conversions of row 2's ramp where the model's code differs from the transistors' | 5 | - | - | <= 6 |  | met | model |
+| model_dnl | model after calibration: largest \|DNL\| | - | 2.344 (worst of 30) | - | <= 0.8 | LSB | missed, pending | model |
+| model_inl | model after calibration: largest \|INL\| | 0.6748 | - | - | <= 0.5 | LSB | missed, pending | model |
+| model_sndr | model, full-scale 1 MHz sine at 10 MS/s, coherent FFT | 30.75 | 25.41 | 31.33 | >= 33 | dB | missed, pending | model |
+| model_agreement_conversions | conversions of row 2's ramp where the model's code differs from the transistors' | 3 | - | - | <= 6 |  | met | model |
 | model_agreement_codes | largest code difference between model and transistors on row 2's ramp | 1 | - | - | <= 1 | LSB | met | model |
 | logic_bench | self-checking bench of the calibration logic around the model: failed checks | 0 | - | - | <= 0 |  | met | RTL |
 | logic_reset | output bits unknown after reset | 0 | - | - | <= 0 |  | met | RTL |
@@ -120,8 +120,8 @@ In fritfold the drawn cells are simulated with their parallel fingers merged, an
 | logic_setup_fast | routed logic, worst setup slack at the fast corner with a 5% derate | 18.96 | - | - | >= 0 | ns | met | routed logic |
 | logic_hold_fast | routed logic, worst hold slack at the fast corner with a 5% derate | 0.1289 | - | - | >= 0 | ns | met | routed logic |
 | logic_route | routed logic: design-rule violations left by the router | 0 | - | - | <= 0 |  | met | routed logic |
-| missing_codes_20msps | row 2's ramp at 20 MS/s on transistors | 5 | - | - | <= 0 |  | stretch, missed | schematic and extracted layout |
-| model_sndr_nyquist | model, full-scale sine near Nyquist (coherent bin closest below 5 MHz) | 17.94 | 15.61 | 18.32 | >= 33 | dB | stretch, missed | model |
+| missing_codes_20msps | row 2's ramp at 20 MS/s on transistors | 6 | - | - | <= 0 |  | stretch, missed | schematic and extracted layout |
+| model_sndr_nyquist | model, full-scale sine near Nyquist (coherent bin closest below 5 MHz) | 19.82 | 15.95 | 20.51 | >= 33 | dB | stretch, missed | model |
 
 ### Converter, project rows
 
@@ -129,12 +129,14 @@ In fritfold the drawn cells are simulated with their parallel fingers merged, an
 |---|---|---|---|---|---|---|---|---|
 | maxcell_hysteresis_seeds | row 4's hysteresis over 30 mismatch seeds | - | 1.905 (worst of 30) | - | <= 2 | mV | met | extracted layout |
 | maxcell_error_seeds | row 4's corrected max-cell error over 30 mismatch seeds | - | 6.95 (worst of 30) | - | <= 8 | mV | met | extracted layout |
-| stage1_gain_error | stage 1's gain against its fold reference, worse arm, in % of the chain's gain | 1.545 | 1.326 | -1.131 | >= -0.5 and <= 0.5 | % | missed, pending | extracted layout |
-| stage2_gain_error | a stage 2 to 5 instance's gain against its fold reference, worse arm, in % of 2 | 1.693 | 2.933 | -2.982 | >= -0.5 and <= 0.5 | % | missed, pending | extracted layout |
-| trim2_reach | trim 2's reach at stage 2's input, from code 8 to the nearer end code (stage 2's fold on the code-8 chain's input axis) | 23.69 | 23.64 | 23.47 | >= 24 | mV | missed, pending | extracted layout |
+| stage1_gain_error | stage 1's gain against its fold reference, worse arm, in % of the chain's gain | 1.545 | 1.327 | -1.132 | >= -0.5 and <= 0.5 | % | missed, pending | extracted layout |
+| stage2_gain_error | a stage 2 to 5 instance's gain against its fold reference, worse arm, in % of 2 | 1.693 | 2.933 | -2.981 | >= -0.5 and <= 0.5 | % | missed, pending | extracted layout |
+| trim2_reach | trim 2's reach at stage 2's input, from code 8 to the nearer end code (stage 2's fold on the code-8 chain's input axis) | 23.71 | 23.67 | 23.49 | >= 24 | mV | missed, pending | extracted layout |
 | trim2_step | trim 2's step at stage 2's input, (code 15 - code 0) / 15 | 3.398 | 3.387 | 3.364 | <= 3.4 | mV | met | extracted layout |
 | maxcell_loop_gain | stage 1's max-cell loop gain (return ratio) at the fold, stage 2's trim at codes 0, 8 and 15 | 0.6976 | 0.6989 | 0.6418 | <= 0.8 |  | met | extracted layout |
-| model_dnl_tt | model after calibration: largest \|DNL\|, nominal at typical | 0.6399 | - | - | <= 0.8 | LSB | met | model |
+| model_dnl_tt | model after calibration: largest \|DNL\|, nominal at typical | 0.7064 | - | - | <= 0.8 | LSB | met | model |
+| core_kick_x | largest change of a comparator's input from the kicks of the comparators before it, at its strobe, referred to x | 0.4059 | 0.4565 | 0.6791 | <= 1 |  | met | schematic and extracted layout |
+| stage_tau | largest time constant of a stage in the loaded core, over stages 1 to 5 and distances from 0.5 LSB of a fold | 25.82 | 26.89 | 25.72 | <= 3 |  | missed, pending | schematic and extracted layout |
 
 ### Stage 1 as drawn
 
@@ -148,101 +150,101 @@ The model benches print these figures at each corner and over the mismatch sampl
 
 | bench | figure | tt | ss | ff | ss, samples | unit |
 |---|---|---|---|---|---|---|
-| model | missing_codes | 0 | 0 | 2 | 0 to 0 (30) |  |
-| model | dnl_max_lsb | 0.6399 | 1.033 | 1 | 0.5562 to 2.808 (30) | LSB |
-| model | inl_max_lsb | 0.6175 | 1.248 | 1.226 | 0.4531 to 2.628 (30) | LSB |
-| model | sndr_1mhz_db | 30.4 | 28.16 | 29.38 | - | dB |
-| model | sndr_nyquist_db | 17.94 | 15.61 | 18.32 | - | dB |
-| model | sndr_ideal_1mhz_db | 37.45 | 37.44 | 37.45 | - | dB |
+| model | missing_codes | 0 | 0 | 6 | 0 to 0 (30) |  |
+| model | dnl_max_lsb | 0.7064 | 1.167 | 1 | 0.5736 to 2.344 (30) | LSB |
+| model | inl_max_lsb | 0.6748 | 1.383 | 1.315 | 0.5492 to 2.745 (30) | LSB |
+| model | sndr_1mhz_db | 30.75 | 25.41 | 31.33 | - | dB |
+| model | sndr_nyquist_db | 19.82 | 15.95 | 20.51 | - | dB |
+| model | sndr_ideal_1mhz_db | 37.45 | 37.44 | 37.46 | - | dB |
 | model | cal_cycles | 22 | 22 | 22 | 22 to 22 (30) |  |
 | model | ramp_nonmonotonic_steps | 0 | 0 | 0 | 0 to 0 (30) |  |
-| model | range_flag1 | 0 | 0 | 0 | 0 to 1 (30) |  |
+| model | range_flag1 | 0 | 0 | 0 | 0 to 0 (30) |  |
 | model | range_flag2 | 0 | 0 | 0 | 0 to 1 (30) |  |
 | model | range_flag3 | 0 | 0 | 0 | 0 to 1 (30) |  |
 | model | sndr_ideal_nyquist_db | 37.45 | 37.44 | 37.44 | - | dB |
-| model | trim1_code | 7 | 7 | 7 | 0 to 14 (30) |  |
-| model | trim2_code | 8 | 10 | 6 | 5 to 15 (30) |  |
-| model | trim3_code | 9 | 11 | 6 | 7 to 15 (30) |  |
-| model | param_comparator1_filter_tau_ns | 6.555 | 8.071 | 5.265 | 8.044 to 8.117 (30) | ns |
-| model | param_comparator1_kick_mv | -0.001692 | -0.002522 | -0.06647 | -0.003189 to -0.001014 (30) | mV |
-| model | param_comparator1_offset_mv | 0.1 | 0.1 | 0.1 | -1.7 to 1.5 (30) | mV |
-| model | param_comparator1_tap_ns | 0.3427 | 0.5236 | 0.2585 | 0.4781 to 0.5668 (30) | ns |
-| model | param_comparator2_filter_tau_ns | 6.944 | 8.553 | 5.577 | 8.087 to 8.703 (30) | ns |
-| model | param_comparator2_kick_mv | 0.4217 | 0.6021 | 0.4008 | 0.5287 to 0.711 (30) | mV |
-| model | param_comparator2_offset_mv | 0.1 | 0.1 | 0.1 | -2.3 to 1.9 (30) | mV |
-| model | param_comparator2_tap_ns | 6.196 | 8.645 | 5.048 | 8.087 to 9.283 (30) | ns |
-| model | param_comparator3_filter_tau_ns | 6.884 | 8.487 | 5.548 | 8.101 to 8.663 (30) | ns |
-| model | param_comparator3_kick_mv | 0.8275 | -0.7563 | 2.167 | -1.149 to -0.2304 (30) | mV |
-| model | param_comparator3_offset_mv | 0.1 | 0.1 | 0.1 | -0.7 to 1.7 (30) | mV |
-| model | param_comparator3_tap_ns | 12.03 | 16.75 | 9.834 | 16.16 to 17.62 (30) | ns |
-| model | param_comparator4_filter_tau_ns | 6.964 | 8.563 | 5.57 | 8.113 to 8.631 (30) | ns |
-| model | param_comparator4_kick_mv | 2.816 | 3.048 | 2.012 | 2.48 to 3.357 (30) | mV |
-| model | param_comparator4_offset_mv | 0.1 | 0.1 | 0.1 | -1.7 to 1.5 (30) | mV |
-| model | param_comparator4_tap_ns | 17.86 | 24.87 | 14.62 | 24.16 to 26.04 (30) | ns |
-| model | param_comparator5_filter_tau_ns | 6.943 | 8.347 | 5.602 | 7.988 to 8.733 (30) | ns |
-| model | param_comparator5_kick_mv | -3.679 | -5.999 | -4.463 | -6.598 to 10.48 (30) | mV |
-| model | param_comparator5_offset_mv | 0.1 | 0.1 | 0.1 | -1.7 to 1.9 (30) | mV |
-| model | param_comparator5_tap_ns | 23.7 | 32.98 | 19.39 | 32.12 to 34.3 (30) | ns |
-| model | param_comparator6_filter_tau_ns | 7.072 | 8.379 | 5.582 | 7.78 to 8.49 (30) | ns |
-| model | param_comparator6_kick_mv | 8.095 | 14.76 | 7.927 | -20.91 to 15.91 (30) | mV |
-| model | param_comparator6_offset_mv | 0.1 | 0.1 | 0.1 | -1.7 to 1.9 (30) | mV |
-| model | param_comparator6_tap_ns | 29.5 | 41.04 | 24.15 | 39.89 to 43.04 (30) | ns |
+| model | trim1_code | 7 | 7 | 7 | 2 to 14 (30) |  |
+| model | trim2_code | 8 | 10 | 6 | 6 to 15 (30) |  |
+| model | trim3_code | 9 | 11 | 5 | 7 to 15 (30) |  |
+| model | param_comparator1_kick_mv | -0.004393 | -0.001191 | -0.04609 | -0.001526 to -0.0004264 (30) | mV |
+| model | param_comparator1_offset_mv | 0.1 | 0.1 | 0.1 | -1.9 to 2.3 (30) | mV |
+| model | param_comparator1_preamp_tau_ns | 0.5437 | 0.5408 | 0.6653 | 0.4638 to 0.6108 (30) | ns |
+| model | param_comparator1_tap_ns | 0.3433 | 0.5243 | 0.2594 | 0.4789 to 0.5675 (30) | ns |
+| model | param_comparator2_kick_mv | -0.01197 | -0.003094 | -0.08639 | -0.01128 to 0.005333 (30) | mV |
+| model | param_comparator2_offset_mv | 0.1 | 0.1 | 0.1 | -2.9 to 2.3 (30) | mV |
+| model | param_comparator2_preamp_tau_ns | 1.044 | 1.253 | 0.8833 | 1.179 to 1.309 (30) | ns |
+| model | param_comparator2_tap_ns | 6.071 | 8.606 | 4.879 | 8.005 to 9.285 (30) | ns |
+| model | param_comparator3_kick_mv | -0.1633 | -0.07898 | -0.2978 | -0.1149 to -0.03318 (30) | mV |
+| model | param_comparator3_offset_mv | 0.1 | 0.1 | 0.1 | -1.3 to 2.1 (30) | mV |
+| model | param_comparator3_preamp_tau_ns | 1.024 | 1.158 | 0.8809 | 1.011 to 1.258 (30) | ns |
+| model | param_comparator3_tap_ns | 11.79 | 16.75 | 9.449 | 15.95 to 17.67 (30) | ns |
+| model | param_comparator4_kick_mv | -0.2523 | -0.1766 | -0.3238 | -0.3292 to -0.08765 (30) | mV |
+| model | param_comparator4_offset_mv | 0.1 | 0.1 | 0.1 | -1.7 to 1.9 (30) | mV |
+| model | param_comparator4_preamp_tau_ns | 1.083 | 1.267 | 0.8525 | 1.179 to 1.429 (30) | ns |
+| model | param_comparator4_tap_ns | 17.59 | 24.99 | 14.11 | 24.3 to 26.12 (30) | ns |
+| model | param_comparator5_kick_mv | -0.3235 | -0.3875 | -0.8621 | -0.6099 to 0.5186 (30) | mV |
+| model | param_comparator5_offset_mv | 0.1 | 0.1 | 0.1 | -1.9 to 2.3 (30) | mV |
+| model | param_comparator5_preamp_tau_ns | 0.9155 | 0.9135 | 0.8904 | 0.4309 to 1.504 (30) | ns |
+| model | param_comparator5_tap_ns | 23.44 | 33.28 | 18.82 | 32.24 to 34.54 (30) | ns |
+| model | param_comparator6_kick_mv | -0.2228 | -1.374 | -0.2353 | -1.499 to 1.073 (30) | mV |
+| model | param_comparator6_offset_mv | 0.1 | 0.1 | 0.1 | -2.1 to 2.5 (30) | mV |
+| model | param_comparator6_preamp_tau_ns | 1.131 | 1.212 | 0.866 | 0.5371 to 2.083 (30) | ns |
+| model | param_comparator6_tap_ns | 29.29 | 41.53 | 23.54 | 40.18 to 43.64 (30) | ns |
 | model | param_detector_offset_mv | -0.1 | -0.1 | -0.1 | -2.1 to 2.5 (30) | mV |
-| model | param_stage1_arm_fit_error_mv | 0.4792 | 0.5255 | 1.334 | 0.3979 to 2.382 (30) | mV |
-| model | param_stage1_arm_gain_left | 2.04 | 2.031 | 1.984 | 1.978 to 2.061 (30) |  |
-| model | param_stage1_arm_gain_right | 2.04 | 2.032 | 1.985 | 1.985 to 2.074 (30) |  |
-| model | param_stage1_fold_mv | 1.44 | 1.475 | 1.396 | -12.06 to 20.79 (30) | mV |
-| model | param_stage1_fold_slope_left | 2.122 | 2.088 | 2.024 | 1.952 to 2.199 (30) |  |
-| model | param_stage1_fold_slope_right | 2.131 | 2.098 | 2.033 | 1.963 to 2.203 (30) |  |
+| model | param_stage1_arm_fit_error_mv | 0.4799 | 0.5253 | 1.324 | 0.3897 to 1.569 (30) | mV |
+| model | param_stage1_arm_gain_left | 2.04 | 2.031 | 1.984 | 1.998 to 2.06 (30) |  |
+| model | param_stage1_arm_gain_right | 2.04 | 2.032 | 1.985 | 1.997 to 2.069 (30) |  |
+| model | param_stage1_fold_mv | 1.44 | 1.475 | 1.397 | -13.78 to 13.09 (30) | mV |
+| model | param_stage1_fold_slope_left | 2.122 | 2.088 | 2.024 | 1.96 to 2.166 (30) |  |
+| model | param_stage1_fold_slope_right | 2.131 | 2.097 | 2.033 | 1.966 to 2.181 (30) |  |
 | model | param_stage1_fold_spread_mv | 0 | 0 | 0 | 0 to 0 (30) | mV |
-| model | param_stage1_rounding_mv | 3.863 | 3.505 | 6.299 | -1.021 to 5.807 (30) | mV |
-| model | param_stage1_tau_ns | 7.254 | 8.513 | 6.434 | 7.935 to 10.28 (30) | ns |
-| model | param_stage2_arm_fit_error_mv | 0.8731 | 1.092 | 1.705 | 0.805 to 2.493 (30) | mV |
-| model | param_stage2_arm_gain_left | 2.044 | 2.069 | 1.946 | 1.977 to 2.119 (30) |  |
-| model | param_stage2_arm_gain_right | 2.013 | 2.026 | 1.97 | 1.946 to 2.08 (30) |  |
-| model | param_stage2_fold_mv | -0.001593 | -0.001333 | -0.0009711 | -7.059 to 5.698 (30) | mV |
-| model | param_stage2_fold_slope_left | 2.144 | 2.159 | 1.996 | 1.992 to 2.28 (30) |  |
-| model | param_stage2_fold_slope_right | 2.116 | 2.117 | 1.996 | 1.98 to 2.181 (30) |  |
-| model | param_stage2_fold_spread_mv | 0.1401 | 0.149 | 0.1162 | 0.1139 to 0.2077 (30) | mV |
-| model | param_stage2_rounding_mv | 3.789 | 3.138 | 6.384 | 0.3499 to 5.925 (30) | mV |
-| model | param_stage2_tau_ns | 6.498 | 7.185 | 6.109 | 5.796 to 7.814 (30) | ns |
-| model | param_stage3_arm_fit_error_mv | 1.26 | 1.461 | 1.709 | 1.105 to 2.301 (30) | mV |
-| model | param_stage3_arm_gain_left | 2.044 | 2.067 | 1.947 | 2.023 to 2.114 (30) |  |
-| model | param_stage3_arm_gain_right | 2.014 | 2.028 | 1.94 | 1.981 to 2.095 (30) |  |
-| model | param_stage3_fold_mv | -0.006112 | -0.002003 | 2.394e-05 | -6.74 to 6.28 (30) | mV |
-| model | param_stage3_fold_slope_left | 2.146 | 2.156 | 1.995 | 2.038 to 2.227 (30) |  |
-| model | param_stage3_fold_slope_right | 2.113 | 2.115 | 1.973 | 2.039 to 2.182 (30) |  |
-| model | param_stage3_fold_spread_mv | 0.2768 | 0.2953 | 0.2251 | 0.2181 to 0.3515 (30) | mV |
-| model | param_stage3_rounding_mv | 3.525 | 3.032 | 6 | 1.297 to 6.476 (30) | mV |
-| model | param_stage3_tau_ns | 5.695 | 6.656 | 5.089 | 6.532 to 7.811 (30) | ns |
-| model | param_stage4_arm_fit_error_mv | 1.933 | 2.247 | 2.138 | 1.768 to 3.953 (30) | mV |
-| model | param_stage4_arm_gain_left | 2.045 | 2.068 | 1.948 | 1.984 to 2.124 (30) |  |
-| model | param_stage4_arm_gain_right | 2.017 | 2.033 | 1.949 | 1.947 to 2.079 (30) |  |
-| model | param_stage4_fold_mv | -0.003488 | -0.01197 | -0.0003451 | -5.89 to 5.058 (30) | mV |
-| model | param_stage4_fold_slope_left | 2.148 | 2.16 | 1.995 | 1.977 to 2.27 (30) |  |
-| model | param_stage4_fold_slope_right | 2.115 | 2.12 | 1.978 | 1.971 to 2.207 (30) |  |
-| model | param_stage4_fold_spread_mv | 0.5039 | 0.5194 | 0.416 | 0.4231 to 0.6576 (30) | mV |
-| model | param_stage4_rounding_mv | 3.56 | 3.424 | 5.893 | 0.7541 to 5.517 (30) | mV |
-| model | param_stage4_tau_ns | 6.109 | 7.305 | 5.555 | 5.269 to 11.27 (30) | ns |
-| model | param_stage5_arm_fit_error_mv | 3.583 | 4.016 | 2.696 | 3.068 to 7.987 (30) | mV |
-| model | param_stage5_arm_gain_left | 2.045 | 2.068 | 1.948 | 1.988 to 2.127 (30) |  |
-| model | param_stage5_arm_gain_right | 2.018 | 2.03 | 1.953 | 1.961 to 2.099 (30) |  |
-| model | param_stage5_fold_mv | -0.007452 | 0.004466 | 0.00127 | -6.404 to 4.371 (30) | mV |
-| model | param_stage5_fold_slope_left | 2.158 | 2.164 | 2 | 2.02 to 2.338 (30) |  |
-| model | param_stage5_fold_slope_right | 2.123 | 2.122 | 1.98 | 1.991 to 2.25 (30) |  |
-| model | param_stage5_fold_spread_mv | 0.8317 | 0.8671 | 0.718 | 0.7755 to 1.194 (30) | mV |
-| model | param_stage5_rounding_mv | 3.636 | 3.295 | 5.52 | 0.626 to 4.835 (30) | mV |
-| model | param_stage5_tau_ns | 5.578 | 6.372 | 5.117 | 6.132 to 13.57 (30) | ns |
-| model | param_trim1_half_mv | -1.101 | -1.122 | -1.117 | -1.168 to -1.077 (30) | mV |
-| model | param_trim1_step_high_mv | 2.201 | 2.242 | 2.234 | 2.175 to 2.28 (30) | mV |
-| model | param_trim1_step_low_mv | 2.2 | 2.24 | 2.234 | 2.162 to 2.28 (30) | mV |
-| model | param_trim2_half_mv | 1.726 | 1.729 | 1.694 | 1.437 to 1.929 (30) | mV |
-| model | param_trim2_step_high_mv | -3.408 | -3.398 | -3.337 | -3.929 to -2.85 (30) | mV |
-| model | param_trim2_step_low_mv | -3.423 | -3.402 | -3.363 | -3.92 to -2.862 (30) | mV |
-| model | param_trim3_half_mv | 2.116 | 2.148 | 2.034 | 1.915 to 2.308 (30) | mV |
-| model | param_trim3_step_high_mv | -4.13 | -4.191 | -3.987 | -4.692 to -3.791 (30) | mV |
-| model | param_trim3_step_low_mv | -4.147 | -4.2 | -4.017 | -4.706 to -3.754 (30) | mV |
-| model_agree | differing_conversions | 5 | - | - | - |  |
+| model | param_stage1_rounding_mv | 3.901 | 3.531 | 6.237 | 0.4842 to 5.874 (30) | mV |
+| model | param_stage1_tau_ns | 5.815 | 6.294 | 5.774 | 5.79 to 6.715 (30) | ns |
+| model | param_stage2_arm_fit_error_mv | 0.793 | 0.996 | 1.638 | 0.6791 to 2.162 (30) | mV |
+| model | param_stage2_arm_gain_left | 2.044 | 2.069 | 1.946 | 2 to 2.121 (30) |  |
+| model | param_stage2_arm_gain_right | 2.013 | 2.026 | 1.97 | 1.954 to 2.089 (30) |  |
+| model | param_stage2_fold_mv | -0.001662 | -0.002403 | -0.0009766 | -6.005 to 6.88 (30) | mV |
+| model | param_stage2_fold_slope_left | 2.144 | 2.159 | 1.994 | 1.999 to 2.237 (30) |  |
+| model | param_stage2_fold_slope_right | 2.116 | 2.117 | 1.996 | 1.974 to 2.179 (30) |  |
+| model | param_stage2_fold_spread_mv | 0.1404 | 0.1487 | 0.1162 | 0.1113 to 0.1949 (30) | mV |
+| model | param_stage2_rounding_mv | 3.791 | 3.183 | 6.446 | 0.05964 to 6.113 (30) | mV |
+| model | param_stage2_tau_ns | 3.932 | 4.195 | 3.763 | 3.778 to 5.065 (30) | ns |
+| model | param_stage3_arm_fit_error_mv | 1.075 | 1.258 | 1.609 | 0.9064 to 2.798 (30) | mV |
+| model | param_stage3_arm_gain_left | 2.045 | 2.067 | 1.947 | 2.014 to 2.108 (30) |  |
+| model | param_stage3_arm_gain_right | 2.014 | 2.028 | 1.94 | 1.972 to 2.063 (30) |  |
+| model | param_stage3_fold_mv | -0.001127 | -0.002125 | -7.137e-06 | -5.89 to 5.141 (30) | mV |
+| model | param_stage3_fold_slope_left | 2.146 | 2.157 | 1.995 | 2.041 to 2.286 (30) |  |
+| model | param_stage3_fold_slope_right | 2.114 | 2.115 | 1.974 | 2.025 to 2.192 (30) |  |
+| model | param_stage3_fold_spread_mv | 0.2746 | 0.2882 | 0.2253 | 0.2309 to 0.3909 (30) | mV |
+| model | param_stage3_rounding_mv | 3.573 | 2.933 | 5.996 | 0.3243 to 5.278 (30) | mV |
+| model | param_stage3_tau_ns | 3.66 | 3.835 | 3.428 | 3 to 4.927 (30) | ns |
+| model | param_stage4_arm_fit_error_mv | 1.655 | 1.807 | 2.446 | 1.33 to 2.85 (30) | mV |
+| model | param_stage4_arm_gain_left | 2.045 | 2.068 | 1.948 | 2.004 to 2.104 (30) |  |
+| model | param_stage4_arm_gain_right | 2.018 | 2.033 | 1.949 | 1.956 to 2.077 (30) |  |
+| model | param_stage4_fold_mv | 0.003333 | 0.01274 | -0.0004441 | -5.74 to 6.841 (30) | mV |
+| model | param_stage4_fold_slope_left | 2.148 | 2.159 | 1.997 | 2.035 to 2.232 (30) |  |
+| model | param_stage4_fold_slope_right | 2.117 | 2.119 | 1.979 | 2.003 to 2.19 (30) |  |
+| model | param_stage4_fold_spread_mv | 0.5072 | 0.5321 | 0.4184 | 0.4136 to 0.6274 (30) | mV |
+| model | param_stage4_rounding_mv | 3.339 | 2.612 | 5.912 | 1.463 to 5.859 (30) | mV |
+| model | param_stage4_tau_ns | 3.787 | 4.284 | 3.503 | 3.321 to 8.202 (30) | ns |
+| model | param_stage5_arm_fit_error_mv | 2.858 | 3.435 | 4.776 | 2.191 to 4.972 (30) | mV |
+| model | param_stage5_arm_gain_left | 2.045 | 2.068 | 1.948 | 2.015 to 2.126 (30) |  |
+| model | param_stage5_arm_gain_right | 2.018 | 2.029 | 1.953 | 1.986 to 2.098 (30) |  |
+| model | param_stage5_fold_mv | 0.01983 | 0.02329 | -0.009109 | -7.156 to 5.975 (30) | mV |
+| model | param_stage5_fold_slope_left | 2.151 | 2.163 | 1.997 | 2.029 to 2.294 (30) |  |
+| model | param_stage5_fold_slope_right | 2.121 | 2.117 | 1.979 | 2.031 to 2.221 (30) |  |
+| model | param_stage5_fold_spread_mv | 0.8783 | 0.9288 | 0.7255 | 0.738 to 1.055 (30) | mV |
+| model | param_stage5_rounding_mv | 3.129 | 2.515 | 5.333 | 1.484 to 5.35 (30) | mV |
+| model | param_stage5_tau_ns | 3.037 | 3.048 | 2.928 | 1.703 to 6.37 (30) | ns |
+| model | param_trim1_half_mv | -1.102 | -1.122 | -1.117 | -1.157 to -1.081 (30) | mV |
+| model | param_trim1_step_high_mv | 2.201 | 2.242 | 2.234 | 2.151 to 2.297 (30) | mV |
+| model | param_trim1_step_low_mv | 2.2 | 2.24 | 2.234 | 2.155 to 2.29 (30) | mV |
+| model | param_trim2_half_mv | 1.73 | 1.73 | 1.699 | 1.501 to 1.952 (30) | mV |
+| model | param_trim2_step_high_mv | -3.408 | -3.398 | -3.337 | -3.821 to -2.935 (30) | mV |
+| model | param_trim2_step_low_mv | -3.423 | -3.402 | -3.363 | -3.848 to -2.909 (30) | mV |
+| model | param_trim3_half_mv | 2.116 | 2.13 | 2.036 | 1.837 to 2.367 (30) | mV |
+| model | param_trim3_step_high_mv | -4.126 | -4.194 | -3.99 | -4.657 to -3.453 (30) | mV |
+| model | param_trim3_step_low_mv | -4.151 | -4.197 | -4.014 | -4.608 to -3.555 (30) | mV |
+| model_agree | differing_conversions | 3 | - | - | - |  |
 | model_agree | max_code_difference_lsb | 1 | - | - | - | LSB |
 | model_agree | cal_cycles | 22 | - | - | - |  |
 | model_agree | max_code_error_lsb | 1 | - | - | - | LSB |
@@ -252,26 +254,26 @@ The model benches print these figures at each corner and over the mismatch sampl
 | model_agree | model_trim2_code | 8 | - | - | - |  |
 | model_agree | model_trim3_code | 9 | - | - | - |  |
 | model_agree | nonmonotonic_steps | 0 | - | - | - |  |
-| model_agree | segments_serial_s | 5563 | - | - | - | s |
+| model_agree | segments_serial_s | 6544 | - | - | - | s |
 | model_agree | trim1_code | 7 | - | - | - |  |
 | model_agree | trim2_code | 8 | - | - | - |  |
 | model_agree | trim3_code | 9 | - | - | - |  |
-| model_agree | param_comparator6_tap_ns | 29.5 | - | - | - | ns |
+| model_agree | param_comparator6_tap_ns | 29.29 | - | - | - | ns |
 | model_agree | param_detector_offset_mv | -0.1 | - | - | - | mV |
-| model_agree | param_stage1_tau_ns | 7.704 | - | - | - | ns |
-| model_agree | param_stage2_tau_ns | 6.486 | - | - | - | ns |
+| model_agree | param_stage1_tau_ns | 6.188 | - | - | - | ns |
+| model_agree | param_stage2_tau_ns | 3.951 | - | - | - | ns |
 
 ### Sine near 1 MHz: model and transistors
 
-From `make sine` on the sources of 37a36b7 (2026-12-24, this machine, 475 s): 64 conversions of a 390 mV sine of 1.09375 MHz at tt, the transistors (schematic and extracted layout) against the model on the same instants, with the parameters that the same post measured, and an ideal quantizer there.
+From make sine on the clean clone of 3e5b33a, 2026-12-25: 64 conversions of a 390 mV sine of 1.09375 MHz at tt, the transistors (schematic and extracted layout) against the model on the same instants, with the parameters that the same post measured, and an ideal quantizer there.
 
 | record | SNDR (dB) | bit 1 wrong | bit 2 wrong | bit 3 wrong | bit 4 wrong | bit 5 wrong | bit 6 wrong |
 |---|---|---|---|---|---|---|---|
 | ideal quantizer | 38.05 | 0 | 0 | 0 | 0 | 0 | 0 |
-| transistors | 29.81 | 2 | 5 | 7 | 16 | 30 | 33 |
-| model | 29.15 | 0 | 4 | 6 | 9 | 16 | 25 |
+| transistors | 31.92 | 0 | 3 | 0 | 1 | 5 | 19 |
+| model | 28.80 | 0 | 3 | 0 | 2 | 9 | 33 |
 
-The model reads 0.66 dB below the transistors, and the codes differ on 31 of 64 conversions. Both lose 8.2 dB or more to the ideal quantizer, most of it in the later Gray bits, as the stages' bandwidth rounds each fold (doc/model.md, speed). The model carries each stage as one pole and each kick from one input level, and decides without noise; the bit errors show where the two part.
+The model reads 3.12 dB below the transistors, and the codes differ on 31 of 64 conversions. Both lose 6.1 dB or more to the ideal quantizer, most of it in the later Gray bits, as the stages' bandwidth rounds each fold (doc/model.md, speed). The model carries each stage as one pole and each kick from one input level, and decides without noise; the bit errors show where the two part.
 
 ## Blocks and currents
 
@@ -283,7 +285,7 @@ The currents are design sums of the cells at tt where no bench is named.
 | bias tree, with iref | 1 | 43 to 46 uA | operating points at tt, ss and ff |
 | trim DAC of stage 1 | 1 | 2.1 uA | design sum |
 | trim DACs of stages 2 and 3 | 2 | about 0.55 and 0.65 uA | design sums |
-| comparator at 10 MHz | 6 | 15 to 19.5 uA | the sign comparator in this run (comp_offset, every corner and sample); most of it is the preamplifier's 12.5 uA tail |
+| comparator at 10 MHz | 6 | 13.1 to 16.7 uA | the sign comparator in this run (comp_offset, every corner and sample); most of it is the preamplifier's 12.5 uA tail |
 | calibration detector at 10 MHz | 1 | 5.0 to 13.1 uA, while calibrating | a scratch bench on the detector's schematic at tt, ss and ff ("Comparator, detector, calibration switch and strobe line: design notes", second-cut detector) |
 
 The analog total is row power (adc_power), 4.7 mW at tt in this run (schematic and extracted layout). The calibration logic is not in adc_power's netlist. The flow's report_power on the routed logic, with default switching activities and the 100 ns clock, gives 73 uW at its slow Liberty corner and 103 uW at its fast one (logic_flow).

@@ -609,3 +609,17 @@ preamplifier's own pole (about 1 ns) is smaller than that error: on seed 6 stage
 Fix: the one pole that best takes the input's step response to the output's, by least squares
 (fritfold/model_params.py, pole_fit); the shared tail cancels. At tt stage 1 reads 5.8 ns, against
 3.8 ns from the centroids.
+
+## Stage speed, attempt 1 (open)
+What failed: the project row stage_tau (every loaded stage within 3 ns at every corner and distance
+from its fold) reads 25.82, 26.89 and 25.72 ns at tt, ss and ff, stage 1 near its fold the slowest
+(clean-clone run of 3e5b33a, stage 1 as extracted).
+Tried (scratch copies, `signoff sim signoff/fritfold.toml stage_tau --schematic`, stage 1 from its
+schematic as well): the max pair halved (MX1, MX1B, MX2, MX2B at W=25 in 12 fingers, MXR at W=50)
+with MC1, MC2 at L=0.5 in every stage: 8.27 ns at tt (stage 1 4.0 to 8.3, stage 2 up to 7.2, stage
+3 6.1, stage 4 3.5, stage 5 3.5), 8.77 at ss, and at ff 148.7 ns for stage 5 0.5 LSB below its
+fold with the others within 7.8 ns. Unchanged, and with either change alone, the schematic chain
+did not settle within 100 ns with stage 4 at 0.5 LSB from its fold, so the run gave no figure.
+Rows 1 to 4, the gains and the headroom were not run on the change.
+Fix: open. The change goes in the right direction for stages 1 to 3; stage 5's slot at ff and the
+rows that the max pair's size and L set (row 4's headroom at ff) come first.
