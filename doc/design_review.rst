@@ -226,7 +226,8 @@ column; open items also stand in signoff/pending.
        0.41, 0.46 and 0.68 mV at x at tt, ss and ff (W=2 L=0.5: 0.28, 0.45, 0.31; W=4 L=1:
        0.57, 0.51, 1.26), 259 to 314 s a corner. comp_offset over 30
        seeds: sign comparator 1.17, 1.05 and 1.64 mV sigma, detector 1.49, 1.51 and 1.44 mV
-       (W=2 L=0.5 read 1.93 mV at ff; doc/comparator.md). Closed.
+       (W=2 L=0.5 read 1.93 mV at ff; doc/comparator.md). At the crossings core_kick reads 0.24,
+       0.13 and 0.68 mV, and at ff_1v62 the sign comparator 1.33 mV (doc/crossings.md). Closed.
    * - L11
      - A stage's delay depends on its distance from its fold: near it the max cell's positive
        feedback slows the pre-fold pole by up to 1 / (1 - L); chain_timing's one step mixed the

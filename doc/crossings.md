@@ -125,3 +125,18 @@ half the supply): the resistor and capacitor corner moves them by 1.7 to
 proportion (ff_1v62 against ff). The stages move by 1.1 to 1.3 times with the resistor and
 capacitor corner and by a few percent with the supply. Run time: about 2 minutes a corner with
 other runs beside it.
+
+## Comparator kick and offset without comp_filter
+
+The comparators' shortest benches at the crossings after the kick was cured inside the comparator
+(M2, M3 at W=4 L=0.5, the strobe line on its own bias, no comp_filter): `signoff sim
+signoff/fritfold_crossings.toml core_kick --corner C` and, at ff_1v62, comp_offset over 30 seeds.
+
+| corner | kick at x (project row core_kick_x, at most 1 mV) | MK least Vds | sign comparator sigma | detector sigma | decision at 1 mV |
+|---|---|---|---|---|---|
+| ff_1v62 | 0.24 mV | -0.15 V | 1.33 mV | 1.49 mV | 0.68 ns (sign), 1.77 ns (detector) |
+| ss_rc_low | 0.13 mV | 0.06 V | not run | not run | not run |
+| ff_rc_high | 0.68 mV | -0.26 V | not run | not run | not run |
+
+All within their limits; run time about 8 minutes a corner for core_kick with four runs side by
+side, 5 minutes for the 30 comparator seeds.
