@@ -620,6 +620,9 @@ with MC1, MC2 at L=0.5 in every stage: 8.27 ns at tt (stage 1 4.0 to 8.3, stage 
 3 6.1, stage 4 3.5, stage 5 3.5), 8.77 at ss, and at ff 148.7 ns for stage 5 0.5 LSB below its
 fold with the others within 7.8 ns. Unchanged, and with either change alone, the schematic chain
 did not settle within 100 ns with stage 4 at 0.5 LSB from its fold, so the run gave no figure.
-Rows 1 to 4, the gains and the headroom were not run on the change.
-Fix: open. The change goes in the right direction for stages 1 to 3; stage 5's slot at ff and the
-rows that the max pair's size and L set (row 4's headroom at ff) come first.
+Row 4 on the change (stage_fold, stage 1's schematic, seed 1): corrected max-cell error 6.81,
+7.14 and 11.26 mV at tt, ss and ff against 8 (5.92 mV at ff unchanged), hysteresis 0.20 to 0.27
+mV; the uncorrected error grows from 33.5 to 34.9 mV at ff and the stage gain error reaches +2.6%
+at tt. Rows 1 to 3, the gains of stages 2 to 5 and the headroom were not run on it.
+Fix: open. The change goes in the right direction for stages 1 to 3; the feedback fraction k must
+rise with the smaller pair (row 4 at ff), and stage 5's slot at ff comes first.
