@@ -244,7 +244,7 @@ column; open items also stand in signoff/pending.
        at tt / ss / ff).
      - high
      - A tap that is a replica of the stage's dominant node, fired at a V/R level.
-     - tap_delay at tt with the line's own bias: 5.70 to 5.80 ns. Open: not yet built
+     - tap_delay at tt with the line's own bias: 5.74 to 5.85 ns. Open: not yet built
        (signoff/pending r1_strobe_skew).
    * - L13
      - The model's stage pole would be fitted to one step and one sine, not measured.
