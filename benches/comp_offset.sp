@@ -1,4 +1,4 @@
-Fritfold comp_offset: comparators over the stage outputs' common modes, the detector at stage 1's pre-fold level
+Fritfold comp_offset: comparators over the stage outputs' common modes, the detector alone at stage 1's pre-fold level
 
 .param tper=100n          $ 10 MS/s
 .param tclk0=50n          $ first rising edge of the clock source starts here (1 ns edges)
@@ -80,7 +80,8 @@ Xh   hinp hinn clk vbn q_high qb_high vdd vss comparator
 Xhl1 q_high  vss vss vdd vdd hql  sky130_fd_sc_hd__inv_1
 Xhl2 qb_high vss vss vdd vdd hqbl sky130_fd_sc_hd__inv_1
 
-* detector: differential ramp about stage 1's pre-fold mean (cm_det) through 50 ohm a leg
+* detector alone: differential ramp about stage 1's pre-fold mean (cm_det) through 50 ohm a leg,
+* without the calibration switch and stage 1 of benches/detector_offset.sp
 Vdp  xp_det 0 PWL(0 {cm_det + 0.5*(x0_det - step_det*tmid/tper)} {tstop} {cm_det + 0.5*(x0_det + step_det*(tstop - tmid)/tper)})
 Vdn  xn_det 0 PWL(0 {cm_det - 0.5*(x0_det - step_det*tmid/tper)} {tstop} {cm_det - 0.5*(x0_det + step_det*(tstop - tmid)/tper)})
 Rdp  xp_det dinp 50
@@ -244,7 +245,6 @@ if $bad gt 0
   echo "ERROR: comp_offset run void"
   quit 1
 end
-echo "detector_cm_v = $&c_cm_det"
 echo "low_cm_v = $&c_cm_low"
 echo "mid_cm_v = $&c_cm_mid"
 echo "high_cm_v = $&c_cm_high"
@@ -253,7 +253,7 @@ if void_sign eq 0
   echo "sign_offset_mv = $off_sign"
 end
 if void_det eq 0
-  echo "detector_offset_mv = $off_det"
+  echo "detector_alone_offset_mv = $off_det"
 end
 if void_low eq 0
   echo "low_offset_mv = $off_low"
@@ -318,9 +318,9 @@ if void_sign eq 0
   end
 end
 if void_det eq 0
-  echo "detector_late_1mv = $late_det"
+  echo "detector_alone_late_1mv = $late_det"
   if $late_det eq 0
-    echo "detector_decision_ns = $dec_det"
+    echo "detector_alone_decision_ns = $dec_det"
   end
 end
 if void_low eq 0

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fritfold import foldfit
+from fritfold import foldfit, wrdata
 from fritfold.benchnet import NetlistError, includes
 from fritfold.core_kick import falls, rises
 from fritfold.wrdata import read_columns
@@ -245,11 +245,7 @@ print prefold_diff_v prefold_mid_v
 
 
 def logic_level(value, vdd, what):
-    if value > 0.8 * vdd:
-        return 1
-    if value < 0.2 * vdd:
-        return 0
-    raise BenchError(f"{what} at {value:.3f} V, neither low nor high")
+    return wrdata.logic_level(value, vdd, what, BenchError)
 
 
 def read_code(w, at, vdd):

@@ -27,3 +27,12 @@ def read_columns(path, columns, error):
     if not np.all(np.isfinite(data)):
         raise error(f"{p}: non-finite values")
     return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def logic_level(value, vdd, what, error):
+    """1 above 0.8 vdd, 0 below 0.2 vdd; raises `error` (an Exception class) in between."""
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise error(f"{what} at {value:.3f} V, neither low nor high")

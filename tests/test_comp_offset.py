@@ -6,17 +6,20 @@ from pathlib import Path
 import pytest
 
 from fritfold import comp_offset as co
+from fritfold import detector_ramp
 
 VDD = 1.8
 DELAY_NS = 4.0
 OFFSETS_MV = {"Xs": 1.55, "Xl": -3.05, "Xm": 0.45, "Xh": 4.05, "Xd": -2.55, "Xk": 0.0}
 # the deck reports each offset halfway between the last input read 0 and the first read 1
-EXPECTED_MV = {"sign": 1.5, "low": -3.1, "mid": 0.5, "high": 4.1, "detector": -2.5}
+EXPECTED_MV = {"sign": 1.5, "low": -3.1, "mid": 0.5, "high": 4.1, "detector_alone": -2.5}
+NAMES = ("sign", "low", "mid", "high", "detector_alone")
 
 
 # each comparator stub samples sign(v(inp) - v(inn) - off) on clk's rising edge and shows it
-# delay_ns later; stage 1's stub holds its pre-fold pair at 0.64 V and 0.66 V
-def stubs(delay_ns):
+# delay_ns later; stage 1's stub gives its pre-fold pair 0.66 V -+ (10 mV + 2 x), the switch stub
+# is 1 kohm when on, and the strobe line's stub passes the clock to every tap
+def stubs(delay_ns, detector_off="0"):
     return f"""
 .param vdd={VDD}
 .subckt sky130_fd_sc_hd__buf_2 a vgnd vnb vpb vpwr x
@@ -39,8 +42,14 @@ vp vbp vss 1.2
 vpc vbpc vss 0.9
 .ends
 .subckt fold_stage1 inp inn out fref v1 v2 c vbn vbnc vbp vbpc vdd vss
-v1 v1 vss 0.64
-v2 v2 vss 0.66
+b1 v1 vss v = 0.65 - 2*v(inp, inn)
+b2 v2 vss v = 0.67 + 2*v(inp, inn)
+vo out vss 1.0
+vf fref vss 1.0
+.ends
+.subckt fold_stage inp inn out fref v1 v2 c vbn vbnc vbp vbpc vdd vss
+v1 v1 vss 0.5
+v2 v2 vss 0.5
 vo out vss 1.0
 vf fref vss 1.0
 .ends
@@ -49,6 +58,22 @@ r1 ioutp ioutn 1e12
 .ends
 .subckt trim_dac2 t3 t2 t1 t0 half iout vbp vdd vss
 r1 iout vss 1e12
+.ends
+.subckt trim_dac3 t3 t2 t1 t0 half iout vbp vdd vss
+r1 iout vss 1e12
+.ends
+.subckt cal_switch a b en enb outp outn vdd vss
+ba a outp i = v(en, vss) > 0.9 ? (v(a) - v(outp))/1k : (v(a) - v(outp))*1e-12
+bb b outn i = v(en, vss) > 0.9 ? (v(b) - v(outn))/1k : (v(b) - v(outn))*1e-12
+.ends
+.subckt strobe_delay clk vbn vbp vbpc s1 s2 s3 s4 s5 s6 sdet vdd vss
+bd sdet vss v = v(clk, vss)
+b1 s1 vss v = v(clk, vss)
+b2 s2 vss v = v(clk, vss)
+b3 s3 vss v = v(clk, vss)
+b4 s4 vss v = v(clk, vss)
+b5 s5 vss v = v(clk, vss)
+b6 s6 vss v = v(clk, vss)
 .ends
 .subckt ideal_latch inp inn clk q qb vdd vss off=0
 bd d vss v = (v(inp) - v(inn) - off > 0) ? {VDD} : 0
@@ -62,7 +87,7 @@ abk [dq dqb] [q qb] toAnalog
 .subckt comparator inp inn clk vbn q qb vdd vss off=0
 x1 inp inn clk q qb vdd vss ideal_latch off={{off}}
 .ends
-.subckt detector inp inn clk q qb vdd vss off=0
+.subckt detector inp inn clk q qb vdd vss off={detector_off}
 x1 inp inn clk q qb vdd vss ideal_latch off={{off}}
 .ends
 """
@@ -90,8 +115,7 @@ def test_known_offsets_and_delay(tmp_path):
     assert "ERROR" not in r.stdout
     for name, expected in EXPECTED_MV.items():
         assert figures[f"{name}_offset_mv"] == pytest.approx(expected, abs=0.01), name
-    assert figures["detector_cm_v"] == pytest.approx(0.65, abs=1e-6)
-    for name in ("sign", "low", "mid", "high", "detector"):
+    for name in NAMES:
         assert figures[f"{name}_decision_ns"] == pytest.approx(DELAY_NS, abs=0.3), name
         assert figures[f"{name}_late_1mv"] == 0
 
@@ -100,7 +124,7 @@ def test_late_decisions_are_flagged(tmp_path):
     # decisions shown 60 ns after the strobe: after the engine's read on the falling edge
     r, figures = run_deck(tmp_path, OFFSETS_MV, delay_ns=60.0)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    for name in ("sign", "low", "mid", "high", "detector"):
+    for name in NAMES:
         assert figures[f"{name}_late_1mv"] == 1
         assert f"{name}_decision_ns" not in figures
 
@@ -113,14 +137,15 @@ def test_comparator_that_never_flips_gives_no_figure(tmp_path):
     for name in ("offset_mv", "decision_ns", "late_1mv"):
         assert f"low_{name}" not in figures
     assert figures["sign_offset_mv"] == pytest.approx(EXPECTED_MV["sign"], abs=0.01)
-    assert figures["detector_offset_mv"] == pytest.approx(EXPECTED_MV["detector"], abs=0.01)
+    assert figures["detector_alone_offset_mv"] == pytest.approx(EXPECTED_MV["detector_alone"],
+                                                                abs=0.01)
 
 
 def test_comparator_above_the_ramp_gives_no_figure(tmp_path):
     r, figures = run_deck(tmp_path, dict(OFFSETS_MV, Xd=-20.0))
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     assert "comparator det read 1 at the first step" in r.stdout
-    assert "detector_offset_mv" not in figures
+    assert "detector_alone_offset_mv" not in figures
     assert figures["high_offset_mv"] == pytest.approx(EXPECTED_MV["high"], abs=0.01)
 
 
@@ -133,16 +158,43 @@ def stub_env(tmp_path, monkeypatch, netlist_text):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
 
 
-def test_command_sets_the_detector_at_the_prefold_level(tmp_path, monkeypatch, capsys):
-    stub_env(tmp_path, monkeypatch, stubs(DELAY_NS).replace("v2 v2 vss 0.66", "v2 v2 vss 0.70"))
+@pytest.mark.parametrize("off_mv", [1.37, -2.61])
+def test_command_finds_the_detector_threshold_in_circuit(tmp_path, monkeypatch, capsys, off_mv):
+    stub_env(tmp_path, monkeypatch, stubs(DELAY_NS, f"{off_mv}m"))
     assert co.main() == 0
     out = capsys.readouterr().out
     figures = co.figures(out)
-    assert figures["prefold_mid_v"] == pytest.approx(0.67, abs=1e-6)
-    assert figures["prefold_diff_mv"] == pytest.approx(60.0, abs=1e-3)
-    assert figures["detector_cm_v"] == pytest.approx(0.67, abs=1e-6)
+    assert figures["prefold_mid_v"] == pytest.approx(0.66, abs=1e-6)
+    assert figures["prefold_diff_mv"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["prefold_null_mv"] == pytest.approx(-5.0, abs=1e-3)
+    assert figures["prefold_gain"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["detector_cm_v"] == pytest.approx(0.66, abs=1e-6)
+    # the fine ramp's step is 0.5 mV, and the threshold lies halfway between two reads
+    assert figures["detector_offset_mv"] == pytest.approx(off_mv, abs=0.26)
+    assert figures["detector_band_mv"] == pytest.approx(0.5, abs=0.01)
+    # the fine ramp's two lead reads lie 4 mV of bus difference below its counted ones
+    at, bus, det = detector_ramp.reads(detector_ramp.read(tmp_path / "detector_fine.dat"), VDD,
+                                       co.PERIOD_S)
+    assert bus[2] - bus[1] == pytest.approx(4.5e-3, abs=0.05e-3)
+    assert bus[1] - bus[0] == pytest.approx(0.5e-3, abs=0.05e-3)
+    assert list(det[:2]) == [0, 0]
+    # no kick in the stubs: the static pre-fold difference at the threshold is the same
+    assert figures["detector_static_offset_mv"] == pytest.approx(off_mv, abs=0.26)
+    assert figures["detector_alone_offset_mv"] == pytest.approx(off_mv, abs=0.11)
     assert figures["sign_offset_mv"] == pytest.approx(0.0, abs=0.2)
     assert "void_comparators: none" in out
+
+
+def test_command_fails_on_a_detector_beyond_the_ramp(tmp_path, monkeypatch, capsys):
+    stub_env(tmp_path, monkeypatch, stubs(DELAY_NS, "25m"))
+    assert co.main() == 1
+    assert "detector: det reads 0" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_dead_stage(tmp_path, monkeypatch, capsys):
+    stub_env(tmp_path, monkeypatch, stubs(DELAY_NS).replace("2*v(inp, inn)", "0*v(inp, inn)"))
+    assert co.main() == 1
+    assert "pre-fold null was not found" in capsys.readouterr().err
 
 
 def test_command_without_a_cell_fails(tmp_path, monkeypatch):

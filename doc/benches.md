@@ -242,21 +242,43 @@ signoff gives a command bench the netlist of its own cell only (the schematic, o
 once the cell is drawn). The other leaf cells come from their schematic netlists in build/cells
 (`make netlists`) and the standard cells from the kit. A cell found in neither fails the bench.
 
-comp_offset finds stage 1's pre-fold level at x = 0 from an operating point of the drawn stage
-(benches/prefold_level.sp), then runs the comparators and the detector alone in one transient
-(benches/comp_offset.sp, cm_det set to that level): a coarse ramp of 2 mV a cycle over +-13 mV
-(14 cycles) finds each offset, a fine one of 0.2 mV a cycle over 26 cycles gives it. The coarse
-ramp had 1 mV steps over 25 cycles and the fine one 31 cycles: with the shorter ramps 30 samples
-at ss gave the same offsets on every comparator, and 30 at ff the same but for one copy at 0.68 V
-on one seed (0.7 against 0.5 mV, one fine step); a sample took 26 to 30 s instead of 42 with other
-runs beside it. With stage 1 inside the comparators' transient a sample took three times as long. A comparator that never crosses its ramp gives no figures and is
-named in void_comparators. Each comparator is driven differentially through 50 ohm a leg from a
-ramp that moves one step a clock cycle; the offset is halfway between the inputs of the last 0 and
-the first 1, each decision read on clk's falling edge as the engine reads it. The sign comparator
-sits at 1.1 V, three copies at 0.68, 0.98 and 1.28 V (the stage outputs' span), the detector at
-cm_det. A third, short run puts 1 mV of overdrive about each offset for the decision times (a
-comparator still at 0 when the engine would read it is flagged late), and a sixth comparator fed
-through 50 ohm plus 3.3 kohm a leg gives the kickback 5 ns after its strobe.
+comp_offset measures the detector first as adc_core drives it in stage 1's search
+(benches/detector_offset.sp): stage 1 as drawn, stages 2 and 3, trim_dac1 at code 8 with the half
+step on, trims 2 and 3 at code 8, the three calibration switches with switch 1 on through its kit
+buffer and inverter and the other two off on the bus, 25 fF of wire a bus line, the strobe line
+from clk through its kit buffer, and the detector strobed by sdet. The clock comes through 50 ohm
+with 0.5 ns edges and x through 50 ohm a leg at 1.1 V. The comparators, stages 4 and 5 and their
+loads are left out. Operating points give stage 1's pre-fold level at x = 0 and, by a secant
+search, the x of its pre-fold null and the pre-fold gain there. Two transients then ramp x: a
+coarse one of 4 mV of bus difference a cycle over +-16 mV about the null, and a fine one of 0.5 mV
+a cycle from 1.5 mV below the coarse ramp's last 0 to 0.5 mV above its first 1. Each starts with
+two reads 4 mV lower that do not count, so that every counted read follows a 0 as on a rising
+ramp: the bus before a strobe still carries the previous strobe's kick, and that depends on the
+previous decision. detector_offset_mv is the bus difference (busb - busa) 1 ns before the
+strobe, halfway between the fine ramp's last read of 0 and its first read of 1, with det read on
+clk's falling edge; detector_band_mv is the distance of those two reads (one step where the reads
+turn once). detector_static_offset_mv refers the same threshold to the static pre-fold difference
+that the operating points give at that x, so it includes what the kicks of the strobes before
+leave on the bus. A ramp that does not cross, or a bus difference that does not rise from read to
+read, fails the bench. The deck runs at reltol 1e-4: at 1e-3, on six seeds at ss with a fine step of 0.25 mV, one
+fine ramp never read 1 and the reads turned more than once on four others (bands up to 1.9 mV),
+although a sample took less than half the time.
+
+Then the comparators and the detector alone run in one transient (benches/comp_offset.sp, cm_det
+set to the pre-fold level): a coarse ramp of 2 mV a cycle over +-13 mV (14 cycles) finds each
+offset, a fine one of 0.2 mV a cycle over 26 cycles gives it. The coarse ramp had 1 mV steps over
+25 cycles and the fine one 31 cycles: with the shorter ramps 30 samples at ss gave the same offsets
+on every comparator, and 30 at ff the same but for one copy at 0.68 V on one seed (0.7 against
+0.5 mV, one fine step). A comparator that never crosses its ramp gives no figures and is named in
+void_comparators. Each comparator is driven differentially through 50 ohm a leg from a ramp that
+moves one step a clock cycle; the offset is halfway between the inputs of the last 0 and the first
+1, each decision read on clk's falling edge as the engine reads it. The sign comparator sits at
+1.1 V, three copies at 0.68, 0.98 and 1.28 V (the stage outputs' span), the detector alone at
+cm_det (detector_alone_offset_mv; it draws its mismatch apart from the detector in circuit, since
+the two decks hold other instances). A third, short run puts 1 mV of overdrive about each offset
+for the decision times (a comparator still at 0 when the engine would read it is flagged late),
+and a sixth comparator fed through 50 ohm plus 3.3 kohm a leg gives the kickback 5 ns after its
+strobe.
 
 stage1_trim reads the fold before and after the search from slow transient ramps of x (2.5 mV/us):
 a dc sweep of the same circuit starts gmin stepping at every point, about 2 s a point. The search
