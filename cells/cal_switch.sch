@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {M1 to M4: minimum L for the least channel charge; about 2 kohm,} 80 -340 0 0 0.2 0.2 {}
-T {small against the 10 to 20 kohm pre-fold loads} 80 -320 0 0 0.2 0.2 {}
+T {M1 to M4: minimum L for the least channel charge; W=8.4 for 250 ohm at tt,} 80 -400 0 0 0.2 0.2 {}
+T {730 at ss at the pre-fold level, so the detector's strobe kick leaves} 80 -380 0 0 0.2 0.2 {}
+T {little difference across the legs' mismatch (W=0.84: 9.7 kohm at ss,} 80 -360 0 0 0.2 0.2 {}
+T {detector sigma 3.6 mV in circuit); four fingers for the junctions} 80 -340 0 0 0.2 0.2 {}
 T {N and P of equal size, so their channel charges of opposite sign} 80 -290 0 0 0.2 0.2 {}
 T {partly cancel at mid level; the two gates matched} 80 -270 0 0 0.2 0.2 {}
 N 220 -220 220 -190 {lab=outp}
@@ -38,9 +40,9 @@ C {iopin.sym} 80 390 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 80 420 0 1 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 -160 0 0 {name=M1
 L=0.15
-W=0.84
+W=8.4
 body=vss
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,9 +55,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 460 -160 2 1 {name=M2
 L=0.15
-W=0.84
+W=8.4
 body=vdd
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,9 +72,9 @@ C {lab_pin.sym} 160 -160 0 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 -160 0 0 {name=l2 sig_type=std_logic lab=enb}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 140 0 0 {name=M3
 L=0.15
-W=0.84
+W=8.4
 body=vss
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -85,9 +87,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 460 140 2 1 {name=M4
 L=0.15
-W=0.84
+W=8.4
 body=vdd
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

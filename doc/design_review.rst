@@ -2,7 +2,7 @@ Design review
 =============
 
 Faults found in the plan (R1 to R9), in the budgets (cases 1 to 4), in the first landed
-design (L1 to L8) and in the second (L9 to L13). Severity: *high* breaks a locked row, *medium* breaks a row at some corner or
+design (L1 to L8), in the second (L9 to L13) and later (L14). Severity: *high* breaks a locked row, *medium* breaks a row at some corner or
 seed, *low* costs margin or time. The state of each row is that of the run named in the last
 column; open items also stand in signoff/pending.
 
@@ -137,12 +137,11 @@ column; open items also stand in signoff/pending.
      - Detector measured at the level the stage makes at each corner; seeds 1 and 11
        reproduced inside stage1_trim: above about 0.67 V at ss the pfet_01v8 pair did not
        decide within clk's high phase. The pair is now pfet_01v8_lvt.
-     - comp_offset (an operating point of the drawn stage 1 for the level, then the
-       comparators), 30 seeds at tt, ss and ff: detector offset sigma 1.49, 1.50 and 1.51 mV at
-       0.56 to 0.73 V, every seed decides in under 2.4 ns. stage1_trim at ss, 30 seeds: row 3
+     - comp_offset (the detector alone at the level of the drawn stage 1), 30 seeds at tt, ss
+       and ff: detector offset sigma 1.49, 1.50 and 1.51 mV at 0.56 to 0.73 V, every seed
+       decides in under 2.4 ns. stage1_trim at ss, 30 seeds: row 3
        read -5.03 to +3.66 mV, seed 4 beyond the trim's reach; with trim_dac1's reach widened
-       (R3) it reads -2.85 to +3.60 mV (met). The detector's in-circuit reads part from its
-       ramp-measured offset on some seeds (the strobe kicks the bus, doc/failures.md).
+       (R3) it reads -2.85 to +3.60 mV (met). The detector in circuit is L14.
    * - L3
      - Bit comparators measured at 1.1 V only; stage outputs span 0.68 to 1.28 V.
      - medium
@@ -254,3 +253,9 @@ column; open items also stand in signoff/pending.
        sines at ss and ff.
      - `model`: one pole a stage fitted to one 1 mV step at +137 mV (5.8, 3.9, 3.7, 3.8, 3.0 ns
        at tt), the comparator's pole now its preamplifier's (pp - pn, 0.5 to 1.1 ns). Open.
+   * - L14
+     - Through cal_switch the detector read 3.6 mV offset sigma at ss: its strobe kick flows
+       through the switches' mismatched 9.7 kohm.
+     - high
+     - Switch devices W=8.4 (730 ohm at ss).
+     - comp_offset: 1.20, 1.35, 1.02 mV at tt, ss, ff. Closed.

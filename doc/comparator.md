@@ -3,7 +3,7 @@
 Sources: the schematics `cells/comparator.sch`, `cells/detector.sch`, `cells/cal_switch.sch` and
 `cells/strobe_delay.sch`, each with its symbol; the reason for each
 device's size is written beside it, and in full in the device tables below. Benches
-comp_offset (fritfold/comp_offset.py: benches/prefold_level.sp, then benches/comp_offset.sp) and
+comp_offset (fritfold/comp_offset.py: benches/detector_offset.sp, then benches/comp_offset.sp) and
 `benches/tap_delay.sp` (strobe line alone). Figures are from the schematic (xschem netlist,
 junction areas from the kit symbols) except where a run on the drawn stage 1 is named.
 
@@ -46,7 +46,8 @@ seeds each, M2, M3 at W=4 L=0.5; about 5 minutes a corner, 8 at a time):
 |---|---|---|---|---|
 | sign comparator offset sigma, mV (1.1 V) | 1.17 | 1.05 | 1.64 | <= 2 |
 | bit comparator offset sigma at 0.68 / 0.98 / 1.28 V, mV | 1.66 / 1.16 / 1.07 | 1.57 / 1.06 / 1.06 | 1.94 / 1.55 / 1.21 | |
-| detector offset sigma, mV (lvt pair, stage 1's pre-fold level) | 1.49 | 1.51 | 1.44 | <= 2 |
+| detector offset sigma in circuit, mV (stage 1's pre-fold pair through its switch; row detector_offset) | 1.20 | 1.35 | 1.02 | <= 2 |
+| detector offset sigma alone, mV (50 ohm at stage 1's pre-fold level) | 1.44 | 1.46 | 1.44 | |
 | sign comparator supply, uA (10 MHz) | 15.6 | 14.6 | 16.7 | <= 20 |
 | kickback 5 ns after the strobe, mV (3.3 kohm source) | 0.03 | 0.04 | 0.03 | <= 1 |
 | decision time at 1 mV overdrive, ns (sign; bit at 0.68 V) | 0.67; 0.74 | 1.61; 1.96 | 0.44; 0.53 | <= 10 at ss |
@@ -138,8 +139,8 @@ Calibration switch (`cal_switch`; a stage's v1/v2 onto the detector bus that thr
 
 | device | size | reason |
 |---|---|---|
-| M1, M3 | nfet_01v8 W=0.84 L=0.15 | minimum length for the least channel charge; about 2 kohm at 0.5 V, small against the 10 to 20 kohm pre-fold loads; they carry the low part of the swing |
-| M2, M4 | pfet_01v8 W=0.84 L=0.15 | carry the top of the swing (0.9 V with the gate at 0); the same size as the NMOS, so their channel charges, of opposite sign, partly cancel at mid level |
+| M1, M3 | nfet_01v8 W=8.4 L=0.15 nf=4 | minimum length for the least channel charge; with M2, M4 250 ohm at tt and 730 ohm at ss at the pre-fold level, so the detector's strobe kick leaves little difference across the two legs' mismatch (W=0.84, 9.7 kohm at ss: 3.6 mV detector sigma in circuit); they carry the low part of the swing |
+| M2, M4 | pfet_01v8 W=8.4 L=0.15 nf=4 | carry the top of the swing (0.9 V with the gate at 0); the same size as the NMOS, so their channel charges, of opposite sign, partly cancel at mid level |
 
 Strobe line (`strobe_delay`; the five segments are drawn once as instance arrays):
 
@@ -196,8 +197,36 @@ level:
 | ff | 0.572 to 0.711 V | 1.51 mV | 1.19 to 1.34 ns | none |
 
 The lvt pair's larger Vt coefficient costs offset (1.5 against 0.9 mV) and buys a tenfold faster
-decision. In the search the detector's reads part from the bus difference at its strobe by more
-than this offset on some seeds (doc/failures.md, the detector's threshold in the search).
+decision.
+
+## The detector in circuit
+
+In the converter the detector sees a stage's pre-fold pair through that stage's cal_switch, with
+the two other switches off on the same bus, and it strobes every cycle of a search. At each strobe
+the tail's rise couples through the 100 um2 pair's gate capacitance (about 1 pF a side) onto the
+bus, which jumps by tens of millivolts in common mode, and the current of that kick flows through
+the switches to the pre-fold nodes. A difference between the two legs' resistances turns part of
+it into a difference at the detector's inputs while the latch decides. With M1 to M4 at W=0.84
+the switch is 2.8 kohm at tt and 9.7 kohm at ss at the pre-fold level (0.65 V, where neither
+device has much gate drive), and its devices' threshold mismatch made the detector's in-circuit
+offset sigma 3.6 mV at ss (doc/failures.md). At W=8.4 in four fingers it is 250 ohm at tt,
+730 ohm at ss and 170 ohm at ff.
+
+comp_offset measures the detector so (benches/detector_offset.sp, doc/benches.md), 30 seeds a
+corner, drawn stage 1; 115 to 207 s a sample, eight at a time:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| offset sigma in circuit, mV (bus difference 1 ns before the strobe) | 1.20 | 1.35 | 1.02 | <= 2 |
+| offset in circuit, least and largest, mV | -2.51 to 1.90 | -2.68 to 2.51 | -1.92 to 1.70 | |
+| the same threshold against the static pre-fold difference, mean, mV | 1.49 | 0.77 | 1.71 | |
+| stage 1's pre-fold level over seeds, V | 0.546 to 0.719 | 0.539 to 0.719 | 0.550 to 0.703 | |
+| offset sigma alone (50 ohm, other draws), mV | 1.44 | 1.46 | 1.44 | |
+
+The bus before a strobe still carries the last strobes' kicks: it reads 0.2 to 3.0 mV below the
+static pre-fold difference at the same x, a shift that has not settled within the 50 ns low phase
+and depends on the last decision. Referred to x through the pre-fold gain (4 to 7)
+it is under 0.8 mV, and row 3 (stage1_trim, the whole search on transistors) includes it.
 
 ## Figures measured (schematic, first cut: strongARM alone, before the preamplifier)
 
@@ -251,24 +280,24 @@ is 1.19 mV (16 um2 a side), so 30 seeds should land near 1.2 to 1.3 mV, inside 2
 
 ## Not done
 
-- The detector's input kick on the detector bus through the switch, and its hysteresis.
 - Noise of either comparator (.noise estimate) not run.
 
 ## Calibration switch (benches/switch_inject.sp)
 
 One cal_switch between 0.5 V levels behind res_high_po W=1 L=30 (about 10 kohm) and the detector
 bus (a detector's inputs, clock held low, plus 25 fF a line); a second switch from 0.9 / 0.1 V
-stands the first off with 0.4 V across it; en/enb from kit buf_1 / inv_1. Seed 1, schematic, hand
-runs with the kit header as signoff writes it:
+stands the first off with 0.4 V across it; en/enb from kit buf_1 / inv_1. Seed 1, schematic,
+`signoff sim signoff/fritfold.toml switch_inject --corner C`, M1 to M4 at W=8.4:
 
-| figure | tt | ff | limit |
-|---|---|---|---|
-| switch_inject_mv (50 ns after en falls) | 0 (below the 1e-5 mV resolution) | 0 (same) | 0.2 |
-| switch_inject_peak_mv (at the edge, decays in about 1 ns) | 21.1 | 25.0 | none |
-| switch_leak_mv (off current times the 10 kohm source) | 1.6e-7 | 2.6e-6 | 0.2 |
-| off current into a pin | 0.016 pA | 0.29 pA | |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| switch_inject_mv (50 ns after en falls) | 0 (below the 1e-5 mV resolution) | 0 (same) | 0 (same) | 0.2 |
+| switch_inject_peak_mv (at the edge, settled 50 ns after it) | 99.1 | 78.9 | 114.7 | none |
+| switch_leak_mv (off current times the 10 kohm source) | 6.0e-7 | 4.0e-6 | 5.8e-5 | 0.2 |
+| off current into a pin | 0.059 pA | 0.35 pA | 6.5 pA | |
 
-ss was not run. The bench sets gmin = 1e-15: with the default 1e-12 S the solver's own
+At W=0.84 the peak was 21.1 mV at tt and 25.0 mV at ff, the leakage 1.6e-7 and 2.6e-6 mV. The
+bench sets gmin = 1e-15: with the default 1e-12 S the solver's own
 conductances drew about 1 pA, more than the switch leaks at tt. The injection decays with the
 source's 10 kohm and some 30 fF on a; a pre-fold node with more capacitance decays slower but still
 within 50 ns (1 pF would be 10 ns). The turn-on transient (the bus's charge shared onto v1/v2 when a

@@ -140,3 +140,24 @@ signoff/fritfold_crossings.toml core_kick --corner C` and, at ff_1v62, comp_offs
 
 All within their limits; run time about 8 minutes a corner for core_kick with four runs side by
 side, 5 minutes for the 30 comparator seeds.
+
+## Detector in circuit and calibration switch at W=8.4
+
+After the calibration switch was widened (M1 to M4 at W=8.4 in four fingers) and comp_offset
+came to measure the detector through stage 1's pre-fold pair and its switch
+(`signoff sim signoff/fritfold_crossings.toml comp_offset --corner C --samples 8`, eight runs side
+by side, 190 to 255 s a sample; switch_inject alone, seed 1):
+
+| figure | ff_1v62 | ss_rc_low | ff_rc_high |
+|---|---|---|---|
+| detector offset in circuit, sigma of 8 (at most 2 mV) | 1.71 mV | 1.79 mV | 1.31 mV |
+| detector alone (its own draws), sigma of 8 | 1.66 mV | 1.78 mV | 1.63 mV |
+| bus below the static pre-fold difference at the threshold | 0.38 to 1.16 mV | 0.12 to 0.56 mV | 1.85 to 4.89 mV |
+| sign comparator offset, sigma of 8 (at most 2 mV) | 1.27 mV | 1.11 mV | 1.48 mV |
+| switch injection 50 ns after the edge; peak at the edge | 0; 89.6 mV | 0; 73.4 mV | 0; 120.2 mV |
+| switch leakage times 10 kohm | 6.2e-5 mV | 5.4e-7 mV | 7.8e-5 mV |
+
+The first eight seeds draw a wide detector: at ss they read 1.84 mV in circuit against 1.35 mV over
+all 30. At ff_rc_high the strobes' kicks leave the bus up to 4.9 mV below the static pre-fold
+difference before the next strobe, about 1.2 mV at x through the pre-fold gain; row 3 was not run
+there.

@@ -304,17 +304,29 @@ x is 2.27 mV on average at ss (1.98 to 2.51 over the seeds), the reach about +16
 from +-0.8 to +-1.15 mV at x, a trade written in the review table (R3 and row 3). The mismatch
 itself is not reduced.
 
-## The detector's threshold in the search (open)
-What failed: with the lvt pair every read decides in about 2 ns, but on seeds 3, 8 and 15 at ss
-the search ends one or two codes from the best (+3.2 mV on seed 15 where code 9 gives about
--0.2 mV).
-Cause, shown on seed 15 re-run with its nodes saved (STAGE1_TRIM_SAVE_NODES=1): the strobe kicks
-the bus. The tail's rise couples through the 100 um2 pair's gate capacitance onto the bus lines,
-which hang on the pre-fold nodes through the switches: the bus common mode jumps 35 to 75 mV, and
-its difference moves +5 to +9 mV within 0.6 ns of the strobe, before the latch decides (read 11:
--6.9 mV before the strobe, +0.7 mV at 0.6 ns, +4.9 mV at 1 ns; read 1). comp_offset drives the
-detector through 50 ohm a leg and does not see it. Fix: open (a buffer between bus and detector,
-or a pair with less gate charge).
+## The detector's threshold in the search
+What failed: on seeds 3, 8 and 15 at ss the search ended one or two codes from the best (+3.2 mV
+on seed 15 where code 9 gives about -0.2 mV). Driven as adc_core drives it (stage 1's pre-fold
+pair through cal_switch, switches 2 and 3 off on the bus, strobed by sdet), the detector read an
+offset sigma of 3.56 mV over 30 seeds at ss (-8.5 to +6.2 mV) against 2 mV, and 5.14 mV against
+the static pre-fold difference; alone behind 50 ohm a leg it read 1.46 mV, which was the only
+figure comp_offset gave.
+Cause: the strobe kicks the bus. Shown on seed 15 with its nodes saved
+(STAGE1_TRIM_SAVE_NODES=1): the tail's rise couples through the 100 um2 pair's gate capacitance
+onto the bus lines, whose common mode jumps 35 to 75 mV, and their difference moves +5 to +9 mV
+within 0.6 ns of the strobe, before the latch decides. The kick's current flows to the pre-fold
+nodes through the switches, whose transmission gates (W=0.84) are 2.8 kohm at tt and 9.7 kohm at
+ss at the pre-fold level of 0.65 V; their threshold mismatch makes the two legs unequal, so part
+of the common-mode kick is left as a difference at the detector's inputs. Its remainder at the
+next strobe also depends on the last decision.
+Fix: comp_offset measures the detector in circuit (benches/detector_offset.sp), and M1 to M4 of
+cal_switch are W=8.4 in four fingers (250 ohm at tt, 730 at ss): 1.20, 1.35 and 1.02 mV at tt, ss
+and ff over 30 seeds. W=4.2 read 2.36 mV on the first 8 seeds at ss (an earlier version of the
+bench). Row 3 at ss reads -2.38 to +2.26 mV (stage1_trim, 30 seeds; worst 4.48 mV in the whole run
+of 3e5b33a).
+The switch's injection 50 ns after it opens stays below the bench's resolution and its leakage
+under 1e-4 mV (switch_inject at tt, ss and ff); the peak at the edge rose from about 25 to 115 mV
+at ff.
 
 ## Trim 2's reach at stage 2's input
 What failed: stage_gain, with stage 2's fold read on the code-8 chain's input axis at trim 2
