@@ -2,10 +2,13 @@ Fritfold detector_offset: the calibration detector as adc_core drives it in stag
 
 .param tper=100n
 * set by fritfold/comp_offset.py: x = xa + xs * time / tper (xa in V at time 0, xs in V a
-* period), xlead lower until tlead, ncyc periods, and ramp = 1 for the transient, 0 for the
-* operating points
+* period), xlead lower until tlead, at most ncyc periods, the first counted strobe at tcount, and
+* ramp = 1 for the transient, 0 for the operating points
 .param tstop={ncyc*tper + 5n}
 .csparam c_tstop={tstop}
+.csparam c_tper={tper}
+.csparam c_tcount={tcount}
+.csparam c_high={0.8*vdd}
 .csparam c_ramp={ramp}
 
 Vdd vdd 0 {vdd}
@@ -101,9 +104,17 @@ Rn inng inn 50
 .control
 set num_threads=1
 if c_ramp > 0
+* the ramp ends at the falling edge that reads its first counted 1
   save v(clk) v(sdet) v(det) v(busa) v(busb)
+  stop when v(det) > $&c_high when time > $&c_tcount
   tran 0.1n $&c_tstop 0 1n
-  linearize clk sdet det busa busb
+  let thalt = time[length(time) - 1]
+  if thalt < c_tstop - 1n
+    let tread = (floor(thalt/c_tper) + 1)*c_tper + 2n
+    delete all
+    stop when time > tread
+    resume
+  end
   set wr_singlescale
   set wr_vecnames
   wrdata detector_ramp.dat clk sdet det busa busb

@@ -24,14 +24,15 @@ FAILED = re.compile(r"^\s*(error|fatal)\b", re.M | re.I)
 PERIOD_S = 100e-9
 # detector ramps in bus difference: coarse over +-16 mV about the pre-fold null, then fine from
 # 1.5 mV below the coarse ramp's last 0 to 0.5 mV above its first 1, since the coarse ramp's
-# steeper slope lags about 1 mV more. Each starts with two uncounted reads 4 mV lower: the latch
-# starts from an operating point, and the bus before a strobe still carries the last strobe's
-# kick, which depends on that decision, so the counted reads must follow a 0 as on a rising ramp.
+# steeper slope lags about 1 mV more; each ends at the read of its first counted 1. Each starts
+# with an uncounted read 4 mV lower: the latch starts from an operating point, and the bus before
+# a strobe still carries the last strobe's kick, which depends on that decision, so the counted
+# reads must follow a 0 as on a rising ramp.
 COARSE_SPAN_V = 16e-3
 COARSE_STEP_V = 4e-3
 FINE_STEP_V = 0.5e-3
 FINE_MARGIN_V = (1.5e-3, 0.5e-3)
-LEAD_READS = 2
+LEAD_READS = 1
 LEAD_DROP_V = 4e-3
 
 
@@ -78,16 +79,17 @@ def need(printed, names, deck):
 
 def detector_ramp_run(work, name, paths, vdd, start, stop, step, drop):
     """One ramp of x from start to stop (V) in steps of step, the lead reads drop lower, the
-    counted reads at those points. -> (x, bus, det) a counted read."""
+    counted reads at those points up to the first 1. -> (x, bus, det) a counted read."""
     reads = LEAD_READS + math.ceil((stop - start) / step - 1e-9) + 1
     xa = start - step * (LEAD_READS + 0.5)
     params = {"xa": xa, "xs": step, "ncyc": reads, "ramp": 1, "xlead": drop,
-              "tlead": (LEAD_READS - 0.5) * PERIOD_S + 10e-9}
+              "tlead": (LEAD_READS - 0.5) * PERIOD_S + 10e-9,
+              "tcount": (LEAD_READS + 0.5) * PERIOD_S}
     ngspice(work, f"{name}.sp", deck_text(DETECTOR_DECK, paths, params))
     wave = work / f"{name}.dat"
     (work / "detector_ramp.dat").replace(wave)
     at, bus, det = detector_ramp.reads(detector_ramp.read(wave), vdd, PERIOD_S)
-    if len(bus) != reads:
+    if not LEAD_READS < len(bus) <= reads:
         raise BenchError(f"{name}: {len(bus)} detector reads, the ramp has {reads}")
     return (xa + step * at / PERIOD_S)[LEAD_READS:], bus[LEAD_READS:], det[LEAD_READS:]
 
@@ -97,7 +99,7 @@ def detector_in_circuit(work, vdd, paths):
     for the pre-fold null and gain, a coarse ramp about the null, then a fine one."""
     ops = figures(ngspice(work, "detector_op.sp", deck_text(
         DETECTOR_DECK, paths, {"xa": 0, "xs": 0, "ncyc": 1, "ramp": 0, "xlead": 0,
-                               "tlead": PERIOD_S})))
+                               "tlead": PERIOD_S, "tcount": PERIOD_S})))
     mid, pf0, null, residual, gain = need(
         ops, ("bus_mid_v", "prefold_diff_v", "prefold_null_x_v", "prefold_null_diff_v",
               "prefold_gain"), "the detector's operating points")

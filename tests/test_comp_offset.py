@@ -172,12 +172,13 @@ def test_command_finds_the_detector_threshold_in_circuit(tmp_path, monkeypatch, 
     # the fine ramp's step is 0.5 mV, and the threshold lies halfway between two reads
     assert figures["detector_offset_mv"] == pytest.approx(off_mv, abs=0.26)
     assert figures["detector_band_mv"] == pytest.approx(0.5, abs=0.01)
-    # the fine ramp's two lead reads lie 4 mV of bus difference below its counted ones
+    # the fine ramp's lead read lies 4 mV of bus difference below its counted ones, and the
+    # ramp ends at its first 1
     at, bus, det = detector_ramp.reads(detector_ramp.read(tmp_path / "detector_fine.dat"), VDD,
                                        co.PERIOD_S)
-    assert bus[2] - bus[1] == pytest.approx(4.5e-3, abs=0.05e-3)
-    assert bus[1] - bus[0] == pytest.approx(0.5e-3, abs=0.05e-3)
-    assert list(det[:2]) == [0, 0]
+    assert bus[1] - bus[0] == pytest.approx(4.5e-3, abs=0.05e-3)
+    assert bus[2] - bus[1] == pytest.approx(0.5e-3, abs=0.05e-3)
+    assert det[0] == 0 and det[-1] == 1 and det[:-1].sum() == 0
     # no kick in the stubs: the static pre-fold difference at the threshold is the same
     assert figures["detector_static_offset_mv"] == pytest.approx(off_mv, abs=0.26)
     assert figures["detector_alone_offset_mv"] == pytest.approx(off_mv, abs=0.11)

@@ -252,17 +252,18 @@ loads are left out. Operating points give stage 1's pre-fold level at x = 0 and,
 search, the x of its pre-fold null and the pre-fold gain there. Two transients then ramp x: a
 coarse one of 4 mV of bus difference a cycle over +-16 mV about the null, and a fine one of 0.5 mV
 a cycle from 1.5 mV below the coarse ramp's last 0 to 0.5 mV above its first 1. Each starts with
-two reads 4 mV lower that do not count, so that every counted read follows a 0 as on a rising
+one read 4 mV lower that does not count, so that every counted read follows a 0 as on a rising
 ramp: the bus before a strobe still carries the previous strobe's kick, and that depends on the
-previous decision. detector_offset_mv is the bus difference (busb - busa) 1 ns before the
+previous decision. Each transient stops (ngspice's stop and resume) at the falling edge that reads
+its first counted 1. detector_offset_mv is the bus difference (busb - busa) 1 ns before the
 strobe, halfway between the fine ramp's last read of 0 and its first read of 1, with det read on
-clk's falling edge; detector_band_mv is the distance of those two reads (one step where the reads
-turn once). detector_static_offset_mv refers the same threshold to the static pre-fold difference
-that the operating points give at that x, so it includes what the kicks of the strobes before
-leave on the bus. A ramp that does not cross, or a bus difference that does not rise from read to
-read, fails the bench. The deck runs at reltol 1e-4: at 1e-3, on six seeds at ss with a fine step of 0.25 mV, one
-fine ramp never read 1 and the reads turned more than once on four others (bands up to 1.9 mV),
-although a sample took less than half the time.
+clk's falling edge; detector_band_mv is the distance of those two reads. detector_static_offset_mv
+refers the same threshold to the static pre-fold difference that the operating points give at
+that x, so it includes what the kicks of the strobes before leave on the bus. A ramp that does
+not cross, or a bus difference that does not rise from read to read, fails the bench. The deck
+runs at reltol 1e-4: at 1e-3, on six seeds at ss with a fine step of 0.25 mV and ramps run to
+their ends, one fine ramp never read 1 and the reads turned more than once on four others (bands
+up to 1.9 mV), although a sample took less than half the time.
 
 Then the comparators and the detector alone run in one transient (benches/comp_offset.sp, cm_det
 set to the pre-fold level): a coarse ramp of 2 mV a cycle over +-13 mV (14 cycles) finds each

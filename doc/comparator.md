@@ -213,12 +213,12 @@ offset sigma 3.6 mV at ss (doc/failures.md). At W=8.4 in four fingers it is 250 
 730 ohm at ss and 170 ohm at ff.
 
 comp_offset measures the detector so (benches/detector_offset.sp, doc/benches.md), 30 seeds a
-corner, drawn stage 1; 115 to 207 s a sample, eight at a time:
+corner, drawn stage 1; 76 to 179 s a sample, seven at a time:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | offset sigma in circuit, mV (bus difference 1 ns before the strobe) | 1.20 | 1.35 | 1.02 | <= 2 |
-| offset in circuit, least and largest, mV | -2.51 to 1.90 | -2.68 to 2.51 | -1.92 to 1.70 | |
+| offset in circuit, least and largest, mV | -2.51 to 1.89 | -2.68 to 2.51 | -1.92 to 1.70 | |
 | the same threshold against the static pre-fold difference, mean, mV | 1.49 | 0.77 | 1.71 | |
 | stage 1's pre-fold level over seeds, V | 0.546 to 0.719 | 0.539 to 0.719 | 0.550 to 0.703 | |
 | offset sigma alone (50 ohm, other draws), mV | 1.44 | 1.46 | 1.44 | |

@@ -146,7 +146,8 @@ side, 5 minutes for the 30 comparator seeds.
 After the calibration switch was widened (M1 to M4 at W=8.4 in four fingers) and comp_offset
 came to measure the detector through stage 1's pre-fold pair and its switch
 (`signoff sim signoff/fritfold_crossings.toml comp_offset --corner C --samples 8`, eight runs side
-by side, 190 to 255 s a sample; switch_inject alone, seed 1):
+by side, 190 to 255 s a sample with the bench's ramps then run to their ends and two lead reads;
+the present bench gives the same sigmas to 0.01 mV at tt, ss and ff; switch_inject alone, seed 1):
 
 | figure | ff_1v62 | ss_rc_low | ff_rc_high |
 |---|---|---|---|
