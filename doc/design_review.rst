@@ -2,7 +2,7 @@ Design review
 =============
 
 Faults found in the plan (R1 to R9), in the budgets (cases 1 to 4), in the first landed
-design (L1 to L8), in the second (L9 to L13) and later (L14). Severity: *high* breaks a locked row, *medium* breaks a row at some corner or
+design (L1 to L8), in the second (L9 to L13) and later (L14, L15). Severity: *high* breaks a locked row, *medium* breaks a row at some corner or
 seed, *low* costs margin or time. The state of each row is that of the run named in the last
 column; open items also stand in signoff/pending.
 
@@ -259,3 +259,8 @@ column; open items also stand in signoff/pending.
      - high
      - Switch devices W=8.4 (730 ohm at ss).
      - comp_offset: 1.20, 1.35, 1.02 mV at tt, ss, ff. Closed.
+   * - L15
+     - rst_n 1 us after a 10 ns supply ramp: trims 2, 3 end at 15 and 0 (ss).
+     - high
+     - Datasheet: rst_n at least 20 us after vdd and iref.
+     - adc_startup: settled in 9.6 to 11.3 us; steady codes at 20 us, six corners. Closed.

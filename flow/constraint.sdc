@@ -6,10 +6,12 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# decisions launch on clk's rising edge and the registers read them on the falling edge: the last
-# tap strobes about 5 stage delays (16 ns) after clk rises and a comparator decides within 10 ns
-# at ss, so 30 ns leaves margin, and they hold until the next rising edge
-set_input_delay -max 30.0 -clock clk [get_ports {g[*] det}]
+# decisions launch on clk's rising edge and the registers read them on the falling edge; the
+# latest is g6: comparator 6 strobes 43.6 ns after clk rises at ss (model bench, worst of 30
+# samples; 41.5 nominal) and 45.0 ns at ff_rc_high, and decides in 1.8 ns at ss and 0.4 ns at
+# ff_rc_high with 1 mV in (comp_offset), so 45.4 ns at the latest; decisions hold until the next
+# rising edge
+set_input_delay -max 46.0 -clock clk [get_ports {g[*] det}]
 set_input_delay -min 0.0 -clock clk [get_ports {g[*] det}]
 
 # rst_n asserts asynchronously and is released through the two-flop synchroniser

@@ -110,7 +110,8 @@ The project's design benches, which no row uses and `signoff run` therefore leav
 at a time: `signoff sim signoff/fritfold.toml BENCH --corner tt` for BENCH in `chain_timing`
 (stage and strobe-tap delays), `stage_chain` (stages 1 to 3 against 2|u| - 1), `headroom`
 (saturation margins; with `--schematic`, since it reads stage 1's devices by their schematic
-names), `tap_delay`, `switch_inject`, `core_dc`. Longer
+names), `tap_delay`, `switch_inject`, `core_dc`, `adc_startup` (vdd and iref up from 0, calibration
+after the wait before rst_n; doc/benches.md, Start-up). Longer
 records are make targets: `make sine` (a 1.09 MHz sine beside an ideal quantizer, tt) and
 `make quarter` (row 1's ramp at quarter-LSB steps, ss); `make sine` also runs the model on the
 sine's instants. `python3 tools/model_whatif.py` runs the model of a `model` run with parameters

@@ -79,6 +79,55 @@ is the mean of vdd times i(Vdd) over the 20 cycles from the first strobe. The co
 current is fed from vdd and is counted. The power of the logic is not in the netlist and is
 reported by its flow.
 
+## Start-up
+
+adc_startup (benches/adc_startup.sp, a design bench: `signoff sim signoff/fritfold.toml
+adc_startup --corner CORNER`) starts from everything off: in its control block the fixture's
+vdd and the 1.2 V behind iref become ramps from 0 to their value in tsup = 10 ns, and the
+transient starts at 0 V on every node. rst_n is held low for twait = 20 us after the ramp, with
+the clock running and x at 0 (ref_sel 0), and then released; the engine calibrates and the
+transient stops where cal_done rises. The deck writes cal.dat, as the calibration decks do, and
+hold.dat: the clock, vdd, rst_n, the bias lines vbn, vbnc, vbp and vbpc, the unit gates vt of
+trim DACs 2 and 3, the fold reference gates c1 to c5, the pre-fold differences of stages 1 to 3
+and the output differences u1 to u5 (out - fref).
+
+The post, fritfold/startup.py, runs two more copies of the deck side by side, from signoff's
+header and cells: a steady one, vdd and iref constant from the operating point and rst_n
+released 320 ns in as in the calibration decks, and an early one, released 1 us after the ramp.
+It reads every node of hold.dat 1 ns before each rising clock edge while rst_n is low, which
+leaves out the comparators' kicks between strobes. A node has settled from the first edge after
+which every read lies within 1 mV of the steady copy's last read before its release; a node
+still outside at the release is listed as unsettled and counted at the release. Times are from
+vdd reaching 99%.
+
+| figure | meaning |
+|---|---|
+| settle_us_bias, settle_us_trim, settle_us_chain | latest settling time of the bias lines; of vt2, vt3, c1 and c2 (trims 2 and 3); of c3 to c5, the pre-fold and the output differences |
+| settle_us | the latest of the three |
+| left_mv_bias, left_mv_trim, left_mv_chain | largest distance from the steady copy at the release |
+| wait_us, unsettled_nodes | from vdd at 99% to the release; nodes still outside 1 mV there |
+| trim1_code to trim3_code | the trims found after the wait |
+| steady_trim1_code to steady_trim3_code, early_trim1_code to early_trim3_code | the trims of the steady and the early copies |
+| trims_off_steady, early_trims_off_steady | trims that differ from the steady copy's |
+
+Run at the locked and the crossed corners (`signoff sim`, signoff/fritfold_crossings.toml for
+the crossed ones; stage 1 and trim_dac1 as extracted, the rest from the schematics), six side by
+side on 8 cores, 25 to 34 minutes each (the deck 22 to 30 minutes of it):
+
+| corner | bias | trims 2, 3 | chain | trims after 20 us | steady | released at 1 us |
+|---|---|---|---|---|---|---|
+| tt | 2.94 us | 10.34 us | 8.14 us | 7, 8, 9 | 7, 8, 9 | 7, 15, 3 |
+| ss | 3.04 us | 11.34 us | 8.64 us | 7, 10, 11 | 7, 10, 11 | 7, 15, 0 |
+| ff | 2.84 us | 9.64 us | 6.94 us | 7, 7, 7 | 7, 7, 7 | 7, 15, 15 |
+| ff_1v62 | 2.74 us | 9.74 us | 6.84 us | 7, 6, 5 | 7, 6, 5 | 7, 8, 0 |
+| ss_rc_low | 2.54 us | 10.14 us | 7.24 us | 7, 11, 11 | 7, 11, 11 | 7, 15, 0 |
+| ff_rc_high | 3.24 us | 11.24 us | 8.74 us | 7, 7, 9 | 7, 7, 9 | 7, 15, 15 |
+
+No node was unsettled at the release, and at 20 us every node lay within 0.6 mV of the steady
+copy. The unit gates vt of trim DACs 2 and 3 come up last: they start at vdd with every device
+off (1.07 V above their settled level at ss until about 1 us), and only MN2's small mirror current
+pulls them down as vbp comes up.
+
 ## Extracted stage 1
 
 The converter configuration simulates stage 1 and its trim DAC from signoff's own extraction

@@ -162,3 +162,10 @@ The first eight seeds draw a wide detector: at ss they read 1.84 mV in circuit a
 all 30. At ff_rc_high the strobes' kicks leave the bus up to 4.9 mV below the static pre-fold
 difference before the next strobe, about 1.2 mV at x through the pre-fold gain; row 3 was not run
 there.
+
+## Start-up
+
+adc_startup at the three crossed corners beside tt, ss and ff (doc/benches.md, Start-up): every
+node within 1 mV of a steady supply's operating point 9.74, 10.14 and 11.24 us after vdd at
+ff_1v62, ss_rc_low and ff_rc_high, against 9.64 to 11.34 us at the locked corners, and the
+trims found 20 us after the ramp equal those of a steady supply at all six.

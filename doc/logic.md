@@ -147,27 +147,31 @@ count or the DRC report's, whichever is larger, and fails on a missing or garble
 build/flow/ from a clean folder: read_slang front end, sky130hd, CORNERS = slow fast with
 sky130_fd_sc_hd__ss_100C_1v60 and __ff_n40C_1v95 (sign-off's sky130hd corners), HOLD_SLACK_MARGIN
 0.1 ns, 30% utilisation with a 4 um core margin. `flow/constraint.sdc`: clk 100 ns; g and det
-arrive at most 30 ns after the rising edge (strobe, tap delay, decision) and are read on the
-falling edge; outputs leave on the falling edge and are due 10 ns before the next rising edge;
+arrive at most 46 ns after the rising edge and are read on the falling edge. The latest is g6:
+comparator 6 strobes 43.6 ns after the edge at ss (model bench, worst of 30 samples; 41.5 ns
+nominal) and 45.0 ns at ff_rc_high (model bench on signoff/fritfold_crossings.toml, nominal), and
+decides in 1.8 ns at ss and 0.4 ns at ff_rc_high with 1 mV at its input (comp_offset, nominal),
+45.4 ns in all; outputs leave on the falling edge and are due 10 ns before the next rising edge;
 rst_n is a false path into the synchroniser; 5% derate (early 0.95, late 1.05); clock uncertainty
 0.5 ns setup, 0.05 ns hold. `flow/slack.tcl` then times 6_final.odb with the flow's extracted
 6_final.spef at both corners, every path group (data and asynchronous recovery/removal) counted.
 Finally the routed netlist 6_final.v runs the Icarus benches (three calibration cases and the reset
 test) on the kit cells' functional Verilog models.
 
-Run on this machine (about 75 s; routed layout with the flow's extracted parasitics):
+Run on this machine (`signoff sim signoff/fritfold.toml logic_flow`, 93 s; routed layout with the
+flow's extracted parasitics):
 
 | figure | value |
 |---|---|
-| setup_slack_slow_ns | 17.49 |
+| setup_slack_slow_ns | 1.491 |
 | hold_slack_slow_ns | 0.539 |
-| setup_slack_fast_ns | 18.96 |
+| setup_slack_fast_ns | 2.961 |
 | hold_slack_fast_ns | 0.129 |
 | route_violations | 0 |
 | netlist_bench_errors | 0 |
 
 46 flip-flops, 2059 um² of cells after synthesis; die 90.9 × 90.9 um. The flow's own power report
-(default activity, slow corner) gives 75 uW; it is not a figure of any row.
+(default activity) gives 73 uW at the slow corner and 103 uW at the fast; it is not a figure of any row.
 
 Not done here: the self-checking bench around the real-number model (logic_bench), and row 1's
 calibration with the engine against the transistor-level core, belong to other benches. The flow's
