@@ -478,9 +478,8 @@ trim DACs of stages 2 and 3 come last, 10.3, 11.3 and 9.6 us after vdd at tt, ss
 and 3 can end at their range ends and the converter misses row 1: released 1 us after the ramp at
 ss, they end at codes 15 and 0 against 10 and 11 from a steady supply, and row 1's ramp on those
 codes has 12 missing codes and codes up to 5 from ideal (row 1's segments with those codes, a
-scratch run). Released 20 us after it,
-every corner finds the codes of a steady supply. The calibration benches start from the settled
-operating point, which matches that wait.
+scratch run). Released 20 us after it, every corner finds the codes of a steady supply. The
+calibration benches start from the settled operating point, which matches that wait.
 
 Every register of the engine is clocked on the falling edge of clk, and g and det are read there,
 half a period after the rising-edge strobe. The falling edges are counted from the release of

@@ -28,7 +28,7 @@ device's drain current is fed back into the opposite load.
 ## Results
 
 <!-- results:begin -->
-From the whole run of commit 3e5b33a on a clean clone (2026-12-25, .ci/run with an empty HOME, 61 minutes on 8 cores: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 258 tests passed); written by tools/results.py from that run's reports.
+From the whole run of commit 20d7e9d on a clean clone (2026-12-26, .ci/run with an empty HOME, 72 minutes on 8 cores: fritfold_stage1 SIGNOFF PASS, fritfold SIGNOFF OPEN, faults caught, 286 tests passed); written by tools/results.py from that run's reports.
 
 | row | worst figure | limit | where (worst) | source | state |
 |---|---|---|---|---|---|
@@ -36,27 +36,27 @@ From the whole run of commit 3e5b33a on a clean clone (2026-12-25, .ci/run with 
 | ramp_nonmonotonic | 0 | <= 0 | tt | schematic | met |
 | ramp_code_error | 1 | <= 1 | tt | schematic | met |
 | missing_codes | 0 | <= 0 | tt | schematic | met |
-| stage1_fold_error | 4.477 | >= -5 and <= 5 | ss sample 10 | configured | met |
+| stage1_fold_error | -2.382 | >= -5 and <= 5 | ss sample 29 | configured | met |
 | maxcell_error | 5.844 | <= 8 | ff | configured | met |
 | maxcell_hysteresis | 1.231 | <= 2 | ss | configured | met |
 | power | 4.7 | <= 5 | tt | schematic | met |
-| sign_comparator_offset | 1.635 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
-| detector_offset | 1.506 | sigma <= 2 | ss, sigma of 30 samples | configured | met |
+| sign_comparator_offset | 1.625 | sigma <= 2 | ff, sigma of 30 samples | configured | met |
+| detector_offset | 1.346 | sigma <= 2 | ss, sigma of 30 samples | configured | met |
 | model_missing_codes | 0 | <= 0 | ss sample 1 | configured | met |
 | model_dnl | 2.344 | <= 0.8 | ss sample 6 | configured | missed |
 | model_inl | 0.6748 | <= 0.5 | tt | configured | missed |
-| model_sndr | 25.41 | >= 33 | ss | configured | missed |
+| model_sndr | 25.49 | >= 33 | ss | configured | missed |
 | model_agreement_conversions | 3 | <= 6 | tt | schematic | met |
 | model_agreement_codes | 1 | <= 1 | tt | schematic | met |
 | logic_bench | 0 | <= 0 | tt | configured | met |
 | logic_reset | 0 | <= 0 | tt | configured | met |
-| logic_setup_slow | 17.49 | >= 0 | tt | configured | met |
+| logic_setup_slow | 1.491 | >= 0 | tt | configured | met |
 | logic_hold_slow | 0.5393 | >= 0 | tt | configured | met |
-| logic_setup_fast | 18.96 | >= 0 | tt | configured | met |
+| logic_setup_fast | 2.961 | >= 0 | tt | configured | met |
 | logic_hold_fast | 0.1289 | >= 0 | tt | configured | met |
 | logic_route | 0 | <= 0 | tt | configured | met |
 | missing_codes_20msps | 6 | <= 0 | tt | schematic | missed (stretch) |
-| model_sndr_nyquist | 15.95 | >= 33 | ss | configured | missed (stretch) |
+| model_sndr_nyquist | 16.05 | >= 33 | ss | configured | missed (stretch) |
 | maxcell_hysteresis_seeds | 1.905 | <= 2 | ss sample 26 | configured | met |
 | maxcell_error_seeds | 6.95 | <= 8 | ss sample 15 | configured | met |
 | stage1_gain_error | 1.545 | >= -0.5 and <= 0.5 | tt | configured | missed |
@@ -65,8 +65,8 @@ From the whole run of commit 3e5b33a on a clean clone (2026-12-25, .ci/run with 
 | trim2_step | 3.398 | <= 3.4 | tt | configured | met |
 | maxcell_loop_gain | 0.6989 | <= 0.8 | ss | configured | met |
 | model_dnl_tt | 0.7064 | <= 0.8 | tt | configured | met |
-| core_kick_x | 0.6791 | <= 1 | ff | schematic | met |
-| stage_tau | 26.89 | <= 3 | ss | schematic | missed |
+| core_kick_x | 0.6736 | <= 1 | ff | schematic | met |
+| stage_tau | 27.14 | <= 3 | ss | schematic | missed |
 | stage1_maxcell_error | 5.844 | <= 8 | ff | layout | met |
 <!-- results:end -->
 
@@ -74,12 +74,13 @@ In that run stage 1 and its trim DAC are drawn and extracted (fold_stage1 and tr
 LVS clean; both planted layout and schematic faults caught), and every converter bench simulates
 them as extracted with parallel fingers merged; the comparator fault is caught by the model's DNL
 at typical (project row model_dnl_tt) and the logic fault by its test. Bench wall times from that
-run (8 cores, loaded): adc_cal 1028 to 1147 s and adc_ramp 1140 s (limit 1800 each), adc_ramp_20m
-1017 s, adc_power about 550 s (limit 1800), model 114 to 188 s a run over 3 corners and 30 seeds
-(limit 900), model_agree 1088 s (limit 1800), stage_gain 396 to 438 s a corner (limit 600),
-core_kick about 950 s a corner (limit 1800), stage_tau 534 to 607 s a corner (limit 1200),
-logic_flow 103 s (limit 900), logic_bench 13 s; the converter's spec took 3320 s, 61 minutes in
-all (signoff/pending ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
+run (8 cores, loaded): adc_cal 746 to 944 s and adc_ramp 977 s (limit 1800 each), adc_ramp_20m
+966 s, adc_power about 530 s (limit 1800), model 114 to 175 s a run over 3 corners and 30 seeds
+(limit 900), model_agree 1015 s (limit 1800), comp_offset 74 to 155 s a sample over 3 corners and
+30 seeds (limit 600), stage1_trim 41 to 307 s a seed (limit 1200), stage_gain 299 to 382 s a
+corner (limit 600), core_kick 877 to 908 s a corner (limit 1800), stage_tau 596 to 650 s a corner
+(limit 1200), logic_flow 100 s (limit 900), logic_bench 13 s; 72 minutes in all (signoff/pending
+ci_time). Row 5 reads 4.70 mW; the logic adds 73 to 103 uW to it (logic_flow, from the flow's power report).
 
 Sources, as signoff labels them: "schematic" is a deck on the xschem leaf cells netlisted with
 their junction areas under the hand-written SPICE core, with stage 1 and its trim DAC as drawn and

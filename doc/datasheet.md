@@ -20,7 +20,7 @@ by hand.
 | inp, inn | analog input | differential input x = v(inp) - v(inn) |
 | iref | analog input | reference current |
 | clk | input | conversion clock |
-| rst_n | input | asynchronous reset, active low; calibration starts when it is released |
+| rst_n | input | asynchronous reset, active low; calibration starts when it is released, at least 20 us after vdd and iref are up (Calibration) |
 | code[5:0] | output | binary output code, changed on the falling edge of clk |
 | valid | output | code holds a conversion |
 | cal_done | output | calibration has finished |
@@ -40,6 +40,7 @@ switches cal1 to cal3. These are not pins of the converter.
 | temperature | 0 to 85 C |
 | input | x = v(inp) - v(inn), +-400 mV full scale (0.8 V p-p differential), 1.1 V common mode, each leg from 50 ohm |
 | conversion clock | 10 MHz, 50% duty; the converter strobes on the rising edge, the logic reads on the falling edge |
+| input timing | settled at the rising edge of clk and held until comparator 6 strobes, 29.3 ns after it at tt and 41.5 ns at ss (43.6 ns over mismatch samples; model bench), since with no track-and-hold comparator k strobes k - 1 tap delays after the edge; the ramps of rows 1 and 2 step the input on the falling edge; an input stepped just after the rising edge misses row 1 (at ss, row 1's ramp stepped 2 ns after the rising edge gave 11 missing codes and codes up to 2 from ideal: adc_cal with its ramp moved, a scratch run) |
 | reference current iref | 20 uA into the iref pin, **constant V/R**: a bandgap-like voltage over a res_high_po resistor of the width used in the converter (the benches use 1.2 V over W = 1 um, L = 182 um) |
 | calibration levels | the instrument plays 0, +200 and +100 mV differential on the input, through the same 50 ohm, when ref_sel asks (1, 2, 3), within one cycle |
 
@@ -53,6 +54,16 @@ LSB = 12.5 mV, and code = floor((x + 400 mV) / 12.5 mV), clipped to 0..63. Beyon
 code stays at 0 or 63. The output code is binary, decoded from the comparators' Gray bits.
 
 ## Calibration
+
+Release rst_n at least 20 us after vdd and iref are up. After a 10 ns ramp of both, the bias
+lines settle within 1 mV in about 3 us and the stage outputs in 7 to 9 us; the unit gates of the
+trim DACs of stages 2 and 3 come last, 10.3, 11.3 and 9.6 us after vdd at tt, ss and ff, and
+10.1 to 11.2 us at the crossed corners (adc_startup). Released sooner, the searches of stages 2
+and 3 can end at their range ends and the converter misses row 1: released 1 us after the ramp at
+ss, they end at codes 15 and 0 against 10 and 11 from a steady supply, and row 1's ramp on those
+codes has 12 missing codes and codes up to 5 from ideal (row 1's segments with those codes, a
+scratch run). Released 20 us after it, every corner finds the codes of a steady supply. The
+calibration benches start from the settled operating point, which matches that wait.
 
 Every register of the engine is clocked on the falling edge of clk, and g and det are read there,
 half a period after the rising-edge strobe. The falling edges are counted from the release of
@@ -80,7 +91,7 @@ at F22. The trim codes hold until the next reset.
 
 ## Figures
 
-The figures are from clean-clone run of 3e5b33a, 2026-12-25, chip (8 cores). The run of fritfold ended SIGNOFF OPEN. The run of fritfold_stage1 ended SIGNOFF PASS. Each row is shown at every corner of its configuration. A dash marks a corner at which the row is not stated, and a row with samples shows its worst sample or its statistic over the samples. A stretch row gates nothing. A row marked pending is on the project's pending list with its reason and best figure.
+The figures are from clean-clone run of 20d7e9d, 2026-12-26, chip (8 cores). The run of fritfold ended SIGNOFF OPEN. The run of fritfold_stage1 ended SIGNOFF PASS. Each row is shown at every corner of its configuration. A dash marks a corner at which the row is not stated, and a row with samples shows its worst sample or its statistic over the samples. A stretch row gates nothing. A row marked pending is on the project's pending list with its reason and best figure.
 
 | source | netlist |
 |---|---|
@@ -101,27 +112,27 @@ In fritfold the drawn cells are simulated with their parallel fingers merged, an
 | ramp_nonmonotonic | 64-conversion full-scale ramp at 1 LSB steps, offset half an LSB, after calibration: steps where the code falls | 0 | 0 | 0 | <= 0 |  | met | schematic and extracted layout |
 | ramp_code_error | the same ramp: largest distance from the ideal code | 1 | 1 | 1 | <= 1 | LSB | met | schematic and extracted layout |
 | missing_codes | 128-conversion ramp at half-LSB steps after calibration, 10 MS/s: codes of 0 to 63 never read | 0 | - | - | <= 0 |  | met | schematic and extracted layout |
-| stage1_fold_error | stage 1 fold point after the trim search, input-referred; the bench also prints the error before trim | - | 4.477 (worst of 30) | - | >= -5 and <= 5 | mV | met | extracted layout |
+| stage1_fold_error | stage 1 fold point after the trim search, input-referred; the bench also prints the error before trim | - | -2.382 (worst of 30) | - | >= -5 and <= 5 | mV | met | extracted layout |
 | maxcell_error | corrected max cell: deviation from an ideal absolute value at zero input, at the stage output; the bench also prints the uncorrected cell | 2.17 | 2.196 | 5.844 | <= 8 | mV | met | extracted layout |
 | maxcell_hysteresis | largest output difference between the up and down sweeps at equal input | 1.139 | 1.231 | 0.8922 | <= 2 | mV | met | extracted layout |
 | power | total supply power from transistors while converting a full-scale input | 4.7 | - | - | <= 5 | mW | met | schematic and extracted layout |
-| sign_comparator_offset | input offset sigma of the sign comparator (bit 1) at 1.1 V common mode | 1.173 (sigma of 30) | 1.047 (sigma of 30) | 1.635 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
-| detector_offset | input offset sigma of the calibration detector at the pre-fold common mode | 1.485 (sigma of 30) | 1.506 (sigma of 30) | 1.443 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
+| sign_comparator_offset | input offset sigma of the sign comparator (bit 1) at 1.1 V common mode | 1.173 (sigma of 30) | 1.047 (sigma of 30) | 1.625 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
+| detector_offset | input offset sigma of the calibration detector at the pre-fold common mode | 1.204 (sigma of 30) | 1.346 (sigma of 30) | 1.024 (sigma of 30) | sigma <= 2 | mV | met | extracted layout |
 | model_missing_codes | model after calibration: codes never read over a full-scale ramp | - | 0 (worst of 30) | - | <= 0 |  | met | model |
 | model_dnl | model after calibration: largest \|DNL\| | - | 2.344 (worst of 30) | - | <= 0.8 | LSB | missed, pending | model |
 | model_inl | model after calibration: largest \|INL\| | 0.6748 | - | - | <= 0.5 | LSB | missed, pending | model |
-| model_sndr | model, full-scale 1 MHz sine at 10 MS/s, coherent FFT | 30.75 | 25.41 | 31.33 | >= 33 | dB | missed, pending | model |
+| model_sndr | model, full-scale 1 MHz sine at 10 MS/s, coherent FFT | 30.77 | 25.49 | 31.39 | >= 33 | dB | missed, pending | model |
 | model_agreement_conversions | conversions of row 2's ramp where the model's code differs from the transistors' | 3 | - | - | <= 6 |  | met | model |
 | model_agreement_codes | largest code difference between model and transistors on row 2's ramp | 1 | - | - | <= 1 | LSB | met | model |
 | logic_bench | self-checking bench of the calibration logic around the model: failed checks | 0 | - | - | <= 0 |  | met | RTL |
 | logic_reset | output bits unknown after reset | 0 | - | - | <= 0 |  | met | RTL |
-| logic_setup_slow | routed logic, worst setup slack at the slow corner with a 5% derate | 17.49 | - | - | >= 0 | ns | met | routed logic |
+| logic_setup_slow | routed logic, worst setup slack at the slow corner with a 5% derate | 1.491 | - | - | >= 0 | ns | met | routed logic |
 | logic_hold_slow | routed logic, worst hold slack at the slow corner with a 5% derate | 0.5393 | - | - | >= 0 | ns | met | routed logic |
-| logic_setup_fast | routed logic, worst setup slack at the fast corner with a 5% derate | 18.96 | - | - | >= 0 | ns | met | routed logic |
+| logic_setup_fast | routed logic, worst setup slack at the fast corner with a 5% derate | 2.961 | - | - | >= 0 | ns | met | routed logic |
 | logic_hold_fast | routed logic, worst hold slack at the fast corner with a 5% derate | 0.1289 | - | - | >= 0 | ns | met | routed logic |
 | logic_route | routed logic: design-rule violations left by the router | 0 | - | - | <= 0 |  | met | routed logic |
 | missing_codes_20msps | row 2's ramp at 20 MS/s on transistors | 6 | - | - | <= 0 |  | stretch, missed | schematic and extracted layout |
-| model_sndr_nyquist | model, full-scale sine near Nyquist (coherent bin closest below 5 MHz) | 19.82 | 15.95 | 20.51 | >= 33 | dB | stretch, missed | model |
+| model_sndr_nyquist | model, full-scale sine near Nyquist (coherent bin closest below 5 MHz) | 19.82 | 16.05 | 20.52 | >= 33 | dB | stretch, missed | model |
 
 ### Converter, project rows
 
@@ -135,8 +146,8 @@ In fritfold the drawn cells are simulated with their parallel fingers merged, an
 | trim2_step | trim 2's step at stage 2's input, (code 15 - code 0) / 15 | 3.398 | 3.387 | 3.364 | <= 3.4 | mV | met | extracted layout |
 | maxcell_loop_gain | stage 1's max-cell loop gain (return ratio) at the fold, stage 2's trim at codes 0, 8 and 15 | 0.6976 | 0.6989 | 0.6418 | <= 0.8 |  | met | extracted layout |
 | model_dnl_tt | model after calibration: largest \|DNL\|, nominal at typical | 0.7064 | - | - | <= 0.8 | LSB | met | model |
-| core_kick_x | largest change of a comparator's input from the kicks of the comparators before it, at its strobe, referred to x | 0.4059 | 0.4565 | 0.6791 | <= 1 |  | met | schematic and extracted layout |
-| stage_tau | largest time constant of a stage in the loaded core, over stages 1 to 5 and distances from 0.5 LSB of a fold | 25.82 | 26.89 | 25.72 | <= 3 |  | missed, pending | schematic and extracted layout |
+| core_kick_x | largest change of a comparator's input from the kicks of the comparators before it, at its strobe, referred to x | 0.3135 | 0.4719 | 0.6736 | <= 1 |  | met | schematic and extracted layout |
+| stage_tau | largest time constant of a stage in the loaded core, over stages 1 to 5 and distances from 0.5 LSB of a fold | 26.02 | 27.14 | 25.87 | <= 3 |  | missed, pending | schematic and extracted layout |
 
 ### Stage 1 as drawn
 
@@ -153,8 +164,8 @@ The model benches print these figures at each corner and over the mismatch sampl
 | model | missing_codes | 0 | 0 | 6 | 0 to 0 (30) |  |
 | model | dnl_max_lsb | 0.7064 | 1.167 | 1 | 0.5736 to 2.344 (30) | LSB |
 | model | inl_max_lsb | 0.6748 | 1.383 | 1.315 | 0.5492 to 2.745 (30) | LSB |
-| model | sndr_1mhz_db | 30.75 | 25.41 | 31.33 | - | dB |
-| model | sndr_nyquist_db | 19.82 | 15.95 | 20.51 | - | dB |
+| model | sndr_1mhz_db | 30.77 | 25.49 | 31.39 | - | dB |
+| model | sndr_nyquist_db | 19.82 | 16.05 | 20.52 | - | dB |
 | model | sndr_ideal_1mhz_db | 37.45 | 37.44 | 37.46 | - | dB |
 | model | cal_cycles | 22 | 22 | 22 | 22 to 22 (30) |  |
 | model | ramp_nonmonotonic_steps | 0 | 0 | 0 | 0 to 0 (30) |  |
@@ -167,83 +178,83 @@ The model benches print these figures at each corner and over the mismatch sampl
 | model | trim3_code | 9 | 11 | 5 | 7 to 15 (30) |  |
 | model | param_comparator1_kick_mv | -0.004393 | -0.001191 | -0.04609 | -0.001526 to -0.0004264 (30) | mV |
 | model | param_comparator1_offset_mv | 0.1 | 0.1 | 0.1 | -1.9 to 2.3 (30) | mV |
-| model | param_comparator1_preamp_tau_ns | 0.5437 | 0.5408 | 0.6653 | 0.4638 to 0.6108 (30) | ns |
+| model | param_comparator1_preamp_tau_ns | 0.5453 | 0.5393 | 0.6664 | 0.4669 to 0.611 (30) | ns |
 | model | param_comparator1_tap_ns | 0.3433 | 0.5243 | 0.2594 | 0.4789 to 0.5675 (30) | ns |
-| model | param_comparator2_kick_mv | -0.01197 | -0.003094 | -0.08639 | -0.01128 to 0.005333 (30) | mV |
+| model | param_comparator2_kick_mv | -0.01328 | -0.002039 | -0.08333 | -0.01105 to 0.00251 (30) | mV |
 | model | param_comparator2_offset_mv | 0.1 | 0.1 | 0.1 | -2.9 to 2.3 (30) | mV |
-| model | param_comparator2_preamp_tau_ns | 1.044 | 1.253 | 0.8833 | 1.179 to 1.309 (30) | ns |
-| model | param_comparator2_tap_ns | 6.071 | 8.606 | 4.879 | 8.005 to 9.285 (30) | ns |
-| model | param_comparator3_kick_mv | -0.1633 | -0.07898 | -0.2978 | -0.1149 to -0.03318 (30) | mV |
+| model | param_comparator2_preamp_tau_ns | 1.046 | 1.252 | 0.8833 | 1.18 to 1.306 (30) | ns |
+| model | param_comparator2_tap_ns | 6.071 | 8.606 | 4.878 | 8.005 to 9.285 (30) | ns |
+| model | param_comparator3_kick_mv | -0.1559 | -0.07687 | -0.283 | -0.1056 to -0.04891 (30) | mV |
 | model | param_comparator3_offset_mv | 0.1 | 0.1 | 0.1 | -1.3 to 2.1 (30) | mV |
-| model | param_comparator3_preamp_tau_ns | 1.024 | 1.158 | 0.8809 | 1.011 to 1.258 (30) | ns |
-| model | param_comparator3_tap_ns | 11.79 | 16.75 | 9.449 | 15.95 to 17.67 (30) | ns |
-| model | param_comparator4_kick_mv | -0.2523 | -0.1766 | -0.3238 | -0.3292 to -0.08765 (30) | mV |
+| model | param_comparator3_preamp_tau_ns | 1.016 | 1.164 | 0.8713 | 1.013 to 1.259 (30) | ns |
+| model | param_comparator3_tap_ns | 11.79 | 16.75 | 9.448 | 15.95 to 17.67 (30) | ns |
+| model | param_comparator4_kick_mv | -0.2249 | -0.183 | -0.3104 | -0.3217 to -0.09702 (30) | mV |
 | model | param_comparator4_offset_mv | 0.1 | 0.1 | 0.1 | -1.7 to 1.9 (30) | mV |
-| model | param_comparator4_preamp_tau_ns | 1.083 | 1.267 | 0.8525 | 1.179 to 1.429 (30) | ns |
-| model | param_comparator4_tap_ns | 17.59 | 24.99 | 14.11 | 24.3 to 26.12 (30) | ns |
-| model | param_comparator5_kick_mv | -0.3235 | -0.3875 | -0.8621 | -0.6099 to 0.5186 (30) | mV |
+| model | param_comparator4_preamp_tau_ns | 1.072 | 1.28 | 0.842 | 1.183 to 1.428 (30) | ns |
+| model | param_comparator4_tap_ns | 17.59 | 24.99 | 14.1 | 24.3 to 26.12 (30) | ns |
+| model | param_comparator5_kick_mv | -0.3786 | -0.3442 | -0.8659 | -0.5654 to 0.461 (30) | mV |
 | model | param_comparator5_offset_mv | 0.1 | 0.1 | 0.1 | -1.9 to 2.3 (30) | mV |
-| model | param_comparator5_preamp_tau_ns | 0.9155 | 0.9135 | 0.8904 | 0.4309 to 1.504 (30) | ns |
+| model | param_comparator5_preamp_tau_ns | 0.8962 | 0.9208 | 0.8743 | 0.4244 to 1.51 (30) | ns |
 | model | param_comparator5_tap_ns | 23.44 | 33.28 | 18.82 | 32.24 to 34.54 (30) | ns |
-| model | param_comparator6_kick_mv | -0.2228 | -1.374 | -0.2353 | -1.499 to 1.073 (30) | mV |
+| model | param_comparator6_kick_mv | -0.204 | -1.368 | -0.1483 | -1.581 to 0.9655 (30) | mV |
 | model | param_comparator6_offset_mv | 0.1 | 0.1 | 0.1 | -2.1 to 2.5 (30) | mV |
-| model | param_comparator6_preamp_tau_ns | 1.131 | 1.212 | 0.866 | 0.5371 to 2.083 (30) | ns |
+| model | param_comparator6_preamp_tau_ns | 1.122 | 1.213 | 0.8619 | 0.5341 to 2.086 (30) | ns |
 | model | param_comparator6_tap_ns | 29.29 | 41.53 | 23.54 | 40.18 to 43.64 (30) | ns |
 | model | param_detector_offset_mv | -0.1 | -0.1 | -0.1 | -2.1 to 2.5 (30) | mV |
-| model | param_stage1_arm_fit_error_mv | 0.4799 | 0.5253 | 1.324 | 0.3897 to 1.569 (30) | mV |
+| model | param_stage1_arm_fit_error_mv | 0.4805 | 0.5258 | 1.324 | 0.39 to 1.555 (30) | mV |
 | model | param_stage1_arm_gain_left | 2.04 | 2.031 | 1.984 | 1.998 to 2.06 (30) |  |
 | model | param_stage1_arm_gain_right | 2.04 | 2.032 | 1.985 | 1.997 to 2.069 (30) |  |
-| model | param_stage1_fold_mv | 1.44 | 1.475 | 1.397 | -13.78 to 13.09 (30) | mV |
+| model | param_stage1_fold_mv | 1.445 | 1.481 | 1.4 | -13.78 to 13.09 (30) | mV |
 | model | param_stage1_fold_slope_left | 2.122 | 2.088 | 2.024 | 1.96 to 2.166 (30) |  |
 | model | param_stage1_fold_slope_right | 2.131 | 2.097 | 2.033 | 1.966 to 2.181 (30) |  |
 | model | param_stage1_fold_spread_mv | 0 | 0 | 0 | 0 to 0 (30) | mV |
-| model | param_stage1_rounding_mv | 3.901 | 3.531 | 6.237 | 0.4842 to 5.874 (30) | mV |
-| model | param_stage1_tau_ns | 5.815 | 6.294 | 5.774 | 5.79 to 6.715 (30) | ns |
-| model | param_stage2_arm_fit_error_mv | 0.793 | 0.996 | 1.638 | 0.6791 to 2.162 (30) | mV |
+| model | param_stage1_rounding_mv | 3.896 | 3.526 | 6.235 | 0.481 to 5.873 (30) | mV |
+| model | param_stage1_tau_ns | 5.906 | 6.372 | 5.853 | 5.884 to 6.804 (30) | ns |
+| model | param_stage2_arm_fit_error_mv | 0.7982 | 1.002 | 1.641 | 0.6855 to 2.171 (30) | mV |
 | model | param_stage2_arm_gain_left | 2.044 | 2.069 | 1.946 | 2 to 2.121 (30) |  |
 | model | param_stage2_arm_gain_right | 2.013 | 2.026 | 1.97 | 1.954 to 2.089 (30) |  |
-| model | param_stage2_fold_mv | -0.001662 | -0.002403 | -0.0009766 | -6.005 to 6.88 (30) | mV |
+| model | param_stage2_fold_mv | -0.001705 | -0.002448 | -0.0009964 | -6.005 to 6.88 (30) | mV |
 | model | param_stage2_fold_slope_left | 2.144 | 2.159 | 1.994 | 1.999 to 2.237 (30) |  |
 | model | param_stage2_fold_slope_right | 2.116 | 2.117 | 1.996 | 1.974 to 2.179 (30) |  |
-| model | param_stage2_fold_spread_mv | 0.1404 | 0.1487 | 0.1162 | 0.1113 to 0.1949 (30) | mV |
-| model | param_stage2_rounding_mv | 3.791 | 3.183 | 6.446 | 0.05964 to 6.113 (30) | mV |
-| model | param_stage2_tau_ns | 3.932 | 4.195 | 3.763 | 3.778 to 5.065 (30) | ns |
-| model | param_stage3_arm_fit_error_mv | 1.075 | 1.258 | 1.609 | 0.9064 to 2.798 (30) | mV |
+| model | param_stage2_fold_spread_mv | 0.144 | 0.153 | 0.1187 | 0.1147 to 0.2004 (30) | mV |
+| model | param_stage2_rounding_mv | 3.79 | 3.183 | 6.448 | 0.06206 to 6.114 (30) | mV |
+| model | param_stage2_tau_ns | 4.041 | 4.255 | 3.841 | 3.808 to 5.175 (30) | ns |
+| model | param_stage3_arm_fit_error_mv | 1.083 | 1.271 | 1.614 | 0.9172 to 2.817 (30) | mV |
 | model | param_stage3_arm_gain_left | 2.045 | 2.067 | 1.947 | 2.014 to 2.108 (30) |  |
 | model | param_stage3_arm_gain_right | 2.014 | 2.028 | 1.94 | 1.972 to 2.063 (30) |  |
-| model | param_stage3_fold_mv | -0.001127 | -0.002125 | -7.137e-06 | -5.89 to 5.141 (30) | mV |
-| model | param_stage3_fold_slope_left | 2.146 | 2.157 | 1.995 | 2.041 to 2.286 (30) |  |
-| model | param_stage3_fold_slope_right | 2.114 | 2.115 | 1.974 | 2.025 to 2.192 (30) |  |
-| model | param_stage3_fold_spread_mv | 0.2746 | 0.2882 | 0.2253 | 0.2309 to 0.3909 (30) | mV |
-| model | param_stage3_rounding_mv | 3.573 | 2.933 | 5.996 | 0.3243 to 5.278 (30) | mV |
-| model | param_stage3_tau_ns | 3.66 | 3.835 | 3.428 | 3 to 4.927 (30) | ns |
-| model | param_stage4_arm_fit_error_mv | 1.655 | 1.807 | 2.446 | 1.33 to 2.85 (30) | mV |
+| model | param_stage3_fold_mv | -0.001217 | -0.002167 | -3.376e-05 | -5.89 to 5.141 (30) | mV |
+| model | param_stage3_fold_slope_left | 2.146 | 2.157 | 1.995 | 2.042 to 2.285 (30) |  |
+| model | param_stage3_fold_slope_right | 2.114 | 2.115 | 1.974 | 2.025 to 2.191 (30) |  |
+| model | param_stage3_fold_spread_mv | 0.2816 | 0.2967 | 0.23 | 0.239 to 0.4034 (30) | mV |
+| model | param_stage3_rounding_mv | 3.574 | 2.931 | 5.999 | 0.2547 to 5.326 (30) | mV |
+| model | param_stage3_tau_ns | 3.713 | 3.958 | 3.47 | 3.247 to 5.025 (30) | ns |
+| model | param_stage4_arm_fit_error_mv | 1.629 | 1.806 | 2.451 | 1.329 to 2.808 (30) | mV |
 | model | param_stage4_arm_gain_left | 2.045 | 2.068 | 1.948 | 2.004 to 2.104 (30) |  |
 | model | param_stage4_arm_gain_right | 2.018 | 2.033 | 1.949 | 1.956 to 2.077 (30) |  |
-| model | param_stage4_fold_mv | 0.003333 | 0.01274 | -0.0004441 | -5.74 to 6.841 (30) | mV |
-| model | param_stage4_fold_slope_left | 2.148 | 2.159 | 1.997 | 2.035 to 2.232 (30) |  |
+| model | param_stage4_fold_mv | 0.003319 | 0.01264 | -0.000448 | -5.74 to 6.841 (30) | mV |
+| model | param_stage4_fold_slope_left | 2.148 | 2.159 | 1.997 | 2.036 to 2.232 (30) |  |
 | model | param_stage4_fold_slope_right | 2.117 | 2.119 | 1.979 | 2.003 to 2.19 (30) |  |
-| model | param_stage4_fold_spread_mv | 0.5072 | 0.5321 | 0.4184 | 0.4136 to 0.6274 (30) | mV |
-| model | param_stage4_rounding_mv | 3.339 | 2.612 | 5.912 | 1.463 to 5.859 (30) | mV |
-| model | param_stage4_tau_ns | 3.787 | 4.284 | 3.503 | 3.321 to 8.202 (30) | ns |
-| model | param_stage5_arm_fit_error_mv | 2.858 | 3.435 | 4.776 | 2.191 to 4.972 (30) | mV |
+| model | param_stage4_fold_spread_mv | 0.5065 | 0.5313 | 0.4182 | 0.4131 to 0.6194 (30) | mV |
+| model | param_stage4_rounding_mv | 3.339 | 2.627 | 5.908 | 1.5 to 5.871 (30) | mV |
+| model | param_stage4_tau_ns | 3.79 | 4.335 | 3.509 | 3.498 to 8.193 (30) | ns |
+| model | param_stage5_arm_fit_error_mv | 2.86 | 3.437 | 4.763 | 2.191 to 4.95 (30) | mV |
 | model | param_stage5_arm_gain_left | 2.045 | 2.068 | 1.948 | 2.015 to 2.126 (30) |  |
 | model | param_stage5_arm_gain_right | 2.018 | 2.029 | 1.953 | 1.986 to 2.098 (30) |  |
-| model | param_stage5_fold_mv | 0.01983 | 0.02329 | -0.009109 | -7.156 to 5.975 (30) | mV |
-| model | param_stage5_fold_slope_left | 2.151 | 2.163 | 1.997 | 2.029 to 2.294 (30) |  |
-| model | param_stage5_fold_slope_right | 2.121 | 2.117 | 1.979 | 2.031 to 2.221 (30) |  |
-| model | param_stage5_fold_spread_mv | 0.8783 | 0.9288 | 0.7255 | 0.738 to 1.055 (30) | mV |
-| model | param_stage5_rounding_mv | 3.129 | 2.515 | 5.333 | 1.484 to 5.35 (30) | mV |
-| model | param_stage5_tau_ns | 3.037 | 3.048 | 2.928 | 1.703 to 6.37 (30) | ns |
+| model | param_stage5_fold_mv | 0.01979 | 0.02334 | -0.008844 | -7.156 to 5.975 (30) | mV |
+| model | param_stage5_fold_slope_left | 2.15 | 2.164 | 1.998 | 2.029 to 2.295 (30) |  |
+| model | param_stage5_fold_slope_right | 2.121 | 2.117 | 1.98 | 2.031 to 2.221 (30) |  |
+| model | param_stage5_fold_spread_mv | 0.8758 | 0.9255 | 0.7248 | 0.7358 to 1.05 (30) | mV |
+| model | param_stage5_rounding_mv | 3.125 | 2.536 | 5.329 | 1.474 to 5.341 (30) | mV |
+| model | param_stage5_tau_ns | 3.038 | 3.15 | 2.929 | 1.959 to 6.374 (30) | ns |
 | model | param_trim1_half_mv | -1.102 | -1.122 | -1.117 | -1.157 to -1.081 (30) | mV |
 | model | param_trim1_step_high_mv | 2.201 | 2.242 | 2.234 | 2.151 to 2.297 (30) | mV |
 | model | param_trim1_step_low_mv | 2.2 | 2.24 | 2.234 | 2.155 to 2.29 (30) | mV |
-| model | param_trim2_half_mv | 1.73 | 1.73 | 1.699 | 1.501 to 1.952 (30) | mV |
-| model | param_trim2_step_high_mv | -3.408 | -3.398 | -3.337 | -3.821 to -2.935 (30) | mV |
-| model | param_trim2_step_low_mv | -3.423 | -3.402 | -3.363 | -3.848 to -2.909 (30) | mV |
-| model | param_trim3_half_mv | 2.116 | 2.13 | 2.036 | 1.837 to 2.367 (30) | mV |
-| model | param_trim3_step_high_mv | -4.126 | -4.194 | -3.99 | -4.657 to -3.453 (30) | mV |
-| model | param_trim3_step_low_mv | -4.151 | -4.197 | -4.014 | -4.608 to -3.555 (30) | mV |
+| model | param_trim2_half_mv | 1.726 | 1.728 | 1.719 | 1.502 to 1.951 (30) | mV |
+| model | param_trim2_step_high_mv | -3.408 | -3.398 | -3.334 | -3.821 to -2.935 (30) | mV |
+| model | param_trim2_step_low_mv | -3.423 | -3.402 | -3.365 | -3.848 to -2.909 (30) | mV |
+| model | param_trim3_half_mv | 2.111 | 2.136 | 1.976 | 1.835 to 2.365 (30) | mV |
+| model | param_trim3_step_high_mv | -4.124 | -4.194 | -3.991 | -4.657 to -3.451 (30) | mV |
+| model | param_trim3_step_low_mv | -4.151 | -4.196 | -4.012 | -4.608 to -3.555 (30) | mV |
 | model_agree | differing_conversions | 3 | - | - | - |  |
 | model_agree | max_code_difference_lsb | 1 | - | - | - | LSB |
 | model_agree | cal_cycles | 22 | - | - | - |  |
@@ -254,26 +265,26 @@ The model benches print these figures at each corner and over the mismatch sampl
 | model_agree | model_trim2_code | 8 | - | - | - |  |
 | model_agree | model_trim3_code | 9 | - | - | - |  |
 | model_agree | nonmonotonic_steps | 0 | - | - | - |  |
-| model_agree | segments_serial_s | 6544 | - | - | - | s |
+| model_agree | segments_serial_s | 5924 | - | - | - | s |
 | model_agree | trim1_code | 7 | - | - | - |  |
 | model_agree | trim2_code | 8 | - | - | - |  |
 | model_agree | trim3_code | 9 | - | - | - |  |
 | model_agree | param_comparator6_tap_ns | 29.29 | - | - | - | ns |
 | model_agree | param_detector_offset_mv | -0.1 | - | - | - | mV |
-| model_agree | param_stage1_tau_ns | 6.188 | - | - | - | ns |
-| model_agree | param_stage2_tau_ns | 3.951 | - | - | - | ns |
+| model_agree | param_stage1_tau_ns | 6.278 | - | - | - | ns |
+| model_agree | param_stage2_tau_ns | 4.05 | - | - | - | ns |
 
 ### Sine near 1 MHz: model and transistors
 
-From make sine on the clean clone of 3e5b33a, 2026-12-25: 64 conversions of a 390 mV sine of 1.09375 MHz at tt, the transistors (schematic and extracted layout) against the model on the same instants, with the parameters that the same post measured, and an ideal quantizer there.
+From make sine on the clean clone of 20d7e9d, 2026-12-26: 64 conversions of a 390 mV sine of 1.09375 MHz at tt, the transistors (schematic and extracted layout) against the model on the same instants, with the parameters that the same post measured, and an ideal quantizer there.
 
 | record | SNDR (dB) | bit 1 wrong | bit 2 wrong | bit 3 wrong | bit 4 wrong | bit 5 wrong | bit 6 wrong |
 |---|---|---|---|---|---|---|---|
 | ideal quantizer | 38.05 | 0 | 0 | 0 | 0 | 0 | 0 |
-| transistors | 31.92 | 0 | 3 | 0 | 1 | 5 | 19 |
-| model | 28.80 | 0 | 3 | 0 | 2 | 9 | 33 |
+| transistors | 31.45 | 0 | 3 | 0 | 2 | 5 | 19 |
+| model | 28.30 | 0 | 4 | 0 | 2 | 9 | 32 |
 
-The model reads 3.12 dB below the transistors, and the codes differ on 31 of 64 conversions. Both lose 6.1 dB or more to the ideal quantizer, most of it in the later Gray bits, as the stages' bandwidth rounds each fold (doc/model.md, speed). The model carries each stage as one pole and each kick from one input level, and decides without noise; the bit errors show where the two part.
+The model reads 3.15 dB below the transistors, and the codes differ on 29 of 64 conversions. Both lose 6.6 dB or more to the ideal quantizer, most of it in the later Gray bits, as the stages' bandwidth rounds each fold (doc/model.md, speed). The model carries each stage as one pole and each kick from one input level, and decides without noise; the bit errors show where the two part.
 
 ## Blocks and currents
 
