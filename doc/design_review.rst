@@ -52,8 +52,8 @@ column; open items also stand in signoff/pending.
      - Decisions read on the edge that makes them.
      - high
      - The engine reads g and det on clk's falling edge.
-     - tests/test_logic.py (falling edge) and the planted fault logic_rising_edge_read.
-       Closed.
+     - tests/test_logic.py (falling edge) and the planted fault logic_rising_edge_read;
+       logic_flow with g and det arriving 46 ns after the rise: setup slack 1.491 ns. Closed.
    * - R5
      - The set-and-keep search truncates (mean residual half a step).
      - medium

@@ -8,7 +8,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # decisions launch on clk's rising edge and the registers read them on the falling edge; the
 # latest is g6: comparator 6 strobes 43.6 ns after clk rises at ss (model bench, worst of 30
-# samples; 41.5 nominal) and 45.0 ns at ff_rc_high, and decides in 1.8 ns at ss and 0.4 ns at
+# samples; 41.5 nominal) and 45.0 ns at ff_rc_high, and decides in 1.74 ns at ss and 0.4 ns at
 # ff_rc_high with 1 mV in (comp_offset), so 45.4 ns at the latest; decisions hold until the next
 # rising edge
 set_input_delay -max 46.0 -clock clk [get_ports {g[*] det}]

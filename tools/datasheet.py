@@ -454,7 +454,7 @@ CONDITIONS = """\
 | temperature | 0 to 85 C |
 | input | x = v(inp) - v(inn), +-400 mV full scale (0.8 V p-p differential), 1.1 V common mode, each leg from 50 ohm |
 | conversion clock | 10 MHz, 50% duty; the converter strobes on the rising edge, the logic reads on the falling edge |
-| input timing | settled at the rising edge of clk and held until comparator 6 strobes, 29.3 ns after it at tt and 41.5 ns at ss (43.6 ns over mismatch samples; model bench), since with no track-and-hold comparator k strobes k - 1 tap delays after the edge; the ramps of rows 1 and 2 step the input on the falling edge; an input stepped just after the rising edge misses row 1 (at ss, row 1's ramp stepped 2 ns after the rising edge gave 11 missing codes and codes up to 2 from ideal: adc_cal with its ramp moved, a scratch run) |
+| input timing | settled at the rising edge of clk and held until comparator 6 strobes, 29.3 ns after it at tt, 41.5 ns at ss (43.6 ns over mismatch samples) and 45.0 ns with fast transistors and high resistors and capacitors (model bench), since with no track-and-hold comparator k strobes k - 1 tap delays after the edge; the ramps of rows 1 and 2 step the input on the falling edge; an input stepped just after the rising edge misses row 1 (at ss, row 1's ramp stepped 2 ns after the rising edge gave 11 missing codes and codes up to 2 from ideal: adc_cal with its ramp moved, a scratch run) |
 | reference current iref | 20 uA into the iref pin, **constant V/R**: a bandgap-like voltage over a res_high_po resistor of the width used in the converter (the benches use 1.2 V over W = 1 um, L = 182 um) |
 | calibration levels | the instrument plays 0, +200 and +100 mV differential on the input, through the same 50 ohm, when ref_sel asks (1, 2, 3), within one cycle |
 
@@ -474,7 +474,7 @@ CALIBRATION = """\
 Release rst_n at least 20 us after vdd and iref are up. After a 10 ns ramp of both, the bias
 lines settle within 1 mV in about 3 us and the stage outputs in 7 to 9 us; the unit gates of the
 trim DACs of stages 2 and 3 come last, 10.3, 11.3 and 9.6 us after vdd at tt, ss and ff, and
-10.1 to 11.2 us at the crossed corners (adc_startup). Released sooner, the searches of stages 2
+9.7 to 11.2 us at the crossed corners (adc_startup). Released sooner, the searches of stages 2
 and 3 can end at their range ends and the converter misses row 1: released 1 us after the ramp at
 ss, they end at codes 15 and 0 against 10 and 11 from a steady supply, and row 1's ramp on those
 codes has 12 missing codes and codes up to 5 from ideal (row 1's segments with those codes, a

@@ -638,3 +638,25 @@ mV; the uncorrected error grows from 33.5 to 34.9 mV at ff and the stage gain er
 at tt. Rows 1 to 3, the gains of stages 2 to 5 and the headroom were not run on it.
 Fix: open. The change goes in the right direction for stages 1 to 3; the feedback fraction k must
 rise with the smaller pair (row 4 at ff), and stage 5's slot at ff comes first.
+
+## The decisions' arrival in the logic's constraint
+What failed: flow/constraint.sdc timed g and det as arriving 30 ns after clk rises, so the slack
+rows read 17.49 and 18.96 ns of setup.
+Cause: it took the last tap at about 16 ns; the model bench puts comparator 6's strobe at 41.53 ns
+at ss (43.64 over 30 samples) and 44.97 ns at ff_rc_high, and the decision adds up to 1.74 ns.
+Fix: input delay 46 ns; logic_flow reads 1.491 and 2.961 ns of setup slack.
+
+## Calibration released before the chain has settled
+What failed: with rst_n released 1 us after a 10 ns ramp of vdd and iref, the searches of stages 2
+and 3 end at range ends (15 and 0 at ss), and row 1's ramp on those codes has 12 missing codes.
+Cause: the unit gates vt of trim DACs 2 and 3 start at vdd with every device off, and only MN2's
+small mirror current pulls them down: every node is within 1 mV 9.6 to 11.3 us after vdd.
+Fix: the datasheet asks for 20 us from vdd and iref to the release (adc_startup: at 20 us every
+corner finds a steady supply's codes). Not redesigned.
+
+## A conditional netlist block in the fixture
+What failed: with `.if (tsup > 0)` around the fixture's supply lines, ngspice stopped on the kit's
+capacitor parameters ("Undefined parameter [crdlp1]").
+Cause: not traced.
+Fix: the fixture is unchanged; adc_startup turns vdd and vbg into ramps by `alter @vdd[pwl]` in its
+control block before the run.

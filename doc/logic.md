@@ -150,7 +150,7 @@ sky130_fd_sc_hd__ss_100C_1v60 and __ff_n40C_1v95 (sign-off's sky130hd corners), 
 arrive at most 46 ns after the rising edge and are read on the falling edge. The latest is g6:
 comparator 6 strobes 43.6 ns after the edge at ss (model bench, worst of 30 samples; 41.5 ns
 nominal) and 45.0 ns at ff_rc_high (model bench on signoff/fritfold_crossings.toml, nominal), and
-decides in 1.8 ns at ss and 0.4 ns at ff_rc_high with 1 mV at its input (comp_offset, nominal),
+decides in 1.74 ns at ss and 0.4 ns at ff_rc_high with 1 mV at its input (comp_offset, nominal),
 45.4 ns in all; outputs leave on the falling edge and are due 10 ns before the next rising edge;
 rst_n is a false path into the synchroniser; 5% derate (early 0.95, late 1.05); clock uncertainty
 0.5 ns setup, 0.05 ns hold. `flow/slack.tcl` then times 6_final.odb with the flow's extracted
